@@ -1,0 +1,38 @@
+* maycalref calibration from enable
+
+* netlist
+.include cells/core_pnp.spice
+.include cells/core_res.spice
+.include cells/core.spice
+.include cells/amp_pair.spice
+.include cells/amp.spice
+.include cells/bias.spice
+.include cells/loop_start.spice
+.include cells/cal_mux.spice
+.include cells/comp.spice
+.include cells/cal_dac.spice
+.include cells/out_filter.spice
+.include cells/maycalref_analog.spice
+.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include cells/maycalref.spice
+.include build/cal_seq/cal_seq.spice
+
+* supply, enable at 5 us and a 1 MHz clock through 50 ohm
+Vdd vdd 0 {vdd}
+Ven en_src 0 pulse(0 {vdd} 5u 5n 5n 1 2)
+Ren en_src en 50
+Vclk clk_src 0 pulse(0 {vdd} 0.5u 5n 5n 0.495u 1u)
+Rclk clk_src clk 50
+
+* reference with its load
+X1 vdd 0 en clk vref rdy maycalref
+Cload vref 0 10p
+Crdy rdy 0 10f
+
+.control
+set num_threads=1
+tran 10n 100u 0 200n
+set filetype=binary
+write cal.raw v(vref) v(x1.hold) v(x1.cal) v(x1.xanalog.inp) v(x1.xanalog.inn) v(x1.dac5) v(x1.dac4) v(x1.dac3) v(x1.dac2) v(x1.dac1) v(x1.dac0) v(x1.half)
+.endc
+.end

@@ -1,0 +1,151 @@
+* maycalref drift, calibrated at 27 C with the code held
+
+* netlist
+.include cells/core_pnp.spice
+.include cells/core_res.spice
+.include cells/core.spice
+.include cells/amp_pair.spice
+.include cells/amp.spice
+.include cells/bias.spice
+.include cells/loop_start.spice
+.include cells/cal_mux.spice
+.include cells/comp.spice
+.include cells/cal_dac.spice
+.include cells/out_filter.spice
+.include cells/maycalref_analog.spice
+.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include cells/maycalref.spice
+.include build/cal_seq/cal_seq.spice
+
+* controls that the sweep changes with alterparam
+.param cal_on=1
+.param code5_v=0 code4_v=0 code3_v=0 code2_v=0 code1_v=0 code0_v=0 half_v=0
+
+* kit sheet resistance of res_xhigh_po, read back as a voltage
+Vsheet sheet 0 {sw_sky130_fd_pr__res_xhigh_po_rs}
+
+* one res_xhigh_po unit at 1 uA, to show the coefficient that ngspice applies
+Iprobe 0 probe 1u
+XRprobe probe 0 0 sky130_fd_pr__res_xhigh_po_0p35 l=3.27
+
+* calibrating copy: supply, enable at 5 us, 1 MHz clock through 50 ohm
+Vdd vdd 0 {vdd}
+Ven en_src 0 pulse(0 {vdd*cal_on} 5u 5n 5n 1 2)
+Ren en_src en 50
+Vclk clk_src 0 pulse(0 {vdd*cal_on} 0.5u 5n 5n 0.495u 1u)
+Rclk clk_src clk 50
+X1 vdd 0 en clk vref_cal rdy maycalref
+Cload_cal vref_cal 0 10p
+
+* held copy: the code from the calibration through 1 kohm
+Vdd2 vdd2 0 {vdd}
+Ren2 vdd2 en2 50
+Rcal2 0 cal2 1k
+Rcal_b2 vdd2 cal_b2 1k
+Rhold2 0 hold2 1k
+Rhold_b2 vdd2 hold_b2 1k
+Rcmp_clk2 0 cmp_clk2 1k
+Vcode5 c5 0 {code5_v}
+Vcode4 c4 0 {code4_v}
+Vcode3 c3 0 {code3_v}
+Vcode2 c2 0 {code2_v}
+Vcode1 c1 0 {code1_v}
+Vcode0 c0 0 {code0_v}
+Vhalf ch 0 {half_v}
+Rc5 c5 code5 1k
+Rc4 c4 code4 1k
+Rc3 c3 code3 1k
+Rc2 c2 code2 1k
+Rc1 c1 code1 1k
+Rc0 c0 code0 1k
+Rch ch half 1k
+X2 vdd2 0 en2 cal2 cal_b2 hold2 hold_b2 cmp_clk2 code5 code4 code3 code2 code1 code0 half cmp2 bias_ok2 vref2 maycalref_analog
+Ccmp2 cmp2 0 10f
+Cload2 vref2 0 10p
+
+.control
+set num_threads=1
+
+* calibrate at 27 C with the coefficient restored
+option temp=25
+op
+let rs0 = v(sheet)
+set rs0 = "$&rs0"
+let r25 = v(probe)/1u
+set r25 = "$&r25"
+let rs27 = $rs0 * (1 - 1.47e-3*2 + 2.7e-6*4)
+set rs27 = "$&rs27"
+alterparam sw_sky130_fd_pr__res_xhigh_po_rs = $rs27
+reset
+option temp=27
+tran 10n 100u 0 200n
+meas tran c5 find v(x1.dac5) at=99u
+meas tran c4 find v(x1.dac4) at=99u
+meas tran c3 find v(x1.dac3) at=99u
+meas tran c2 find v(x1.dac2) at=99u
+meas tran c1 find v(x1.dac1) at=99u
+meas tran c0 find v(x1.dac0) at=99u
+meas tran ch find v(x1.half) at=99u
+echo "cal_code $&c5 $&c4 $&c3 $&c2 $&c1 $&c0 $&ch"
+set c3v = "$&c3"
+let c3flip = vecmax(v(vdd)) - c3
+set c3flip = "$&c3flip"
+
+* hold the code on the second copy and switch the calibrating copy off
+alterparam code5_v = $&c5
+alterparam code4_v = $&c4
+alterparam code3_v = $&c3
+alterparam code2_v = $&c2
+alterparam code1_v = $&c1
+alterparam code0_v = $&c0
+alterparam half_v = $&ch
+alterparam cal_on = 0
+
+* sweep as ngspice reads the kit
+alterparam sw_sky130_fd_pr__res_xhigh_po_rs = $rs0
+reset
+foreach t -40 -35 -30 -25 -20 -15 -10 -5 0 5 10 15 20 25 27 30 35 40 45 50 55 60 65 70 75 80 85 90 95 100 105 110 115 120 125
+  option temp=$t
+  op
+  let rprobe = v(probe)/1u
+  let vr = v(vref2)
+  let vbg = v(x2.vbg)
+  let dvin = v(x2.inp) - v(x2.inn)
+  echo "asread $t $&vr $&rprobe $&vbg $&dvin"
+end
+
+* sweep with the body coefficient restored
+foreach t -40 -35 -30 -25 -20 -15 -10 -5 0 5 10 15 20 25 27 30 35 40 45 50 55 60 65 70 75 80 85 90 95 100 105 110 115 120 125
+  let rst = $rs0 * (1 - 1.47e-3*($t-25) + 2.7e-6*($t-25)*($t-25))
+  set rst = "$&rst"
+  alterparam sw_sky130_fd_pr__res_xhigh_po_rs = $rst
+  reset
+  option temp=$t
+  op
+  let rprobe = v(probe)/1u
+  let vr = v(vref2)
+  let vbg = v(x2.vbg)
+  let dvin = v(x2.inp) - v(x2.inn)
+  echo "restored $t $&vr $&rprobe $&vbg $&dvin"
+end
+
+* DAC weight: the pin offset change when bit 3 flips (8 codes), at three temperatures
+foreach t -40 27 125
+  let rst = $rs0 * (1 - 1.47e-3*($t-25) + 2.7e-6*($t-25)*($t-25))
+  set rst = "$&rst"
+  alterparam sw_sky130_fd_pr__res_xhigh_po_rs = $rst
+  alterparam code3_v = $c3v
+  reset
+  option temp=$t
+  op
+  let d0 = v(x2.inp) - v(x2.inn)
+  set d0 = "$&d0"
+  alterparam code3_v = $c3flip
+  reset
+  option temp=$t
+  op
+  let d1 = v(x2.inp) - v(x2.inn)
+  echo "weight $t $d0 $&d1 $c3v"
+end
+.endc
+.end

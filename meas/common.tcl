@@ -1,0 +1,81 @@
+# Shared helpers of the bench scripts
+
+set measDir [file dirname [file normalize [info script]]]
+source [file join $measDir raw.tcl]
+source [file join $measDir meas.tcl]
+
+# Read the run's raw file from the run folder
+proc bench_plot {name} {
+    if {![info exists ::env(SIGNOFF_DIR)]} {
+        error "SIGNOFF_DIR is not set"
+    }
+    return [lindex [raw::read [file join $::env(SIGNOFF_DIR) $name]] 0]
+}
+
+# Supply of the corner
+proc bench_vdd {} {
+    if {![info exists ::env(SIGNOFF_VDD)] || ![string is double -strict $::env(SIGNOFF_VDD)]} {
+        error "SIGNOFF_VDD is not set"
+    }
+    return $::env(SIGNOFF_VDD)
+}
+
+# Mean of a vector over a time window
+proc window_mean {times values from to} {
+    set sum 0.0
+    set weight 0.0
+    for {set index 1} {$index < [llength $times]} {incr index} {
+        set t0 [expr {max([lindex $times $index-1], $from)}]
+        set t1 [expr {min([lindex $times $index], $to)}]
+        if {$t1 <= $t0} {
+            continue
+        }
+        set sum [expr {$sum + 0.5 * ([meas::value_at $times $values $t0] + [meas::value_at $times $values $t1]) * ($t1 - $t0)}]
+        set weight [expr {$weight + $t1 - $t0}]
+    }
+    if {$weight <= 0} {
+        error "window_mean: no samples from $from to $to"
+    }
+    return [expr {$sum / $weight}]
+}
+
+# First time a vector rises through a level, or -1
+proc first_rise {times values level} {
+    for {set index 1} {$index < [llength $values]} {incr index} {
+        set v0 [lindex $values $index-1]
+        set v1 [lindex $values $index]
+        if {$v0 < $level && $v1 >= $level} {
+            set t0 [lindex $times $index-1]
+            set t1 [lindex $times $index]
+            return [expr {$t0 + ($t1 - $t0) * ($level - $v0) / ($v1 - $v0)}]
+        }
+    }
+    return -1
+}
+
+# Last time a vector rises through a level, or -1
+proc last_rise {times values level} {
+    set found -1
+    for {set index 1} {$index < [llength $values]} {incr index} {
+        set v0 [lindex $values $index-1]
+        set v1 [lindex $values $index]
+        if {$v0 < $level && $v1 >= $level} {
+            set t0 [lindex $times $index-1]
+            set t1 [lindex $times $index]
+            set found [expr {$t0 + ($t1 - $t0) * ($level - $v0) / ($v1 - $v0)}]
+        }
+    }
+    return $found
+}
+
+# Read the held code from the DAC lines at a time
+proc read_code {plot prefix at level} {
+    set times [raw::vector $plot time]
+    set code 0
+    foreach bit {5 4 3 2 1 0} {
+        set value [meas::value_at $times [raw::vector $plot v($prefix.dac$bit)] $at]
+        set code [expr {2 * $code + ($value > $level)}]
+    }
+    set half [expr {[meas::value_at $times [raw::vector $plot v($prefix.half)] $at] > $level}]
+    return [list $code $half]
+}
