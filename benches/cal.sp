@@ -21,7 +21,7 @@
 Vdd vdd 0 {vdd}
 Ven en_src 0 pulse(0 {vdd} 5u 5n 5n 1 2)
 Ren en_src en 50
-Vclk clk_src 0 pulse(0 {vdd} 0.5u 5n 5n 0.495u 1u)
+.include benches/clock.inc
 Rclk clk_src clk 50
 
 * reference with its load
@@ -29,9 +29,12 @@ X1 vdd 0 en clk vref rdy maycalref
 Cload vref 0 10p
 Crdy rdy 0 10f
 
+* Use KLU, which speeds the long transients (the noise bench keeps the default solver, since KLU breaks .noise)
+.option klu
+
 .control
 set num_threads=1
-tran 10n 100u 0 200n
+tran 10n 80u 0 200n
 set filetype=binary
 write cal.raw v(vref) v(x1.hold) v(x1.cal) v(x1.xanalog.inp) v(x1.xanalog.inn) v(x1.dac5) v(x1.dac4) v(x1.dac3) v(x1.dac2) v(x1.dac1) v(x1.dac0) v(x1.half)
 .endc

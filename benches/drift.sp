@@ -17,22 +17,19 @@
 .include cells/maycalref.spice
 .include build/cal_seq/cal_seq.spice
 
-* controls that the sweep changes with alterparam
-.param cal_on=1
+* code that the sweep holds with alterparam
 .param code5_v=0 code4_v=0 code3_v=0 code2_v=0 code1_v=0 code0_v=0 half_v=0
 
-* kit sheet resistance of res_xhigh_po, read back as a voltage
-Vsheet sheet 0 {sw_sky130_fd_pr__res_xhigh_po_rs}
-
-* one res_xhigh_po unit at 1 uA, to show the coefficient that ngspice applies
+* one res_xhigh_po unit at 1 uA, body scaled like the core's, to show the coefficient in use
+.param probe_scale=1
 Iprobe 0 probe 1u
-XRprobe probe 0 0 sky130_fd_pr__res_xhigh_po_0p35 l=3.27
+XRprobe probe 0 0 sky130_fd_pr__res_xhigh_po_0p35 l={0.0592+3.2108*probe_scale}
 
 * calibrating copy: supply, enable at 5 us, 1 MHz clock through 50 ohm
 Vdd vdd 0 {vdd}
-Ven en_src 0 pulse(0 {vdd*cal_on} 5u 5n 5n 1 2)
+Ven en_src 0 pulse(0 {vdd} 5u 5n 5n 1 2)
 Ren en_src en 50
-Vclk clk_src 0 pulse(0 {vdd*cal_on} 0.5u 5n 5n 0.495u 1u)
+.include benches/clock.inc
 Rclk clk_src clk 50
 X1 vdd 0 en clk vref_cal rdy maycalref
 Cload_cal vref_cal 0 10p
@@ -63,35 +60,36 @@ X2 vdd2 0 en2 cal2 cal_b2 hold2 hold_b2 cmp_clk2 code5 code4 code3 code2 code1 c
 Ccmp2 cmp2 0 10f
 Cload2 vref2 0 10p
 
+* Use KLU, which speeds the long transients (the noise bench keeps the default solver, since KLU breaks .noise)
+.option klu
+
 .control
 set num_threads=1
 
+* Restore the body coefficient by scaling the body length, because ngspice reports the kit's sheet
+* parameter as not found in alterparam. body_scale of core_res and probe_scale follow 1+tc1*dT+tc2*dT^2.
+
 * calibrate at 27 C with the coefficient restored
-option temp=25
-op
-let rs0 = v(sheet)
-set rs0 = "$&rs0"
-let r25 = v(probe)/1u
-set r25 = "$&r25"
-let rs27 = $rs0 * (1 - 1.47e-3*2 + 2.7e-6*4)
-set rs27 = "$&rs27"
-alterparam sw_sky130_fd_pr__res_xhigh_po_rs = $rs27
+let factor = 1 - 1.47e-3*2 + 2.7e-6*4
+set factor = "$&factor"
+alterparam core_res body_scale = $factor
+alterparam probe_scale = $factor
 reset
 option temp=27
-tran 10n 100u 0 200n
-meas tran c5 find v(x1.dac5) at=99u
-meas tran c4 find v(x1.dac4) at=99u
-meas tran c3 find v(x1.dac3) at=99u
-meas tran c2 find v(x1.dac2) at=99u
-meas tran c1 find v(x1.dac1) at=99u
-meas tran c0 find v(x1.dac0) at=99u
-meas tran ch find v(x1.half) at=99u
+tran 10n 80u 0 200n
+meas tran c5 find v(x1.dac5) at=79u
+meas tran c4 find v(x1.dac4) at=79u
+meas tran c3 find v(x1.dac3) at=79u
+meas tran c2 find v(x1.dac2) at=79u
+meas tran c1 find v(x1.dac1) at=79u
+meas tran c0 find v(x1.dac0) at=79u
+meas tran ch find v(x1.half) at=79u
 echo "cal_code $&c5 $&c4 $&c3 $&c2 $&c1 $&c0 $&ch"
 set c3v = "$&c3"
 let c3flip = vecmax(v(vdd)) - c3
 set c3flip = "$&c3flip"
 
-* hold the code on the second copy and switch the calibrating copy off
+* hold the code on the second copy (the calibrating copy sits with EN low at each operating point)
 alterparam code5_v = $&c5
 alterparam code4_v = $&c4
 alterparam code3_v = $&c3
@@ -99,10 +97,10 @@ alterparam code2_v = $&c2
 alterparam code1_v = $&c1
 alterparam code0_v = $&c0
 alterparam half_v = $&ch
-alterparam cal_on = 0
 
 * sweep as ngspice reads the kit
-alterparam sw_sky130_fd_pr__res_xhigh_po_rs = $rs0
+alterparam core_res body_scale = 1
+alterparam probe_scale = 1
 reset
 foreach t -40 -35 -30 -25 -20 -15 -10 -5 0 5 10 15 20 25 27 30 35 40 45 50 55 60 65 70 75 80 85 90 95 100 105 110 115 120 125
   option temp=$t
@@ -116,9 +114,10 @@ end
 
 * sweep with the body coefficient restored
 foreach t -40 -35 -30 -25 -20 -15 -10 -5 0 5 10 15 20 25 27 30 35 40 45 50 55 60 65 70 75 80 85 90 95 100 105 110 115 120 125
-  let rst = $rs0 * (1 - 1.47e-3*($t-25) + 2.7e-6*($t-25)*($t-25))
-  set rst = "$&rst"
-  alterparam sw_sky130_fd_pr__res_xhigh_po_rs = $rst
+  let factor = 1 - 1.47e-3*($t-25) + 2.7e-6*($t-25)*($t-25)
+  set factor = "$&factor"
+  alterparam core_res body_scale = $factor
+  alterparam probe_scale = $factor
   reset
   option temp=$t
   op
@@ -131,9 +130,10 @@ end
 
 * DAC weight: the pin offset change when bit 3 flips (8 codes), at three temperatures
 foreach t -40 27 125
-  let rst = $rs0 * (1 - 1.47e-3*($t-25) + 2.7e-6*($t-25)*($t-25))
-  set rst = "$&rst"
-  alterparam sw_sky130_fd_pr__res_xhigh_po_rs = $rst
+  let factor = 1 - 1.47e-3*($t-25) + 2.7e-6*($t-25)*($t-25)
+  set factor = "$&factor"
+  alterparam core_res body_scale = $factor
+  alterparam probe_scale = $factor
   alterparam code3_v = $c3v
   reset
   option temp=$t

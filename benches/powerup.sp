@@ -18,7 +18,7 @@
 .include build/cal_seq/cal_seq.spice
 
 * 1 MHz bench clock, 5 ns edges, 50 ohm source
-Vclk clk_src 0 pulse(0 {vdd} 0.5u 5n 5n 0.495u 1u)
+.include benches/clock.inc
 
 * case 1: settled supply, EN rises at 5 us
 Vdd1 vdd1 0 {vdd}
@@ -38,6 +38,9 @@ Rclk2 clk2_buf clk2 50
 X2 vdd2 0 en2 clk2 vref2 rdy2 maycalref
 Cload2 vref2 0 10p
 Crdy2 rdy2 0 10f
+
+* Use KLU, which speeds the long transients (the noise bench keeps the default solver, since KLU breaks .noise)
+.option klu
 
 .control
 set num_threads=1

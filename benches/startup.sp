@@ -43,6 +43,9 @@ Rlow_s63 0 low_s63 1k
 Rhigh_s63 slow cal_b_s63 1k
 Cload_s63 vref_s63 0 10p
 
+* Use KLU, which speeds the long transients (the noise bench keeps the default solver, since KLU breaks .noise)
+.option klu
+
 .control
 set num_threads=1
 tran 20n 1.2m 0 2u

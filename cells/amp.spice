@@ -1,0 +1,56 @@
+* Two-stage error amplifier
+.subckt amp INP INN VBG D1 D2 G2 IBP HOLD HOLD_B VDD VSS
+XPAIR INP INN PAIR_D1 PAIR_D2 TAIL amp_pair
+
+* cascodes gated by the diode node D1, lvt W=75 L=1
+* The short pair alone gives A1 of about 32 dB. The cascodes lift it to about 43 dB within the 0.64 V left at 125 C.
+XCASCODE_D1 D1 D1 PAIR_D1 PAIR_D1 sky130_fd_pr__pfet_01v8_lvt W=75 L=1 nf=1 ad=21.75 as=21.75 pd=150.58 ps=150.58
+XCASCODE_D2 D2 D1 PAIR_D2 PAIR_D2 sky130_fd_pr__pfet_01v8_lvt W=75 L=1 nf=1 ad=21.75 as=21.75 pd=150.58 ps=150.58
+
+* tail, 4 bias units for 4 uA
+XTAIL_1 TAIL IBP VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XTAIL_2 TAIL IBP VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XTAIL_3 TAIL IBP VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XTAIL_4 TAIL IBP VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* mirror load, 2 units a side of W=120 L=4, wide to keep D1 near 0.4 V at 125 C and long for gain and low flicker
+XMIRROR_D1_1 D1 D1 VSS VSS sky130_fd_pr__nfet_01v8 W=120 L=4 nf=1 ad=34.8 as=34.8 pd=240.58 ps=240.58
+XMIRROR_D2_1 D2 D1 VSS VSS sky130_fd_pr__nfet_01v8 W=120 L=4 nf=1 ad=34.8 as=34.8 pd=240.58 ps=240.58
+XMIRROR_D2_2 D2 D1 VSS VSS sky130_fd_pr__nfet_01v8 W=120 L=4 nf=1 ad=34.8 as=34.8 pd=240.58 ps=240.58
+XMIRROR_D1_2 D1 D1 VSS VSS sky130_fd_pr__nfet_01v8 W=120 L=4 nf=1 ad=34.8 as=34.8 pd=240.58 ps=240.58
+
+* second stage, 5 mirror units for the 5 uA left after core and divider, so G2 sits near D1
+XSTAGE2_1 VBG G2 VSS VSS sky130_fd_pr__nfet_01v8 W=120 L=4 nf=1 ad=34.8 as=34.8 pd=240.58 ps=240.58
+XSTAGE2_2 VBG G2 VSS VSS sky130_fd_pr__nfet_01v8 W=120 L=4 nf=1 ad=34.8 as=34.8 pd=240.58 ps=240.58
+XSTAGE2_3 VBG G2 VSS VSS sky130_fd_pr__nfet_01v8 W=120 L=4 nf=1 ad=34.8 as=34.8 pd=240.58 ps=240.58
+XSTAGE2_4 VBG G2 VSS VSS sky130_fd_pr__nfet_01v8 W=120 L=4 nf=1 ad=34.8 as=34.8 pd=240.58 ps=240.58
+XSTAGE2_5 VBG G2 VSS VSS sky130_fd_pr__nfet_01v8 W=120 L=4 nf=1 ad=34.8 as=34.8 pd=240.58 ps=240.58
+
+* output load, 10 bias units for 10 uA into VBG
+XLOAD_1 VBG IBP VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XLOAD_2 VBG IBP VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XLOAD_3 VBG IBP VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XLOAD_4 VBG IBP VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XLOAD_5 VBG IBP VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XLOAD_6 VBG IBP VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XLOAD_7 VBG IBP VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XLOAD_8 VBG IBP VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XLOAD_9 VBG IBP VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XLOAD_10 VBG IBP VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* Miller capacitor, about 2 pF
+XCC G2 VBG sky130_fd_pr__cap_mim_m3_1 W=32 L=32
+
+* hold switch, on in run, and a half-size dummy on G2 to cancel its charge
+XHOLD D2 HOLD_B G2 VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XHOLD_DUMMY G2 HOLD G2 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* estimated wire loads
+CW_TAIL TAIL VSS 5f
+CW_PAIR_D1 PAIR_D1 VSS 3f
+CW_PAIR_D2 PAIR_D2 VSS 3f
+CW_D1 D1 VSS 5f
+CW_D2 D2 VSS 5f
+CW_G2 G2 VSS 5f
+CW_VBG VBG VSS 10f
+.ends amp

@@ -1,0 +1,123 @@
+// Offset calibration sequencer
+
+module cal_seq (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       cmp,
+    output logic       cal,
+    output logic       cal_b,
+    output logic       hold,
+    output logic       hold_b,
+    output logic       cmp_clk,
+    output logic [5:0] dac,
+    output logic       half,
+    output logic       rdy
+);
+
+    typedef enum logic [2:0] {
+        START   = 3'd0,
+        HOLD    = 3'd1,
+        SEARCH  = 3'd2,
+        RELEASE = 3'd3,
+        RUN     = 3'd4,
+        DONE    = 3'd5
+    } state_t;
+
+    logic [1:0] sync;
+    logic       reset_n;
+    logic       stop;
+    logic       gated_clk;
+    state_t     state;
+    logic [5:0] count;
+    logic [2:0] bit_index;
+    logic [1:0] phase;
+
+    // Synchronise reset release
+    // The synchroniser runs on the gated clock, so reset_n is released a
+    // clock-to-output delay after the edge that every other flop sees.
+    always_ff @(posedge gated_clk or negedge rst_n)
+        if (!rst_n) sync <= 2'b00;
+        else        sync <= {sync[0], 1'b1};
+
+    assign reset_n = sync[1];
+
+    // Gate the clock once ready
+    // stop changes only on a falling edge, while clk is low, so the AND gate
+    // below cannot chop a clock pulse. It is cleared by reset_n, which restarts
+    // the clock.
+    always_ff @(negedge clk or negedge reset_n)
+        if (!reset_n) stop <= 1'b0;
+        else          stop <= rdy;
+
+    assign gated_clk = clk & ~stop;
+
+    // Decode the search position
+    assign bit_index = 3'd5 - count[4:2];
+    assign phase     = count[1:0];
+
+    // Step through the sequence
+    always_ff @(posedge gated_clk or negedge reset_n) begin
+        if (!reset_n) begin
+            state   <= START;
+            count   <= '0;
+            cal     <= 1'b0;
+            hold    <= 1'b0;
+            cmp_clk <= 1'b0;
+            dac     <= 6'b100000;
+            half    <= 1'b0;
+            rdy     <= 1'b0;
+        end else begin
+            count <= count + 6'd1;
+            case (state)
+                START:
+                    if (count == 6'd31) begin
+                        state <= HOLD;
+                        count <= '0;
+                        hold  <= 1'b1;
+                    end
+
+                HOLD:
+                    if (count == 6'd1) begin
+                        state <= SEARCH;
+                        count <= '0;
+                        cal   <= 1'b1;
+                    end
+
+                SEARCH: begin
+                    if (phase == 2'd2) cmp_clk <= 1'b1;
+                    if (phase == 2'd3) begin
+                        cmp_clk <= 1'b0;
+                        if (cmp) dac[bit_index] <= 1'b0;
+                        if (bit_index != 3'd0) dac[bit_index - 3'd1] <= 1'b1;
+                    end
+                    if (count == 6'd23) begin
+                        state <= RELEASE;
+                        count <= '0;
+                        cal   <= 1'b0;
+                        half  <= 1'b1;
+                    end
+                end
+
+                RELEASE:
+                    if (count == 6'd1) begin
+                        state <= RUN;
+                        count <= '0;
+                        hold  <= 1'b0;
+                    end
+
+                RUN:
+                    if (count == 6'd63) begin
+                        state <= DONE;
+                        rdy   <= 1'b1;
+                    end
+
+                default:
+                    count <= count;
+            endcase
+        end
+    end
+
+    assign cal_b  = ~cal;
+    assign hold_b = ~hold;
+
+endmodule

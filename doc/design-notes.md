@@ -1,0 +1,50 @@
+# maycalref design notes
+
+These notes keep the choices that set the first transistor-level design, and every design failure met on the way with its cause and fix. Figures name the deck and corner that gave them. All are schematic simulations in ngspice 45 with the kit's models.
+
+## Collector-current split
+
+The split I1/I8 is chosen from the core's shot-noise expression (the reference thesis, Design of a -40 °C to 150 °C 5σ ±0.5% bandgap reference, section 2.1.8, equation 2.38):
+
+S = (a1 + a2)² (kT)² / (q Ic1) + a1² (kT)² / (q Ic2)
+
+Here a2 = 1 is the gain from VBE1 to VBG, a1 = (VBG − VBE1)/ΔVBE is the ΔVBE gain, Ic1 = I1 (one pnp_05v5 unit) and Ic2 = I8 (eight units). The total core current is held at 3.8 uA and VBG at 1.217 V, with VBE taken from the kit's pnp_05v5 at tt and 27 °C (0.680 V at 1 uA). The density at VBG is:
+
+| I1/I8 | a1 | S at VBG (nV/√Hz) |
+|---|---|---|
+| 0.25 | 30.0 | 408.8 |
+| 1 | 9.55 | 106.9 |
+| 4 (chosen) | 5.60 | 77.2 |
+| 4.27 (optimum) | 5.49 | 77.1 |
+
+The optimum is flat from 3:1 to 6:1, so 4:1 is taken, because it is an integer ratio of resistor units (R2b/R2a = 28/7). It puts the larger current in the single device, which is the thesis's own choice of Ic1/Ic2 = 1/4 with its larger device numbered first. The smaller a1 also lowers the gain from the amplifier's input to VREF from the planned 9.1 to 5.9 (noise bench, tt), which eases the noise and offset budgets.
+
+## Core resistors
+
+Every core and divider resistor is a res_xhigh_po_0p35 unit of 3.27 um (about 23.9 kΩ), repeated: R2a 7, R2b 28, R3 5, Ra 7 in series plus 6 in parallel, Rb 33, and two end dummies at each side. scripts/gen_core_res.tcl types the cell out.
+
+ngspice drops the res_xhigh_po body's temperature coefficient, and `alterparam` reports the kit's sheet parameter sw_sky130_fd_pr__res_xhigh_po_rs as not found, because its .param line carries a GAUSS term after the braces (a second `.param` of the same name is ignored too). The core resistor cell therefore carries a subcircuit parameter, body_scale, which scales only the body length (l − 0.0592 um) and is 1 in the design. The drift bench steps it by 1 + tc1(T − 25) + tc2(T − 25)² at each temperature, and a probe unit scaled the same way must read 1.107 at −40 °C and 0.880 at 125 °C of its 25 °C value, else the bench fails.
+
+Note that the kit's continuous model file writes the body's coefficient as tc1 = −1.47e-3 − 5e-7 × rs, which is −2.47e-3 at the nominal sheet resistance, while its reference model file gives −1.47e-3. The benches use −1.47e-3, as the design review settled. With −2.47e-3 the drift at tt read 23.6 ppm/°C against 19.4 ppm/°C in the core's own test with a scaled bias stand-in.
+
+## Design failures
+
+| block | failure | cause | fix |
+|---|---|---|---|
+| amp | A1 was 32 dB with the W=50 L=1 pair | the L=1 lvt output resistance is low | lvt cascodes with their gates on D1 and a long NMOS mirror; A1 is now 42.6 dB at tt, still below the 46 dB target (open) |
+| amp | the tail fell into triode at slow_cold (4 uA dropped to 2.9 uA) with an L=8 pair | the longer pair needs more gate drive and leaves the tail no headroom | pair back to L=1 |
+| amp | D1 sat at 0.67 V at fast_hot and left the pair 0.15 V | the W=2 L=8 mirror ran in strong inversion | mirror widened to W=120 L=4 |
+| out_filter | an 860 kΩ filter resistor gave about 12 us | the divider's source resistance adds to the filter resistor | filter resistor cut to 660 kΩ |
+| bias | an always-on start-up pull-up drew 364 nA | the pull-up never turned off | start-up latch that the running bias clears |
+| bias | a 125 °C operating point stuck with the start-up injector on (31 uA) | the latch pull-up was stronger than the device that clears it | pull-up made a weak stack of three W=0.42 L=6 pfets |
+| bias | ngspice stopped at ss with "Pclm is not positive" | a pfet_01v8 W=0.42 L=20 lies outside the model's bins | L kept at 8 um or less at that width |
+| bias | IDAC came out 9% above its input side | the lvt IDAC mirror at L=2 had too little output resistance | mirror at L=8 |
+| bias | BIAS_OK read high on a starved bias at 0.8 to 1.2 V of VDD | the supply check compared VDD with a bias-derived voltage | BIAS_OK also needs the bias current check and the cleared start-up latch |
+| cal_dac | the LSB came out at 0.64 mV, not 0.38 mV | the lvt pair runs at gm/I of about 18 /V (slope factor near 2), so gm1 is 36 uA/V, not 60 | the DAC's IDAC diode grown from 32 to 52 units, so Iu is about 6.8 nA |
+| cal_seq | Yosys left the outputs undriven | the Liberty cells' pins had no direction | read_liberty -lib before synthesis |
+| cal_seq | the clock gate became a plain latch | the front end turned the reset-with-latch gate into a latch | the gate is a falling-edge stop flop and an AND gate |
+| cal_seq | the reset release raced the gated clock | the synchroniser ran on the ungated clock | the synchroniser runs on the gated clock |
+| cal_seq | the counter skipped or repeated states as transistors, and hold rose 15 us late | ngspice stepped 0.7 to 2 ns across a clock edge and flipped the kit's flip-flops in a single Newton solve, with no clock at their pins | the bench clock is a PWL with a point every 0.5 ns through each 5 ns edge (scripts/gen_clock.tcl), which caps the step there; a tighter trtol also worked but ran 2.6 times slower |
+| comp | decisions came out wrong and the lvt tail went to −1.7 V | trapezoidal ringing with the default reltol in the comparator's own bench | gear and tight tolerances in that bench |
+| benches | the drift bench could not restore the resistor coefficient through the kit's sheet parameter | see Core resistors | body_scale on core_res |
+| benches | .noise stopped with "Too many iterations without convergence" after alterparam and reset | the noise analysis's own operating point failed after the reset | an explicit op before .noise, and the input source given an AC value |
