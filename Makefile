@@ -3,7 +3,7 @@
 SIGNOFF ?= signoff
 CONFIG := signoff/maycalref.toml
 SEQ := build/cal_seq/cal_seq.spice
-GENERATED := cells/cal_dac.spice cells/core_res.spice
+GENERATED := cells/cal_dac.spice cells/core_res.spice benches/clock.inc
 
 .PHONY: all build check tests generated check-generated rtl-lint clean
 
@@ -20,6 +20,7 @@ $(SEQ): rtl/cal_seq.sv scripts/synth_cal_seq.tcl
 generated:
 	tclsh scripts/gen_cal_dac.tcl cells/cal_dac.spice
 	tclsh scripts/gen_core_res.tcl cells/core_res.spice
+	tclsh scripts/gen_clock.tcl benches/clock.inc
 
 check: build tests check-generated rtl-lint
 
@@ -31,6 +32,7 @@ check-generated:
 	mkdir -p build/generated
 	tclsh scripts/gen_cal_dac.tcl build/generated/cal_dac.spice
 	tclsh scripts/gen_core_res.tcl build/generated/core_res.spice
+	tclsh scripts/gen_clock.tcl build/generated/clock.inc
 	for cell in $(GENERATED); do cmp $$cell build/generated/$$(basename $$cell) || exit 1; done
 	@echo "generated cells match their scripts"
 

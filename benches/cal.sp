@@ -34,7 +34,7 @@ Crdy rdy 0 10f
 
 .control
 set num_threads=1
-tran 10n 80u 0 200n
+tran 10n 86u 0 200n
 set filetype=binary
 write cal.raw v(vref) v(x1.hold) v(x1.cal) v(x1.xanalog.inp) v(x1.xanalog.inn) v(x1.dac5) v(x1.dac4) v(x1.dac3) v(x1.dac2) v(x1.dac1) v(x1.dac0) v(x1.half)
 .endc

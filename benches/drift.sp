@@ -76,14 +76,14 @@ alterparam core_res body_scale = $factor
 alterparam probe_scale = $factor
 reset
 option temp=27
-tran 10n 80u 0 200n
-meas tran c5 find v(x1.dac5) at=79u
-meas tran c4 find v(x1.dac4) at=79u
-meas tran c3 find v(x1.dac3) at=79u
-meas tran c2 find v(x1.dac2) at=79u
-meas tran c1 find v(x1.dac1) at=79u
-meas tran c0 find v(x1.dac0) at=79u
-meas tran ch find v(x1.half) at=79u
+tran 10n 86u 0 200n
+meas tran c5 find v(x1.dac5) at=85u
+meas tran c4 find v(x1.dac4) at=85u
+meas tran c3 find v(x1.dac3) at=85u
+meas tran c2 find v(x1.dac2) at=85u
+meas tran c1 find v(x1.dac1) at=85u
+meas tran c0 find v(x1.dac0) at=85u
+meas tran ch find v(x1.half) at=85u
 echo "cal_code $&c5 $&c4 $&c3 $&c2 $&c1 $&c0 $&ch"
 set c3v = "$&c3"
 let c3flip = vecmax(v(vdd)) - c3

@@ -1,0 +1,99 @@
+Design review of maycalref
+==========================
+
+The plan was reviewed before design work by reviewers who had no part in it and worked concrete failing cases through it. A second review of the plan added four cases (S-1 to S-4). The table below keeps every finding, its failing case, its severity, the fix or the reason for none, and the test or run that covers it. Results quote the run that made them. Every figure is from the schematic in ngspice 45; no layout exists yet.
+
+.. list-table:: Findings of the plan's review
+   :header-rows: 1
+   :widths: 6 26 10 22 36
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and result
+   * - DR-1
+     - A PMOS second stage on a ground-referenced first stage gives PSRR of about A1·β, 22 to 31 dB, and runs VBG to the rail at fast_hot.
+     - blocks psrr_1k and function
+     - NMOS common-source second stage with a PMOS current-source load on IBP.
+     - psrr bench and the loop bench's Vds − Vdsat table. DR1_RESULT
+   * - DR-2
+     - Calibration nulls D2 = D1, but run mode needs D2 at the second-stage gate; the residual (VG2 − VD1)/A1 was 1.3 to 4 mV.
+     - blocks offset_after_cal
+     - The second stage runs at the mirror diode's current density, so G2 tracks D1. A1 reaches only 42.6 dB at tt (amplifier block deck), below the 46 dB aim, and G2 − D1 grows to −21 mV at fast_hot in the amplifier's own deck, so the plan's fallback (the comparator's INN on the held G2) is the next step.
+     - cal bench without mismatch. DR2_RESULT
+   * - DR-3
+     - A DAC unit current mirrored from the tail makes the input-referred weight PTAT, 0.78 to 1.33 of its 27 °C value.
+     - blocks drift on mismatched parts
+     - gm1 from the weak-inversion beta multiplier and IDAC as a VBE over res_high_po plus the PTAT current. The lvt pair runs nearer moderate inversion than planned (gm/I about 18 /V), and the weight's flatness misses ±2% at fast_hot in the bias block's deck (+4.7% at 125 °C with the amplifier's pair).
+     - drift bench, DAC weight at −40, 27 and 125 °C. DR3_RESULT
+   * - DR-4
+     - The resistor coefficient was read from an unused model line, which shifts the core by about 21 ppm/°C.
+     - loses most of the drift margin
+     - The drift bench shows what ngspice applies with a one-resistor probe and restores only the body's missing coefficient. The kit's sheet parameter cannot be altered in ngspice, so the core resistor cell's body_scale is stepped instead.
+     - tests/meas.test expects 1.107 at −40 °C and 0.880 at 125 °C, and 0.780 fails: passed in make check. The drift bench checks its restored probe against the same procedure. DR4_RESULT
+   * - DR-5
+     - With 63 units a side, corrections are odd multiples of the unit and one step is two units, so up to one LSB is left.
+     - blocks offset_after_cal
+     - A half-size unit steered by HALF, added to cal_dac and cal_seq (see S-1 for the rule).
+     - seq_bench (pending) and the cal bench at fast_hot (offset_after_cal, pending).
+   * - DR-6
+     - With EN the only reset, a supply ramp with EN high calibrates a dead amplifier near 1.1 V.
+     - blocks calibration at every power-up
+     - BIAS_OK from the bias block; the sequencer's reset is EN and BIAS_OK, released through two flops. BIAS_OK rises at 1.454 V at tt, 1.486 V at slow_cold and 1.370 V at fast_hot in the bias block's deck.
+     - powerup case 2 (100 us ramp, EN tied high). DR6_RESULT
+   * - DR-7
+     - A wrong-sign offset leaves the loop a stable low state, and a loop start that fires once leaves the part there.
+     - blocks core_startup on real parts
+     - loop_start injects while VBG is below a replica VBE plus about 0.2 V and re-arms below it.
+     - startup bench with the DAC at codes 0 and 63, ramps of 1 us and 1 ms. DR7_RESULT
+   * - DR-8
+     - The whole-circuit transients were estimated at 50 minutes of CI on 8 cores.
+     - blocks the CI aim of 30 minutes
+     - The cal bench stops about 10 us after release, the startup bench runs without a clock, the top-level ramp is 100 us, and the transients use KLU.
+     - CPU times of the CI run. DR8_RESULT
+   * - DR-9
+     - The noise budget used a gain of 8 and left out temperature and the mirror load.
+     - uses most of the noise margin
+     - Budget at 125 °C with the mirror load, pair near 150 um² a side, filter near 10 us. The 4:1 collector split lowers the gain to VREF to 5.9.
+     - noise bench, vn_uvrms and the gain from INP to VREF. DR9_RESULT
+   * - DR-10
+     - A clock stopped in hold leaves VBG on the held gate (minor).
+     - minor
+     - None in hardware. CLK must run from EN until RDY, which the README states.
+     - seq_bench stops the clock in hold (pending with seq_bench).
+   * - DR-11
+     - An NMOS-input StrongARM cannot sense D1 and D2 near 0.35 V at fast_hot.
+     - would block calibration at fast_hot
+     - PMOS-input StrongARM with an SR latch. It decides ±0.1 mV right at 0.3 and 0.7 V common mode at the three corners in the comparator's own deck.
+     - cal bench at fast_hot (offset_after_cal, pending).
+   * - DR-12
+     - The tail has about 0.13 V at slow_cold 1.62 V.
+     - minor
+     - Target of Vds − Vdsat at least 50 mV for every amplifier device; the tail may sit in weak inversion.
+     - loop bench's Vds − Vdsat table at slow_cold and fast_hot. DR12_RESULT
+
+.. list-table:: Cases of the second review
+   :header-rows: 1
+   :widths: 6 30 12 52
+
+   * - Case
+     - Failing case
+     - Status
+     - Resolution
+   * - S-1
+     - Setting HALF from the last decision leaves up to one LSB, because after keep-or-clear the remainder always lies between 0 and 1 LSB above the code.
+     - fixed
+     - cal_seq keeps HALF at 0 through the search and always sets it after the sixth decision. The Icarus check that the final DAC value lies within half an LSB of the required correction belongs to seq_bench, which is pending.
+   * - S-2
+     - Drift, PSRR and noise are judged near mid-scale, where DAC weight errors cancel; a 12 mV correction with a ±2% weight drift adds 26 ppm/°C.
+     - still open
+     - The weight is printed by the drift bench and misses ±1% at fast_hot. The repeats with the pair unbalanced by ±11 mV are not built; the case is listed in signoff/pending.
+   * - S-3
+     - A 100 us ramp cannot show BIAS_OK asserting too early; a 10 ms ramp would calibrate near 1.06 V.
+     - still open
+     - The powerup case that holds VDD just above the measured BIAS_OK trip until RDY is not built; listed in signoff/pending.
+   * - S-4
+     - A reference stuck in its low state passes the function and offset rows, because E1 = Y with both PNPs off.
+     - fixed
+     - powerup prints calibrated = 0 and cal fails unless the final VREF lies between 0.9 and 1.1 V (meas/powerup.tcl, meas/cal.tcl).
