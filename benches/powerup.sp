@@ -44,7 +44,7 @@ Crdy2 rdy2 0 10f
 
 .control
 set num_threads=1
-tran 10n 250u 0 200n
+tran 10n 230u 0 200n
 set filetype=binary
 write powerup.raw v(en1) v(vref1) v(rdy1) v(x1.xanalog.inp) v(x1.xanalog.inn) i(vdd1) v(x1.dac5) v(x1.dac4) v(x1.dac3) v(x1.dac2) v(x1.dac1) v(x1.dac0) v(x1.half) v(x1.bias_ok) v(x1.hold) v(vdd2) v(vref2) v(rdy2) v(x2.xanalog.inp) v(x2.xanalog.inn) v(x2.dac5) v(x2.dac4) v(x2.dac3) v(x2.dac2) v(x2.dac1) v(x2.dac0) v(x2.half) v(x2.bias_ok)
 .endc
