@@ -105,6 +105,13 @@ reset
 foreach t -40 -35 -30 -25 -20 -15 -10 -5 0 5 10 15 20 25 27 30 35 40 45 50 55 60 65 70 75 80 85 90 95 100 105 110 115 120 125
   option temp=$t
   op
+  let vbg = v(x2.vbg)
+  if vbg < 1.0
+    echo "retry $t: the operating point fell into a false state, solving again from a raised gmin"
+    option gmin=1e-10
+    op
+    option gmin=1e-12
+  end
   let rprobe = v(probe)/1u
   let vr = v(vref2)
   let vbg = v(x2.vbg)
@@ -114,13 +121,21 @@ end
 
 * sweep with the body coefficient restored
 foreach t -40 -35 -30 -25 -20 -15 -10 -5 0 5 10 15 20 25 27 30 35 40 45 50 55 60 65 70 75 80 85 90 95 100 105 110 115 120 125
-  let factor = 1 - 1.47e-3*($t-25) + 2.7e-6*($t-25)*($t-25)
+  let celsius = $t
+  let factor = 1 - 1.47e-3*(celsius-25) + 2.7e-6*(celsius-25)*(celsius-25)
   set factor = "$&factor"
   alterparam core_res body_scale = $factor
   alterparam probe_scale = $factor
   reset
   option temp=$t
   op
+  let vbg = v(x2.vbg)
+  if vbg < 1.0
+    echo "retry $t: the operating point fell into a false state, solving again from a raised gmin"
+    option gmin=1e-10
+    op
+    option gmin=1e-12
+  end
   let rprobe = v(probe)/1u
   let vr = v(vref2)
   let vbg = v(x2.vbg)
@@ -130,7 +145,8 @@ end
 
 * DAC weight: the pin offset change when bit 3 flips (8 codes), at three temperatures
 foreach t -40 27 125
-  let factor = 1 - 1.47e-3*($t-25) + 2.7e-6*($t-25)*($t-25)
+  let celsius = $t
+  let factor = 1 - 1.47e-3*(celsius-25) + 2.7e-6*(celsius-25)*(celsius-25)
   set factor = "$&factor"
   alterparam core_res body_scale = $factor
   alterparam probe_scale = $factor
@@ -138,12 +154,26 @@ foreach t -40 27 125
   reset
   option temp=$t
   op
+  let vbg = v(x2.vbg)
+  if vbg < 1.0
+    echo "retry $t: the operating point fell into a false state, solving again from a raised gmin"
+    option gmin=1e-10
+    op
+    option gmin=1e-12
+  end
   let d0 = v(x2.inp) - v(x2.inn)
   set d0 = "$&d0"
   alterparam code3_v = $c3flip
   reset
   option temp=$t
   op
+  let vbg = v(x2.vbg)
+  if vbg < 1.0
+    echo "retry $t: the operating point fell into a false state, solving again from a raised gmin"
+    option gmin=1e-10
+    op
+    option gmin=1e-12
+  end
   let d1 = v(x2.inp) - v(x2.inn)
   echo "weight $t $d0 $&d1 $c3v"
 end

@@ -16,7 +16,7 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - A PMOS second stage on a ground-referenced first stage gives PSRR of about A1·β, 22 to 31 dB, and runs VBG to the rail at fast_hot.
      - blocks psrr_1k and function
      - NMOS common-source second stage with a PMOS current-source load on IBP.
-     - psrr bench and the loop bench's Vds − Vdsat table. DR1_RESULT
+     - psrr bench and the loop bench's Vds − Vdsat table. PSRR at 1 kHz is 71.9 dB at tt, 72.1 dB at slow_cold and 89.0 dB at fast_hot (psrr bench, signoff sim at each corner). The smallest Vds − Vdsat of any amplifier device is 173 mV at tt, 103 mV at slow_cold and 60 mV at fast_hot (loop bench).
    * - DR-2
      - Calibration nulls D2 = D1, but run mode needs D2 at the second-stage gate; the residual (VG2 − VD1)/A1 was 1.3 to 4 mV.
      - blocks offset_after_cal
@@ -46,7 +46,7 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - A wrong-sign offset leaves the loop a stable low state, and a loop start that fires once leaves the part there.
      - blocks core_startup on real parts
      - loop_start injects while VBG is below a replica VBE plus about 0.2 V and re-arms below it.
-     - startup bench with the DAC at codes 0 and 63, ramps of 1 us and 1 ms. DR7_RESULT
+     - startup bench with the DAC at codes 0 and 63, ramps of 1 us and 1 ms. Both ramps and both codes start at tt and fast_hot. At slow_cold the 1 ms ramp with code 63 stays in the low state (VREF 0.002 V, startup bench, signoff sim), because the injector cannot beat the second stage, which the low state turns fully on. core_startup is listed in signoff/pending.
    * - DR-8
      - The whole-circuit transients were estimated at 50 minutes of CI on 8 cores.
      - blocks the CI aim of 30 minutes
@@ -56,7 +56,7 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - The noise budget used a gain of 8 and left out temperature and the mirror load.
      - uses most of the noise margin
      - Budget at 125 °C with the mirror load, pair near 150 um² a side, filter near 10 us. The 4:1 collector split lowers the gain to VREF to 5.9.
-     - noise bench, vn_uvrms and the gain from INP to VREF. DR9_RESULT
+     - noise bench, vn_uvrms and the gain from INP to VREF. 92.1 uVrms at tt, 102.1 uVrms at slow_cold and 97.7 uVrms at fast_hot, with a gain from INP to VREF of 5.94, 5.93 and 5.93 (noise bench, signoff sim at each corner), against the 120 uVrms limit.
    * - DR-10
      - A clock stopped in hold leaves VBG on the held gate (minor).
      - minor
@@ -71,7 +71,7 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - The tail has about 0.13 V at slow_cold 1.62 V.
      - minor
      - Target of Vds − Vdsat at least 50 mV for every amplifier device; the tail may sit in weak inversion.
-     - loop bench's Vds − Vdsat table at slow_cold and fast_hot. DR12_RESULT
+     - loop bench's Vds − Vdsat table at slow_cold and fast_hot. The smallest margin is 103 mV at slow_cold and 60 mV at fast_hot (loop bench, signoff sim), above the 50 mV target.
 
 .. list-table:: Cases of the second review
    :header-rows: 1

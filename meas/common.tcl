@@ -39,33 +39,31 @@ proc window_mean {times values from to} {
     return [expr {$sum / $weight}]
 }
 
-# First time a vector rises through a level, or -1
-proc first_rise {times values level} {
+# Times at which a vector rises through a level
+proc rise_times {times values level} {
+    set found {}
     for {set index 1} {$index < [llength $values]} {incr index} {
         set v0 [lindex $values $index-1]
         set v1 [lindex $values $index]
         if {$v0 < $level && $v1 >= $level} {
             set t0 [lindex $times $index-1]
             set t1 [lindex $times $index]
-            return [expr {$t0 + ($t1 - $t0) * ($level - $v0) / ($v1 - $v0)}]
+            lappend found [expr {$t0 + ($t1 - $t0) * ($level - $v0) / ($v1 - $v0)}]
         }
     }
-    return -1
+    return $found
+}
+
+# First time a vector rises through a level, or -1
+proc first_rise {times values level} {
+    set found [rise_times $times $values $level]
+    return [expr {[llength $found] ? [lindex $found 0] : -1}]
 }
 
 # Last time a vector rises through a level, or -1
 proc last_rise {times values level} {
-    set found -1
-    for {set index 1} {$index < [llength $values]} {incr index} {
-        set v0 [lindex $values $index-1]
-        set v1 [lindex $values $index]
-        if {$v0 < $level && $v1 >= $level} {
-            set t0 [lindex $times $index-1]
-            set t1 [lindex $times $index]
-            set found [expr {$t0 + ($t1 - $t0) * ($level - $v0) / ($v1 - $v0)}]
-        }
-    }
-    return $found
+    set found [rise_times $times $values $level]
+    return [expr {[llength $found] ? [lindex $found end] : -1}]
 }
 
 # Read the held code from the DAC lines at a time
