@@ -36,7 +36,7 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - With 63 units a side, corrections are odd multiples of the unit and one step is two units, so up to one LSB is left.
      - blocks offset_after_cal
      - A half-size unit steered by HALF, added to cal_dac and cal_seq (see S-1 for the rule).
-     - seq_bench (pending) and the cal bench at fast_hot (offset_after_cal, pending).
+     - seq_bench checks the final code and half from both ends and from twelve other required corrections (failures = 0, ends_converged = 2, signoff sim at tt), and the cal bench at fast_hot runs its 20 draws in CI.
    * - DR-6
      - With EN the only reset, a supply ramp with EN high calibrates a dead amplifier near 1.1 V.
      - blocks calibration at every power-up
@@ -61,7 +61,7 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - A clock stopped in hold leaves VBG on the held gate (minor).
      - minor
      - None in hardware. CLK must run from EN until RDY, which the README states.
-     - seq_bench stops the clock in hold (pending with seq_bench).
+     - seq_bench stops the clock in hold and checks that RDY stays low (passed, signoff sim at tt).
    * - DR-11
      - An NMOS-input StrongARM cannot sense D1 and D2 near 0.35 V at fast_hot.
      - would block calibration at fast_hot
@@ -84,7 +84,7 @@ The plan was reviewed before design work by reviewers who had no part in it and 
    * - S-1
      - Setting HALF from the last decision leaves up to one LSB, because after keep-or-clear the remainder always lies between 0 and 1 LSB above the code.
      - fixed
-     - cal_seq keeps HALF at 0 through the search and always sets it after the sixth decision. The Icarus check that the final DAC value lies within half an LSB of the required correction belongs to seq_bench, which is pending.
+     - cal_seq keeps HALF at 0 through the search and always sets it after the sixth decision. seq_bench checks that the final DAC value lies within half an LSB of the required correction for fourteen required codes, among them 0, 63 and 42.75 (worst case exactly 0.5 LSB), and passed (signoff sim at tt).
    * - S-2
      - Drift, PSRR and noise are judged near mid-scale, where DAC weight errors cancel; a 12 mV correction with a ±2% weight drift adds 26 ppm/°C.
      - still open
