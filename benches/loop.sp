@@ -40,7 +40,7 @@ Cbias_ok bias_ok 0 10f
 * maycalref_analog laid out at the top, with the loop broken at VBG
 Xen_inv en 0 0 vdd vdd en_b sky130_fd_sc_hd__inv_1
 Xbias en en_b ibp ibn idac bias_ok vdd 0 bias
-Xstart en vbg ibn vdd 0 loop_start
+Xstart en vbg g2 ibn vdd 0 loop_start
 Xcore vbg e1 y vout_raw 0 core
 Xmux e1 y inp inn cal cal_b 0 cal_mux
 Xamp inp inn vbg_amp d1 d2 g2 ibp hold hold_b vdd 0 amp

@@ -40,7 +40,7 @@ Cbias_ok bias_ok 0 10f
 * maycalref_analog laid out at the top, core included, so the added noise reaches the core nets
 Xen_inv en 0 0 vdd vdd en_b sky130_fd_sc_hd__inv_1
 Xbias en en_b ibp ibn idac bias_ok vdd 0 bias
-Xstart en vbg ibn vdd 0 loop_start
+Xstart en vbg g2 ibn vdd 0 loop_start
 Xcore_pnp e1 e8 0 core_pnp
 Xcore_res vbg e1 y e8 vout_raw 0 core_res
 Cw_core_vbg vbg 0 5f

@@ -7,7 +7,7 @@ Xen_inv EN VSS VSS VDD VDD EN_B sky130_fd_sc_hd__inv_1
 
 * bias, loop start and core
 Xbias EN EN_B IBP IBN IDAC BIAS_OK VDD VSS bias
-Xstart EN VBG IBN VDD VSS loop_start
+Xstart EN VBG G2 IBN VDD VSS loop_start
 Xcore VBG E1 Y VOUT_RAW VSS core
 
 * amplifier with its calibration parts

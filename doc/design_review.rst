@@ -45,8 +45,8 @@ The plan was reviewed before design work by reviewers who had no part in it and 
    * - DR-7
      - A wrong-sign offset leaves the loop a stable low state, and a loop start that fires once leaves the part there.
      - blocks core_startup on real parts
-     - loop_start injects while VBG is below a replica VBE plus about 0.2 V and re-arms below it.
-     - startup bench with the DAC at codes 0 and 63, ramps of 1 us and 1 ms. Both ramps and both codes start at tt and fast_hot. At slow_cold the 1 ms ramp with code 63 stays in the low state (VREF 0.002 V, startup bench, signoff sim), because the injector cannot beat the second stage, which the low state turns fully on. core_startup is listed in signoff/pending.
+     - loop_start injects while VBG is below a replica VBE plus about 0.2 V, re-arms below it, and pulls G2 down while it injects (a change of the plan, reviewed as R-1 below).
+     - startup bench with the DAC at codes 0 and 63, ramps of 1 us and 1 ms. At first the 1 ms ramp with code 63 stayed in the low state at slow_cold (VREF 0.002 V, startup bench), because the low state turns the second stage fully on and the injector into VBG cannot beat it. loop_start now also pulls G2 down while it injects; every ramp and code then starts at the three corners, VREF 0.911 to 1.073 V (startup bench, signoff sim at each corner).
    * - DR-8
      - The whole-circuit transients were estimated at 50 minutes of CI on 8 cores.
      - blocks the CI aim of 30 minutes

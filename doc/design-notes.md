@@ -27,6 +27,13 @@ ngspice drops the res_xhigh_po body's temperature coefficient, and `alterparam` 
 
 Note that the kit's continuous model file writes the body's coefficient as tc1 = −1.47e-3 − 5e-7 × rs, which is −2.47e-3 at the nominal sheet resistance, while its reference model file gives −1.47e-3. The benches use −1.47e-3, as the design review settled. With −2.47e-3 the drift at tt read 23.6 ppm/°C against 19.4 ppm/°C in the core's own test with a scaled bias stand-in.
 
+## Ports changed from the plan
+
+| block | plan's ports | ports now | reason |
+|---|---|---|---|
+| loop_start | EN VBG IBN VDD VSS | EN VBG G2 IBN VDD VSS | It must also pull the second-stage gate down while it injects (see the start-up failure below). |
+| maycalref | rst_n of cal_seq is EN and BIAS_OK | an and2 cell of the kit forms rst_n in the top level | The sequencer keeps the plan's single reset port. |
+
 ## Design failures
 
 | block | failure | cause | fix |
@@ -46,5 +53,7 @@ Note that the kit's continuous model file writes the body's coefficient as tc1 =
 | cal_seq | the reset release raced the gated clock | the synchroniser ran on the ungated clock | the synchroniser runs on the gated clock |
 | cal_seq | the counter skipped or repeated states as transistors, and hold rose 15 us late | ngspice stepped 0.7 to 2 ns across a clock edge and flipped the kit's flip-flops in a single Newton solve, with no clock at their pins | the bench clock is a PWL with a point every 0.5 ns through each 5 ns edge (scripts/gen_clock.tcl), which caps the step there; a tighter trtol also worked but ran 2.6 times slower |
 | comp | decisions came out wrong and the lvt tail went to −1.7 V | trapezoidal ringing with the default reltol in the comparator's own bench | gear and tight tolerances in that bench |
+| loop_start | at slow_cold on a 1 ms ramp with the DAC at code 63 the core stayed in its low state (VREF 0.002 V, startup bench) | the wrong-sign offset turns the NMOS second stage fully on in the low state, and it sinks far more than the injector into VBG can source | loop_start also pulls G2 down through an nfet while it injects; the startup bench then reaches 0.925 to 1.07 V at the three corners, both ramps and both end codes |
 | benches | the drift bench could not restore the resistor coefficient through the kit's sheet parameter | see Core resistors | body_scale on core_res |
+| drift bench | one operating point of the temperature sweep (75 °C at tt) fell into a false state with VREF at −0.53 V | res_xhigh_po's expression body lets the solver find a false solution | the bench solves again from a raised gmin when VBG is below 1 V, and its script fails the run if any point stays false |
 | benches | .noise stopped with "Too many iterations without convergence" after alterparam and reset | the noise analysis's own operating point failed after the reset | an explicit op before .noise, and the input source given an AC value |
