@@ -16,7 +16,7 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - A PMOS second stage on a ground-referenced first stage gives PSRR of about A1·β, 22 to 31 dB, and runs VBG to the rail at fast_hot.
      - blocks psrr_1k and function
      - NMOS common-source second stage with a PMOS current-source load on IBP.
-     - psrr bench and the loop bench's Vds − Vdsat table. PSRR at 1 kHz is 71.9 dB at tt, 72.1 dB at slow_cold and 89.0 dB at fast_hot (psrr bench, signoff sim at each corner). The smallest Vds − Vdsat of any amplifier device is 173 mV at tt, 103 mV at slow_cold and 60 mV at fast_hot (loop bench).
+     - psrr bench and the loop bench's Vds − Vdsat table. PSRR at 1 kHz is 73.8 dB at tt, 72.1 dB at slow_cold and 89.0 dB at fast_hot (psrr bench, signoff sim at each corner). The smallest Vds − Vdsat of any amplifier device is 173 mV at tt, 103 mV at slow_cold and 60 mV at fast_hot (loop bench).
    * - DR-2
      - Calibration nulls D2 = D1, but run mode needs D2 at the second-stage gate; the residual (VG2 − VD1)/A1 was 1.3 to 4 mV.
      - blocks offset_after_cal
@@ -56,7 +56,7 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - The noise budget used a gain of 8 and left out temperature and the mirror load.
      - uses most of the noise margin
      - Budget at 125 °C with the mirror load, pair near 150 um² a side, filter near 10 us. The 4:1 collector split lowers the gain to VREF to 5.9.
-     - noise bench, vn_uvrms and the gain from INP to VREF. 92.1 uVrms at tt, 102.1 uVrms at slow_cold and 97.7 uVrms at fast_hot, with a gain from INP to VREF of 5.94, 5.93 and 5.93 (noise bench, signoff sim at each corner), against the 120 uVrms limit.
+     - noise bench, vn_uvrms and the gain from INP to VREF. 92.6 uVrms at tt, 102.1 uVrms at slow_cold and 97.7 uVrms at fast_hot, with a gain from INP to VREF of 5.94, 5.93 and 5.93 (noise bench, signoff sim at each corner), against the 120 uVrms limit.
    * - DR-10
      - A clock stopped in hold leaves VBG on the held gate (minor).
      - minor
@@ -97,3 +97,26 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - A reference stuck in its low state passes the function and offset rows, because E1 = Y with both PNPs off.
      - fixed
      - powerup prints calibrated = 0 and cal fails unless the final VREF lies between 0.9 and 1.1 V (meas/powerup.tcl, meas/cal.tcl).
+
+.. list-table:: Review of the change to loop_start (G2 pull-down)
+   :header-rows: 1
+   :widths: 6 34 10 50
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Resolution
+   * - R-1a
+     - The pull-down does not act exactly while the injector conducts: at slow_cold the injector is below 100 nA once KICK_B passes 0.54 V, but the inverter trips at 0.77 V, and at fast_hot the order is reversed. Both actions lift VBG, so no function fails.
+     - low
+     - Accepted. The design notes describe the pull-down as acting inside the injection window, and no bench assumes the two coincide.
+   * - R-1b
+     - The plan's port table and block diagram do not show G2 on loop_start.
+     - low
+     - The port change is recorded in the design notes (Ports changed from the plan) and in the README's block diagram.
+   * - R-1c
+     - The off pull-down leaks 10 to 11 pA into the held G2 at fast_hot, which moves VBG by I·t/Cc, about 0.15 mV over 30 us with the 2 pF Cc.
+     - low
+     - Accepted within the 1 mV hold-droop target. Moving the pull-down to the D2 side of the hold switch would remove it and is kept as the fix if extraction adds droop.
+
+The reviewer found harmless, with device-level operating points of its own: firing during hold (the held VBG stays 50 to 100 mV above the threshold), re-arming and chatter near the threshold (offsets under about 20 mV, the DAC's range, cannot hold VBG there), supply steps in run mode, the power-up from EN and the 100 us ramp, the DAC at either end, and phase margin, noise and supply current in run mode. It did not run the project's netlists or mismatch draws of loop_start.

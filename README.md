@@ -17,7 +17,7 @@ maycalref is a 1.0 V bandgap voltage reference IP on SKY130 for the ADC and cloc
       │      core (R2a, R2b, R3, Q1 x1, Q8 x8) ◄── VBG ◄── amp
       │                       │
       │      divider Ra/Rb ── VOUT_RAW ── out_filter ── VREF ── 10 pF
-  loop_start ──► VBG
+  loop_start ──► VBG, G2 (kicks the core out of its low state)
 ```
 
 ## Pins
