@@ -18,6 +18,7 @@
 .include build/cal_seq/cal_seq.spice
 
 * code that the sweep holds with alterparam
+.param cal_supply=1
 .param code5_v=0 code4_v=0 code3_v=0 code2_v=0 code1_v=0 code0_v=0 half_v=0
 
 * one res_xhigh_po unit at 1 uA, body scaled like the core's, to show the coefficient in use
@@ -26,7 +27,7 @@ Iprobe 0 probe 1u
 XRprobe probe 0 0 sky130_fd_pr__res_xhigh_po_0p35 l={0.0592+3.2108*probe_scale}
 
 * calibrating copy: supply, enable at 5 us, 1 MHz clock through 50 ohm
-Vdd vdd 0 {vdd}
+Vdd vdd 0 {vdd*cal_supply}
 Ven en_src 0 pulse(0 {vdd} 5u 5n 5n 1 2)
 Ren en_src en 50
 .include benches/clock.inc
@@ -89,7 +90,9 @@ set c3v = "$&c3"
 let c3flip = vecmax(v(vdd)) - c3
 set c3flip = "$&c3flip"
 
-* hold the code on the second copy (the calibrating copy sits with EN low at each operating point)
+* hold the code on the second copy
+* Take the calibrating copy's supply away for the sweeps. Unpowered, its nodes have a clear operating point,
+* while with EN low they float and can send Newton's first steps out of range.
 alterparam code5_v = $&c5
 alterparam code4_v = $&c4
 alterparam code3_v = $&c3
@@ -97,6 +100,7 @@ alterparam code2_v = $&c2
 alterparam code1_v = $&c1
 alterparam code0_v = $&c0
 alterparam half_v = $&ch
+alterparam cal_supply = 0
 
 * sweep as ngspice reads the kit
 alterparam core_res body_scale = 1
