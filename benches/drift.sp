@@ -114,7 +114,10 @@ foreach t -40 -35 -30 -25 -20 -15 -10 -5 0 5 10 15 20 25 27 30 35 40 45 50 55 60
   option temp=$t
   op
   let vbg = v(x2.vbg)
-  if vbg < 1.0
+  let low = vbg lt 1.0
+  let high = vbg gt 1.4
+  let vbg_bad = low + high
+  if vbg_bad > 0
     echo "retry $t: the operating point fell into a false state, solving again from a raised gmin"
     option gmin=1e-10
     op
@@ -139,7 +142,10 @@ foreach t -40 -35 -30 -25 -20 -15 -10 -5 0 5 10 15 20 25 27 30 35 40 45 50 55 60
   option temp=$t
   op
   let vbg = v(x2.vbg)
-  if vbg < 1.0
+  let low = vbg lt 1.0
+  let high = vbg gt 1.4
+  let vbg_bad = low + high
+  if vbg_bad > 0
     echo "retry $t: the operating point fell into a false state, solving again from a raised gmin"
     option gmin=1e-10
     op
@@ -165,7 +171,10 @@ foreach t -40 27 125
   option temp=$t
   op
   let vbg = v(x2.vbg)
-  if vbg < 1.0
+  let low = vbg lt 1.0
+  let high = vbg gt 1.4
+  let vbg_bad = low + high
+  if vbg_bad > 0
     echo "retry $t: the operating point fell into a false state, solving again from a raised gmin"
     option gmin=1e-10
     op
@@ -179,7 +188,10 @@ foreach t -40 27 125
   option temp=$t
   op
   let vbg = v(x2.vbg)
-  if vbg < 1.0
+  let low = vbg lt 1.0
+  let high = vbg gt 1.4
+  let vbg_bad = low + high
+  if vbg_bad > 0
     echo "retry $t: the operating point fell into a false state, solving again from a raised gmin"
     option gmin=1e-10
     op

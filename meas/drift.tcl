@@ -24,8 +24,8 @@ foreach line $lines {
                 error "drift: unparsed line: $line"
             }
             lassign $words sweep temp vref unit vbg dvin
-            if {$vbg < 1.0 || $vref < 0.8} {
-                error "drift: the core is in its low state at $temp C ($sweep): VBG $vbg V"
+            if {$vbg < 1.0 || $vbg > 1.4 || $vref < 0.8 || $vref > 1.2} {
+                error "drift: false operating point at $temp C ($sweep): VBG $vbg V, VREF $vref V"
             }
             lappend temps($sweep) $temp
             lappend vrefs($sweep) $vref

@@ -51,7 +51,7 @@ Note that the kit's continuous model file writes the body's coefficient as tc1 =
 | cal_seq | Yosys left the outputs undriven | the Liberty cells' pins had no direction | read_liberty -lib before synthesis |
 | cal_seq | the clock gate became a plain latch | the front end turned the reset-with-latch gate into a latch | the gate is a falling-edge stop flop and an AND gate |
 | cal_seq | the reset release raced the gated clock | the synchroniser ran on the ungated clock | the synchroniser runs on the gated clock |
-| cal_seq | the counter skipped or repeated states as transistors, and hold rose 15 us late | ngspice stepped 0.7 to 2 ns across a clock edge and flipped the kit's flip-flops in a single Newton solve, with no clock at their pins | the bench clock is a PWL with a point every 0.5 ns through each 5 ns edge (scripts/gen_clock.tcl), which caps the step there; a tighter trtol also worked but ran 2.6 times slower |
+| cal_seq | the counter skipped or repeated states as transistors, and hold rose 15 us late | ngspice stepped 0.7 to 2 ns across a clock edge and flipped the kit's flip-flops in a single Newton solve, with no clock at their pins | open: the bench clock is a PWL with points every 0.5 ns around mid-swing (scripts/gen_clock.tcl), which caps the step where the cells switch and fixed the sequencer alone (45 us, tt), but in the whole-circuit power-up at tt case 1 still ran its sequence twice. trtol=1 with chgtol=1e-16 or a 0.2 ns maximum step also fixed the sequencer alone, at 2.6 times the CPU time; cshunt=1 fF did not |
 | comp | decisions came out wrong and the lvt tail went to −1.7 V | trapezoidal ringing with the default reltol in the comparator's own bench | gear and tight tolerances in that bench |
 | loop_start | at slow_cold on a 1 ms ramp with the DAC at code 63 the core stayed in its low state (VREF 0.002 V, startup bench) | the wrong-sign offset turns the NMOS second stage fully on in the low state, and it sinks far more than the injector into VBG can source | loop_start also pulls G2 down through an nfet while it injects; the startup bench then reaches 0.925 to 1.07 V at the three corners, both ramps and both end codes |
 | benches | the drift bench could not restore the resistor coefficient through the kit's sheet parameter | see Core resistors | body_scale on core_res |
