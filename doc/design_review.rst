@@ -21,17 +21,17 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - Calibration nulls D2 = D1, but run mode needs D2 at the second-stage gate; the residual (VG2 − VD1)/A1 was 1.3 to 4 mV.
      - blocks offset_after_cal
      - The second stage runs at the mirror diode's current density, so G2 tracks D1. A1 reaches only 42.6 dB at tt (amplifier block deck), below the 46 dB aim, and G2 − D1 grows to −21 mV at fast_hot in the amplifier's own deck, so the plan's fallback (the comparator's INN on the held G2) is the next step.
-     - cal bench without mismatch. DR2_RESULT
+     - cal bench without mismatch. Without mismatch the offset after calibration is 0.097 mV at tt, 0.106 mV at slow_cold and 0.071 mV at fast_hot, which includes the quantisation (cal bench, signoff sim with --samples 0). G2 − D1 at the operating point is 0.52 mV at tt, 1.48 mV at slow_cold and −1.89 mV at fast_hot (loop bench).
    * - DR-3
      - A DAC unit current mirrored from the tail makes the input-referred weight PTAT, 0.78 to 1.33 of its 27 °C value.
      - blocks drift on mismatched parts
      - gm1 from the weak-inversion beta multiplier and IDAC as a VBE over res_high_po plus the PTAT current. The lvt pair runs nearer moderate inversion than planned (gm/I about 18 /V), and the weight's flatness misses ±2% at fast_hot in the bias block's deck (+4.7% at 125 °C with the amplifier's pair).
-     - drift bench, DAC weight at −40, 27 and 125 °C. DR3_RESULT
+     - drift bench, DAC weight at −40, 27 and 125 °C. The LSB at the input is 388, 379 and 403 uV at −40, 27 and 125 °C at tt, +6.4% over 27 °C, and +7.0% at slow_cold (drift bench, signoff sim). This misses the ±2% target and is listed in signoff/pending.
    * - DR-4
      - The resistor coefficient was read from an unused model line, which shifts the core by about 21 ppm/°C.
      - loses most of the drift margin
      - The drift bench shows what ngspice applies with a one-resistor probe and restores only the body's missing coefficient. The kit's sheet parameter cannot be altered in ngspice, so the core resistor cell's body_scale is stepped instead.
-     - tests/meas.test expects 1.107 at −40 °C and 0.880 at 125 °C, and 0.780 fails: passed in make check. The drift bench checks its restored probe against the same procedure. DR4_RESULT
+     - tests/meas.test expects 1.107 at −40 °C and 0.880 at 125 °C, and 0.780 fails: passed in make check. The drift bench checks its restored probe against the same procedure. The restored probe read 1.1057 at −40 °C and 0.8795 at 125 °C of its 25 °C value, against 0.9997 and 0.9984 as ngspice reads the kit (drift bench at tt).
    * - DR-5
      - With 63 units a side, corrections are odd multiples of the unit and one step is two units, so up to one LSB is left.
      - blocks offset_after_cal
@@ -41,7 +41,7 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - With EN the only reset, a supply ramp with EN high calibrates a dead amplifier near 1.1 V.
      - blocks calibration at every power-up
      - BIAS_OK from the bias block; the sequencer's reset is EN and BIAS_OK, released through two flops. BIAS_OK rises at 1.454 V at tt, 1.486 V at slow_cold and 1.370 V at fast_hot in the bias block's deck.
-     - powerup case 2 (100 us ramp, EN tied high). DR6_RESULT
+     - powerup case 2 (100 us ramp, EN tied high). At tt case 2 calibrated: BIAS_OK rose at 81.2 us, RDY at 206.5 us, code 31 with HALF, offset 0.097 mV (powerup bench, signoff sim at tt).
    * - DR-7
      - A wrong-sign offset leaves the loop a stable low state, and a loop start that fires once leaves the part there.
      - blocks core_startup on real parts
@@ -51,7 +51,7 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - The whole-circuit transients were estimated at 50 minutes of CI on 8 cores.
      - blocks the CI aim of 30 minutes
      - The cal bench stops about 10 us after release, the startup bench runs without a clock, the top-level ramp is 100 us, and the transients use KLU.
-     - CPU times of the CI run. DR8_RESULT
+     - CPU times of the CI run. One cal draw took 6 to 10.5 minutes with 8 runs sharing the 8 cores, 148 CPU-minutes for 16 draws at tt, and the two-case power-up took 60 minutes at tt while sharing the cores (signoff sim, before the clock was thinned around mid-swing). CI therefore exceeds the 30-minute aim, which is listed in signoff/pending. The CI run prints each bench's time.
    * - DR-9
      - The noise budget used a gain of 8 and left out temperature and the mirror load.
      - uses most of the noise margin

@@ -39,7 +39,22 @@ When EN rises, the bias block starts and asserts BIAS_OK once its current is nea
 
 Every figure below is from the schematic in ngspice 45 with the kit's models (no layout exists yet). The run that made each figure is named in the last column.
 
-RESULTS_TABLE
+| row | limit | tt | slow_cold | fast_hot | run |
+|---|---|---|---|---|---|
+| function (calibrated) | 1 | case 2 calibrated (code 31, VREF 1.0005 V, offset 0.097 mV); case 1 ran its sequence twice, RDY at 226.5 us | not run to the end | not run to the end | powerup bench, signoff sim |
+| enable to settled | 200 us | not measured (case 1 voided) | not measured | not measured | powerup bench |
+| supply current | 60 uA | not measured (case 1 voided) | | | powerup bench |
+| offset after calibration | 0.4 mV | 0.097 mV without mismatch, worst 0.134 mV over 16 of 20 draws | 0.106 mV without mismatch | 0.071 mV without mismatch | cal bench, signoff sim |
+| drift, coefficient restored | 60 ppm/°C | 18.5 (40.2 as ngspice reads the kit) | 19.3 (41.5 as read), first revision of the bench | run voided by an out-of-range error | drift bench, signoff sim |
+| noise, 10 Hz to 1 MHz | 120 uVrms | 92.6 | 102.1 | 97.7 | noise bench, signoff sim |
+| PSRR at 1 kHz | 45 dB | 73.8 | 72.1 | 89.0 | psrr bench, signoff sim |
+| phase margin | 55° | 70.6 | 69.9 | 69.6 | loop bench, signoff sim |
+| bias and core start-up | 1 | 1 and 1 | 1 and 1 | 1 and 1 | startup bench, signoff sim |
+| sequencer bench | 0 failures, 2 ends | 0 failures, 2 ends, 0 unknowns | | | seq_bench, Icarus |
+
+Other figures: the DAC's LSB is 0.379 mV at the input at 27 °C and moves +6.4% by 125 °C at tt (drift bench), the gain from the amplifier's input to VREF is 5.9 (noise bench), and the smallest Vds − Vdsat of any amplifier device is 60 mV at fast_hot (loop bench).
+
+The sequencer is simulated as the kit's transistors. In the whole-circuit transient, ngspice can flip the kit's flip-flops in a single Newton step, which corrupts the sequence. The bench clock's dense points around mid-swing fix the sequencer run alone but not yet every whole-circuit run, so the function, settling, supply-current and offset rows stay open.
 
 The rows not met yet, and the parts not built yet, are listed in signoff/pending, which CI prints.
 
