@@ -26,7 +26,7 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - A DAC unit current mirrored from the tail makes the input-referred weight PTAT, 0.78 to 1.33 of its 27 °C value.
      - blocks drift on mismatched parts
      - gm1 from the weak-inversion beta multiplier and IDAC as a VBE over res_high_po plus the PTAT current. The lvt pair runs nearer moderate inversion than planned (gm/I about 18 /V), and the weight's flatness misses ±2% at fast_hot in the bias block's deck (+4.7% at 125 °C with the amplifier's pair).
-     - drift bench, DAC weight at −40, 27 and 125 °C. The LSB at the input is 388, 379 and 403 uV at −40, 27 and 125 °C at tt, +6.4% over 27 °C, and +7.0% at slow_cold (drift bench, signoff sim). This misses the ±2% target and is listed in signoff/pending.
+     - drift bench, DAC weight at −40, 27 and 125 °C. Drift with the coefficient restored is 18.45, 19.23 and 18.71 ppm/°C at tt, slow_cold and fast_hot (CI run). The LSB at the input is 388, 379 and 403 uV at −40, 27 and 125 °C at tt, +6.4% over 27 °C, and +7.0% at slow_cold (drift bench, signoff sim). This misses the ±2% target and is listed in signoff/pending.
    * - DR-4
      - The resistor coefficient was read from an unused model line, which shifts the core by about 21 ppm/°C.
      - loses most of the drift margin
@@ -41,7 +41,7 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - With EN the only reset, a supply ramp with EN high calibrates a dead amplifier near 1.1 V.
      - blocks calibration at every power-up
      - BIAS_OK from the bias block; the sequencer's reset is EN and BIAS_OK, released through two flops. BIAS_OK rises at 1.454 V at tt, 1.486 V at slow_cold and 1.370 V at fast_hot in the bias block's deck.
-     - powerup case 2 (100 us ramp, EN tied high). At tt case 2 calibrated: BIAS_OK rose at 81.2 us, RDY at 206.5 us, code 31 with HALF, offset 0.097 mV (powerup bench, signoff sim at tt).
+     - powerup case 2 (100 us ramp, EN tied high). Case 2 calibrated at tt in one run (BIAS_OK at 81.2 us, RDY at 206.5 us, code 31 with HALF, offset 0.097 mV, signoff sim) and at slow_cold in the CI run (RDY at 213.5 us, offset 0.106 mV). In the CI run at tt it reached RDY at 212.5 us but ended in a false solution with VREF at −1100 V.
    * - DR-7
      - A wrong-sign offset leaves the loop a stable low state, and a loop start that fires once leaves the part there.
      - blocks core_startup on real parts

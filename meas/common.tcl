@@ -20,17 +20,24 @@ proc bench_vdd {} {
     return $::env(SIGNOFF_VDD)
 }
 
-# Mean of a vector over a time window
+# Mean of a vector over a time window, trapezoidal, in one pass
 proc window_mean {times values from to} {
     set sum 0.0
     set weight 0.0
     for {set index 1} {$index < [llength $times]} {incr index} {
-        set t0 [expr {max([lindex $times $index-1], $from)}]
-        set t1 [expr {min([lindex $times $index], $to)}]
+        set ta [lindex $times $index-1]
+        set tb [lindex $times $index]
+        set t0 [expr {max($ta, $from)}]
+        set t1 [expr {min($tb, $to)}]
         if {$t1 <= $t0} {
             continue
         }
-        set sum [expr {$sum + 0.5 * ([meas::value_at $times $values $t0] + [meas::value_at $times $values $t1]) * ($t1 - $t0)}]
+        set va [lindex $values $index-1]
+        set vb [lindex $values $index]
+        set slope [expr {$tb > $ta ? ($vb - $va) / ($tb - $ta) : 0.0}]
+        set v0 [expr {$va + $slope * ($t0 - $ta)}]
+        set v1 [expr {$va + $slope * ($t1 - $ta)}]
+        set sum [expr {$sum + 0.5 * ($v0 + $v1) * ($t1 - $t0)}]
         set weight [expr {$weight + $t1 - $t0}]
     }
     if {$weight <= 0} {

@@ -41,20 +41,19 @@ Every figure below is from the schematic in ngspice 45 with the kit's models (no
 
 | row | limit | tt | slow_cold | fast_hot | run |
 |---|---|---|---|---|---|
-| function (calibrated) | 1 | case 2 calibrated (code 31, VREF 1.0005 V, offset 0.097 mV); case 1 ran its sequence twice, RDY at 226.5 us | not run to the end | not run to the end | powerup bench, signoff sim |
-| enable to settled | 200 us | not measured (case 1 voided) | not measured | not measured | powerup bench |
-| supply current | 60 uA | not measured (case 1 voided) | | | powerup bench |
-| offset after calibration | 0.4 mV | 0.097 mV without mismatch, worst 0.134 mV over 16 of 20 draws | 0.106 mV without mismatch | 0.071 mV without mismatch | cal bench, signoff sim |
-| drift, coefficient restored | 60 ppm/°C | 18.5 (40.2 as ngspice reads the kit) | 19.3 (41.5 as read), first revision of the bench | run voided by an out-of-range error | drift bench, signoff sim |
+| function (calibrated) | 1 | 0: case 1 calibrated (code 31, offset 0.097 mV, RDY at 131.5 us), case 2 ended with VREF at −1100 V, a false transient solution | 1: both cases calibrated (code 31, offset 0.106 mV) | not finished | powerup bench, CI run |
+| offset after calibration | 0.4 mV | 0.02 to 0.78 mV over 18 draws, one at 5.2 mV | not finished | not finished | cal bench, CI run |
+| offset without mismatch | | 0.097 mV | 0.106 mV | 0.071 mV | cal bench, signoff sim --samples 0 |
+| drift, coefficient restored | 60 ppm/°C | 18.45 (40.16 as ngspice reads the kit) | 19.23 (41.48) | 18.71 (39.04) | drift bench, CI run |
 | noise, 10 Hz to 1 MHz | 120 uVrms | 92.6 | 102.1 | 97.7 | noise bench, signoff sim |
 | PSRR at 1 kHz | 45 dB | 73.8 | 72.1 | 89.0 | psrr bench, signoff sim |
 | phase margin | 55° | 70.6 | 69.9 | 69.6 | loop bench, signoff sim |
 | bias and core start-up | 1 | 1 and 1 | 1 and 1 | 1 and 1 | startup bench, signoff sim |
-| sequencer bench | 0 failures, 2 ends | 0 failures, 2 ends, 0 unknowns | | | seq_bench, Icarus |
+| sequencer bench | 0 failures, 2 ends | 0 failures, 2 ends, 0 unknowns | | | seq_bench, Icarus, signoff sim |
 
-Other figures: the DAC's LSB is 0.379 mV at the input at 27 °C and moves +6.4% by 125 °C at tt (drift bench), the gain from the amplifier's input to VREF is 5.9 (noise bench), and the smallest Vds − Vdsat of any amplifier device is 60 mV at fast_hot (loop bench).
+Every figure is schematic. Other figures: the DAC's LSB is 0.379 mV at the input at 27 °C and moves +6.4% by 125 °C at tt (drift bench), the gain from the amplifier's input to VREF is 5.9 (noise bench), and the smallest Vds − Vdsat of any amplifier device is 60 mV at fast_hot (loop bench). The CI run named here was stopped by its own 80-minute limit before it finished, so settling, supply current and the fast_hot power-up have no figure from it yet.
 
-The sequencer is simulated as the kit's transistors. In the whole-circuit transient, ngspice can flip the kit's flip-flops in a single Newton step, which corrupts the sequence. The bench clock's dense points around mid-swing fix the sequencer run alone but not yet every whole-circuit run, so the function, settling, supply-current and offset rows stay open.
+The sequencer is simulated as the kit's transistors. In whole-circuit transients ngspice can flip the kit's flip-flops in a single Newton step, and res_xhigh_po can fall into false solutions, which corrupt a run. The bench clock's dense points around mid-swing fix the sequencer run alone but not yet every whole-circuit run.
 
 The rows not met yet, and the parts not built yet, are listed in signoff/pending, which CI prints.
 

@@ -57,3 +57,7 @@ Note that the kit's continuous model file writes the body's coefficient as tc1 =
 | benches | the drift bench could not restore the resistor coefficient through the kit's sheet parameter | see Core resistors | body_scale on core_res |
 | drift bench | one operating point of the temperature sweep (75 °C at tt) fell into a false state with VREF at −0.53 V | res_xhigh_po's expression body lets the solver find a false solution | the bench solves again from a raised gmin when VBG is below 1 V, and its script fails the run if any point stays false |
 | benches | .noise stopped with "Too many iterations without convergence" after alterparam and reset | the noise analysis's own operating point failed after the reset | an explicit op before .noise, and the input source given an AC value |
+| powerup | in the CI run at tt, case 2 reached RDY at 212.5 us and then VREF went to −1100 V | a false solution of the whole-circuit transient, of the kind res_xhigh_po gives in operating points | open |
+| cal | in the CI run at tt, 5 of 18 draws read 0.46 to 0.78 mV and one 5.2 mV after calibration | not yet traced; a search corrupted by flipped flip-flops and the comparator's mismatch (about 10 mV rms in its own deck) over A1 are the candidates | open |
+| meas | the power-up script ran for minutes on a 230 us raw file | window_mean interpolated each sample by a scan from the start | window_mean interpolates inside each segment, in one pass |
+
