@@ -41,7 +41,9 @@ Every figure below is from the schematic in ngspice 45 with the kit's models (no
 
 | row | limit | tt | slow_cold | fast_hot | run |
 |---|---|---|---|---|---|
-| function (calibrated) | 1 | 0: case 1 calibrated (code 31, offset 0.097 mV, RDY at 131.5 us), case 2 ended with VREF at −1100 V, a false transient solution | 1: both cases calibrated (code 31, offset 0.106 mV) | not finished | powerup bench, CI run |
+| function (calibrated) | 1 | 0: case 1 calibrated (code 31, offset 0.097 mV, RDY at 131.5 us), case 2 ended with VREF at −1100 V, a false transient solution | 1: both cases calibrated (code 31, offset 0.106 mV) | 0: case 1 calibrated (code 31, offset 0.071 mV), case 2 ended in a false solution | powerup bench, CI run |
+| enable to settled | 200 us | 126.5 us | 124.5 us | 133.5 us | powerup bench case 1, CI run |
+| supply current | 60 uA | 22.2 uA | (16.3 uA) | (33.1 uA) | powerup bench case 1, CI run |
 | offset after calibration | 0.4 mV | 0.02 to 0.78 mV over 18 draws, one at 5.2 mV | not finished | not finished | cal bench, CI run |
 | offset without mismatch | | 0.097 mV | 0.106 mV | 0.071 mV | cal bench, signoff sim --samples 0 |
 | drift, coefficient restored | 60 ppm/°C | 18.45 (40.16 as ngspice reads the kit) | 19.23 (41.48) | 18.71 (39.04) | drift bench, CI run |
@@ -51,7 +53,7 @@ Every figure below is from the schematic in ngspice 45 with the kit's models (no
 | bias and core start-up | 1 | 1 and 1 | 1 and 1 | 1 and 1 | startup bench, signoff sim |
 | sequencer bench | 0 failures, 2 ends | 0 failures, 2 ends, 0 unknowns | | | seq_bench, Icarus, signoff sim |
 
-Every figure is schematic. Other figures: the DAC's LSB is 0.379 mV at the input at 27 °C and moves +6.4% by 125 °C at tt (drift bench), the gain from the amplifier's input to VREF is 5.9 (noise bench), and the smallest Vds − Vdsat of any amplifier device is 60 mV at fast_hot (loop bench). The CI run named here was stopped by its own 80-minute limit before it finished, so settling, supply current and the fast_hot power-up have no figure from it yet.
+Every figure is schematic. Other figures: the DAC's LSB is 0.379 mV at the input at 27 °C and moves +6.4% by 125 °C at tt (drift bench), the gain from the amplifier's input to VREF is 5.9 (noise bench), and the smallest Vds − Vdsat of any amplifier device is 60 mV at fast_hot (loop bench). The CI run named here had not finished the cal draws at slow_cold and fast_hot when these figures were taken from its run folders.
 
 The sequencer is simulated as the kit's transistors. In whole-circuit transients ngspice can flip the kit's flip-flops in a single Newton step, and res_xhigh_po can fall into false solutions, which corrupt a run. The bench clock's dense points around mid-swing fix the sequencer run alone but not yet every whole-circuit run.
 
