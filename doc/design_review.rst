@@ -51,7 +51,7 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - The whole-circuit transients were estimated at 50 minutes of CI on 8 cores.
      - blocks the CI aim of 30 minutes
      - The cal bench stops about 10 us after release, the startup bench runs without a clock, the top-level ramp is 100 us, and the transients use KLU.
-     - CPU times of the CI run. One cal draw took 6 to 10.5 minutes with 8 runs sharing the 8 cores, 148 CPU-minutes for 16 draws at tt, and the two-case power-up took 60 minutes at tt while sharing the cores (signoff sim, before the clock was thinned around mid-swing). CI therefore exceeds the 30-minute aim, which is listed in signoff/pending. The CI run prints each bench's time.
+     - CPU times of the CI run. One cal draw took 6 to 10.5 minutes with 8 runs sharing the 8 cores, 148 CPU-minutes for 16 draws at tt, and the two-case power-up took 60 minutes at tt while sharing the cores (signoff sim, before the clock was thinned around mid-swing). In the CI run on a clean clone with 8 cores, 70 minutes in, the cal bench had used 335.5 CPU-minutes for 53 of its 60 draws (longest 7.5), the power-up 142.3 for its three corners (longest 51.8), the drift bench 44.4 (longest 14.9), and loop, noise and psrr under 1 together (scripts/bench_times.tcl on that run's folders). CI therefore exceeds the 30-minute aim, which is listed in signoff/pending.
    * - DR-9
      - The noise budget used a gain of 8 and left out temperature and the mirror load.
      - uses most of the noise margin
