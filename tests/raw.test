@@ -4,7 +4,10 @@ package require tcltest 2.5
 namespace import ::tcltest::*
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root meas raw.tcl]
-set cases [file join $root tests cases]
+set cases [file join $root build tests cases]
+
+# Write the raw-file cases before reading them
+exec [info nameofexecutable] [file join $root tests cases generate.tcl] $cases
 
 test raw-binary {a binary file reads back} -body {
     set plot [lindex [raw::read [file join $cases good_binary.raw]] 0]

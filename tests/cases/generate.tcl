@@ -3,7 +3,10 @@
 exec tclsh "$0" "$@"
 # Raw-file cases for the reader tests
 
-set here [file dirname [file normalize [info script]]]
+# Write into the folder given, by default build/tests/cases under the project
+set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+set here [expr {[llength $argv] ? [lindex $argv 0] : [file join $root build tests cases]}]
+file mkdir $here
 
 # Build a two-variable transient header
 proc header {title format points} {
@@ -40,4 +43,4 @@ close $channel
 set channel [open [file join $here garbled.raw] w]
 puts -nonewline $channel [string map {"\t0.75\n" "\t0.7x5\n"} $text]
 close $channel
-puts "wrote good_binary.raw, truncated.raw, good_ascii.raw, garbled.raw"
+puts "wrote good_binary.raw, truncated.raw, good_ascii.raw and garbled.raw in $here"
