@@ -10,8 +10,8 @@ set offset [lmap inp [raw::vector $plot v(x1.xanalog.inp)] inn [raw::vector $plo
 
 # Find the hold window
 set hold [raw::vector $plot v(x1.hold)]
-set t_hold [first_rise $times $hold [expr {$vdd / 2}]]
-set t_release [first_rise $times [lmap value $hold {expr {-$value}}] [expr {-$vdd / 2}]]
+set t_hold [meas::first_rise $times $hold [expr {$vdd / 2}]]
+set t_release [meas::first_rise $times [lmap value $hold {expr {-$value}}] [expr {-$vdd / 2}]]
 if {$t_hold < 0 || $t_release < $t_hold} {
     error "cal: the sequencer never held and released"
 }
@@ -20,11 +20,11 @@ if {$t_release > $end - 8e-6} {
 }
 
 # Offset of the settled loop before hold, and after release
-set before [expr {abs([window_mean $times $offset [expr {$t_hold - 2e-6}] [expr {$t_hold - 0.2e-6}]]) * 1e3}]
-set after [expr {abs([window_mean $times $offset [expr {$end - 2e-6}] $end]) * 1e3}]
+set before [expr {abs([meas::window_mean $times $offset [expr {$t_hold - 2e-6}] [expr {$t_hold - 0.2e-6}]]) * 1e3}]
+set after [expr {abs([meas::window_mean $times $offset [expr {$end - 2e-6}] $end]) * 1e3}]
 
 # Fail a reference outside its live window
-set vref [window_mean $times [raw::vector $plot v(vref)] [expr {$end - 2e-6}] $end]
+set vref [meas::window_mean $times [raw::vector $plot v(vref)] [expr {$end - 2e-6}] $end]
 lassign [read_code $plot x1 $end [expr {$vdd / 2}]] code half
 meas::figure vref_v $vref %.5f
 meas::figure code $code %d

@@ -20,59 +20,6 @@ proc bench_vdd {} {
     return $::env(SIGNOFF_VDD)
 }
 
-# Mean of a vector over a time window, trapezoidal, in one pass
-proc window_mean {times values from to} {
-    set sum 0.0
-    set weight 0.0
-    for {set index 1} {$index < [llength $times]} {incr index} {
-        set ta [lindex $times $index-1]
-        set tb [lindex $times $index]
-        set t0 [expr {max($ta, $from)}]
-        set t1 [expr {min($tb, $to)}]
-        if {$t1 <= $t0} {
-            continue
-        }
-        set va [lindex $values $index-1]
-        set vb [lindex $values $index]
-        set slope [expr {$tb > $ta ? ($vb - $va) / ($tb - $ta) : 0.0}]
-        set v0 [expr {$va + $slope * ($t0 - $ta)}]
-        set v1 [expr {$va + $slope * ($t1 - $ta)}]
-        set sum [expr {$sum + 0.5 * ($v0 + $v1) * ($t1 - $t0)}]
-        set weight [expr {$weight + $t1 - $t0}]
-    }
-    if {$weight <= 0} {
-        error "window_mean: no samples from $from to $to"
-    }
-    return [expr {$sum / $weight}]
-}
-
-# Times at which a vector rises through a level
-proc rise_times {times values level} {
-    set found {}
-    for {set index 1} {$index < [llength $values]} {incr index} {
-        set v0 [lindex $values $index-1]
-        set v1 [lindex $values $index]
-        if {$v0 < $level && $v1 >= $level} {
-            set t0 [lindex $times $index-1]
-            set t1 [lindex $times $index]
-            lappend found [expr {$t0 + ($t1 - $t0) * ($level - $v0) / ($v1 - $v0)}]
-        }
-    }
-    return $found
-}
-
-# First time a vector rises through a level, or -1
-proc first_rise {times values level} {
-    set found [rise_times $times $values $level]
-    return [expr {[llength $found] ? [lindex $found 0] : -1}]
-}
-
-# Last time a vector rises through a level, or -1
-proc last_rise {times values level} {
-    set found [rise_times $times $values $level]
-    return [expr {[llength $found] ? [lindex $found end] : -1}]
-}
-
 # Read the held code from the DAC lines at a time
 proc read_code {plot prefix at level} {
     set times [raw::vector $plot time]

@@ -66,13 +66,17 @@ proc meas::integrate_noise {freqs density low high} {
     }
     set power 0.0
     for {set index 1} {$index < [llength $freqs]} {incr index} {
-        set f0 [expr {max([lindex $freqs $index-1], $low)}]
-        set f1 [expr {min([lindex $freqs $index], $high)}]
+        set fa [lindex $freqs $index-1]
+        set fb [lindex $freqs $index]
+        set f0 [expr {max($fa, $low)}]
+        set f1 [expr {min($fb, $high)}]
         if {$f1 <= $f0} {
             continue
         }
-        set s0 [meas::value_at $freqs $density $f0]
-        set s1 [meas::value_at $freqs $density $f1]
+        set sa [lindex $density $index-1]
+        set slope [expr {$fb > $fa ? ([lindex $density $index] - $sa) / ($fb - $fa) : 0.0}]
+        set s0 [expr {$sa + $slope * ($f0 - $fa)}]
+        set s1 [expr {$sa + $slope * ($f1 - $fa)}]
         set power [expr {$power + 0.5 * ($s0 * $s0 + $s1 * $s1) * ($f1 - $f0)}]
     }
     return [expr {sqrt($power)}]
@@ -141,6 +145,60 @@ proc meas::check_xhigh {temp ratio} {
         error "check_xhigh: unit reads [format %.4f $ratio] of its 25 C value at $temp C, [format %.4f $expected] is due"
     }
     return $ratio
+}
+
+# Mean of a vector over a time window, trapezoidal, in one pass
+proc meas::window_mean {times values from to} {
+    meas::CheckPairs window_mean $times $values
+    set sum 0.0
+    set weight 0.0
+    for {set index 1} {$index < [llength $times]} {incr index} {
+        set ta [lindex $times $index-1]
+        set tb [lindex $times $index]
+        set t0 [expr {max($ta, $from)}]
+        set t1 [expr {min($tb, $to)}]
+        if {$t1 <= $t0} {
+            continue
+        }
+        set va [lindex $values $index-1]
+        set vb [lindex $values $index]
+        set slope [expr {$tb > $ta ? ($vb - $va) / ($tb - $ta) : 0.0}]
+        set v0 [expr {$va + $slope * ($t0 - $ta)}]
+        set v1 [expr {$va + $slope * ($t1 - $ta)}]
+        set sum [expr {$sum + 0.5 * ($v0 + $v1) * ($t1 - $t0)}]
+        set weight [expr {$weight + $t1 - $t0}]
+    }
+    if {$weight <= 0} {
+        error "window_mean: no samples from $from to $to"
+    }
+    return [expr {$sum / $weight}]
+}
+
+# Times at which a vector rises through a level
+proc meas::rise_times {times values level} {
+    set found {}
+    for {set index 1} {$index < [llength $values]} {incr index} {
+        set v0 [lindex $values $index-1]
+        set v1 [lindex $values $index]
+        if {$v0 < $level && $v1 >= $level} {
+            set t0 [lindex $times $index-1]
+            set t1 [lindex $times $index]
+            lappend found [expr {$t0 + ($t1 - $t0) * ($level - $v0) / ($v1 - $v0)}]
+        }
+    }
+    return $found
+}
+
+# First time a vector rises through a level, or -1
+proc meas::first_rise {times values level} {
+    set found [meas::rise_times $times $values $level]
+    return [expr {[llength $found] ? [lindex $found 0] : -1}]
+}
+
+# Last time a vector rises through a level, or -1
+proc meas::last_rise {times values level} {
+    set found [meas::rise_times $times $values $level]
+    return [expr {[llength $found] ? [lindex $found end] : -1}]
 }
 
 # Print a figure as signoff reads it

@@ -12,11 +12,11 @@ set calibrated 1
 foreach case {1 2} {
     set vref [raw::vector $plot v(vref$case)]
     set rdy [raw::vector $plot v(rdy$case)]
-    set final [window_mean $times $vref [expr {$end - 2e-6}] $end]
-    set offset [expr {abs([window_mean $times [raw::vector $plot v(x$case.xanalog.inp)] [expr {$end - 2e-6}] $end] \
-        - [window_mean $times [raw::vector $plot v(x$case.xanalog.inn)] [expr {$end - 2e-6}] $end]) * 1e3}]
+    set final [meas::window_mean $times $vref [expr {$end - 2e-6}] $end]
+    set offset [expr {abs([meas::window_mean $times [raw::vector $plot v(x$case.xanalog.inp)] [expr {$end - 2e-6}] $end] \
+        - [meas::window_mean $times [raw::vector $plot v(x$case.xanalog.inn)] [expr {$end - 2e-6}] $end]) * 1e3}]
     set rdy_end [expr {[lindex $rdy end] > $vdd / 2}]
-    set t_rdy [last_rise $times $rdy [expr {$vdd / 2}]]
+    set t_rdy [meas::last_rise $times $rdy [expr {$vdd / 2}]]
     if {[catch {meas::settle_time $times $vref 1e-3 $final} t_vref]} {
         set t_vref $end
     }
@@ -44,7 +44,7 @@ foreach case {1 2} {
 
 # Time from EN to calibrated and settled, case 1
 lassign $result(1) final code t_rdy t_vref
-set t_en [first_rise $times [raw::vector $plot v(en1)] [expr {$vdd / 2}]]
+set t_en [meas::first_rise $times [raw::vector $plot v(en1)] [expr {$vdd / 2}]]
 if {$t_en < 0 || $t_rdy < 0} {
     error "powerup: EN or RDY of case 1 never rose"
 }
@@ -54,7 +54,7 @@ set t_settle [expr {(max($t_rdy, $t_vref) - $t_en) * 1e6}]
 if {$t_rdy > $end - 20e-6} {
     error "powerup: RDY rose too late for the idle-current window"
 }
-set idd [expr {-[window_mean $times [raw::vector $plot i(vdd1)] [expr {$end - 20e-6}] $end] * 1e6}]
+set idd [expr {-[meas::window_mean $times [raw::vector $plot i(vdd1)] [expr {$end - 20e-6}] $end] * 1e6}]
 
 meas::figure calibrated $calibrated %d
 meas::figure t_settle_us $t_settle %.2f

@@ -11,10 +11,10 @@ set core_started 1
 
 # Judge each instance over the last 20 us
 foreach name {f0 f63 s0 s63} {
-    set ok [window_mean $times [raw::vector $plot v(ok_$name)] [expr {$end - 20e-6}] $end]
-    set ibn [window_mean $times [raw::vector $plot v(x$name.ibn)] [expr {$end - 20e-6}] $end]
-    set vbg [window_mean $times [raw::vector $plot v(x$name.vbg)] [expr {$end - 20e-6}] $end]
-    set vref [window_mean $times [raw::vector $plot v(vref_$name)] [expr {$end - 20e-6}] $end]
+    set ok [meas::window_mean $times [raw::vector $plot v(ok_$name)] [expr {$end - 20e-6}] $end]
+    set ibn [meas::window_mean $times [raw::vector $plot v(x$name.ibn)] [expr {$end - 20e-6}] $end]
+    set vbg [meas::window_mean $times [raw::vector $plot v(x$name.vbg)] [expr {$end - 20e-6}] $end]
+    set vref [meas::window_mean $times [raw::vector $plot v(vref_$name)] [expr {$end - 20e-6}] $end]
 
     # A started bias has BIAS_OK high and its NMOS line above a threshold
     set bias [expr {$ok > 0.9 * $vdd && $ibn > 0.3}]

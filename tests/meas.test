@@ -84,6 +84,28 @@ test worst-garbled {a word among the values fails} -body {
     meas::worst max {0.1 nan?}
 } -returnCodes error -match glob -result {worst: not a number*}
 
+test mean-ramp {the mean of y = t from 2 to 4.5 is 3.25, with the window ends between samples} -body {
+    meas::window_mean {0 1 2 3 4 5} {0 1 2 3 4 5} 2 4.5
+} -result 3.25
+
+test mean-step {a step at 1 averaged from 0.5 to 1.5 gives half its height} -body {
+    meas::window_mean {0 1 1 2} {0 0 2 2} 0.5 1.5
+} -result 1.0
+
+test mean-empty {a window outside the data fails} -body {
+    meas::window_mean {0 1} {0 1} 2 3
+} -returnCodes error -match glob -result {window_mean: no samples*}
+
+test rise-two {two rising edges are found in order, and falling ones are not} -body {
+    set times {0 1 2 3 4 5 6}
+    set values {0 2 2 0 0 2 0}
+    list [meas::rise_times $times $values 1.0] [meas::first_rise $times $values 1.0] [meas::last_rise $times $values 1.0]
+} -result {{0.5 4.5} 0.5 4.5}
+
+test rise-none {a signal that only falls has no rise} -body {
+    meas::first_rise {0 1 2} {2 1 0} 1.5
+} -result -1
+
 test xhigh-cold {a unit reads 1.107 at -40 C} -body {
     format %.3f [meas::check_xhigh -40 1.107]
 } -result 1.107
