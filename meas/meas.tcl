@@ -40,6 +40,20 @@ proc meas::value_at {xs ys x} {
     return [lindex $ys $last]
 }
 
+# Clip segment index-1..index of a sampled curve to a window, as {x0 x1 y0 y1}, or empty
+proc meas::ClipSegment {xs ys index low high} {
+    set xa [lindex $xs $index-1]
+    set xb [lindex $xs $index]
+    set x0 [expr {max($xa, $low)}]
+    set x1 [expr {min($xb, $high)}]
+    if {$x1 <= $x0} {
+        return {}
+    }
+    set ya [lindex $ys $index-1]
+    set slope [expr {$xb > $xa ? ([lindex $ys $index] - $ya) / ($xb - $xa) : 0.0}]
+    return [list $x0 $x1 [expr {$ya + $slope * ($x0 - $xa)}] [expr {$ya + $slope * ($x1 - $xa)}]]
+}
+
 # Box-method drift in ppm/C, referred to the value at the reference temperature
 proc meas::box_drift {temps values {reference 27.0}} {
     meas::CheckPairs box_drift $temps $values
@@ -66,17 +80,11 @@ proc meas::integrate_noise {freqs density low high} {
     }
     set power 0.0
     for {set index 1} {$index < [llength $freqs]} {incr index} {
-        set fa [lindex $freqs $index-1]
-        set fb [lindex $freqs $index]
-        set f0 [expr {max($fa, $low)}]
-        set f1 [expr {min($fb, $high)}]
-        if {$f1 <= $f0} {
+        set segment [meas::ClipSegment $freqs $density $index $low $high]
+        if {[llength $segment] == 0} {
             continue
         }
-        set sa [lindex $density $index-1]
-        set slope [expr {$fb > $fa ? ([lindex $density $index] - $sa) / ($fb - $fa) : 0.0}]
-        set s0 [expr {$sa + $slope * ($f0 - $fa)}]
-        set s1 [expr {$sa + $slope * ($f1 - $fa)}]
+        lassign $segment f0 f1 s0 s1
         set power [expr {$power + 0.5 * ($s0 * $s0 + $s1 * $s1) * ($f1 - $f0)}]
     }
     return [expr {sqrt($power)}]
@@ -153,18 +161,11 @@ proc meas::window_mean {times values from to} {
     set sum 0.0
     set weight 0.0
     for {set index 1} {$index < [llength $times]} {incr index} {
-        set ta [lindex $times $index-1]
-        set tb [lindex $times $index]
-        set t0 [expr {max($ta, $from)}]
-        set t1 [expr {min($tb, $to)}]
-        if {$t1 <= $t0} {
+        set segment [meas::ClipSegment $times $values $index $from $to]
+        if {[llength $segment] == 0} {
             continue
         }
-        set va [lindex $values $index-1]
-        set vb [lindex $values $index]
-        set slope [expr {$tb > $ta ? ($vb - $va) / ($tb - $ta) : 0.0}]
-        set v0 [expr {$va + $slope * ($t0 - $ta)}]
-        set v1 [expr {$va + $slope * ($t1 - $ta)}]
+        lassign $segment t0 t1 v0 v1
         set sum [expr {$sum + 0.5 * ($v0 + $v1) * ($t1 - $t0)}]
         set weight [expr {$weight + $t1 - $t0}]
     }

@@ -53,7 +53,7 @@ Every figure below is from the schematic in ngspice 45 with the kit's models (no
 | bias and core start-up | 1 | 1 and 1 | 1 and 1 | 1 and 1 | startup bench, signoff sim |
 | sequencer bench | 0 failures, 2 ends | 0 failures, 2 ends, 0 unknowns | | | seq_bench, Icarus, signoff sim |
 
-Every figure is schematic. Other figures: the DAC's LSB is 0.379 mV at the input at 27 °C and moves +6.4% by 125 °C at tt (drift bench), the gain from the amplifier's input to VREF is 5.9 (noise bench), and the smallest Vds − Vdsat of any amplifier device is 60 mV at fast_hot (loop bench). The CI run named here had not finished the cal draws at slow_cold and fast_hot when these figures were taken from its run folders.
+Every figure is schematic. Other figures: the DAC's LSB is 0.379 mV at the input at 27 °C and moves +6.4% by 125 °C at tt (drift bench, CI run), the gain from the amplifier's input to VREF is 5.9 (noise bench, signoff sim at tt), and the smallest Vds − Vdsat of any amplifier device is 60 mV at fast_hot (loop bench, signoff sim at fast_hot). "CI run" means the first full CI run on a clean clone, of commit 111bc28, which ended SIGNOFF OPEN; its figures were read from its run folders. The benches have not changed since, only the measurement scripts' arithmetic, which reproduces the same figures from those raw files.
 
 The sequencer is simulated as the kit's transistors. In whole-circuit transients ngspice can flip the kit's flip-flops in a single Newton step, and res_xhigh_po can fall into false solutions, which corrupt a run. The bench clock's dense points around mid-swing fix the sequencer run alone but not yet every whole-circuit run.
 
