@@ -42,6 +42,7 @@ Rcal2 0 cal2 1k
 Rcal_b2 vdd2 cal_b2 1k
 Rhold2 0 hold2 1k
 Rhold_b2 vdd2 hold_b2 1k
+Req2 0 eq2 1k
 Rcmp_clk2 0 cmp_clk2 1k
 Vcode5 c5 0 {code5_v}
 Vcode4 c4 0 {code4_v}
@@ -57,7 +58,7 @@ Rc2 c2 code2 1k
 Rc1 c1 code1 1k
 Rc0 c0 code0 1k
 Rch ch half 1k
-X2 vdd2 0 en2 cal2 cal_b2 hold2 hold_b2 cmp_clk2 code5 code4 code3 code2 code1 code0 half cmp2 bias_ok2 vref2 maycalref_analog
+X2 vdd2 0 en2 cal2 cal_b2 hold2 hold_b2 eq2 cmp_clk2 code5 code4 code3 code2 code1 code0 half cmp2 bias_ok2 vref2 maycalref_analog
 Ccmp2 cmp2 0 10f
 Cload2 vref2 0 10p
 

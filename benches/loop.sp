@@ -26,6 +26,7 @@ Rcal low cal 1k
 Rcal_b high cal_b 1k
 Rhold low hold 1k
 Rhold_b high hold_b 1k
+Req low eq 1k
 Rcmp_clk low cmp_clk 1k
 Rcode5 high code5 1k
 Rcode4 low code4 1k
@@ -43,7 +44,7 @@ Xbias en en_b ibp ibn idac bias_ok vdd 0 bias
 Xstart en vbg g2 ibn vdd 0 loop_start
 Xcore vbg e1 y vout_raw 0 core
 Xmux e1 y inp inn cal cal_b 0 cal_mux
-Xamp inp inn vbg_amp d1 d2 g2 ibp hold hold_b vdd 0 amp
+Xamp inp inn vbg_amp d1 d2 g2 ibp hold hold_b eq vdd 0 amp
 Xdac d1 d2 idac code5 code4 code3 code2 code1 code0 half vdd 0 cal_dac
 Xcomp d2 d1 cmp_clk cmp vdd 0 comp
 Xfilter vout_raw vref 0 out_filter

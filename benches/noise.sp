@@ -26,6 +26,7 @@ Rcal low cal 1k
 Rcal_b high cal_b 1k
 Rhold low hold 1k
 Rhold_b high hold_b 1k
+Req low eq 1k
 Rcmp_clk low cmp_clk 1k
 Rcode5 high code5 1k
 Rcode4 low code4 1k
@@ -49,7 +50,7 @@ Cw_core_y y 0 3f
 Cw_core_e8 e8 0 3f
 Cw_core_raw vout_raw 0 3f
 Xmux e1 y inp inn cal cal_b 0 cal_mux
-Xamp inp_amp inn vbg d1 d2 g2 ibp hold hold_b vdd 0 amp
+Xamp inp_amp inn vbg d1 d2 g2 ibp hold hold_b eq vdd 0 amp
 Xdac d1 d2 idac code5 code4 code3 code2 code1 code0 half vdd 0 cal_dac
 Xcomp d2 d1 cmp_clk cmp vdd 0 comp
 Xfilter vout_raw vref 0 out_filter

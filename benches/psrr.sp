@@ -27,6 +27,7 @@ Rcal low cal 1k
 Rcal_b high cal_b 1k
 Rhold low hold 1k
 Rhold_b high hold_b 1k
+Req low eq 1k
 Rcmp_clk low cmp_clk 1k
 Rcode5 high code5 1k
 Rcode4 low code4 1k
@@ -39,7 +40,7 @@ Ccmp cmp 0 10f
 Cbias_ok bias_ok 0 10f
 
 * reference held at mid-scale with its load
-Xdut vdd 0 en cal cal_b hold hold_b cmp_clk code5 code4 code3 code2 code1 code0 half cmp bias_ok vref maycalref_analog
+Xdut vdd 0 en cal cal_b hold hold_b eq cmp_clk code5 code4 code3 code2 code1 code0 half cmp bias_ok vref maycalref_analog
 Cload vref 0 10p
 
 .control

@@ -20,24 +20,24 @@ Vfast fast 0 pwl(0 0 1u {vdd})
 Vslow slow 0 pwl(0 0 1m {vdd})
 
 * fast ramp, DAC at code 0 and at code 63
-Xf0 fast 0 en_f0 low_f0 cal_b_f0 low_f0 cal_b_f0 low_f0 low_f0 low_f0 low_f0 low_f0 low_f0 low_f0 low_f0 cmp_f0 ok_f0 vref_f0 maycalref_analog
+Xf0 fast 0 en_f0 low_f0 cal_b_f0 low_f0 cal_b_f0 low_f0 low_f0 low_f0 low_f0 low_f0 low_f0 low_f0 low_f0 low_f0 cmp_f0 ok_f0 vref_f0 maycalref_analog
 Ren_f0 fast en_f0 50
 Rlow_f0 0 low_f0 1k
 Rhigh_f0 fast cal_b_f0 1k
 Cload_f0 vref_f0 0 10p
-Xf63 fast 0 en_f63 low_f63 cal_b_f63 low_f63 cal_b_f63 low_f63 cal_b_f63 cal_b_f63 cal_b_f63 cal_b_f63 cal_b_f63 cal_b_f63 cal_b_f63 cmp_f63 ok_f63 vref_f63 maycalref_analog
+Xf63 fast 0 en_f63 low_f63 cal_b_f63 low_f63 cal_b_f63 low_f63 low_f63 cal_b_f63 cal_b_f63 cal_b_f63 cal_b_f63 cal_b_f63 cal_b_f63 cal_b_f63 cmp_f63 ok_f63 vref_f63 maycalref_analog
 Ren_f63 fast en_f63 50
 Rlow_f63 0 low_f63 1k
 Rhigh_f63 fast cal_b_f63 1k
 Cload_f63 vref_f63 0 10p
 
 * slow ramp, DAC at code 0 and at code 63
-Xs0 slow 0 en_s0 low_s0 cal_b_s0 low_s0 cal_b_s0 low_s0 low_s0 low_s0 low_s0 low_s0 low_s0 low_s0 low_s0 cmp_s0 ok_s0 vref_s0 maycalref_analog
+Xs0 slow 0 en_s0 low_s0 cal_b_s0 low_s0 cal_b_s0 low_s0 low_s0 low_s0 low_s0 low_s0 low_s0 low_s0 low_s0 low_s0 cmp_s0 ok_s0 vref_s0 maycalref_analog
 Ren_s0 slow en_s0 50
 Rlow_s0 0 low_s0 1k
 Rhigh_s0 slow cal_b_s0 1k
 Cload_s0 vref_s0 0 10p
-Xs63 slow 0 en_s63 low_s63 cal_b_s63 low_s63 cal_b_s63 low_s63 cal_b_s63 cal_b_s63 cal_b_s63 cal_b_s63 cal_b_s63 cal_b_s63 cal_b_s63 cmp_s63 ok_s63 vref_s63 maycalref_analog
+Xs63 slow 0 en_s63 low_s63 cal_b_s63 low_s63 cal_b_s63 low_s63 low_s63 cal_b_s63 cal_b_s63 cal_b_s63 cal_b_s63 cal_b_s63 cal_b_s63 cal_b_s63 cmp_s63 ok_s63 vref_s63 maycalref_analog
 Ren_s63 slow en_s63 50
 Rlow_s63 0 low_s63 1k
 Rhigh_s63 slow cal_b_s63 1k

@@ -1,5 +1,5 @@
 * Two-stage error amplifier
-.subckt amp INP INN VBG D1 D2 G2 IBP HOLD HOLD_B VDD VSS
+.subckt amp INP INN VBG D1 D2 G2 IBP HOLD HOLD_B EQ VDD VSS
 XPAIR INP INN PAIR_D1 PAIR_D2 TAIL amp_pair
 
 * cascodes gated by the diode node D1, lvt W=75 L=1
@@ -44,6 +44,9 @@ XCC G2 VBG sky130_fd_pr__cap_mim_m3_1 W=32 L=32
 * hold switch, on in run, and a half-size dummy on G2 to cancel its charge
 XHOLD D2 HOLD_B G2 VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XHOLD_DUMMY G2 HOLD G2 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* equalising switch, closed while each trial is set
+XEQ D2 EQ D1 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * estimated wire loads
 CW_TAIL TAIL VSS 5f

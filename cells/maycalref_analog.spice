@@ -1,6 +1,6 @@
 * maycalref analog level
 
-.subckt maycalref_analog VDD VSS EN CAL CAL_B HOLD HOLD_B CMP_CLK CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 HALF CMP BIAS_OK VREF
+.subckt maycalref_analog VDD VSS EN CAL CAL_B HOLD HOLD_B EQ CMP_CLK CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 HALF CMP BIAS_OK VREF
 
 * enable complement
 Xen_inv EN VSS VSS VDD VDD EN_B sky130_fd_sc_hd__inv_1
@@ -12,7 +12,7 @@ Xcore VBG E1 Y VOUT_RAW VSS core
 
 * amplifier with its calibration parts
 Xmux E1 Y INP INN CAL CAL_B VSS cal_mux
-Xamp INP INN VBG D1 D2 G2 IBP HOLD HOLD_B VDD VSS amp
+Xamp INP INN VBG D1 D2 G2 IBP HOLD HOLD_B EQ VDD VSS amp
 Xdac D1 D2 IDAC CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 HALF VDD VSS cal_dac
 Xcomp D2 D1 CMP_CLK CMP VDD VSS comp
 
