@@ -3,26 +3,46 @@
 SIGNOFF ?= signoff
 CONFIG := signoff/maycalref.toml
 SEQ := build/cal_seq/cal_seq.spice
-GENERATED := cells/cal_dac.spice cells/core_res.spice benches/clock.inc
+SEQ_DIGITAL := build/cal_seq/cal_seq_digital.spice
+POWERUP_TRANSISTOR_RUN ?= build/powerup_transistor/run
+GENERATED := cells/cal_dac.spice cells/core_res.spice benches/clock_pwl.inc
+BENCHES := powerup powerup_ramp cal drift noise psrr loop startup amp dac comp xhigh_unit seq_bench
+CORNER ?= tt
 
-.PHONY: all build check tests generated check-generated rtl-lint clean
+.PHONY: all build check tests generated check-generated rtl-lint powerup-transistor summary clean $(BENCHES)
 
-# Power up at typical and print VREF, the code and the time to RDY
-all: build
-	$(SIGNOFF) sim $(CONFIG) powerup --corner tt
+# Power up at typical from EN and from a supply ramp, and print each verdict
+all: powerup powerup_ramp
 
-build: $(SEQ)
+# Run one testbench at one corner, for example make drift CORNER=slow_cold
+# The recipe goes on after a missed row, so that the measurement's reasons are printed, and then fails.
+$(BENCHES): build
+	@echo "== $@ at $(CORNER), run folder build/sim/$@_$(CORNER)"
+	@$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER) --out build/sim/$@_$(CORNER); status=$$?; \
+	tclsh scripts/show_run.tcl build/sim/$@_$(CORNER) $@; exit $$status
+
+# Write the README's results table from the last sign-off run
+summary:
+	tclsh scripts/summary.tcl
+
+# Synthesise cal_seq and write its transistor and digital views
+build: $(SEQ) $(SEQ_DIGITAL)
 
 $(SEQ): rtl/cal_seq.sv scripts/synth_cal_seq.tcl
 	tclsh scripts/synth_cal_seq.tcl
+
+$(SEQ_DIGITAL): $(SEQ) scripts/cosim_cal_seq.tcl
+	tclsh scripts/cosim_cal_seq.tcl
 
 # Retype the regular arrays into cells/
 generated:
 	tclsh scripts/gen_cal_dac.tcl cells/cal_dac.spice
 	tclsh scripts/gen_core_res.tcl cells/core_res.spice
-	tclsh scripts/gen_clock.tcl benches/clock.inc
+	tclsh scripts/gen_clock.tcl benches/clock_pwl.inc
 
-check: build tests check-generated rtl-lint
+# Build, test the measurement procedures, compare generated cells and lint the RTL
+check:
+	@tclsh scripts/check.tcl
 
 tests:
 	tclsh tests/all.tcl
@@ -32,13 +52,19 @@ check-generated:
 	mkdir -p build/generated
 	tclsh scripts/gen_cal_dac.tcl build/generated/cal_dac.spice
 	tclsh scripts/gen_core_res.tcl build/generated/core_res.spice
-	tclsh scripts/gen_clock.tcl build/generated/clock.inc
+	tclsh scripts/gen_clock.tcl build/generated/clock_pwl.inc
 	for cell in $(GENERATED); do cmp $$cell build/generated/$$(basename $$cell) || exit 1; done
 	@echo "generated cells match their scripts"
 
 rtl-lint:
 	mkdir -p build/rtl
 	iverilog -g2012 -o build/rtl/cal_seq.vvp rtl/cal_seq.sv
+
+# Power up at typical with cal_seq as transistors, logged at every clock edge (not run by CI)
+powerup-transistor: $(SEQ)
+	mkdir -p build/powerup_transistor
+	tclsh scripts/gen_clock.tcl build/powerup_transistor/clock_pwl.inc 170
+	$(SIGNOFF) sim benches/powerup_transistor.toml powerup_transistor --corner tt --out $(POWERUP_TRANSISTOR_RUN)
 
 clean:
 	rm -rf build

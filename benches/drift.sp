@@ -13,9 +13,8 @@
 .include cells/cal_dac.spice
 .include cells/out_filter.spice
 .include cells/maycalref_analog.spice
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include cells/maycalref.spice
-.include build/cal_seq/cal_seq.spice
+.include build/cal_seq/cal_seq_digital.spice
 
 * code that the sweep holds with alterparam
 .param cal_supply=1
@@ -26,11 +25,11 @@
 Iprobe 0 probe 1u
 XRprobe probe 0 0 sky130_fd_pr__res_xhigh_po_0p35 l={0.0592+3.2108*probe_scale}
 
-* calibrating copy: supply, enable at 5 us, 1 MHz clock through 50 ohm
+* calibrating copy: supply, enable at 5 us, 1 MHz clock with 5 ns edges through 50 ohm
 Vdd vdd 0 {vdd*cal_supply}
 Ven en_src 0 pulse(0 {vdd} 5u 5n 5n 1 2)
 Ren en_src en 50
-.include benches/clock.inc
+Vclk clk_src 0 pulse(0 {vdd} 0.5u 5n 5n 495n 1u)
 Rclk clk_src clk 50
 X1 vdd 0 en clk vref_cal rdy maycalref
 Cload_cal vref_cal 0 10p
@@ -62,6 +61,9 @@ X2 vdd2 0 en2 cal2 cal_b2 hold2 hold_b2 eq2 cmp_clk2 code5 code4 code3 code2 cod
 Ccmp2 cmp2 0 10f
 Cload2 vref2 0 10p
 
+* Set the held copy's comparator latch, which an operating point leaves metastable with a crowbar current.
+.nodeset v(x2.xcomp.q)=0 v(x2.xcomp.q_b)={vdd}
+
 * Use KLU, which speeds the long transients (the noise bench keeps the default solver, since KLU breaks .noise)
 .option klu
 
@@ -69,10 +71,15 @@ Cload2 vref2 0 10p
 set num_threads=1
 
 * Restore the body coefficient by scaling the body length, because ngspice reports the kit's sheet
-* parameter as not found in alterparam. body_scale of core_res and probe_scale follow 1+tc1*dT+tc2*dT^2.
+* parameter as not found in alterparam. body_scale of core_res and probe_scale follow 1+tc1*dT+tc2*dT^2
+* about 25 C. An operating point with VBG outside vbg_low to vbg_high is a false state.
+let tc1 = -1.47e-3
+let tc2 = 2.7e-6
+let vbg_low = 1.0
+let vbg_high = 1.4
 
 * calibrate at 27 C with the coefficient restored
-let factor = 1 - 1.47e-3*2 + 2.7e-6*4
+let factor = 1 + tc1*2 + tc2*4
 set factor = "$&factor"
 alterparam core_res body_scale = $factor
 alterparam probe_scale = $factor
@@ -115,8 +122,8 @@ foreach t -40 -35 -30 -25 -20 -15 -10 -5 0 5 10 15 20 25 27 30 35 40 45 50 55 60
   option temp=$t
   op
   let vbg = v(x2.vbg)
-  let low = vbg lt 1.0
-  let high = vbg gt 1.4
+  let low = vbg lt vbg_low
+  let high = vbg gt vbg_high
   let vbg_bad = low + high
   if vbg_bad > 0
     echo "retry $t: the operating point fell into a false state, solving again from a raised gmin"
@@ -134,7 +141,7 @@ end
 * sweep with the body coefficient restored
 foreach t -40 -35 -30 -25 -20 -15 -10 -5 0 5 10 15 20 25 27 30 35 40 45 50 55 60 65 70 75 80 85 90 95 100 105 110 115 120 125
   let celsius = $t
-  let factor = 1 - 1.47e-3*(celsius-25) + 2.7e-6*(celsius-25)*(celsius-25)
+  let factor = 1 + tc1*(celsius-25) + tc2*(celsius-25)*(celsius-25)
   set factor = "$&factor"
   alterparam core_res body_scale = $factor
   alterparam probe_scale = $factor
@@ -143,8 +150,8 @@ foreach t -40 -35 -30 -25 -20 -15 -10 -5 0 5 10 15 20 25 27 30 35 40 45 50 55 60
   option temp=$t
   op
   let vbg = v(x2.vbg)
-  let low = vbg lt 1.0
-  let high = vbg gt 1.4
+  let low = vbg lt vbg_low
+  let high = vbg gt vbg_high
   let vbg_bad = low + high
   if vbg_bad > 0
     echo "retry $t: the operating point fell into a false state, solving again from a raised gmin"
@@ -162,7 +169,7 @@ end
 * DAC weight: the pin offset change when bit 3 flips (8 codes), at three temperatures
 foreach t -40 27 125
   let celsius = $t
-  let factor = 1 - 1.47e-3*(celsius-25) + 2.7e-6*(celsius-25)*(celsius-25)
+  let factor = 1 + tc1*(celsius-25) + tc2*(celsius-25)*(celsius-25)
   set factor = "$&factor"
   alterparam core_res body_scale = $factor
   alterparam probe_scale = $factor
@@ -172,8 +179,8 @@ foreach t -40 27 125
   option temp=$t
   op
   let vbg = v(x2.vbg)
-  let low = vbg lt 1.0
-  let high = vbg gt 1.4
+  let low = vbg lt vbg_low
+  let high = vbg gt vbg_high
   let vbg_bad = low + high
   if vbg_bad > 0
     echo "retry $t: the operating point fell into a false state, solving again from a raised gmin"
@@ -189,8 +196,8 @@ foreach t -40 27 125
   option temp=$t
   op
   let vbg = v(x2.vbg)
-  let low = vbg lt 1.0
-  let high = vbg gt 1.4
+  let low = vbg lt vbg_low
+  let high = vbg gt vbg_high
   let vbg_bad = low + high
   if vbg_bad > 0
     echo "retry $t: the operating point fell into a false state, solving again from a raised gmin"
@@ -201,5 +208,6 @@ foreach t -40 27 125
   let d1 = v(x2.inp) - v(x2.inn)
   echo "weight $t $d0 $&d1 $c3v"
 end
+rusage all
 .endc
 .end

@@ -13,7 +13,6 @@
 .include cells/cal_dac.spice
 .include cells/out_filter.spice
 .include cells/maycalref_analog.spice
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 Vdd vdd 0 {vdd}
 
@@ -46,7 +45,7 @@ Xcore vbg e1 y vout_raw 0 core
 Xmux e1 y inp inn cal cal_b 0 cal_mux
 Xamp inp inn vbg_amp d1 d2 g2 ibp hold hold_b eq vdd 0 amp
 Xdac d1 d2 idac code5 code4 code3 code2 code1 code0 half vdd 0 cal_dac
-Xcomp d2 d1 cmp_clk cmp vdd 0 comp
+Xcomp d2 d1 cmp_clk cmp ibp vdd 0 comp
 Xfilter vout_raw vref 0 out_filter
 Cload vref 0 10p
 
@@ -70,6 +69,9 @@ Cw_vref vref 0 10f
 Vprobe vbg_amp vbg dc 0 ac {probe_v}
 Iprobe 0 vbg_amp dc 0 ac {probe_i}
 
+* Set the comparator's latch, which an operating point leaves metastable with a crowbar current.
+.nodeset v(xcomp.q)=0 v(xcomp.q_b)={vdd}
+
 .control
 set num_threads=1
 op
@@ -91,18 +93,27 @@ echo "headroom cascode_d2 $&vds $&vdsat"
 let vds = abs(@m.xamp.xtail_1.msky130_fd_pr__pfet_01v8[vds])
 let vdsat = abs(@m.xamp.xtail_1.msky130_fd_pr__pfet_01v8[vdsat])
 echo "headroom tail $&vds $&vdsat"
-let vds = abs(@m.xamp.xmirror_d1_1.msky130_fd_pr__nfet_01v8[vds])
-let vdsat = abs(@m.xamp.xmirror_d1_1.msky130_fd_pr__nfet_01v8[vdsat])
+let vds = abs(@m.xamp.xmirror_d1_1.msky130_fd_pr__nfet_01v8_lvt[vds])
+let vdsat = abs(@m.xamp.xmirror_d1_1.msky130_fd_pr__nfet_01v8_lvt[vdsat])
 echo "headroom mirror_d1 $&vds $&vdsat"
-let vds = abs(@m.xamp.xmirror_d2_1.msky130_fd_pr__nfet_01v8[vds])
-let vdsat = abs(@m.xamp.xmirror_d2_1.msky130_fd_pr__nfet_01v8[vdsat])
+let vds = abs(@m.xamp.xmirror_d2_1.msky130_fd_pr__nfet_01v8_lvt[vds])
+let vdsat = abs(@m.xamp.xmirror_d2_1.msky130_fd_pr__nfet_01v8_lvt[vdsat])
 echo "headroom mirror_d2 $&vds $&vdsat"
-let vds = abs(@m.xamp.xstage2_1.msky130_fd_pr__nfet_01v8[vds])
-let vdsat = abs(@m.xamp.xstage2_1.msky130_fd_pr__nfet_01v8[vdsat])
+let vds = abs(@m.xamp.xstage2_1.msky130_fd_pr__nfet_01v8_lvt[vds])
+let vdsat = abs(@m.xamp.xstage2_1.msky130_fd_pr__nfet_01v8_lvt[vdsat])
 echo "headroom stage2 $&vds $&vdsat"
 let vds = abs(@m.xamp.xload_1.msky130_fd_pr__pfet_01v8[vds])
 let vdsat = abs(@m.xamp.xload_1.msky130_fd_pr__pfet_01v8[vdsat])
 echo "headroom load $&vds $&vdsat"
+let vds = abs(@m.xamp.xbleed_d1.msky130_fd_pr__nfet_01v8[vds])
+let vdsat = abs(@m.xamp.xbleed_d1.msky130_fd_pr__nfet_01v8[vdsat])
+echo "headroom bleed_d1 $&vds $&vdsat"
+let vds = abs(@m.xamp.xbleed_d2.msky130_fd_pr__nfet_01v8[vds])
+let vdsat = abs(@m.xamp.xbleed_d2.msky130_fd_pr__nfet_01v8[vdsat])
+echo "headroom bleed_d2 $&vds $&vdsat"
+let vds = abs(@m.xamp.xbleed_ref.msky130_fd_pr__pfet_01v8[vds])
+let vdsat = abs(@m.xamp.xbleed_ref.msky130_fd_pr__pfet_01v8[vdsat])
+echo "headroom bleed_ref $&vds $&vdsat"
 ac dec 20 10 1g
 write loop_v.raw v(vbg_amp) i(vprobe)
 alterparam probe_v=0
@@ -110,5 +121,6 @@ alterparam probe_i=1
 reset
 ac dec 20 10 1g
 write loop_i.raw v(vbg_amp) i(vprobe)
+rusage all
 .endc
 .end

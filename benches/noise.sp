@@ -13,7 +13,6 @@
 .include cells/cal_dac.spice
 .include cells/out_filter.spice
 .include cells/maycalref_analog.spice
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 Vdd vdd 0 {vdd}
 
@@ -52,7 +51,7 @@ Cw_core_raw vout_raw 0 3f
 Xmux e1 y inp inn cal cal_b 0 cal_mux
 Xamp inp_amp inn vbg d1 d2 g2 ibp hold hold_b eq vdd 0 amp
 Xdac d1 d2 idac code5 code4 code3 code2 code1 code0 half vdd 0 cal_dac
-Xcomp d2 d1 cmp_clk cmp vdd 0 comp
+Xcomp d2 d1 cmp_clk cmp ibp vdd 0 comp
 Xfilter vout_raw vref 0 out_filter
 Cload vref 0 10p
 
@@ -99,6 +98,9 @@ Rn_rb n_rb 0 {runit*33}
 Vn_rb n_rb 0 0
 Fn_rb vout_raw 0 Vn_rb 1
 
+* Set the comparator's latch, which an operating point leaves metastable with a crowbar current.
+.nodeset v(xcomp.q)=0 v(xcomp.q_b)={vdd}
+
 .control
 set num_threads=1
 op
@@ -117,5 +119,6 @@ op
 noise v(vref) vin dec 20 10 1meg
 setplot previous
 write noise.raw onoise_spectrum inoise_spectrum
+rusage all
 .endc
 .end

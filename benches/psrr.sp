@@ -13,42 +13,47 @@
 .include cells/cal_dac.spice
 .include cells/out_filter.spice
 .include cells/maycalref_analog.spice
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 * supply with the AC drive
 Vdd vdd 0 {vdd} ac 1
 
-* enable, control lines and code through a real source impedance
+* enable through 50 ohm
 Ven en_src 0 {vdd}
 Ren en_src en 50
-Vhigh high 0 {vdd}
-Vlow low 0 0
-Rcal low cal 1k
-Rcal_b high cal_b 1k
-Rhold low hold 1k
-Rhold_b high hold_b 1k
-Req low eq 1k
-Rcmp_clk low cmp_clk 1k
-Rcode5 high code5 1k
-Rcode4 low code4 1k
-Rcode3 low code3 1k
-Rcode2 low code2 1k
-Rcode1 low code1 1k
-Rcode0 low code0 1k
-Rhalf high half 1k
-Ccmp cmp 0 10f
+
+* control lines and mid-scale code from kit cells on VDD, as the sequencer's boundary cells drive them
+* The tie cell and buffers sit on the rippled supply, so the ripple reaches every switch gate and DAC line.
+Xtie 0 0 vdd vdd high low sky130_fd_sc_hd__conb_1
+Xcal low 0 0 vdd vdd cal sky130_fd_sc_hd__buf_2
+Xcal_b high 0 0 vdd vdd cal_b sky130_fd_sc_hd__buf_2
+Xhold low 0 0 vdd vdd hold sky130_fd_sc_hd__buf_2
+Xhold_b high 0 0 vdd vdd hold_b sky130_fd_sc_hd__buf_2
+Xeq low 0 0 vdd vdd eq sky130_fd_sc_hd__buf_2
+Xcmp_clk low 0 0 vdd vdd cmp_clk sky130_fd_sc_hd__buf_2
+Xcode5 high 0 0 vdd vdd code5 sky130_fd_sc_hd__buf_2
+Xcode4 low 0 0 vdd vdd code4 sky130_fd_sc_hd__buf_2
+Xcode3 low 0 0 vdd vdd code3 sky130_fd_sc_hd__buf_2
+Xcode2 low 0 0 vdd vdd code2 sky130_fd_sc_hd__buf_2
+Xcode1 low 0 0 vdd vdd code1 sky130_fd_sc_hd__buf_2
+Xcode0 low 0 0 vdd vdd code0 sky130_fd_sc_hd__buf_2
+Xhalf high 0 0 vdd vdd half sky130_fd_sc_hd__buf_2
+Xcmp_load cmp 0 0 vdd vdd cmp_seq sky130_fd_sc_hd__buf_2
 Cbias_ok bias_ok 0 10f
 
 * reference held at mid-scale with its load
 Xdut vdd 0 en cal cal_b hold hold_b eq cmp_clk code5 code4 code3 code2 code1 code0 half cmp bias_ok vref maycalref_analog
 Cload vref 0 10p
 
+* Set the comparator's latch, which an operating point leaves metastable with a crowbar current.
+.nodeset v(xdut.xcomp.q)=0 v(xdut.xcomp.q_b)={vdd}
+
 .control
 set num_threads=1
 op
 set filetype=binary
-write psrr_op.raw v(vref) v(bias_ok) v(xdut.inp) v(xdut.inn)
+write psrr_op.raw v(vref) v(bias_ok) v(xdut.inp) v(xdut.inn) v(xdut.xcomp.q) v(xdut.xcomp.q_b)
 ac dec 20 10 10meg
 write psrr.raw v(vref)
+rusage all
 .endc
 .end

@@ -13,7 +13,6 @@
 .include cells/cal_dac.spice
 .include cells/out_filter.spice
 .include cells/maycalref_analog.spice
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 * supplies ramping in 1 us and in 1 ms, EN tied high, no clock
 Vfast fast 0 pwl(0 0 1u {vdd})
@@ -51,5 +50,6 @@ set num_threads=1
 tran 20n 1.2m 0 2u
 set filetype=binary
 write startup.raw v(fast) v(slow) v(ok_f0) v(ok_f63) v(ok_s0) v(ok_s63) v(vref_f0) v(vref_f63) v(vref_s0) v(vref_s63) v(xf0.ibn) v(xf63.ibn) v(xs0.ibn) v(xs63.ibn) v(xf0.vbg) v(xf63.vbg) v(xs0.vbg) v(xs63.vbg)
+rusage all
 .endc
 .end

@@ -3,28 +3,46 @@
 XPAIR INP INN PAIR_D1 PAIR_D2 TAIL amp_pair
 
 * cascodes gated by the diode node D1, lvt W=75 L=1
-* The short pair alone gives A1 of about 32 dB. The cascodes lift it to about 43 dB within the 0.64 V left at 125 C.
+* The cascodes keep the mirror and the pair apart, so D2 sees only their drains. L=1 leaves the
+* pair saturated at 125 C, where a longer cascode moved the DAC weight by 14%.
 XCASCODE_D1 D1 D1 PAIR_D1 PAIR_D1 sky130_fd_pr__pfet_01v8_lvt W=75 L=1 nf=1 ad=21.75 as=21.75 pd=150.58 ps=150.58
 XCASCODE_D2 D2 D1 PAIR_D2 PAIR_D2 sky130_fd_pr__pfet_01v8_lvt W=75 L=1 nf=1 ad=21.75 as=21.75 pd=150.58 ps=150.58
 
-* tail, 4 bias units for 4 uA
+* tail, 8 bias units for 8 uA
+* gm1 of about 67 uA/V over 0.35 to 0.45 pF on D2 gives a gain of 110 to 170 at the strobe.
 XTAIL_1 TAIL IBP VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XTAIL_2 TAIL IBP VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XTAIL_3 TAIL IBP VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XTAIL_4 TAIL IBP VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XTAIL_5 TAIL IBP VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XTAIL_6 TAIL IBP VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XTAIL_7 TAIL IBP VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XTAIL_8 TAIL IBP VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* mirror load, 2 units a side of W=120 L=4, wide to keep D1 near 0.4 V at 125 C and long for gain and low flicker
-XMIRROR_D1_1 D1 D1 VSS VSS sky130_fd_pr__nfet_01v8 W=120 L=4 nf=1 ad=34.8 as=34.8 pd=240.58 ps=240.58
-XMIRROR_D2_1 D2 D1 VSS VSS sky130_fd_pr__nfet_01v8 W=120 L=4 nf=1 ad=34.8 as=34.8 pd=240.58 ps=240.58
-XMIRROR_D2_2 D2 D1 VSS VSS sky130_fd_pr__nfet_01v8 W=120 L=4 nf=1 ad=34.8 as=34.8 pd=240.58 ps=240.58
-XMIRROR_D1_2 D1 D1 VSS VSS sky130_fd_pr__nfet_01v8 W=120 L=4 nf=1 ad=34.8 as=34.8 pd=240.58 ps=240.58
+* bleed, 2 uA a side taken at the cascode sources
+* The mirror and cascodes then carry about 2 uA a side less the DAC, which doubles their output
+* resistance and lowers D1 without costing gm1. W=16 L=16 keeps the sinks' flicker under the mirror's.
+XBLEED_REF BLEED_BIAS IBP VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XBLEED_DIODE BLEED_BIAS BLEED_BIAS VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=16 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XBLEED_D1 PAIR_D1 BLEED_BIAS VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XBLEED_D2 PAIR_D2 BLEED_BIAS VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+
+* mirror load, 2 lvt units a side of W=32 L=4
+* lvt holds D1 near 0.32 V at fast_hot, which leaves the pair and cascode saturated, with a
+* quarter of the drain width of the former nfet_01v8 load on D2.
+XMIRROR_D1_1 D1 D1 VSS VSS sky130_fd_pr__nfet_01v8_lvt W=32 L=4 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XMIRROR_D1_2 D1 D1 VSS VSS sky130_fd_pr__nfet_01v8_lvt W=32 L=4 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XMIRROR_D2_1 D2 D1 VSS VSS sky130_fd_pr__nfet_01v8_lvt W=32 L=4 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XMIRROR_D2_2 D2 D1 VSS VSS sky130_fd_pr__nfet_01v8_lvt W=32 L=4 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
 
 * second stage, 5 mirror units for the 5 uA left after core and divider, so G2 sits near D1
-XSTAGE2_1 VBG G2 VSS VSS sky130_fd_pr__nfet_01v8 W=120 L=4 nf=1 ad=34.8 as=34.8 pd=240.58 ps=240.58
-XSTAGE2_2 VBG G2 VSS VSS sky130_fd_pr__nfet_01v8 W=120 L=4 nf=1 ad=34.8 as=34.8 pd=240.58 ps=240.58
-XSTAGE2_3 VBG G2 VSS VSS sky130_fd_pr__nfet_01v8 W=120 L=4 nf=1 ad=34.8 as=34.8 pd=240.58 ps=240.58
-XSTAGE2_4 VBG G2 VSS VSS sky130_fd_pr__nfet_01v8 W=120 L=4 nf=1 ad=34.8 as=34.8 pd=240.58 ps=240.58
-XSTAGE2_5 VBG G2 VSS VSS sky130_fd_pr__nfet_01v8 W=120 L=4 nf=1 ad=34.8 as=34.8 pd=240.58 ps=240.58
+* Five units run about 20% denser than the mirror, which offsets the drain-induced shift of
+* their Vgs at VBG and keeps G2 - D1 within 2 to 9 mV at the corners.
+XSTAGE2_1 VBG G2 VSS VSS sky130_fd_pr__nfet_01v8_lvt W=32 L=4 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XSTAGE2_2 VBG G2 VSS VSS sky130_fd_pr__nfet_01v8_lvt W=32 L=4 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XSTAGE2_3 VBG G2 VSS VSS sky130_fd_pr__nfet_01v8_lvt W=32 L=4 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XSTAGE2_4 VBG G2 VSS VSS sky130_fd_pr__nfet_01v8_lvt W=32 L=4 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XSTAGE2_5 VBG G2 VSS VSS sky130_fd_pr__nfet_01v8_lvt W=32 L=4 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
 
 * output load, 10 bias units for 10 uA into VBG
 XLOAD_1 VBG IBP VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -56,4 +74,5 @@ CW_D1 D1 VSS 5f
 CW_D2 D2 VSS 5f
 CW_G2 G2 VSS 5f
 CW_VBG VBG VSS 10f
+CW_BLEED_BIAS BLEED_BIAS VSS 3f
 .ends amp

@@ -14,7 +14,7 @@ Xcore VBG E1 Y VOUT_RAW VSS core
 Xmux E1 Y INP INN CAL CAL_B VSS cal_mux
 Xamp INP INN VBG D1 D2 G2 IBP HOLD HOLD_B EQ VDD VSS amp
 Xdac D1 D2 IDAC CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 HALF VDD VSS cal_dac
-Xcomp D2 D1 CMP_CLK CMP VDD VSS comp
+Xcomp D2 D1 CMP_CLK CMP IBP VDD VSS comp
 
 * output filter
 Xfilter VOUT_RAW VREF VSS out_filter

@@ -6,7 +6,12 @@ set plot [bench_plot cal.raw]
 set vdd [bench_vdd]
 set times [raw::vector $plot time]
 set end [lindex $times end]
-set offset [lmap inp [raw::vector $plot v(x1.xanalog.inp)] inn [raw::vector $plot v(x1.xanalog.inn)] {expr {$inp - $inn}}]
+
+# Fail a run whose reference or comparator ran away at any time
+set reasons [runaway_reasons $plot {x1.xanalog.vbg x1.xanalog.vout_raw vref x1.xanalog.xcomp.tail}]
+if {[llength $reasons] > 0} {
+    error "cal: [join $reasons {, }]"
+}
 
 # Find the hold window
 set hold [raw::vector $plot v(x1.hold)]
@@ -19,7 +24,28 @@ if {$t_release > $end - 8e-6} {
     error "cal: release at [format %.1f [expr {$t_release * 1e6}]] us leaves under 8 us of run"
 }
 
+# D2 - D1 around each strobe edge, and the kick that the edge leaves on D2
+set d2_d1 [lmap d2 [raw::vector $plot v(x1.xanalog.d2)] d1 [raw::vector $plot v(x1.xanalog.d1)] {expr {$d2 - $d1}}]
+set strobe [raw::vector $plot v(x1.cmp_clk)]
+set rises [meas::rise_times $times $strobe [expr {$vdd / 2}]]
+set falls [meas::rise_times $times [lmap value $strobe {expr {-$value}}] [expr {-$vdd / 2}]]
+if {[llength $rises] != 6 || [llength $falls] != 6} {
+    error "cal: [llength $rises] strobe rises and [llength $falls] falls, not 6"
+}
+set bit 5
+foreach rise $rises fall $falls {
+    set before [expr {[meas::value_at $times $d2_d1 [expr {$rise - 1e-9}]] * 1e3}]
+    set after [expr {[meas::value_at $times $d2_d1 [expr {$rise + 1e-9}]] * 1e3}]
+    set released [expr {[meas::value_at $times $d2_d1 [expr {$fall + 1e-9}]] * 1e3}]
+    puts [format "strobe of bit %d at %.2f us: D2 - D1 %.3f mV before, %.3f mV 1 ns after the rise, %.3f mV 1 ns after the fall" \
+        $bit [expr {$rise * 1e6}] $before $after $released]
+    meas::figure strobe_bit${bit}_mv $before %.4f
+    meas::figure kick_bit${bit}_mv [expr {$after - $before}] %.4f
+    incr bit -1
+}
+
 # Offset of the settled loop before hold, and after release
+set offset [lmap inp [raw::vector $plot v(x1.xanalog.inp)] inn [raw::vector $plot v(x1.xanalog.inn)] {expr {$inp - $inn}}]
 set before [expr {abs([meas::window_mean $times $offset [expr {$t_hold - 2e-6}] [expr {$t_hold - 0.2e-6}]]) * 1e3}]
 set after [expr {abs([meas::window_mean $times $offset [expr {$end - 2e-6}] $end]) * 1e3}]
 
@@ -29,6 +55,7 @@ lassign [read_code $plot x1 $end [expr {$vdd / 2}]] code half
 meas::figure vref_v $vref %.5f
 meas::figure code $code %d
 meas::figure half $half %d
+meas::figure t_release_us [expr {$t_release * 1e6}] %.2f
 meas::figure offset_before_mv $before %.4f
 if {$vref < 0.9 || $vref > 1.1} {
     error "cal: VREF [format %.4f $vref] V lies outside the live window 0.9 to 1.1 V"

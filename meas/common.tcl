@@ -31,3 +31,22 @@ proc read_code {plot prefix at level} {
     set half [expr {[meas::value_at $times [raw::vector $plot v($prefix.half)] $at] > $level}]
     return [list $code $half]
 }
+
+# Reasons why a whole-circuit run left the live window
+# A res_xhigh_po body turns negative above about 54 V a unit, so one bad Newton step can run the
+# core away. The reference nodes and the comparator's floating tail must stay within -0.3 V to
+# VDD + 0.3 V over the whole run, not only at its end.
+proc runaway_reasons {plot nodes} {
+    set times [raw::vector $plot time]
+    set highs [lmap value [raw::vector $plot v(vdd)] {expr {$value + 0.3}}]
+    set reasons {}
+    foreach node $nodes {
+        set values [raw::vector $plot v($node)]
+        set t [meas::first_excursion $times $values -0.3 $highs]
+        if {$t >= 0} {
+            set value [meas::value_at $times $values $t]
+            lappend reasons [format "runaway: %s at %.3g V at %.2f us, outside -0.3 V to VDD + 0.3 V" $node $value [expr {$t * 1e6}]]
+        }
+    }
+    return $reasons
+}

@@ -110,7 +110,7 @@ foreach line $lines {
     puts [format "%-12s %8.1f %8.1f %10.1f" $device [expr {$vds * 1e3}] [expr {$vdsat * 1e3}] $margin]
     lappend margins $margin
 }
-if {[llength $margins] != 9} {
-    error "loop: [llength $margins] of 9 headroom lines"
+if {[llength $margins] != 12} {
+    error "loop: [llength $margins] of 12 headroom lines"
 }
 meas::figure headroom_min_mv [meas::worst min $margins] %.1f

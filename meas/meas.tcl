@@ -202,6 +202,18 @@ proc meas::last_rise {times values level} {
     return [expr {[llength $found] ? [lindex $found end] : -1}]
 }
 
+# First time a vector leaves a window whose upper edge follows a second vector, or -1
+proc meas::first_excursion {times values low highs} {
+    meas::CheckPairs first_excursion $times $values
+    meas::CheckPairs first_excursion $times $highs
+    foreach t $times value $values high $highs {
+        if {$value < $low || $value > $high} {
+            return $t
+        }
+    }
+    return -1
+}
+
 # Print a figure as signoff reads it
 proc meas::figure {name value {format %.6g}} {
     if {![string is double -strict $value]} {

@@ -8,6 +8,7 @@ module cal_seq (
     output logic       cal_b,
     output logic       hold,
     output logic       hold_b,
+    output logic       eq,
     output logic       cmp_clk,
     output logic [5:0] dac,
     output logic       half,
@@ -31,6 +32,8 @@ module cal_seq (
     logic [5:0] count;
     logic [2:0] bit_index;
     logic [1:0] phase;
+    logic       strobe;
+    logic       strobe_late;
 
     // Synchronise reset release
     // The synchroniser runs on the gated clock, so reset_n is released a
@@ -62,7 +65,8 @@ module cal_seq (
             count   <= '0;
             cal     <= 1'b0;
             hold    <= 1'b0;
-            cmp_clk <= 1'b0;
+            eq      <= 1'b0;
+            strobe  <= 1'b0;
             dac     <= 6'b100000;
             half    <= 1'b0;
             rdy     <= 1'b0;
@@ -81,14 +85,20 @@ module cal_seq (
                         state <= SEARCH;
                         count <= '0;
                         cal   <= 1'b1;
+                        eq    <= 1'b1;
                     end
 
+                // Equalise for one clock, develop for two, strobe, decide
                 SEARCH: begin
-                    if (phase == 2'd2) cmp_clk <= 1'b1;
+                    if (phase == 2'd0) eq <= 1'b0;
+                    if (phase == 2'd2) strobe <= 1'b1;
                     if (phase == 2'd3) begin
-                        cmp_clk <= 1'b0;
+                        strobe <= 1'b0;
                         if (cmp) dac[bit_index] <= 1'b0;
-                        if (bit_index != 3'd0) dac[bit_index - 3'd1] <= 1'b1;
+                        if (bit_index != 3'd0) begin
+                            dac[bit_index - 3'd1] <= 1'b1;
+                            eq <= 1'b1;
+                        end
                     end
                     if (count == 6'd23) begin
                         state <= RELEASE;
@@ -116,6 +126,16 @@ module cal_seq (
             endcase
         end
     end
+
+    // Shorten the strobe to the first half of its clock
+    // strobe_late copies strobe half a clock later, so cmp_clk ends at the
+    // falling edge and only one input of the AND changes at a time. This
+    // leaves half a clock before eq rises with the next trial.
+    always_ff @(negedge gated_clk or negedge reset_n)
+        if (!reset_n) strobe_late <= 1'b0;
+        else          strobe_late <= strobe;
+
+    assign cmp_clk = strobe & ~strobe_late;
 
     assign cal_b  = ~cal;
     assign hold_b = ~hold;

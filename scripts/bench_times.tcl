@@ -3,28 +3,56 @@
 exec tclsh "$0" "$@"
 # Bench run times of a sign-off run
 
-# Each run folder holds the deck that signoff wrote first and the post log that it wrote last
+# Read the usage that ngspice printed at the end of each run
+# This ngspice build reports elapsed seconds, not CPU seconds. Every run is single-threaded, so
+# the elapsed time of a run on an idle core is its CPU time, and on a shared machine it is an upper bound.
+proc run_usage {log} {
+    set seconds {}
+    set megabytes {}
+    set channel [open $log]
+    foreach line [split [read $channel] \n] {
+        regexp {Total elapsed time \(seconds\) = ([0-9.eE+-]+)} $line -> seconds
+        regexp {Maximum ngspice program size = +([0-9.eE+-]+) MB} $line -> megabytes
+    }
+    close $channel
+    return [list $seconds $megabytes]
+}
+
 set out [lindex $argv 0]
 set spec [file join $out spec]
 if {![file isdirectory $spec]} {
     puts stderr "bench_times: no run folders under $spec"
     exit 1
 }
-puts [format "%-10s %5s %12s %12s" bench runs total_min longest_min]
+
+# Sum each bench's runs and list those without a usage report
+set missing {}
+puts [format "%-10s %5s %12s %12s %10s" bench runs total_min longest_min peak_mb]
 foreach bench [lsort [glob -nocomplain -types d -directory $spec *]] {
-    set total 0
-    set longest 0
+    set total 0.0
+    set longest 0.0
+    set peak 0.0
     set runs 0
-    foreach run [glob -nocomplain -types d -directory $bench *] {
-        set deck [file join $run run.sp]
-        set last [file join $run post.log]
-        if {![file exists $deck] || ![file exists $last]} {
+    foreach log [lsort [glob -nocomplain -directory $bench -- */run.log */*/run.log]] {
+        lassign [run_usage $log] seconds megabytes
+        if {$seconds eq ""} {
+            lappend missing [file dirname $log]
             continue
         }
-        set seconds [expr {[file mtime $last] - [file mtime $deck]}]
-        incr total $seconds
+        set total [expr {$total + $seconds}]
         set longest [expr {max($longest, $seconds)}]
+        if {$megabytes ne ""} {
+            set peak [expr {max($peak, $megabytes)}]
+        }
         incr runs
     }
-    puts [format "%-10s %5d %12.1f %12.1f" [file tail $bench] $runs [expr {$total / 60.0}] [expr {$longest / 60.0}]]
+    if {$runs > 0} {
+        puts [format "%-10s %5d %12.1f %12.1f %10.0f" [file tail $bench] $runs [expr {$total / 60.0}] [expr {$longest / 60.0}] $peak]
+    }
+}
+puts "minutes are ngspice's own elapsed time of each single-threaded run, summed over the bench's runs"
+
+# List the runs that ended without a report
+foreach run $missing {
+    puts "no ngspice usage report (timed out, crashed or not an ngspice run): $run"
 }

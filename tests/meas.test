@@ -122,4 +122,21 @@ test xhigh-asread {the flat unit that ngspice gives fails at -40 C} -body {
     meas::check_xhigh -40 1.000
 } -returnCodes error -match glob -result {check_xhigh: *}
 
+test excursion-high {a spike above the supply window is found at its first sample} -body {
+    meas::first_excursion {0 1 2 3} {0.5 1.0 2.5 1.0} -0.3 {2.1 2.1 2.1 2.1}
+} -result 2
+
+test excursion-low {a dip below the floor is found, and the upper edge follows its own vector} -body {
+    list [meas::first_excursion {0 1 2 3} {0.1 0.2 -0.4 0.1} -0.3 {0.3 0.5 2.1 2.1}] \
+        [meas::first_excursion {0 1 2 3} {0.1 0.4 0.2 0.1} -0.3 {0.3 0.3 2.1 2.1}]
+} -result {2 1}
+
+test excursion-none {a signal inside the window gives -1} -body {
+    meas::first_excursion {0 1 2} {0.0 1.0 1.2} -0.3 {2.1 2.1 2.1}
+} -result -1
+
+test excursion-garbled {a short edge vector fails} -body {
+    meas::first_excursion {0 1 2} {0.0 1.0 1.2} -0.3 {2.1 2.1}
+} -returnCodes error -match glob -result {first_excursion: need two equal lists*}
+
 cleanupTests

@@ -1,0 +1,43 @@
+* maycalref power-up from enable with the sequencer as transistors
+
+* netlist, with the sequencer as the kit's transistors
+.include cells/core_pnp.spice
+.include cells/core_res.spice
+.include cells/core.spice
+.include cells/amp_pair.spice
+.include cells/amp.spice
+.include cells/bias.spice
+.include cells/loop_start.spice
+.include cells/cal_mux.spice
+.include cells/comp.spice
+.include cells/cal_dac.spice
+.include cells/out_filter.spice
+.include cells/maycalref_analog.spice
+.include cells/maycalref.spice
+.include build/cal_seq/cal_seq.spice
+
+* supply, enable at 5 us
+Vdd vdd 0 {vdd}
+Ven en_src 0 pulse(0 {vdd} 5u 5n 5n 1 2)
+Ren en_src en 50
+
+* 1 MHz clock to 170 us through 50 ohm
+* The clock is one PWL without a repeat, written by make powerup-transistor.
+.include build/powerup_transistor/clock_pwl.inc
+Rclk clk_src clk 50
+
+* reference with its load
+X1 vdd 0 en clk vref rdy maycalref
+Cload vref 0 10p
+Crdy rdy 0 10f
+
+.control
+set num_threads=1
+set filetype=binary
+save v(vdd) v(en) v(clk) v(vref) v(rdy) v(x1.rst_n) v(x1.bias_ok) v(x1.xseq.gated_clk) v(x1.xseq.sync_0_) v(x1.xseq.reset_n) v(x1.xseq.state_2_) v(x1.xseq.state_1_) v(x1.xseq.state_0_) v(x1.xseq.stop) v(x1.hold) v(x1.cal) v(x1.dac5) v(x1.dac4) v(x1.dac3) v(x1.dac2) v(x1.dac1) v(x1.dac0) v(x1.half) v(x1.xanalog.inp) v(x1.xanalog.inn) v(x1.xanalog.vbg) v(x1.xanalog.vout_raw) v(x1.xanalog.xcomp.tail)
+echo "powerup_transistor: EN rises at 5 us, sequencer as transistors"
+tran 10n 170u 0 200n
+write powerup_transistor.raw
+rusage all
+.endc
+.end
