@@ -3,6 +3,9 @@
 .include cells/comp.spice
 
 .param tseg=312u
+
+* Tighten reltol, because at the default 1e-3 some decisions next to the trip came out wrong
+* (2 of 234 at tt).
 .option method=gear reltol=1e-4
 
 * supplies, the comparator on its own source for its current
@@ -40,8 +43,8 @@ Rinp inp_src inp 3.7Meg
 Vinp_cap inp inp_cap 0
 Cinp inp_cap 0 0.4p
 
-* D1 through the diode's 30 kohm, with 2 pF for the mirror gates
-* A large capacitance holds D1 still at an edge, so the D2 - D1 kick is read at its largest.
+* D1 through the diode's 30 kohm, with 2 pF for the mirror gates on it
+* A large capacitance holds D1 still at an edge, so the D2 - D1 kick is not understated.
 Rinn cm inn 30k
 Cinn inn 0 2p
 

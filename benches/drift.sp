@@ -14,7 +14,7 @@
 .include cells/out_filter.spice
 .include cells/maycalref_analog.spice
 .include cells/maycalref.spice
-.include build/cal_seq/cal_seq_digital.spice
+.include build/cal_seq/cal_seq.spice
 
 * code that the sweep holds with alterparam
 .param cal_supply=1
@@ -25,11 +25,13 @@
 Iprobe 0 probe 1u
 XRprobe probe 0 0 sky130_fd_pr__res_xhigh_po_0p35 l={0.0592+3.2108*probe_scale}
 
-* calibrating copy: supply, enable at 5 us, 1 MHz clock with 5 ns edges through 50 ohm
+* calibrating copy: supply, enable at 5 us, 1 MHz clock through 50 ohm
+* The sequencer is the kit's transistors here, because the sweeps below reset the circuit and the
+* digital view's co-simulation cannot be reset. Its clock is one PWL without a repeat.
 Vdd vdd 0 {vdd*cal_supply}
 Ven en_src 0 pulse(0 {vdd} 5u 5n 5n 1 2)
 Ren en_src en 50
-Vclk clk_src 0 pulse(0 {vdd} 0.5u 5n 5n 495n 1u)
+.include benches/clock_pwl.inc
 Rclk clk_src clk 50
 X1 vdd 0 en clk vref_cal rdy maycalref
 Cload_cal vref_cal 0 10p

@@ -2,7 +2,7 @@
 .subckt amp INP INN VBG D1 D2 G2 IBP HOLD HOLD_B EQ VDD VSS
 XPAIR INP INN PAIR_D1 PAIR_D2 TAIL amp_pair
 
-* cascodes gated by the diode node D1, lvt W=75 L=1
+* cascodes gated by the diode node D1
 * The cascodes keep the mirror and the pair apart, so D2 sees only their drains. L=1 leaves the
 * pair saturated at 125 C, where a longer cascode moved the DAC weight by 14%.
 XCASCODE_D1 D1 D1 PAIR_D1 PAIR_D1 sky130_fd_pr__pfet_01v8_lvt W=75 L=1 nf=1 ad=21.75 as=21.75 pd=150.58 ps=150.58
@@ -27,7 +27,7 @@ XBLEED_DIODE BLEED_BIAS BLEED_BIAS VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=16 nf=1
 XBLEED_D1 PAIR_D1 BLEED_BIAS VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XBLEED_D2 PAIR_D2 BLEED_BIAS VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
-* mirror load, 2 lvt units a side of W=32 L=4
+* mirror load, 2 lvt units a side
 * lvt holds D1 near 0.32 V at fast_hot, which leaves the pair and cascode saturated, with a
 * quarter of the drain width of the former nfet_01v8 load on D2.
 XMIRROR_D1_1 D1 D1 VSS VSS sky130_fd_pr__nfet_01v8_lvt W=32 L=4 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58

@@ -1,6 +1,6 @@
 * Error amplifier input pair
 .subckt amp_pair INP INN D1 D2 S
-* lvt halves W=75 L=1, weak inversion at 2 uA, short so the tail keeps 50 mV at 1.62 V and -40 C
+* lvt halves in weak inversion at 2 uA, short so the tail keeps 50 mV at 1.62 V and -40 C
 * order dummy, INP, INN, INN, INP, dummy so the two sides share one centroid
 XDUMMY_LEFT S S S S sky130_fd_pr__pfet_01v8_lvt W=75 L=1 nf=1 ad=21.75 as=21.75 pd=150.58 ps=150.58
 XINP_A D2 INP S S sky130_fd_pr__pfet_01v8_lvt W=75 L=1 nf=1 ad=21.75 as=21.75 pd=150.58 ps=150.58

@@ -5,7 +5,7 @@
 XMP1 VN IBP VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMP2 IBP IBP VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* weak-inversion pair, K = 8 units; W=8 L=1 keeps the 1 uA side near weak inversion
+* weak-inversion pair, K = 8 units, short enough that the 1 uA side stays near weak inversion
 XMN1 VN VN VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMN2_0 IBP VN SR VSS sky130_fd_pr__nfet_01v8 W=8 L=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMN2_1 IBP VN SR VSS sky130_fd_pr__nfet_01v8 W=8 L=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -21,20 +21,20 @@ XRB SR VSS VSS sky130_fd_pr__res_high_po_0p35 L=70 ; about 70 mV at 1.0 uA
 XMP3 IBN IBP VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMN3 IBN IBN VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* start-up latch, minimum and long devices
-* X is set high by EN low, by the VDD ramp through XCS, or by the leakage of XMSK, and
-* XMSU then pulls IBP down. IBN clears X once the loop runs, so no start-up current flows after.
-XMSU IBP X SU VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMSE SU EN VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMSY X IBN VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMSL0 X XB SL1 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=6 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; weak stack, so that XMSY always clears X
-XMSL1 SL1 XB SL2 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=6 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMSL2 SL2 XB VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=6 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMSK X VDD VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMSR X EN VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMXP XB X VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMXN XB X VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XCS VDD X sky130_fd_pr__cap_mim_m3_1 W=5 L=5 ; 50 fF, enough to lift X on a 1 us ramp
+* start-up latch
+* STARTUP is set high by EN low, by the VDD ramp through the capacitor, or by the leakage device, and
+* the pull device then pulls IBP down. IBN clears STARTUP once the loop runs, so no start-up current flows after.
+XSTARTUP_PULL IBP STARTUP STARTUP_SOURCE VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSTARTUP_ENABLE STARTUP_SOURCE EN VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSTARTUP_CLEAR STARTUP IBN VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSTARTUP_KEEP_0 STARTUP STARTUP_B STARTUP_KEEP_1 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=6 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; weak stack, so that the clear device always wins
+XSTARTUP_KEEP_1 STARTUP_KEEP_1 STARTUP_B STARTUP_KEEP_2 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=6 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSTARTUP_KEEP_2 STARTUP_KEEP_2 STARTUP_B VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=6 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSTARTUP_LEAK STARTUP VDD VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSTARTUP_RESET STARTUP EN VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSTARTUP_INV_P STARTUP_B STARTUP VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XSTARTUP_INV_N STARTUP_B STARTUP VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSTARTUP_CAP VDD STARTUP sky130_fd_pr__cap_mim_m3_1 W=5 L=5 ; 50 fF, enough to lift STARTUP on a 1 us ramp
 
 * enable, minimum size
 XMEP IBP EN VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -48,7 +48,7 @@ XMEP2 DF EN VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.12
 * temperature, so their Vgs difference adds little curvature to the VBE current.
 XMQ0 G DF VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMQ1 G DF VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMR G G E VSS sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; Vgs replica of XMF
+XMR G G E VSS sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; Vgs replica of XMF below
 XQ VSS VSS E sky130_fd_pr__pnp_05v5_W3p40L3p40
 
 * VBE over R2, 3.4 Mohm for about 190 nA
@@ -88,48 +88,48 @@ XMPO2 IDAC DF VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=8 nf=1 ad=1.16 as=1.16 p
 XMPO3 IDAC DF VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * supply sense string, two IBP units in series for 0.5 uA
-* The string voltage is PTAT, so the tap offsets the falling VSG of XMK with temperature.
-XMPV0 V1 IBP VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMPV1 M IBP V1 VDD sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XRS_0 M RS_1 VSS sky130_fd_pr__res_high_po_0p35 L=216
-XRS_1 RS_1 RS_2 VSS sky130_fd_pr__res_high_po_0p35 L=216
-XRS_2 RS_2 RS_3 VSS sky130_fd_pr__res_high_po_0p35 L=216
-XRS_3 RS_3 RS_4 VSS sky130_fd_pr__res_high_po_0p35 L=216
-XRS_4 RS_4 RS_5 VSS sky130_fd_pr__res_high_po_0p35 L=216
-XRS_5 RS_5 RS_6 VSS sky130_fd_pr__res_high_po_0p35 L=216
-XRS_6 RS_6 RS_7 VSS sky130_fd_pr__res_high_po_0p35 L=216
-XRS_7 RS_7 RS_8 VSS sky130_fd_pr__res_high_po_0p35 L=216
-XRS_8 RS_8 RS_9 VSS sky130_fd_pr__res_high_po_0p35 L=216
-XRS_9 RS_9 RH VSS sky130_fd_pr__res_high_po_0p35 L=216
+* The string voltage is PTAT, so the tap offsets the falling VSG of the supply comparator with temperature.
+XSENSE_SOURCE_0 SENSE_MID IBP VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSENSE_SOURCE_1 SENSE_TOP IBP SENSE_MID VDD sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSENSE_R_0 SENSE_TOP SENSE_1 VSS sky130_fd_pr__res_high_po_0p35 L=216
+XSENSE_R_1 SENSE_1 SENSE_2 VSS sky130_fd_pr__res_high_po_0p35 L=216
+XSENSE_R_2 SENSE_2 SENSE_3 VSS sky130_fd_pr__res_high_po_0p35 L=216
+XSENSE_R_3 SENSE_3 SENSE_4 VSS sky130_fd_pr__res_high_po_0p35 L=216
+XSENSE_R_4 SENSE_4 SENSE_5 VSS sky130_fd_pr__res_high_po_0p35 L=216
+XSENSE_R_5 SENSE_5 SENSE_6 VSS sky130_fd_pr__res_high_po_0p35 L=216
+XSENSE_R_6 SENSE_6 SENSE_7 VSS sky130_fd_pr__res_high_po_0p35 L=216
+XSENSE_R_7 SENSE_7 SENSE_8 VSS sky130_fd_pr__res_high_po_0p35 L=216
+XSENSE_R_8 SENSE_8 SENSE_9 VSS sky130_fd_pr__res_high_po_0p35 L=216
+XSENSE_R_9 SENSE_9 HYSTERESIS VSS sky130_fd_pr__res_high_po_0p35 L=216
 
 * hysteresis, about 30 mV at the tap
-XRS_10 RH VSS VSS sky130_fd_pr__res_high_po_0p35 L=60
-XMH RH BIAS_OK VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSENSE_R_10 HYSTERESIS VSS VSS sky130_fd_pr__res_high_po_0p35 L=60
+XHYSTERESIS HYSTERESIS BIAS_OK VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * supply comparator, IBP unit against a 0.25 uA stack of four IBN units
-XMK K RS_6 VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMKN0 K IBN K1 VSS sky130_fd_pr__nfet_01v8 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMKN1 K1 IBN K2 VSS sky130_fd_pr__nfet_01v8 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMKN2 K2 IBN K3 VSS sky130_fd_pr__nfet_01v8 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMKN3 K3 IBN VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSUPPLY_COMPARE SUPPLY_HIGH SENSE_6 VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSUPPLY_SINK_0 SUPPLY_HIGH IBN SUPPLY_SINK_1 VSS sky130_fd_pr__nfet_01v8 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSUPPLY_SINK_1 SUPPLY_SINK_1 IBN SUPPLY_SINK_2 VSS sky130_fd_pr__nfet_01v8 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSUPPLY_SINK_2 SUPPLY_SINK_2 IBN SUPPLY_SINK_3 VSS sky130_fd_pr__nfet_01v8 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSUPPLY_SINK_3 SUPPLY_SINK_3 IBN VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * current check on the top of the string, 0.25 uA pull-up
-* The supply comparator alone reads high on a starved bias at low VDD, so Q must also be low.
-XMQ Q M VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMQP0 Q0 IBP VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMQP1 Q1 IBP Q0 VDD sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMQP2 Q2 IBP Q1 VDD sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMQP3 Q IBP Q2 VDD sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* The supply comparator alone reads high on a starved bias at low VDD, so CURRENT_LOW must also be low.
+XCURRENT_CHECK CURRENT_LOW SENSE_TOP VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XCURRENT_SOURCE_0 CURRENT_SOURCE_1 IBP VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XCURRENT_SOURCE_1 CURRENT_SOURCE_2 IBP CURRENT_SOURCE_1 VDD sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XCURRENT_SOURCE_2 CURRENT_SOURCE_3 IBP CURRENT_SOURCE_2 VDD sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XCURRENT_SOURCE_3 CURRENT_LOW IBP CURRENT_SOURCE_3 VDD sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* output NOR of KB, Q, X and EN_B, minimum length
-XMIP KB K VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMIN KB K VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMOP1 O1 KB VDD VDD sky130_fd_pr__pfet_01v8 W=1.26 L=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-XMOP2 O2 Q O1 VDD sky130_fd_pr__pfet_01v8 W=1.26 L=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-XMOP3 O3 X O2 VDD sky130_fd_pr__pfet_01v8 W=1.26 L=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-XMOP4 BIAS_OK EN_B O3 VDD sky130_fd_pr__pfet_01v8 W=1.26 L=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-XMON1 BIAS_OK KB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMON2 BIAS_OK Q VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMON3 BIAS_OK EN_B VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMON4 BIAS_OK X VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* output NOR of SUPPLY_HIGH_B, CURRENT_LOW, STARTUP and EN_B
+XSUPPLY_INV_P SUPPLY_HIGH_B SUPPLY_HIGH VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XSUPPLY_INV_N SUPPLY_HIGH_B SUPPLY_HIGH VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XNOR_P_1 NOR_1 SUPPLY_HIGH_B VDD VDD sky130_fd_pr__pfet_01v8 W=1.26 L=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+XNOR_P_2 NOR_2 CURRENT_LOW NOR_1 VDD sky130_fd_pr__pfet_01v8 W=1.26 L=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+XNOR_P_3 NOR_3 STARTUP NOR_2 VDD sky130_fd_pr__pfet_01v8 W=1.26 L=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+XNOR_P_4 BIAS_OK EN_B NOR_3 VDD sky130_fd_pr__pfet_01v8 W=1.26 L=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+XNOR_N_1 BIAS_OK SUPPLY_HIGH_B VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XNOR_N_2 BIAS_OK CURRENT_LOW VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XNOR_N_3 BIAS_OK EN_B VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XNOR_N_4 BIAS_OK STARTUP VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends bias

@@ -19,7 +19,7 @@ XLOAD_MIRROR KICK_B SENSE_D VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58
 * disable, holds KICK_B at VDD while EN is low
 XDISABLE KICK_B EN VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* injector, W=4 L=1, strong enough to lift VBG against the second stage from the low state
+* injector, strong enough to lift VBG against the second stage from the low state
 XINJECT VBG KICK_B VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * pull G2 down while injecting

@@ -27,12 +27,32 @@ ngspice drops the res_xhigh_po body's temperature coefficient, and `alterparam` 
 
 Note that the kit's continuous model file writes the body's coefficient as tc1 = −1.47e-3 − 5e-7 × rs, which is −2.47e-3 at the nominal sheet resistance, while its reference model file gives −1.47e-3. The benches use −1.47e-3, as the design review settled. With −2.47e-3 the drift at tt read 23.6 ppm/°C against 19.4 ppm/°C in the core's own test with a scaled bias stand-in.
 
-## Ports changed from the plan
+## Changes from the plan
 
-| block | plan's ports | ports now | reason |
+| block or bench | plan | now | reason |
 |---|---|---|---|
-| loop_start | EN VBG IBN VDD VSS | EN VBG G2 IBN VDD VSS | It must also pull the second-stage gate down while it injects (see the start-up failure below). |
-| maycalref | rst_n of cal_seq is EN and BIAS_OK | an and2 cell of the kit forms rst_n in the top level | The sequencer keeps the plan's single reset port. |
+| loop_start | ports EN VBG IBN VDD VSS | EN VBG G2 IBN VDD VSS | It must also pull the second-stage gate down while it injects (see the start-up failure below). |
+| maycalref | rst_n of cal_seq is EN and BIAS_OK | an and2 cell of the kit forms rst_n, and a buf_1 of the kit on VDD sits in every line between maycalref_analog and cal_seq | The sequencer keeps a single reset port, and both views of cal_seq drive and load the analog blocks through real cells. |
+| amp | 4 uA tail, nfet_01v8 mirror and second stage | 8 uA tail, a 2 uA bleed a side at the cascode sources, mirror and second stage of nfet_01v8_lvt W=32 L=4 | The gain at the strobe must reach 100 at every corner, which needs gm1/C_D2 of well over 50 a us (below). |
+| cal_dac | a bit of repeated units | one fingered device a bit, 2^(i+1) fingers of W=2 L=16, a 54-finger diode and a 1-finger half unit | The kit's mismatch scales with the whole width of a device, and the 259 repeated devices cost a quarter of every whole-circuit run. |
+| comp | ports INP INN CLK OUT VDD VSS, one preamplifier stage | ports INP INN CLK OUT IBP VDD VSS, two continuous-time stages ahead of the StrongARM | The preamplifier needs a bias current, and a second stage keeps the StrongARM's reset step off D2. |
+| cal_seq | cmp_clk high for one clock | eq high for the clock that sets each trial, 2 us of development, cmp_clk high for the first half of the fourth clock | eq and cmp_clk are then never high together, with half a clock between them at every edge. |
+| powerup bench | two cases in one deck | powerup (EN rises on a settled supply) and powerup_ramp (a 100 us supply ramp with EN tied high), each its own run, with the project's row function_ramp on the second | ngspice cannot reset a d_cosim instance or hold two of them in one run (below). |
+| drift bench | digital view of cal_seq | transistor view of cal_seq, with the clock as one PWL | The temperature sweep resets the circuit, which a d_cosim instance does not survive. |
+
+## Whole-circuit simulation
+
+Every whole-circuit run integrates with gear (the configuration's [spice] options), because with the trapezoidal rule the comparator's floating tail rang to -3.3 V at reset and half of the decisions came out wrong. The powerup and cal measurements fail a run in which VBG, VOUT_RAW, VREF or the comparator's tail leaves -0.3 V to VDD + 0.3 V at any time, and print the node, its value and the time.
+
+The res_xhigh_po body turns negative above about 54 V a unit, so a single bad Newton iterate can run the core away to hundreds of volts. The xhigh_unit bench steps one 0.35 x 3.27 um unit through 1 to 60 V. At tt it read 23.87 kohm at 1 V, 3.76 kohm at 50 V, 2.62 kohm at 54 V, -2.48 kohm at 55 V and -4.09 kohm at 60 V (signoff sim at tt), so the zero lies between 54.4 V (2.53 kohm, a separate run) and 55 V.
+
+The sequencer has two views of one gate netlist, build/cal_seq/cal_seq.v. The transistor view (the kit's cells, build/cal_seq/cal_seq.spice) is the product netlist and runs in the cal and drift benches and in `make powerup-transistor`, with the clock written as one PWL without a repeat. The digital view (build/cal_seq/cal_seq_digital.spice) runs the gate netlist in Icarus under d_cosim with the kit's cell models, behind adc_bridge inputs at a 0.9 V threshold and dac_bridge outputs at the corner's VDD, and runs in the powerup benches with a pulse clock of 5 ns edges. ngspice cannot reset a d_cosim instance: after `reset` it warns of mismatched input counts (3/0) and the sequencer's outputs freeze, and two instances in one run end in a segmentation fault. Each power-up case is therefore its own run.
+
+On the 100 us supply ramp with EN tied high, the bridge thresholds are fixed voltages. While VDD is below 0.9 V (the first 50 us) every input of the digital view reads 0, so the sequencer sits in reset with no clock edge and no unknown value. The bridges' outputs stay at the corner's full VDD while the boundary buffers pass levels that follow the ramp. BIAS_OK and rst_n rose at 81.2 us with VDD at 1.46 V, and RDY followed 126 clocks later, at 206.5 us (own run of the digital view at tt).
+
+The transistor view and the digital view agree at tt. From EN at 5 us, the digital view raised RDY at 130.506 us and the transistor view at 130.503 us, with hold at clock 34, cal at 36 and its fall at 60 in both, and code 31 with HALF in both (own runs of the two views, the transistor one by `make powerup-transistor`). In the transistor-view run rst_n and the synchronised reset never fell, and the state went through start, hold, search, release, run and done once. With the former repeated PWL clock, ngspice took 20 of the clock's crossings in steps of over 3 ns (the widest 12.2 ns) against 0.03 ns on every crossing of the single PWL. The counter then lost a clock in start and gained one in search, and the code came out as 30 with rst_n high throughout. The sequence that once ran twice in the first circuit was therefore a numerical artefact of the clock and not a reset, although the full double run was not reproduced.
+
+This ngspice build reports elapsed time, not CPU time, in `rusage` (`rusage cputime` prints nothing). Every run is single-threaded, so scripts/bench_times.tcl reports ngspice's own elapsed time of each run, which is its CPU time on an idle core and an upper bound on a shared one.
 
 ## Design failures
 
