@@ -5,6 +5,7 @@ source [file join [file dirname [file normalize [info script]]] common.tcl]
 set input 0.5e-3
 set trials {pos 3e-6 zero 43e-6 neg 83e-6}
 set strobe 3e-6
+set release 1e-6
 set settled 39.9e-6
 set tail_from 35.9e-6
 
@@ -52,30 +53,23 @@ foreach {name start} $trials {
 meas::figure idd_without_comp_ua [expr {-[meas::value_at $times [raw::vector $plot i(vdd)] 1.9e-6] * 1e6}] %.2f
 
 # Gain at the strobe on each side of the zero-input trial, and the worse one
-set gain_pos [expr {($strobe_dv(zero) - $strobe_dv(pos)) / $input}]
-set gain_neg [expr {($strobe_dv(neg) - $strobe_dv(zero)) / $input}]
+lassign [meas::strobe_gains $input $strobe_dv(pos) $strobe_dv(zero) $strobe_dv(neg)] gain_pos gain_neg
 meas::figure strobe_gain_pos $gain_pos %.1f
 meas::figure strobe_gain_neg $gain_neg %.1f
 meas::figure strobe_gain [meas::worst min [list $gain_pos $gain_neg]] %.1f
 
 # First-stage DC gain with hold open from the settled ends
 # The ends must have stopped moving, or the figure would be a lower bound.
-set a1 [expr {($settled_dv(neg) - $settled_dv(pos)) / (2 * $input)}]
+set a1 [meas::span_gain $input $settled_dv(pos) $settled_dv(neg)]
 set creep [expr {abs(($settled_dv(neg) - $tail_dv(neg)) - ($settled_dv(pos) - $tail_dv(pos))) / (2 * $input)}]
-if {$a1 <= 0} {
-    error "amp: the settled gain is [format %.3g $a1], the input does not reach D2 with the right sign"
-}
 if {$creep > 0.01 * $a1} {
     error "amp: D2 still moves [format %.1f%% [expr {100 * $creep / $a1}]] of A1 in the last [expr {($settled - $tail_from) * 1e6}] us"
 }
 meas::figure a1_db [expr {20 * log10($a1)}] %.2f
 
 # Time constant implied by the two gains, and gm1 over C_D2
-set strobe_gain [expr {($strobe_dv(neg) - $strobe_dv(pos)) / (2 * $input)}]
-if {$strobe_gain >= $a1} {
-    error "amp: the gain at the strobe ([format %.1f $strobe_gain]) is not below A1 ([format %.1f $a1])"
-}
-set tau [expr {-($strobe - 1e-6) / log(1 - $strobe_gain / $a1)}]
+set strobe_gain [meas::span_gain $input $strobe_dv(pos) $strobe_dv(neg)]
+set tau [meas::integrator_tau $strobe_gain $a1 $strobe $release]
 meas::figure tau_us [expr {$tau * 1e6}] %.3f
 meas::figure gm1_over_c_per_us [expr {$a1 / $tau * 1e-6}] %.1f
 

@@ -34,7 +34,7 @@ proc meas::value_at {xs ys x} {
             if {$x1 == $x0} {
                 return $y1
             }
-            return [expr {$y0 + ($y1 - $y0) * ($x - $x0) / ($x1 - $x0)}]
+            return [expr {$y0 + ($y1 - $y0) * ($x - $x0) / double($x1 - $x0)}]
         }
     }
     return [lindex $ys $last]
@@ -220,4 +220,140 @@ proc meas::figure {name value {format %.6g}} {
         error "figure $name: not a number: $value"
     }
     puts "$name = [format $format $value]"
+}
+
+# Fail unless every value is a finite number
+proc meas::CheckNumbers {what args} {
+    foreach value $args {
+        if {![string is double -strict $value] || [regexp -nocase {nan|inf} $value]} {
+            error "$what: not a number: $value"
+        }
+    }
+}
+
+# Sample a vector at ascending times in one pass
+proc meas::sample_sorted {times values ats} {
+    meas::CheckPairs sample_sorted $times $values
+    meas::CheckNumbers sample_sorted {*}$ats
+    set last [expr {[llength $times] - 1}]
+    set index 1
+    set previous [lindex $times 0]
+    set found {}
+    foreach at $ats {
+        if {$at < [lindex $times 0] || $at > [lindex $times $last]} {
+            error "sample_sorted: $at lies outside the run"
+        }
+
+        # Refuse a time below the one before, because the search only moves forward
+        if {$at < $previous} {
+            error "sample_sorted: the sample times fall back from $previous to $at"
+        }
+        set previous $at
+
+        while {$index < $last && [lindex $times $index] < $at} {
+            incr index
+        }
+        set t0 [lindex $times $index-1]
+        set t1 [lindex $times $index]
+        set v0 [lindex $values $index-1]
+        set v1 [lindex $values $index]
+        lappend found [expr {$t1 > $t0 ? $v0 + ($v1 - $v0) * double($at - $t0) / ($t1 - $t0) : $v1}]
+    }
+    return $found
+}
+
+# Find the trip point of one ramp, as {trip gap wrong}
+# The threshold is placed where the fewest decisions contradict it, and wrong counts those.
+# A decision of 1 is expected above the trip.
+proc meas::trip_point {inputs decisions} {
+    meas::CheckPairs trip_point $inputs $decisions
+    foreach decision $decisions {
+        if {$decision ne "0" && $decision ne "1"} {
+            error "trip_point: decision is not 0 or 1: $decision"
+        }
+    }
+
+    # Sweep the threshold through the sorted inputs
+    set pairs [lsort -real -index 0 [lmap input $inputs decision $decisions {list $input $decision}]]
+    set count [llength $pairs]
+    set ones [llength [lsearch -all -exact -index 1 $pairs 1]]
+    set best -1
+    set bestWrong $count
+    set onesBelow 0
+    for {set split 0} {$split <= $count} {incr split} {
+        set wrong [expr {$onesBelow + ($count - $split) - ($ones - $onesBelow)}]
+        if {$wrong < $bestWrong} {
+            set best $split
+            set bestWrong $wrong
+        }
+        if {$split < $count && [lindex $pairs $split 1]} {
+            incr onesBelow
+        }
+    }
+    if {$best <= 0 || $best >= $count} {
+        error "trip_point: no trip within the ramp ($count strobes, $ones high)"
+    }
+
+    # Place the trip halfway between the inputs on either side
+    set below [lindex $pairs $best-1 0]
+    set above [lindex $pairs $best 0]
+    return [list [expr {($below + $above) / 2.0}] [expr {$above - $below}] $bestWrong]
+}
+
+# Measure the kick of each edge on a differential voltage, from 2 ns before to 1 ns after it
+# The voltage can still settle after a common-mode step, so its slope over the 50 ns before the
+# edge is taken out.
+proc meas::edge_kicks {times diff edges} {
+    meas::CheckPairs edge_kicks $times $diff
+    if {[llength $edges] == 0} {
+        error "edge_kicks: no edges"
+    }
+    set early [meas::sample_sorted $times $diff [lmap t $edges {expr {$t - 52e-9}}]]
+    set before [meas::sample_sorted $times $diff [lmap t $edges {expr {$t - 2e-9}}]]
+    set after [meas::sample_sorted $times $diff [lmap t $edges {expr {$t + 1e-9}}]]
+    return [lmap first $early last $before moved $after {expr {$moved - $last - ($last - $first) * 3.0 / 50.0}}]
+}
+
+# Gain of a sampled integrator on each side of its zero-input trial, as {positive negative}
+# A positive input drives the output down, so both sides come out positive when the sign is right.
+proc meas::strobe_gains {input pos zero neg} {
+    meas::CheckNumbers strobe_gains $input $pos $zero $neg
+    if {$input <= 0} {
+        error "strobe_gains: the input must be positive, not $input"
+    }
+    set gains [list [expr {($zero - $pos) / double($input)}] [expr {($neg - $zero) / double($input)}]]
+    foreach gain $gains side {positive negative} {
+        if {$gain <= 0} {
+            error "strobe_gains: the $side side gives [format %.3g $gain], the input does not reach the output with the right sign"
+        }
+    }
+    return $gains
+}
+
+# Gain from the two outer trials, across twice the input
+proc meas::span_gain {input pos neg} {
+    meas::CheckNumbers span_gain $input $pos $neg
+    if {$input <= 0} {
+        error "span_gain: the input must be positive, not $input"
+    }
+    set gain [expr {($neg - $pos) / (2 * double($input))}]
+    if {$gain <= 0} {
+        error "span_gain: the gain is [format %.3g $gain], the input does not reach the output with the right sign"
+    }
+    return $gain
+}
+
+# Time constant of a first-order stage from its gain at the strobe and its settled gain
+proc meas::integrator_tau {gain settled strobe release} {
+    meas::CheckNumbers integrator_tau $gain $settled $strobe $release
+    if {$gain <= 0 || $settled <= 0} {
+        error "integrator_tau: the gains must be positive, not $gain and $settled"
+    }
+    if {$gain >= $settled} {
+        error "integrator_tau: the gain at the strobe ([format %.1f $gain]) is not below the settled gain ([format %.1f $settled])"
+    }
+    if {$strobe <= $release} {
+        error "integrator_tau: the strobe at $strobe is not after the release at $release"
+    }
+    return [expr {-($strobe - $release) / log(1 - double($gain) / $settled)}]
 }
