@@ -9,7 +9,7 @@ GENERATED := cells/cal_dac.spice cells/core_res.spice benches/clock_pwl.inc
 BENCHES := powerup powerup_ramp cal drift noise psrr loop startup amp dac comp xhigh_unit seq_bench
 CORNER ?= tt
 
-.PHONY: all build check tests generated check-generated rtl-lint powerup-transistor summary clean $(BENCHES)
+.PHONY: all build check tests generated check-generated rtl-lint powerup-transistor cal-rails summary clean $(BENCHES)
 
 # Power up at typical from EN and from a supply ramp, and print each verdict
 all: powerup powerup_ramp
@@ -20,6 +20,14 @@ $(BENCHES): build
 	@echo "== $@ at $(CORNER), run folder build/sim/$@_$(CORNER)"
 	@$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER) --out build/sim/$@_$(CORNER); status=$$?; \
 	tclsh scripts/show_run.tcl build/sim/$@_$(CORNER) $@; exit $$status
+
+# Calibrate at typical from each end of the DAC range, with bench copies of the pair about 11 mV off
+cal-rails: build
+	@for side in inp inn; do \
+	    echo "== cal with the $$side halves widened, run folder build/sim/cal_rail_$$side"; \
+	    $(SIGNOFF) sim $(CONFIG) cal --corner tt --samples 0 -D pair=tests/cases/amp_pair_wide_$$side.spice --out build/sim/cal_rail_$$side; \
+	    tclsh scripts/show_run.tcl build/sim/cal_rail_$$side cal || exit 1; \
+	done
 
 # Write the README's results table from the last sign-off run
 summary:

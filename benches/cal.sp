@@ -39,8 +39,8 @@ Crdy rdy 0 10f
 set num_threads=1
 set filetype=binary
 save v(vdd) v(vref) v(x1.hold) v(x1.cal) v(x1.cmp_clk) v(x1.eq) v(x1.xanalog.inp) v(x1.xanalog.inn) v(x1.xanalog.d1) v(x1.xanalog.d2) v(x1.xanalog.vbg) v(x1.xanalog.vout_raw) v(x1.xanalog.xcomp.tail) v(x1.dac5) v(x1.dac4) v(x1.dac3) v(x1.dac2) v(x1.dac1) v(x1.dac0) v(x1.half)
-echo "cal: EN rises at 5 us, sequencer as transistors"
-tran 10n 90u 0 200n
+echo "cal: EN rises at 5 us, sequencer as transistors, 78 us"
+tran 10n 78u 0 200n
 write cal.raw
 rusage all
 .endc

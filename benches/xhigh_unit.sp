@@ -6,6 +6,10 @@ XR top 0 0 sky130_fd_pr__res_xhigh_po_0p35 l=3.27
 
 .control
 set num_threads=1
+
+* Solve each step by plain Newton iterations, without the configuration's gmin stepping (noopiter). Beyond
+* the body's zero the model also has a root at a large current, which gmin stepping finds instead.
+option noopiter=0
 foreach volts 1 10 30 50 54 55 60
   alter vunit dc = $volts
   op

@@ -120,3 +120,99 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - Accepted within the 1 mV hold-droop target. Moving the pull-down to the D2 side of the hold switch would remove it and is kept as the fix if extraction adds droop.
 
 The reviewer found harmless, with device-level operating points of its own: firing during hold (the held VBG stays 50 to 100 mV above the threshold), re-arming and chatter near the threshold (offsets under about 20 mV, the DAC's range, cannot hold VBG there), supply steps in run mode, the power-up from EN and the 100 us ramp, the DAC at either end, and phase margin, noise and supply current in run mode. It did not run the project's netlists or mismatch draws of loop_start.
+
+.. list-table:: Review of the first circuit and of the plan that it changed
+   :header-rows: 1
+   :widths: 6 26 10 22 36
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and result
+   * - DR-13
+     - With hold open, D2 (about 0.4 pF and 3.7 MΩ) had not settled when the comparator strobed, so large steps from a rail flipped decisions, and 5 of 18 draws read 0.46 to 0.78 mV.
+     - blocks offset_after_cal
+     - An nfet_01v8 equaliser from D2 to D1 in amp, closed for the clock that sets each trial, then 2 us of development before the strobe. eq and cmp_clk are never high together.
+     - seq_bench checks at every change of either line that eq and cmp_clk are never high together, that half a clock separates them, that eq is high once before each strobe and that D2 develops for at least 1.9 us (failures = 0, signoff sim at tt). The cal bench prints D2 − D1 before each strobe and whether the decision followed its sign: every decision of the nominal run followed it (cal bench, signoff sim --samples 0 at tt). RAILS
+   * - DR-14
+     - A1 of 42.6 dB at tt and 38.6 dB at fast_hot with a comparator of about 10 mV rms gave 0.26 mV at the input in the worst of 20 draws.
+     - blocks offset_after_cal at fast_hot
+     - The comparator's preamplifier pair sets its offset at about 2.3 mV rms, and the first stage was rebuilt for gain at the strobe (DR-20).
+     - comp bench over 20 draws: 2.32, 2.37 and 2.27 mV rms at tt, slow_cold and fast_hot, worst draw 4.93 mV, every ±0.1 mV decision right without mismatch (signoff sim --samples 20 at each corner). The project's row comp_offset bounds the spread at 3 mV. A1 is 46.62, 46.34 and 42.77 dB at tt, slow_cold and fast_hot (amp bench, signoff sim), so A1 misses 46 dB at fast_hot, which is listed in signoff/pending. The figure that the decision sees is the gain at the strobe (DR-20).
+   * - DR-15
+     - With the trapezoidal rule the comparator's floating tail rang to −3.3 V and 4 of 8 decisions were wrong.
+     - every whole-circuit figure untrustworthy
+     - method=gear in the sign-off configuration's [spice] options, for every run.
+     - The powerup, powerup_ramp and cal measurements fail a run whose comparator tail leaves −0.3 V to VDD + 0.3 V at any time. No run of this round left it (signoff sim of powerup and powerup_ramp at the three corners, cal over 20 draws at each corner). A PMOS gate capacitor on the tail keeps it at or above −0.014 V in the comparator's own deck at fast_hot, where it had reached −0.47 V.
+   * - DR-16
+     - res_xhigh_po's body turns negative above about 54 V a unit, so one bad Newton iterate runs the core away to −1100 V or 3e5 V.
+     - blocks function_tt and function
+     - Gear, and every whole-circuit run fails when VBG, VOUT_RAW or VREF leaves −0.3 V to VDD + 0.3 V at any time, printing the node, value and time.
+     - The xhigh_unit bench reads one unit at 23.87 kΩ at 1 V, 2.62 kΩ at 54 V and −2.48 kΩ at 55 V (signoff sim at tt). No powerup, powerup_ramp or cal run of this round left the window.
+   * - DR-17
+     - The sequencer as 1,174 transistors cost three quarters of every run, and ngspice flipped its flip-flops in single steps across clock edges.
+     - blocks the CI aim and function_tt
+     - The powerup benches run the same gate netlist in Icarus under d_cosim, behind a kit buf_1 on VDD at every pin between the analog level and the sequencer, with a pulse clock of 5 ns edges. Each power-up case is its own run, because a d_cosim instance cannot be reset or doubled in one ngspice run.
+     - powerup from EN calibrates at tt, slow_cold and fast_hot (code 31 with HALF, 0.119, 0.162 and 0.100 mV, RDY at 130.5, 131.5 and 130.5 us), and so does powerup_ramp (RDY at 206.5, 217.5 and 195.5 us), signoff sim at each corner. A run of powerup took 91 s of ngspice's own elapsed time at tt on a lightly loaded machine, and powerup_ramp 123 s, against about 1 CPU minute planned. PUTIMES
+   * - DR-18
+     - The DAC's 259 repeated devices cost about a quarter of every run.
+     - CPU only
+     - One fingered device a bit, one for the diode and one for the half unit, 36 devices in all. The kit's mismatch scales as 1/sqrt(W·L·mult) with W the total width, and nf has no effect, so a fingered bit has its repeated units' statistics.
+     - dac bench over 20 draws at tt, the same seeds for both DACs: each bit's spread in LSB went from 0.061, 0.042, 0.038, 0.018, 0.012 and 0.008 (bits 5 to 0) and 0.006 (half) to 0.056, 0.036, 0.029, 0.019, 0.010, 0.010 and 0.007. A DAC-only draw took 7.8 s of ngspice time with the old DAC and 0.83 s with the new one. Because the kit applies its width-dependent threshold term to the whole width, bit 5 carries +0.062 LSB at slow_cold and −0.047 LSB at fast_hot, about 0.023 mV at the input and inside the DNL budget.
+   * - DR-19
+     - A StrongARM sized for 3 mV rms kicks D2 by 85 to 240 mV before it decides.
+     - critical for offset_after_cal
+     - A continuous-time preamplifier of two stages ahead of the first-cut StrongARM. The first stage (lvt W=30 L=2 pair, weak-inversion diode loads with cross-coupled nfets at 0.85 of their width) gains about 5 to 8, and the second stage with 100 fF MIM loads takes the StrongARM's reset step.
+     - comp bench: the kick at the strobe's rise and fall is at most 15 uV at tt and 78 uV at fast_hot on D2 − D1 through the real source impedances (20 draws at each corner, signoff sim), and the input capacitance is 42 to 73 fF. In the cal bench, D2 − D1 moved by at most 0.055 mV in the nanosecond after a strobe edge, which is under 0.5 uV at the input (nominal run at tt).
+   * - DR-20
+     - The comparator's offset is divided by the gain at the strobe, A1·(1 − exp(−t/τ)), which never exceeds gm1·t/C_D2, and was 46 to 89 at fast_hot.
+     - serious for offset_after_cal at fast_hot
+     - gm1/C_D2 was raised: an 8 uA tail, a 2 uA bleed a side at the cascode sources, and an lvt mirror with a quarter of the former drain width on D2.
+     - amp bench with the comparator on D1 and D2: gain at the strobe 172.7, 163.6 and 113.9 at tt, slow_cold and fast_hot (was 69.0, 55.9 and 51.5), gm1/C_D2 188, 166 and 153 a us (signoff sim at each corner).
+   * - DR-21
+     - The fallback for a systematic offset, comparing against the held G2, fails with the equaliser.
+     - latent
+     - Not needed. G2 − D1 is 5.3, 8.6 and 2.5 mV at tt, slow_cold and fast_hot (loop bench), so (G2 − D1)/A1 is at most 41 uV, under its 0.05 mV budget. A replica of G2 stays the fallback.
+     - loop and amp benches at the three corners (signoff sim), and the cal bench without mismatch: 0.119 mV after calibration at tt, which includes the quantisation.
+   * - DR-22
+     - The offset row names the sequencer on transistors.
+     - serious
+     - The cal bench, and only it among the rows' benches, uses the transistor view, with its clock as one PWL without a repeat. The drift bench also calibrates on the transistor view, because its sweeps reset the circuit.
+     - The cal bench's netlist holds cal_seq's kit cells as transistors. CALRESULT
+   * - DR-23
+     - The digital view cannot show why the first circuit once ran its sequence twice.
+     - serious until explained
+     - Reproduced the power-up at tt on the transistor view with rst_n, BIAS_OK, both synchroniser flops and the state logged at every clock edge (`make powerup-transistor`).
+     - rst_n and the synchronised reset never fell, the state went through every phase once, and RDY rose at 130.503 us against 130.506 us in the digital view, with code 31 and HALF in both. With the former repeated PWL clock ngspice stepped up to 12.2 ns across 20 clock crossings and the counter lost one clock and gained another (code 30). The double run is recorded as a numerical artefact of the clock, without BIAS_OK hysteresis; the full double run was not reproduced. Both runs took 786 s and 430 s of ngspice time.
+   * - DR-8
+     - The whole-circuit transients were estimated at 50 minutes of CI on 8 cores.
+     - blocks the CI aim of 30 minutes
+     - Digital view in the powerup benches, fingered DAC, the startup bench without a clock, and KLU in the transients.
+     - CITIMES
+
+.. list-table:: Smaller findings of the two reviews
+   :header-rows: 1
+   :widths: 30 30 40
+
+   * - Finding
+     - Fix
+     - Test or run, and result
+   * - The drift bench calibrates one instance and holds the code on another, which is wrong for a random mismatch draw.
+     - Not changed yet. The drift row runs without mismatch, where the two instances are equal.
+     - The drift-per-draw run that must hold the code on the instance that calibrated is not built; it is listed with the unbalanced-pair cases in signoff/pending.
+   * - Operating-point benches leave the comparator's NAND latch metastable with about 39 uA of crowbar current.
+     - .nodeset of the latch's Q and Q_B in the loop, noise, psrr and drift benches. No current is taken from an operating point.
+     - loop, noise and psrr at tt (signoff sim) converge with the latch set.
+   * - The psrr bench drove the switch gates and the code from a quiet source.
+     - The lines are driven by kit buf_2 cells on the rippled VDD from a conb_1 tie cell, as the sequencer's boundary buffers drive them.
+     - psrr at 1 kHz is 74.4 dB at tt with the kit cells, against 73.8 dB before (signoff sim).
+   * - The comparator line of the offset budget follows from 3 mV over a gain of 100 at the strobe.
+     - The comparator reaches 2.3 mV rms and the gain at the strobe 114 or more, so its share is at most 0.02 mV rms.
+     - comp and amp benches, above.
+   * - Release and run are 66 clocks, so the settling margin is 6 us.
+     - None needed. EN to settled is 125.5 us at tt, 126.5 us at slow_cold and 125.5 us at fast_hot against 200 us.
+     - powerup bench at each corner (signoff sim).
+   * - Repeated units stay the rule for units drawn apart, and a DAC bit is one device with fingers.
+     - Kept: the core's resistors, PNPs and the pair are repeated instances, the DAC bits are fingered.
+     - cells/core_res.spice and cells/core_pnp.spice hold repeated instances, cells/cal_dac.spice fingered bits (make check-generated).

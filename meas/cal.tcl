@@ -32,17 +32,26 @@ set falls [meas::rise_times $times [lmap value $strobe {expr {-$value}}] [expr {
 if {[llength $rises] != 6 || [llength $falls] != 6} {
     error "cal: [llength $rises] strobe rises and [llength $falls] falls, not 6"
 }
+# Check each decision against the sign at the comparator's inputs
+# D2 above D1 clears the trial bit, which the sequencer writes at the clock edge 1 us after the strobe.
 set bit 5
+set against 0
 foreach rise $rises fall $falls {
     set before [expr {[meas::value_at $times $d2_d1 [expr {$rise - 1e-9}]] * 1e3}]
     set after [expr {[meas::value_at $times $d2_d1 [expr {$rise + 1e-9}]] * 1e3}]
     set released [expr {[meas::value_at $times $d2_d1 [expr {$fall + 1e-9}]] * 1e3}]
-    puts [format "strobe of bit %d at %.2f us: D2 - D1 %.3f mV before, %.3f mV 1 ns after the rise, %.3f mV 1 ns after the fall" \
-        $bit [expr {$rise * 1e6}] $before $after $released]
+    set kept [expr {[meas::value_at $times [raw::vector $plot v(x1.dac$bit)] [expr {$rise + 1.4e-6}]] > $vdd / 2}]
+    set right [expr {($before > 0) != $kept}]
+    if {!$right} {
+        incr against
+    }
+    puts [format "strobe of bit %d at %.2f us: D2 - D1 %.3f mV before, %.3f mV 1 ns after the rise, %.3f mV 1 ns after the fall, bit %s, %s" \
+        $bit [expr {$rise * 1e6}] $before $after $released [expr {$kept ? "kept" : "cleared"}] [expr {$right ? "right" : "against the sign"}]]
     meas::figure strobe_bit${bit}_mv $before %.4f
     meas::figure kick_bit${bit}_mv [expr {$after - $before}] %.4f
     incr bit -1
 }
+meas::figure decisions_against_sign $against %d
 
 # Offset of the settled loop before hold, and after release
 set offset [lmap inp [raw::vector $plot v(x1.xanalog.inp)] inn [raw::vector $plot v(x1.xanalog.inn)] {expr {$inp - $inn}}]

@@ -71,7 +71,11 @@ foreach bit [lrange $code 0 5] {
     set value [expr {2 * $value + ($bit > 0.9)}]
 }
 meas::figure code $value %d
-meas::figure half [expr {[lindex $code 6] > 0.9}] %d
+set half [expr {[lindex $code 6] > 0.9}]
+if {!$half} {
+    error "drift: HALF is low when the code is read, so the search had not finished"
+}
+meas::figure half $half %d
 set w27 [dict get $weights 27]
 dict for {temp weight} $weights {
     meas::figure dac_weight_[string map {- m} $temp]_uv $weight %.2f

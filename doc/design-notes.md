@@ -44,7 +44,7 @@ Note that the kit's continuous model file writes the body's coefficient as tc1 =
 
 Every whole-circuit run integrates with gear (the configuration's [spice] options), because with the trapezoidal rule the comparator's floating tail rang to -3.3 V at reset and half of the decisions came out wrong. The powerup and cal measurements fail a run in which VBG, VOUT_RAW, VREF or the comparator's tail leaves -0.3 V to VDD + 0.3 V at any time, and print the node, its value and the time.
 
-The res_xhigh_po body turns negative above about 54 V a unit, so a single bad Newton iterate can run the core away to hundreds of volts. The xhigh_unit bench steps one 0.35 x 3.27 um unit through 1 to 60 V. At tt it read 23.87 kohm at 1 V, 3.76 kohm at 50 V, 2.62 kohm at 54 V, -2.48 kohm at 55 V and -4.09 kohm at 60 V (signoff sim at tt), so the zero lies between 54.4 V (2.53 kohm, a separate run) and 55 V.
+The res_xhigh_po body turns negative above about 54 V a unit, so a single bad Newton iterate can run the core away to hundreds of volts. The xhigh_unit bench steps one 0.35 x 3.27 um unit through 1 to 60 V. At tt it read 23.87 kohm at 1 V, 3.76 kohm at 50 V, 2.62 kohm at 54 V, -2.48 kohm at 55 V and -4.09 kohm at 60 V (signoff sim at tt), so the zero lies between 54.4 V (2.53 kohm, an earlier run of the same bench) and 55 V. Beyond the zero the model also has a root at a large current: solved from gmin stepping, the unit read 2.40 kohm at 55 V and 1.59 kohm at 60 V (same bench with the configuration's noopiter left on). Every run now starts its operating point with gmin stepping (noopiter in the configuration's [spice] options), because one cal draw at tt (seed 7) stopped its first Newton solve with the res_xhigh_po body expression out of range, an error that voided the run although ngspice then converged.
 
 The sequencer has two views of one gate netlist, build/cal_seq/cal_seq.v. The transistor view (the kit's cells, build/cal_seq/cal_seq.spice) is the product netlist and runs in the cal and drift benches and in `make powerup-transistor`, with the clock written as one PWL without a repeat. The digital view (build/cal_seq/cal_seq_digital.spice) runs the gate netlist in Icarus under d_cosim with the kit's cell models, behind adc_bridge inputs at a 0.9 V threshold and dac_bridge outputs at the corner's VDD, and runs in the powerup benches with a pulse clock of 5 ns edges. ngspice cannot reset a d_cosim instance: after `reset` it warns of mismatched input counts (3/0) and the sequencer's outputs freeze, and two instances in one run end in a segmentation fault. Each power-up case is therefore its own run.
 
