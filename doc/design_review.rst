@@ -1,7 +1,7 @@
 Design review of maycalref
 ==========================
 
-The plan was reviewed before design work by reviewers who had no part in it and worked concrete failing cases through it. A second review of the plan added four cases (S-1 to S-4). The table below keeps every finding, its failing case, its severity, the fix or the reason for none, and the test or run that covers it. Results quote the run that made them. Every figure is from the schematic in ngspice 45; no layout exists yet.
+The plan was reviewed before design work by reviewers who had no part in it and worked concrete failing cases through it. A second review of the plan added four cases (S-1 to S-4). The first circuit was then reviewed (DR-13 to DR-18), the plan that this changed was reviewed again (DR-19 to DR-23), and the plan as changed by the resulting design was given with the specification to one more reviewer (C-1 to C-4). The table below keeps every finding, its failing case, its severity, the fix or the reason for none, and the test or run that covers it. Results quote the run that made them. Every figure is from the schematic in ngspice 45; no layout exists yet.
 
 .. list-table:: Findings of the plan's review
    :header-rows: 1
@@ -134,7 +134,7 @@ The reviewer found harmless, with device-level operating points of its own: firi
      - With hold open, D2 (about 0.4 pF and 3.7 MΩ) had not settled when the comparator strobed, so large steps from a rail flipped decisions, and 5 of 18 draws read 0.46 to 0.78 mV.
      - blocks offset_after_cal
      - An nfet_01v8 equaliser from D2 to D1 in amp, closed for the clock that sets each trial, then 2 us of development before the strobe. eq and cmp_clk are never high together.
-     - seq_bench checks at every change of either line that eq and cmp_clk are never high together, that half a clock separates them, that eq is high once before each strobe and that D2 develops for at least 1.9 us (failures = 0, signoff sim at tt). The cal bench prints D2 − D1 before each strobe and whether the decision followed its sign: every decision of the nominal run followed it (cal bench, signoff sim --samples 0 at tt). RAILS
+     - seq_bench checks at every change of either line that eq and cmp_clk are never high together, that half a clock separates them, that eq is high once before each strobe and that D2 develops for at least 1.9 us (failures = 0, signoff sim at tt). The cal bench prints D2 − D1 before each strobe and whether the decision followed its sign: every decision of the nominal run followed it (cal bench, signoff sim --samples 0 at tt). With bench copies of the pair about 11 mV off in each direction (`make cal-rails`), the search converged from the rails to code 3 and code 60 with HALF, 0.143 mV and 0.003 mV after calibration from 11.1 mV and 11.0 mV before, and each of the twelve decisions followed the sign of D2 − D1, at 5 to 589 mV (cal bench at tt, signoff sim --samples 0).
    * - DR-14
      - A1 of 42.6 dB at tt and 38.6 dB at fast_hot with a comparator of about 10 mV rms gave 0.26 mV at the input in the worst of 20 draws.
      - blocks offset_after_cal at fast_hot
@@ -216,3 +216,35 @@ The reviewer found harmless, with device-level operating points of its own: firi
    * - Repeated units stay the rule for units drawn apart, and a DAC bit is one device with fingers.
      - Kept: the core's resistors, PNPs and the pair are repeated instances, the DAC bits are fingered.
      - cells/core_res.spice and cells/core_pnp.spice hold repeated instances, cells/cal_dac.spice fingered bits (make check-generated).
+
+.. list-table:: Review of the changed plan (first stage, fingered DAC, two-stage comparator preamplifier, half-clock strobe, boundary cells)
+   :header-rows: 1
+   :widths: 6 34 10 22 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - C-1
+     - At slow_cold the DAC's step across mid-scale (code 31 to 32) is 28.09 nA against 25.59 nA, because the kit scales its corner threshold shift by 0.035·7/w + 0.965 with w the device's total width (1.0875 for the half unit, 1.0263 for bit 0, 0.967 for the diode). The worst residual after the half unit is then 0.243 mV, and 0.342 mV in the worst of 30 draws of the sinks, against 0.195 mV budgeted. With the systematic 0.040 mV and a comparator term of 0.04 mV at 2σ, a draw whose offset lands at the top of the mid-scale interval reaches 0.42 mV.
+     - medium, offset budget overspent and yield at risk
+     - Open. Bit 5 at 63 fingers (redundant weighting) brings the step to 2.46 ± 0.38 fingers over 30 draws and the worst residual to about 0.19 mV (reviewer's own deck at ss, −40 °C); bit 4 at 31 fingers does the same for the quarter-scale carries. Listed in signoff/pending as dac_carry_step.
+     - A dac bench figure for each carry step and the worst residual after the half unit, with 20 draws at slow_cold. In the cal bench's 20 draws the worst offset after calibration at slow_cold was CALSC.
+   * - C-2
+     - The DAC's weight at the input moves +3.2 to +3.4% from 27 to 125 °C (amp bench). For a 4.2 mV correction (3σ of the offset) the error at 125 °C is 0.14 mV at the input, 0.83 mV at VREF with the gain of 5.95, about 5 ppm/°C of drift, and about 14 ppm/°C at the range's end. The drift row runs without mismatch and cannot see it.
+     - low to medium
+     - Open. Retune the PTAT share of IDAC for the 8 uA tail, since the shift is nearly linear (−0.14% at −40 °C). Listed in signoff/pending as dac_weight_flatness.
+     - amp bench lsb_shift_125_pct and lsb_shift_m40_pct at the three corners; the unbalanced-pair drift run (pending).
+   * - C-3
+     - A1 is 42.77 dB at fast_hot against the 46 dB target, and the gain at the strobe there is 113.9, 14% above its 100.
+     - low
+     - Open. A longer cascode would raise A1 but moved the DAC weight by 13.7% at 125 °C when tried, because the pair left saturation. Listed in signoff/pending as first_stage_gain.
+     - amp bench a1_db and strobe_gain at fast_hot.
+   * - C-4
+     - The DAC depends on ngspice's compatibility mode. Without it, model bins are picked by total width, and bit 0 carries 0.81, 0.78 and 0.85 of nominal at tt, ss −40 °C and ff 125 °C, against 1.00, 0.975 and 1.016 in the mode that signoff sets (ngbehavior=hsa).
+     - low, sign-off unaffected
+     - Stated in the README: every deck must run with ngbehavior=hsa, as signoff's runs do. Wider fingers (W = 8 um) would remove the dependence and a third of C-1's fixed part, and are kept for the fix of C-1.
+     - The reviewer's own decks in both modes.
+
+The reviewer also worked by hand through the sequencer's RTL (eq from S to S+1, development from S+1 to S+3, cmp_clk from S+3 to S+3.5, decision at S+4, release at S+24, hold closing at S+26, RDY at S+90, 126 clocks from rst_n) and found no fault in it, nor in stability, headroom, start-up, noise or PSRR at slow_cold and fast_hot (its own signoff sim runs). It recomputed the supply current at tt as about 30.3 uA (first stage 9 uA with the bleed reference, comparator about 3 uA on its own), over the 30 uA target and under the 60 uA limit. Two suspected cases were checked in the project: powerup_ramp now runs to 245 us, 27.5 us after RDY at slow_cold, and the drift bench now fails when HALF is low at the time it reads the code.

@@ -74,23 +74,8 @@ meas::figure tau_us [expr {$tau * 1e6}] %.3f
 meas::figure gm1_over_c_per_us [expr {$a1 / $tau * 1e-6}] %.1f
 
 # DAC weight at the input from the bit-3 flips
-set channel [open [file join $::env(SIGNOFF_DIR) run.log]]
-set lines [split [read $channel] \n]
-close $channel
-foreach line $lines {
-    set words [regexp -inline -all {\S+} $line]
-    if {[lindex $words 0] ne "weight"} {
-        continue
-    }
-    if {[llength $words] != 6} {
-        error "amp: unparsed weight line: $line"
-    }
-    foreach word [lrange $words 2 end] {
-        if {![string is double -strict $word]} {
-            error "amp: unparsed weight line: $line"
-        }
-    }
-    lassign $words - temp high low vbg_high vbg_low
+foreach record [log_records weight 5] {
+    lassign $record temp high low vbg_high vbg_low
     if {min($vbg_high, $vbg_low) < 1.0 || max($vbg_high, $vbg_low) > 1.4} {
         error "amp: VBG left 1.0 to 1.4 V in the weight run at $temp C: $vbg_high V and $vbg_low V"
     }

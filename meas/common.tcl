@@ -50,3 +50,33 @@ proc runaway_reasons {plot nodes} {
     }
     return $reasons
 }
+
+# Records that the deck echoed into the run log, as lists of words after the key
+# Every record must have exactly count words after its key, of which those from the index
+# first_number on are numbers, or the run fails.
+proc log_records {key count {first_number 0}} {
+    if {![info exists ::env(SIGNOFF_DIR)]} {
+        error "SIGNOFF_DIR is not set"
+    }
+    set channel [open [file join $::env(SIGNOFF_DIR) run.log]]
+    set lines [split [read $channel] \n]
+    close $channel
+    set records {}
+    foreach line $lines {
+        set words [regexp -inline -all {\S+} $line]
+        if {[lindex $words 0] ne $key} {
+            continue
+        }
+        set fields [lrange $words 1 end]
+        if {[llength $fields] != $count} {
+            error "unparsed $key line: $line"
+        }
+        foreach word [lrange $fields $first_number end] {
+            if {![string is double -strict $word]} {
+                error "unparsed $key line: $line"
+            }
+        }
+        lappend records $fields
+    }
+    return $records
+}

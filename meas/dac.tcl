@@ -3,18 +3,8 @@
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 
 # Read the deck's current lines
-set channel [open [file join $::env(SIGNOFF_DIR) run.log]]
-set lines [split [read $channel] \n]
-close $channel
-foreach line $lines {
-    set words [regexp -inline -all {\S+} $line]
-    if {[lindex $words 0] ne "dac"} {
-        continue
-    }
-    if {[llength $words] != 3 || ![string is double -strict [lindex $words 2]]} {
-        error "dac: unparsed line: $line"
-    }
-    set value([lindex $words 1]) [lindex $words 2]
+foreach record [log_records dac 2 1] {
+    set value([lindex $record 0]) [lindex $record 1]
 }
 foreach name {total diode c5 c4 c3 c2 c1 c0 ch} {
     if {![info exists value($name)]} {

@@ -92,20 +92,10 @@ if {$gain_margin ne ""} {
 }
 
 # Headroom table from the lines the deck printed
-set channel [open [file join $::env(SIGNOFF_DIR) run.log]]
-set lines [split [read $channel] \n]
-close $channel
 set margins {}
 puts [format "%-12s %8s %8s %10s" device vds_mv vdsat_mv margin_mv]
-foreach line $lines {
-    set words [regexp -inline -all {\S+} $line]
-    if {[lindex $words 0] ne "headroom"} {
-        continue
-    }
-    if {[llength $words] != 4 || ![string is double -strict [lindex $words 2]] || ![string is double -strict [lindex $words 3]]} {
-        error "loop: unparsed headroom line: $line"
-    }
-    lassign $words - device vds vdsat
+foreach record [log_records headroom 3 1] {
+    lassign $record device vds vdsat
     set margin [expr {($vds - $vdsat) * 1e3}]
     puts [format "%-12s %8.1f %8.1f %10.1f" $device [expr {$vds * 1e3}] [expr {$vdsat * 1e3}] $margin]
     lappend margins $margin

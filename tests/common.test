@@ -1,0 +1,43 @@
+# Bench helper tests
+
+package require tcltest 2.5
+namespace import ::tcltest::*
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root meas common.tcl]
+
+# Write a run log into a scratch run folder
+proc run_log {text} {
+    set folder [file join $::root build tests run]
+    file mkdir $folder
+    set channel [open [file join $folder run.log] w]
+    puts -nonewline $channel $text
+    close $channel
+    set ::env(SIGNOFF_DIR) $folder
+}
+
+test records-known {records of one key are returned in order, others passed over} -body {
+    run_log "Note: gmin stepping\nheadroom tail 0.21 0.12\nweight 27 1 2 1.2 1.2\nheadroom pair 0.30 0.09\n"
+    log_records headroom 3 1
+} -result {{tail 0.21 0.12} {pair 0.30 0.09}}
+
+test records-short {a record with a word missing fails} -body {
+    run_log "headroom tail 0.21\n"
+    log_records headroom 3 1
+} -returnCodes error -match glob -result {unparsed headroom line*}
+
+test records-garbled {a word where a number must be fails} -body {
+    run_log "dac c5 4.1e-7x\n"
+    log_records dac 2 1
+} -returnCodes error -match glob -result {unparsed dac line*}
+
+test records-none {a log without the key gives no record} -body {
+    run_log "Note: nothing here\n"
+    log_records weight 5
+} -result {}
+
+test records-no-folder {no run folder fails} -body {
+    unset -nocomplain ::env(SIGNOFF_DIR)
+    log_records weight 5
+} -returnCodes error -result {SIGNOFF_DIR is not set}
+
+cleanupTests

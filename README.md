@@ -75,6 +75,8 @@ Run these commands from the repository's root:
 
 The testbenches are BENCH = powerup, powerup_ramp, cal, drift, noise, psrr, loop, startup, amp, dac, comp, xhigh_unit and seq_bench. Each run's deck, log and raw files are kept in build/sim/BENCH_CORNER.
 
+If you run a deck outside signoff, set `ngbehavior=hsa` in ngspice's .spiceinit as signoff does. Without it ngspice picks the kit's model bins by a fingered device's total width, and the DAC's small bits come out 15 to 22% low.
+
 ## Layout of the repository
 
 | folder | contents |

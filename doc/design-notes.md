@@ -58,7 +58,7 @@ This ngspice build reports elapsed time, not CPU time, in `rusage` (`rusage cput
 
 | block | failure | cause | fix |
 |---|---|---|---|
-| amp | A1 was 32 dB with the W=50 L=1 pair | the L=1 lvt output resistance is low | lvt cascodes with their gates on D1 and a long NMOS mirror; A1 is now 42.6 dB at tt, still below the 46 dB target (open) |
+| amp | A1 was 32 dB with the W=50 L=1 pair | the L=1 lvt output resistance is low | lvt cascodes with their gates on D1 and a long NMOS mirror, later the bleed below; A1 is 46.62, 46.34 and 42.77 dB at tt, slow_cold and fast_hot (amp bench), so fast_hot stays below the 46 dB target (listed) |
 | amp | the tail fell into triode at slow_cold (4 uA dropped to 2.9 uA) with an L=8 pair | the longer pair needs more gate drive and leaves the tail no headroom | pair back to L=1 |
 | amp | D1 sat at 0.67 V at fast_hot and left the pair 0.15 V | the W=2 L=8 mirror ran in strong inversion | mirror widened to W=120 L=4 |
 | out_filter | an 860 kΩ filter resistor gave about 12 us | the divider's source resistance adds to the filter resistor | filter resistor cut to 660 kΩ |
@@ -71,13 +71,28 @@ This ngspice build reports elapsed time, not CPU time, in `rusage` (`rusage cput
 | cal_seq | Yosys left the outputs undriven | the Liberty cells' pins had no direction | read_liberty -lib before synthesis |
 | cal_seq | the clock gate became a plain latch | the front end turned the reset-with-latch gate into a latch | the gate is a falling-edge stop flop and an AND gate |
 | cal_seq | the reset release raced the gated clock | the synchroniser ran on the ungated clock | the synchroniser runs on the gated clock |
-| cal_seq | the counter skipped or repeated states as transistors, and hold rose 15 us late | ngspice stepped 0.7 to 2 ns across a clock edge and flipped the kit's flip-flops in a single Newton solve, with no clock at their pins | open: the bench clock is a PWL with points every 0.5 ns around mid-swing (scripts/gen_clock.tcl), which caps the step where the cells switch and fixed the sequencer alone (45 us, tt), but in the whole-circuit power-up at tt case 1 still ran its sequence twice. trtol=1 with chgtol=1e-16 or a 0.2 ns maximum step also fixed the sequencer alone, at 2.6 times the CPU time; cshunt=1 fF did not |
+| cal_seq | the counter skipped or repeated states as transistors, and hold rose 15 us late | ngspice stepped 0.7 to 12 ns across a clock edge of the repeated PWL clock and flipped the kit's flip-flops in a single Newton solve | the transistor view takes its clock as one PWL without a repeat (crossings then take 0.03 ns steps), and the powerup benches run the digital view; both views give RDY at 130.5 us at tt |
 | comp | decisions came out wrong and the lvt tail went to −1.7 V | trapezoidal ringing with the default reltol in the comparator's own bench | gear and tight tolerances in that bench |
 | loop_start | at slow_cold on a 1 ms ramp with the DAC at code 63 the core stayed in its low state (VREF 0.002 V, startup bench) | the wrong-sign offset turns the NMOS second stage fully on in the low state, and it sinks far more than the injector into VBG can source | loop_start also pulls G2 down through an nfet while it injects; the startup bench then reaches 0.925 to 1.07 V at the three corners, both ramps and both end codes |
 | benches | the drift bench could not restore the resistor coefficient through the kit's sheet parameter | see Core resistors | body_scale on core_res |
 | drift bench | one operating point of the temperature sweep (75 °C at tt) fell into a false state with VREF at −0.53 V | res_xhigh_po's expression body lets the solver find a false solution | the bench solves again from a raised gmin when VBG is below 1 V, and its script fails the run if any point stays false |
 | benches | .noise stopped with "Too many iterations without convergence" after alterparam and reset | the noise analysis's own operating point failed after the reset | an explicit op before .noise, and the input source given an AC value |
-| powerup | in the CI run at tt, case 2 reached RDY at 212.5 us and then VREF went to −1100 V | a false solution of the whole-circuit transient, of the kind res_xhigh_po gives in operating points | open |
-| cal | in the CI run at tt, 5 of 18 draws read 0.46 to 0.78 mV and one 5.2 mV after calibration | not yet traced; a search corrupted by flipped flip-flops and the comparator's mismatch (about 10 mV rms in its own deck) over A1 are the candidates | open |
+| powerup | in the CI run at tt, case 2 reached RDY at 212.5 us and then VREF went to −1100 V | a runaway of the res_xhigh_po body beyond its zero at about 54 V a unit, which the trapezoidal rule let one Newton step reach | gear for every run, and the powerup and cal measurements fail a run that leaves −0.3 V to VDD + 0.3 V at any time; no run of this round left it |
+| cal | in the CI run at tt, 5 of 18 draws read 0.46 to 0.78 mV and one 5.2 mV after calibration | D2 had not settled when the comparator strobed, the trapezoidal rule corrupted decisions, and the comparator's offset over A1 was too large | the equaliser, gear, the preamplifier and a gain at the strobe of 114 or more; see the design review (DR-13 to DR-22) for the 20 draws at each corner |
 | meas | the power-up script ran for minutes on a 230 us raw file | window_mean interpolated each sample by a scan from the start | window_mean interpolates inside each segment, in one pass |
-
+| amp | raising only the tail to 8 uA with an lvt mirror lifted gm1/C_D2 to 114 a us but dropped A1 to 41 dB | the mirror's output resistance falls with its current | a 2 uA bleed a side at the cascode sources, so the mirror carries about 2 uA a side less |
+| amp | six lvt second-stage units gave G2 − D1 = −7.2 mV at fast_hot | the diode at 0.32 V and the second stage at 1.2 V of drain voltage shift their Vgs apart | five units, about 20% denser than the mirror; G2 − D1 is 5.3, 8.6 and 2.5 mV at the corners |
+| amp | a cascode at L=2 moved the DAC weight by +13.7% at 125 °C | the pair left saturation and the cascode passed less of its current | cascode back at L=1 |
+| amp | a self-cascoded nfet and lvt mirror left its bottom device 30 to 65 mV of Vds | too little headroom under the 50 mV rule | not used |
+| amp bench | separate operating points per trial fell into false states (VBG at 2.74 V or −0.76 V) | the res_xhigh_po runaway | one operating point and three trials in one transient |
+| cal_dac | fingered bits carry a ratio error of +0.062 LSB (bit 5) at slow_cold and −0.047 LSB at fast_hot, against 0.01 LSB with repeated units | the kit applies its width-dependent threshold term to the total width | inside the 0.05 mV DNL budget for a single draw; the carry step with mismatch is a review finding (C-1, listed) |
+| comp | plain diode loads gave the preamplifier a gain of 0.04 to 2.3 | a gain of 5 needs about 0.36 V of overdrive, which lifts the outputs above the pair's sources at a 0.3 V input | weak-inversion diodes with a cross-coupled nfet pair at 0.85 of their width, gain 4.5 to 8 |
+| comp | one preamplifier stage left the StrongARM's own offset at about 2 to 2.8 mV at the inputs and its reset kicked D2 − D1 by 0.54 to 0.6 mV | the StrongARM's mismatch over a gain of 5, and the reset pulling both first-stage outputs down 25 mV through the pair's Cgd | a second preamplifier stage; the comparator reads 2.3 mV rms and the kick at most 78 uV at fast_hot |
+| comp | the tail went to −0.47 V at fast_hot | a saturated input puts one StrongARM gate near VSS, so the tail leaks to about 0 V in reset and the falling CLK_B pulls it below ground | a PMOS gate capacitor on the tail, which now stays at or above −0.014 V |
+| comp | the 0.2 V reset step on the second stage's outputs reached D2 at 70 uV at fast_hot | coupling back through the second stage's pair | 100 fF MIM capacitors on those outputs and a narrow pair, 22 uV |
+| comp bench | at the default reltol the deck read 26 of 233 decisions wrong | integration error at sub-millivolt inputs | reltol=1e-4 in that deck |
+| seq_bench | the new strobe-width check reported 14 false failures | it took the unknown-to-0 change at time zero as the end of a strobe | only strobes that rose are timed |
+| powerup bench | EN read a constant 1 V in the enable case | a B-source expression with {1-ramped} in braces was taken as the number 1 | one deck a case, EN from a pulse source or tied to VDD through 50 Ω |
+| powerup bench | the second case of one deck ran with a dead sequencer, and two instances crashed ngspice | a d_cosim instance cannot be reset, nor doubled in one run | powerup and powerup_ramp, each its own run |
+| drift bench | every run was void with 'mismatched XSPICE/co-simulator input counts' | the sweeps reset the circuit with a d_cosim instance in it | the drift bench calibrates on the transistor view |
+| cal | one draw at tt (seed 7) was void after 'out of range for ^' in a res_xhigh_po body | the first Newton solve of the operating point drove the body expression out of range, and ngspice then converged | every operating point starts from gmin stepping (noopiter in the configuration) |
