@@ -1,7 +1,7 @@
 Design review of maycalref
 ==========================
 
-The plan was reviewed before design work by reviewers who had no part in it and worked concrete failing cases through it. A second review of the plan added four cases (S-1 to S-4). The first circuit was then reviewed (DR-13 to DR-18), the plan that this changed was reviewed again (DR-19 to DR-23), and the plan as changed by the resulting design was given with the specification to one more reviewer (C-1 to C-4). The table below keeps every finding, its failing case, its severity, the fix or the reason for none, and the test or run that covers it. Results quote the run that made them. Every figure is from the schematic in ngspice 45; no layout exists yet.
+The plan was reviewed before design work by reviewers who had no part in it and worked concrete failing cases through it. A second review of the plan added four cases (S-1 to S-4). The first circuit was then reviewed (DR-13 to DR-18), the plan that this changed was reviewed again (DR-19 to DR-23), and the plan as changed by the resulting design was given with the specification to one more reviewer (C-1 to C-4). The table below keeps every finding, its failing case, its severity, the fix or the reason for none, and the test or run that covers it. Results quote the run that made them. "CI run" means `.ci/run` on a clean clone of commit 4b07400 with 8 cores and an empty HOME, which ended SIGNOFF OPEN with every failing row on the pending list; an earlier clean-clone run of commit ebf5ce1 gave the same value for every row that both ran. Every figure is from the schematic in ngspice 45; no layout exists yet.
 
 .. list-table:: Findings of the plan's review
    :header-rows: 1
@@ -16,17 +16,17 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - A PMOS second stage on a ground-referenced first stage gives PSRR of about A1·β, 22 to 31 dB, and runs VBG to the rail at fast_hot.
      - blocks psrr_1k and function
      - NMOS common-source second stage with a PMOS current-source load on IBP.
-     - psrr bench and the loop bench's Vds − Vdsat table. PSRR at 1 kHz is 73.8 dB at tt, 72.1 dB at slow_cold and 89.0 dB at fast_hot (psrr bench, signoff sim at each corner). The smallest Vds − Vdsat of any amplifier device is 173 mV at tt, 103 mV at slow_cold and 60 mV at fast_hot (loop bench).
+     - psrr bench and the loop bench's Vds − Vdsat table. PSRR at 1 kHz is 80.86 dB at tt, 84.17 dB at slow_cold and 93.76 dB at fast_hot (psrr bench, CI run). The smallest Vds − Vdsat of any amplifier device is 268.9 mV at tt, 73.3 mV at slow_cold and 71.0 mV at fast_hot (loop bench, CI run).
    * - DR-2
      - Calibration nulls D2 = D1, but run mode needs D2 at the second-stage gate; the residual (VG2 − VD1)/A1 was 1.3 to 4 mV.
      - blocks offset_after_cal
-     - The second stage runs at the mirror diode's current density, so G2 tracks D1. A1 reaches only 42.6 dB at tt (amplifier block deck), below the 46 dB aim, and G2 − D1 grows to −21 mV at fast_hot in the amplifier's own deck, so the plan's fallback (the comparator's INN on the held G2) is the next step.
-     - cal bench without mismatch. Without mismatch the offset after calibration is 0.097 mV at tt, 0.106 mV at slow_cold and 0.071 mV at fast_hot, which includes the quantisation (cal bench, signoff sim with --samples 0). G2 − D1 at the operating point is 0.52 mV at tt, 1.48 mV at slow_cold and −1.89 mV at fast_hot (loop bench).
+     - The second stage runs at the mirror diode's current density, so G2 tracks D1. With the first stage of DR-20, A1 is 46.62, 46.34 and 42.77 dB at tt, slow_cold and fast_hot (amp bench), and (G2 − D1)/A1 is at most 41 uV, so the fallback of DR-21 is not needed.
+     - powerup from EN without mismatch. The offset after calibration is 0.119 mV at tt, 0.162 mV at slow_cold and 0.100 mV at fast_hot, which includes the quantisation (powerup bench, CI run). G2 − D1 at the operating point is 5.33 mV at tt, 8.61 mV at slow_cold and 2.46 mV at fast_hot (loop bench, CI run).
    * - DR-3
      - A DAC unit current mirrored from the tail makes the input-referred weight PTAT, 0.78 to 1.33 of its 27 °C value.
      - blocks drift on mismatched parts
-     - gm1 from the weak-inversion beta multiplier and IDAC as a VBE over res_high_po plus the PTAT current. The lvt pair runs nearer moderate inversion than planned (gm/I about 18 /V), and the weight's flatness misses ±2% at fast_hot in the bias block's deck (+4.7% at 125 °C with the amplifier's pair).
-     - drift bench, DAC weight at −40, 27 and 125 °C. Drift with the coefficient restored is 18.45, 19.23 and 18.71 ppm/°C at tt, slow_cold and fast_hot (CI run). The LSB at the input is 388, 379 and 403 uV at −40, 27 and 125 °C at tt, +6.4% over 27 °C, and +7.0% at slow_cold (drift bench, signoff sim). This misses the ±2% target and is listed in signoff/pending.
+     - gm1 from the weak-inversion beta multiplier and IDAC as a VBE over res_high_po plus the PTAT current. The lvt pair runs nearer moderate inversion than planned (gm/I about 18 /V). With the 8 uA tail and the bleed of DR-20 the weight moves about +3% from 27 to 125 °C, still outside ±2% (review finding C-2).
+     - drift bench, DAC weight at −40, 27 and 125 °C. Drift with the coefficient restored is 16.66, 19.09 and 15.84 ppm/°C at tt, slow_cold and fast_hot (CI run). The LSB at the input is 386.6, 387.0 and 397.9 uV at −40, 27 and 125 °C at tt, and the largest move from 27 °C is 2.83%, 2.90% and 3.03% at tt, slow_cold and fast_hot (drift bench, CI run). This misses the ±2% target and is listed in signoff/pending.
    * - DR-4
      - The resistor coefficient was read from an unused model line, which shifts the core by about 21 ppm/°C.
      - loses most of the drift margin
@@ -36,27 +36,27 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - With 63 units a side, corrections are odd multiples of the unit and one step is two units, so up to one LSB is left.
      - blocks offset_after_cal
      - A half-size unit steered by HALF, added to cal_dac and cal_seq (see S-1 for the rule).
-     - seq_bench checks the final code and half from both ends and from twelve other required corrections (failures = 0, ends_converged = 2, signoff sim at tt), and the cal bench at fast_hot runs its 20 draws in CI.
+     - seq_bench checks the final code and half from both ends and from twelve other required corrections (failures = 0, ends_converged = 2, signoff sim at tt), and the cal bench at fast_hot calibrates every one of its 20 draws to 0.24 mV or less (CI run).
    * - DR-6
      - With EN the only reset, a supply ramp with EN high calibrates a dead amplifier near 1.1 V.
      - blocks calibration at every power-up
      - BIAS_OK from the bias block; the sequencer's reset is EN and BIAS_OK, released through two flops. BIAS_OK rises at 1.454 V at tt, 1.486 V at slow_cold and 1.370 V at fast_hot in the bias block's deck.
-     - powerup case 2 (100 us ramp, EN tied high). Case 2 calibrated at tt in one run (BIAS_OK at 81.2 us, RDY at 206.5 us, code 31 with HALF, offset 0.097 mV, signoff sim) and at slow_cold in the CI run (RDY at 213.5 us, offset 0.106 mV). In the CI run at tt it reached RDY at 212.5 us but ended in a false solution with VREF at −1100 V.
+     - powerup_ramp (100 us ramp, EN tied high), the project's row function_ramp. It calibrates at tt, slow_cold and fast_hot, with RDY at 206.51, 217.51 and 195.51 us, code 31 with HALF and 0.119, 0.162 and 0.100 mV after calibration (CI run). The first circuit's run at tt had ended in a false solution with VREF at −1100 V (DR-16).
    * - DR-7
      - A wrong-sign offset leaves the loop a stable low state, and a loop start that fires once leaves the part there.
      - blocks core_startup on real parts
      - loop_start injects while VBG is below a replica VBE plus about 0.2 V, re-arms below it, and pulls G2 down while it injects (a change of the plan, reviewed as R-1 below).
-     - startup bench with the DAC at codes 0 and 63, ramps of 1 us and 1 ms. At first the 1 ms ramp with code 63 stayed in the low state at slow_cold (VREF 0.002 V, startup bench), because the low state turns the second stage fully on and the injector into VBG cannot beat it. loop_start now also pulls G2 down while it injects; every ramp and code then starts at the three corners, VREF 0.911 to 1.073 V (startup bench, signoff sim at each corner).
+     - startup bench with the DAC at codes 0 and 63, ramps of 1 us and 1 ms. At first the 1 ms ramp with code 63 stayed in the low state at slow_cold (VREF 0.002 V, startup bench), because the low state turns the second stage fully on and the injector into VBG cannot beat it. loop_start now also pulls G2 down while it injects; every ramp and code then starts at the three corners, VREF 0.914 to 1.073 V (startup bench, CI run).
    * - DR-8
      - The whole-circuit transients were estimated at 50 minutes of CI on 8 cores.
      - blocks the CI aim of 30 minutes
      - The cal bench stops about 10 us after release, the startup bench runs without a clock, the top-level ramp is 100 us, and the transients use KLU.
-     - CPU times of the CI run. One cal draw took 6 to 10.5 minutes with 8 runs sharing the 8 cores, 148 CPU-minutes for 16 draws at tt, and the two-case power-up took 60 minutes at tt while sharing the cores (signoff sim, before the clock was thinned around mid-swing). In the CI run on a clean clone with 8 cores, 70 minutes in, the cal bench had used 335.5 CPU-minutes for 53 of its 60 draws (longest 7.5), the power-up 142.3 for its three corners (longest 51.8), the drift bench 44.4 (longest 14.9), and loop, noise and psrr under 1 together (scripts/bench_times.tcl on that run's folders). CI therefore exceeds the 30-minute aim, which is listed in signoff/pending.
+     - CPU times of the CI run. One cal draw took 6 to 10.5 minutes with 8 runs sharing the 8 cores, 148 CPU-minutes for 16 draws at tt, and the two-case power-up took 60 minutes at tt while sharing the cores (signoff sim, before the clock was thinned around mid-swing). In the CI run on a clean clone with 8 cores, 70 minutes in, the cal bench had used 335.5 CPU-minutes for 53 of its 60 draws (longest 7.5), the power-up 142.3 for its three corners (longest 51.8), the drift bench 44.4 (longest 14.9), and loop, noise and psrr under 1 together (scripts/bench_times.tcl on that run's folders). These are the first circuit's figures; the figures after DR-17 and DR-18 are in the DR-8 row of the next table.
    * - DR-9
      - The noise budget used a gain of 8 and left out temperature and the mirror load.
      - uses most of the noise margin
      - Budget at 125 °C with the mirror load, pair near 150 um² a side, filter near 10 us. The 4:1 collector split lowers the gain to VREF to 5.9.
-     - noise bench, vn_uvrms and the gain from INP to VREF. 92.6 uVrms at tt, 102.1 uVrms at slow_cold and 97.7 uVrms at fast_hot, with a gain from INP to VREF of 5.94, 5.93 and 5.93 (noise bench, signoff sim at each corner), against the 120 uVrms limit.
+     - noise bench, vn_uvrms and the gain from INP to VREF. 85.54 uVrms at tt, 96.48 uVrms at slow_cold and 88.27 uVrms at fast_hot, with a gain from INP to VREF of 5.947, 5.936 and 5.952 (noise bench, CI run), against the 120 uVrms limit.
    * - DR-10
      - A clock stopped in hold leaves VBG on the held gate (minor).
      - minor
@@ -66,12 +66,12 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - An NMOS-input StrongARM cannot sense D1 and D2 near 0.35 V at fast_hot.
      - would block calibration at fast_hot
      - PMOS-input StrongARM with an SR latch. It decides ±0.1 mV right at 0.3 and 0.7 V common mode at the three corners in the comparator's own deck.
-     - cal bench at fast_hot (offset_after_cal, pending).
+     - cal bench at fast_hot: 20 draws calibrate to 0.007 to 0.238 mV (CI run).
    * - DR-12
      - The tail has about 0.13 V at slow_cold 1.62 V.
      - minor
      - Target of Vds − Vdsat at least 50 mV for every amplifier device; the tail may sit in weak inversion.
-     - loop bench's Vds − Vdsat table at slow_cold and fast_hot. The smallest margin is 103 mV at slow_cold and 60 mV at fast_hot (loop bench, signoff sim), above the 50 mV target.
+     - loop bench's Vds − Vdsat table at slow_cold and fast_hot. The smallest margin is 73.3 mV at slow_cold and 71.0 mV at fast_hot (loop bench, CI run), above the 50 mV target.
 
 .. list-table:: Cases of the second review
    :header-rows: 1
@@ -134,12 +134,12 @@ The reviewer found harmless, with device-level operating points of its own: firi
      - With hold open, D2 (about 0.4 pF and 3.7 MΩ) had not settled when the comparator strobed, so large steps from a rail flipped decisions, and 5 of 18 draws read 0.46 to 0.78 mV.
      - blocks offset_after_cal
      - An nfet_01v8 equaliser from D2 to D1 in amp, closed for the clock that sets each trial, then 2 us of development before the strobe. eq and cmp_clk are never high together.
-     - seq_bench checks at every change of either line that eq and cmp_clk are never high together, that half a clock separates them, that eq is high once before each strobe and that D2 develops for at least 1.9 us (failures = 0, signoff sim at tt). The cal bench prints D2 − D1 before each strobe and whether the decision followed its sign: every decision of the nominal run followed it (cal bench, signoff sim --samples 0 at tt). With bench copies of the pair about 11 mV off in each direction (`make cal-rails`), the search converged from the rails to code 3 and code 60 with HALF, 0.143 mV and 0.003 mV after calibration from 11.1 mV and 11.0 mV before, and each of the twelve decisions followed the sign of D2 − D1, at 5 to 589 mV (cal bench at tt, signoff sim --samples 0).
+     - seq_bench checks at every change of either line that eq and cmp_clk are never high together, that half a clock separates them, that eq is high once before each strobe and that D2 develops for at least 1.9 us (failures = 0, signoff sim at tt). The cal bench prints D2 − D1 before each strobe and whether the decision followed its sign: every decision of the nominal run followed it (cal bench, signoff sim --samples 0 at tt), and so did 358 of the 360 decisions of the 60 draws of the CI run (DR-22). With bench copies of the pair about 11 mV off in each direction (`make cal-rails`), the search converged from the rails to code 3 and code 60 with HALF, 0.143 mV and 0.003 mV after calibration from 11.1 mV and 11.0 mV before, and each of the twelve decisions followed the sign of D2 − D1, at 5 to 589 mV (cal bench at tt, signoff sim --samples 0).
    * - DR-14
      - A1 of 42.6 dB at tt and 38.6 dB at fast_hot with a comparator of about 10 mV rms gave 0.26 mV at the input in the worst of 20 draws.
      - blocks offset_after_cal at fast_hot
      - The comparator's preamplifier pair sets its offset at about 2.3 mV rms, and the first stage was rebuilt for gain at the strobe (DR-20).
-     - comp bench over 20 draws: 2.32, 2.37 and 2.27 mV rms at tt, slow_cold and fast_hot, worst draw 4.93 mV, every ±0.1 mV decision right without mismatch (signoff sim --samples 20 at each corner). The project's row comp_offset bounds the spread at 3 mV. A1 is 46.62, 46.34 and 42.77 dB at tt, slow_cold and fast_hot (amp bench, signoff sim), so A1 misses 46 dB at fast_hot, which is listed in signoff/pending. The figure that the decision sees is the gain at the strobe (DR-20).
+     - comp bench over 20 draws: a spread of 2.38, 2.43 and 2.33 mV (sigma) at tt, slow_cold and fast_hot (CI run, the project's row comp_offset at 3 mV), worst draw 4.93 mV, and every ±0.1 mV decision right without mismatch (signoff sim --samples 0 at each corner). A1 is 46.62, 46.34 and 42.77 dB at tt, slow_cold and fast_hot (amp bench, signoff sim), so A1 misses 46 dB at fast_hot, which is listed in signoff/pending. The figure that the decision sees is the gain at the strobe (DR-20).
    * - DR-15
      - With the trapezoidal rule the comparator's floating tail rang to −3.3 V and 4 of 8 decisions were wrong.
      - every whole-circuit figure untrustworthy
@@ -154,7 +154,7 @@ The reviewer found harmless, with device-level operating points of its own: firi
      - The sequencer as 1,174 transistors cost three quarters of every run, and ngspice flipped its flip-flops in single steps across clock edges.
      - blocks the CI aim and function_tt
      - The powerup benches run the same gate netlist in Icarus under d_cosim, behind a kit buf_1 on VDD at every pin between the analog level and the sequencer, with a pulse clock of 5 ns edges. Each power-up case is its own run, because a d_cosim instance cannot be reset or doubled in one ngspice run.
-     - powerup from EN calibrates at tt, slow_cold and fast_hot (code 31 with HALF, 0.119, 0.162 and 0.100 mV, RDY at 130.5, 131.5 and 130.5 us), and so does powerup_ramp (RDY at 206.5, 217.5 and 195.5 us), signoff sim at each corner. A run of powerup took 91 s of ngspice's own elapsed time at tt on a lightly loaded machine, and powerup_ramp 123 s, against about 1 CPU minute planned. PUTIMES
+     - powerup from EN calibrates at tt, slow_cold and fast_hot (code 31 with HALF, 0.119, 0.162 and 0.100 mV, RDY at 130.5, 131.5 and 130.5 us), and so does powerup_ramp (RDY at 206.5, 217.5 and 195.5 us), signoff sim at each corner. A run of powerup took 91 s of ngspice's own elapsed time at tt on a lightly loaded machine, and powerup_ramp 123 s, against about 1 CPU minute planned. In the CI run the three runs of powerup took 5.7 minutes of ngspice's own elapsed time (longest 2.0) and those of powerup_ramp 5.7 (longest 2.1), with a peak of 311 MB a run.
    * - DR-18
      - The DAC's 259 repeated devices cost about a quarter of every run.
      - CPU only
@@ -169,7 +169,7 @@ The reviewer found harmless, with device-level operating points of its own: firi
      - The comparator's offset is divided by the gain at the strobe, A1·(1 − exp(−t/τ)), which never exceeds gm1·t/C_D2, and was 46 to 89 at fast_hot.
      - serious for offset_after_cal at fast_hot
      - gm1/C_D2 was raised: an 8 uA tail, a 2 uA bleed a side at the cascode sources, and an lvt mirror with a quarter of the former drain width on D2.
-     - amp bench with the comparator on D1 and D2: gain at the strobe 172.7, 163.6 and 113.9 at tt, slow_cold and fast_hot (was 69.0, 55.9 and 51.5), gm1/C_D2 188, 166 and 153 a us (signoff sim at each corner).
+     - amp bench with the comparator on D1 and D2: gain at the strobe 172.7, 163.6 and 113.9 at tt, slow_cold and fast_hot (CI run, the project's row strobe_gain at 100; it was 69.0, 55.9 and 51.5), gm1/C_D2 188, 166 and 153 a us (signoff sim at each corner).
    * - DR-21
      - The fallback for a systematic offset, comparing against the held G2, fails with the equaliser.
      - latent
@@ -179,7 +179,7 @@ The reviewer found harmless, with device-level operating points of its own: firi
      - The offset row names the sequencer on transistors.
      - serious
      - The cal bench, and only it among the rows' benches, uses the transistor view, with its clock as one PWL without a repeat. The drift bench also calibrates on the transistor view, because its sweeps reset the circuit.
-     - The cal bench's netlist holds cal_seq's kit cells as transistors. CALRESULT
+     - The cal bench's netlist holds cal_seq's kit cells as transistors. Over its 20 fixed-seed draws the offset after calibration is 0.009 to 0.188 mV at tt (mean 0.104), 0.008 to 0.258 mV at slow_cold (mean 0.120) and 0.007 to 0.238 mV at fast_hot (mean 0.107), from offsets before calibration of up to 2.69 mV (CI run), so offset_after_cal is met at every corner and the worst draw (slow_cold, seed 17) is inside the 0.3 mV budget. Of the 360 decisions, two went against the sign of D2 − D1, at −0.54 mV (slow_cold, seed 17) and +3.16 mV (slow_cold, seed 2), which is the comparator's own offset (2.4 mV rms at its pins) and 3 and 19 uV at the amplifier's input. The 60 runs took 252.8 minutes of ngspice's own elapsed time, 4.2 a run (longest 5.4) against about 4 planned, with a peak of 948 MB a run.
    * - DR-23
      - The digital view cannot show why the first circuit once ran its sequence twice.
      - serious until explained
@@ -189,7 +189,7 @@ The reviewer found harmless, with device-level operating points of its own: firi
      - The whole-circuit transients were estimated at 50 minutes of CI on 8 cores.
      - blocks the CI aim of 30 minutes
      - Digital view in the powerup benches, fingered DAC, the startup bench without a clock, and KLU in the transients.
-     - CITIMES
+     - In the CI run the sign-off took 2253 s (38 minutes) on 8 cores, with 294 minutes of ngspice's own elapsed time over its runs: cal 232.4 for 60 draws (4.7 the longest), drift 28.2 for 3 (9.5 the longest, its calibration now on the transistor view), comp 18.2 for 60, powerup 4.9 and powerup_ramp 5.8 for 3 each, startup 2.8, amp 1.4, and loop, noise and psrr 0.3 together. Peak memory a run was 1066 MB (drift) and 948 MB (cal), under 1.5 GB. The first circuit's CI had taken 72 minutes. CI still exceeds the 30-minute aim, recorded in signoff/pending as ci_time.
 
 .. list-table:: Smaller findings of the two reviews
    :header-rows: 1
@@ -208,7 +208,7 @@ The reviewer found harmless, with device-level operating points of its own: firi
      - The lines are driven by kit buf_2 cells on the rippled VDD from a conb_1 tie cell, as the sequencer's boundary buffers drive them.
      - psrr at 1 kHz is 74.4 dB at tt with the kit cells, against 73.8 dB before (signoff sim).
    * - The comparator line of the offset budget follows from 3 mV over a gain of 100 at the strobe.
-     - The comparator reaches 2.3 mV rms and the gain at the strobe 114 or more, so its share is at most 0.02 mV rms.
+     - The comparator's spread is 2.33 to 2.43 mV and the gain at the strobe 114 or more, so its share is at most 0.02 mV rms.
      - comp and amp benches, above.
    * - Release and run are 66 clocks, so the settling margin is 6 us.
      - None needed. EN to settled is 125.5 us at tt, 126.5 us at slow_cold and 125.5 us at fast_hot against 200 us.
@@ -230,7 +230,7 @@ The reviewer found harmless, with device-level operating points of its own: firi
      - At slow_cold the DAC's step across mid-scale (code 31 to 32) is 28.09 nA against 25.59 nA, because the kit scales its corner threshold shift by 0.035·7/w + 0.965 with w the device's total width (1.0875 for the half unit, 1.0263 for bit 0, 0.967 for the diode). The worst residual after the half unit is then 0.243 mV, and 0.342 mV in the worst of 30 draws of the sinks, against 0.195 mV budgeted. With the systematic 0.040 mV and a comparator term of 0.04 mV at 2σ, a draw whose offset lands at the top of the mid-scale interval reaches 0.42 mV.
      - medium, offset budget overspent and yield at risk
      - Open. Bit 5 at 63 fingers (redundant weighting) brings the step to 2.46 ± 0.38 fingers over 30 draws and the worst residual to about 0.19 mV (reviewer's own deck at ss, −40 °C); bit 4 at 31 fingers does the same for the quarter-scale carries. Listed in signoff/pending as dac_carry_step.
-     - A dac bench figure for each carry step and the worst residual after the half unit, with 20 draws at slow_cold. In the cal bench's 20 draws the worst offset after calibration at slow_cold was CALSC.
+     - A dac bench figure for each carry step and the worst residual after the half unit, with 20 draws at slow_cold. In the cal bench's 20 draws the worst offset after calibration at slow_cold was 0.258 mV (seed 17, CI run).
    * - C-2
      - The DAC's weight at the input moves +3.2 to +3.4% from 27 to 125 °C (amp bench). For a 4.2 mV correction (3σ of the offset) the error at 125 °C is 0.14 mV at the input, 0.83 mV at VREF with the gain of 5.95, about 5 ppm/°C of drift, and about 14 ppm/°C at the range's end. The drift row runs without mismatch and cannot see it.
      - low to medium

@@ -6,7 +6,7 @@ exec tclsh "$0" "$@"
 set root [file dirname [file dirname [file normalize [info script]]]]
 set run [expr {[llength $argv] ? [lindex $argv 0] : [file join $root build signoff maycalref]}]
 set values_path [file join $run spec values.csv]
-set limits_path [file join $root signoff maycalref.limits.toml]
+set limits_paths [list [file join $root signoff maycalref.limits.toml] [file join $root signoff maycalref.toml]]
 set readme_path [file join $root README.md]
 set corners {tt slow_cold fast_hot}
 
@@ -46,7 +46,11 @@ proc read_values {path} {
     }
     set values [dict create]
     foreach line [lrange $lines 1 end] {
-        lassign [split $line ,] row where value unit netlist
+        set fields [lmap {- quoted plain} [regexp -all -inline {(?:^|,)(?:"([^"]*)"|([^,]*))} $line] {expr {$quoted ne "" ? $quoted : $plain}}]
+        if {[llength $fields] != 5} {
+            error "summary: unparsed line in $path: $line"
+        }
+        lassign $fields row where value unit netlist
         if {![regexp {^(tt|slow_cold|fast_hot)} $where -> corner]} {
             error "summary: unparsed place '$where' in $path"
         }
@@ -59,7 +63,10 @@ proc read_values {path} {
     return $values
 }
 
-set rows [read_rows $limits_path]
+set rows {}
+foreach path $limits_paths {
+    lappend rows {*}[read_rows $path]
+}
 set values [read_values $values_path]
 
 # Write one line a row, the worst value at each corner
@@ -68,7 +75,17 @@ lappend table "| row | unit | limit | tt | slow_cold | fast_hot | netlist |"
 lappend table "|---|---|---|---|---|---|---|"
 foreach row $rows {
     set name [dict get $row name]
-    set unit [expr {[dict exists $row unit] ? [dict get $row unit] : ""}]
+    if {[dict exists $row unit]} {
+        set unit [dict get $row unit]
+    } elseif {[dict exists $row min] && [dict get $row min] == 1} {
+        set unit "1 when met"
+    } else {
+        set unit "count"
+    }
+    set row_corners $corners
+    if {[dict exists $row corners]} {
+        set row_corners [regexp -all -inline {[a-z_]+} [dict get $row corners]]
+    }
     if {[dict exists $row max]} {
         set limit "at most [dict get $row max]"
         set pick max
@@ -85,11 +102,13 @@ foreach row $rows {
             set text [format %.4g $worst]
             if {[llength $found] > 1} { append text " (worst of [llength $found])" }
             lappend cells $text
+        } elseif {$corner ni $row_corners} {
+            lappend cells "not a corner of the row"
         } else {
             lappend cells "not run"
         }
     }
-    set netlist [expr {[dict exists $values $name,netlist] ? [dict get $values $name,netlist] : "none"}]
+    set netlist [expr {[dict exists $values $name,netlist] ? [dict get $values $name,netlist] : "not built"}]
     lappend table "| $name | $unit | $limit | [join $cells { | }] | $netlist |"
 }
 

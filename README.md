@@ -50,9 +50,54 @@ A supply ramp with EN tied high calibrates the same way, because the sequencer w
 ## Results
 
 <!-- results: written by scripts/summary.tcl -->
+| row | unit | limit | tt | slow_cold | fast_hot | netlist |
+|---|---|---|---|---|---|---|
+| function_tt | 1 when met | at least 1 | 1 | not a corner of the row | not a corner of the row | schematic |
+| function | 1 when met | at least 1 | 1 | 1 | 1 | schematic |
+| settling | us | at most 200 | 125.5 | 126.5 | 125.5 | schematic |
+| supply_current | uA | at most 60 | 30.12 | not a corner of the row | not a corner of the row | schematic |
+| drift | ppm/C | at most 60 | 16.66 | 19.09 | 15.84 | schematic |
+| drift_stretch | ppm/C | at most 30 (stretch) | 16.66 | not a corner of the row | not a corner of the row | schematic |
+| offset_after_cal | mV | at most 0.4 | 0.1879 (worst of 20) | 0.2582 (worst of 20) | 0.2382 (worst of 20) | schematic |
+| noise | uVrms | at most 120 | 85.54 | 96.48 | 88.27 | schematic |
+| psrr_1k | dB | at least 45 | 80.86 | 84.17 | 93.76 | schematic |
+| phase_margin | deg | at least 55 | 66.32 | 61.58 | 63.13 | schematic |
+| bias_startup | 1 when met | at least 1 | 1 | 1 | 1 | schematic |
+| core_startup | 1 when met | at least 1 | 1 | 1 | 1 | schematic |
+| model_agreement | mV | at most 1.5 | not run | not run | not run | not built |
+| seq_bench_failures | count | at most 0 | 0 | not a corner of the row | not a corner of the row | configured |
+| seq_ends_converged | count | at least 2 | 2 | not a corner of the row | not a corner of the row | configured |
+| seq_reset_unknowns | count | at most 0 | 0 | not a corner of the row | not a corner of the row | configured |
+| seq_route_violations | count | at most 0 | not run | not a corner of the row | not a corner of the row | not built |
+| seq_setup_slack_slow | ns | at least 0 | not run | not a corner of the row | not a corner of the row | not built |
+| seq_hold_slack_slow | ns | at least 0 | not run | not a corner of the row | not a corner of the row | not built |
+| seq_setup_slack_fast | ns | at least 0 | not run | not a corner of the row | not a corner of the row | not built |
+| seq_hold_slack_fast | ns | at least 0 | not run | not a corner of the row | not a corner of the row | not built |
+| function_ramp | 1 when met | at least 1 | 1 | 1 | 1 | schematic |
+| comp_offset | mV | at most 3 | 2.384 | 2.427 | 2.332 | schematic |
+| strobe_gain | V/V | at least 100 | 172.7 | 163.6 | 113.9 | schematic |
 <!-- end of results -->
 
-The table is written by `make summary` from the last sign-off run's spec/values.csv, with the worst value of each row at each corner. The run and what it simulated are named below the table.
+The table is written by `make summary` from the last sign-off run's spec/values.csv and gives the worst value of each row at each corner. Every figure comes from the schematic in ngspice 45 with the kit's models, in the sign-off run of `.ci/run` on a clean clone of commit 4b07400 on 8 cores, which ended SIGNOFF OPEN. No layout exists yet, so no figure is extracted.
+
+The offset after calibration is taken over 20 fixed-seed mismatch draws of the whole circuit with the sequencer as the kit's transistors, from offsets of up to 2.69 mV before calibration. The comparator's row is the spread of 20 draws of the comparator alone at its pins. The rows function_ramp (a 100 us supply ramp with EN tied high), comp_offset and strobe_gain belong to the project's own configuration. The Verilog-A model and the sequencer's OpenROAD flow are not built yet, so their rows are listed in signoff/pending, with every other open item.
+
+As ngspice reads the kit, without the restored res_xhigh_po temperature coefficient, the drift would be 39.95, 41.87 and 38.91 ppm/°C at tt, slow_cold and fast_hot. The supply current after calibration is 22.0 uA at slow_cold and 44.2 uA at fast_hot, where no row binds it. The gain from the amplifier's input to VREF is 5.95.
+
+The sign-off run took 2253 s (38 minutes) on 8 cores, over the 30-minute aim, which signoff/pending records. ngspice's own elapsed times of its runs were:
+
+| bench | runs | minutes in all | longest run, minutes | peak memory a run, MB |
+|---|---|---|---|---|
+| cal | 60 | 232.4 | 4.7 | 948 |
+| drift | 3 | 28.2 | 9.5 | 1066 |
+| comp | 60 | 18.2 | 0.3 | 137 |
+| powerup_ramp | 3 | 5.8 | 2.0 | 311 |
+| powerup | 3 | 4.9 | 1.7 | 310 |
+| startup | 3 | 2.8 | 1.4 | 681 |
+| amp | 3 | 1.4 | 0.5 | 256 |
+| loop, noise, psrr | 9 | 0.3 | under 0.1 | 255 |
+
+This ngspice build reports elapsed time, not CPU time. Every run is single-threaded, so on a loaded machine the figure is an upper bound on its CPU time.
 
 ## Tools
 
