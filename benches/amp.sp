@@ -95,10 +95,6 @@ Cw_vref vref 0 10f
 set num_threads=1
 set filetype=binary
 
-* Start every operating point with gmin stepping, because the plain Newton start can drive the
-* res_xhigh_po body expression out of range and land on a false state.
-option noopiter
-
 * run-mode operating point
 op
 write amp_op.raw v(vref) v(vbg) v(e1) v(y) v(d1) v(d2) v(g2) v(inp) v(inn)
@@ -113,7 +109,6 @@ write amp_trials.raw v(d1) v(d2) v(g2) v(vbg) v(inp) v(inn) i(vdd)
 foreach t -40 27 125
   alterparam bit3=1
   reset
-  option noopiter
   option temp=$t
   op
   let vbg_bad = (v(vbg) lt 1.0) + (v(vbg) gt 1.4)
@@ -129,7 +124,6 @@ foreach t -40 27 125
   set vbg_high = "$&vbg_high"
   alterparam bit3=0
   reset
-  option noopiter
   option temp=$t
   op
   let vbg_bad = (v(vbg) lt 1.0) + (v(vbg) gt 1.4)

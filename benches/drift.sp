@@ -112,15 +112,11 @@ alterparam code0_v = $&c0
 alterparam half_v = $&ch
 alterparam cal_supply = 0
 
-* Start every sweep point with gmin stepping (noopiter), because the plain Newton start can drive the
-* res_xhigh_po body expression out of range, which ngspice reports as an error before it recovers.
-
 * sweep as ngspice reads the kit
 alterparam core_res body_scale = 1
 alterparam probe_scale = 1
 reset
 foreach t -40 -35 -30 -25 -20 -15 -10 -5 0 5 10 15 20 25 27 30 35 40 45 50 55 60 65 70 75 80 85 90 95 100 105 110 115 120 125
-  option noopiter
   option temp=$t
   op
   let vbg = v(x2.vbg)
@@ -148,7 +144,6 @@ foreach t -40 -35 -30 -25 -20 -15 -10 -5 0 5 10 15 20 25 27 30 35 40 45 50 55 60
   alterparam core_res body_scale = $factor
   alterparam probe_scale = $factor
   reset
-  option noopiter
   option temp=$t
   op
   let vbg = v(x2.vbg)
@@ -177,7 +172,6 @@ foreach t -40 27 125
   alterparam probe_scale = $factor
   alterparam code3_v = $c3v
   reset
-  option noopiter
   option temp=$t
   op
   let vbg = v(x2.vbg)
@@ -194,7 +188,6 @@ foreach t -40 27 125
   set d0 = "$&d0"
   alterparam code3_v = $c3flip
   reset
-  option noopiter
   option temp=$t
   op
   let vbg = v(x2.vbg)

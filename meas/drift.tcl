@@ -3,46 +3,26 @@
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 
 # Collect the sweep lines that the deck printed
-if {![info exists ::env(SIGNOFF_DIR)]} {
-    error "SIGNOFF_DIR is not set"
-}
-set channel [open [file join $::env(SIGNOFF_DIR) run.log]]
-set lines [split [read $channel] \n]
-close $channel
+set weights {}
 foreach sweep {asread restored} {
     set temps($sweep) {}
     set vrefs($sweep) {}
     set units($sweep) {}
-}
-set weights {}
-set code {}
-foreach line $lines {
-    set words [regexp -inline -all {\S+} $line]
-    switch -- [lindex $words 0] {
-        asread - restored {
-            if {[llength $words] != 6} {
-                error "drift: unparsed line: $line"
-            }
-            lassign $words sweep temp vref unit vbg dvin
-            if {$vbg < 1.0 || $vbg > 1.4 || $vref < 0.8 || $vref > 1.2} {
-                error "drift: false operating point at $temp C ($sweep): VBG $vbg V, VREF $vref V"
-            }
-            lappend temps($sweep) $temp
-            lappend vrefs($sweep) $vref
-            lappend units($sweep) $unit
+    foreach record [log_records $sweep 5] {
+        lassign $record temp vref unit vbg dvin
+        if {$vbg < 1.0 || $vbg > 1.4 || $vref < 0.8 || $vref > 1.2} {
+            error "drift: false operating point at $temp C ($sweep): VBG $vbg V, VREF $vref V"
         }
-        weight {
-            if {[llength $words] != 5} {
-                error "drift: unparsed line: $line"
-            }
-            lassign $words - temp d0 d1
-            dict set weights $temp [expr {abs($d1 - $d0) / 8.0 * 1e6}]
-        }
-        cal_code {
-            set code [lrange $words 1 end]
-        }
+        lappend temps($sweep) $temp
+        lappend vrefs($sweep) $vref
+        lappend units($sweep) $unit
     }
 }
+foreach record [log_records weight 4] {
+    lassign $record temp d0 d1
+    dict set weights $temp [expr {abs($d1 - $d0) / 8.0 * 1e6}]
+}
+set code [lindex [log_records cal_code 7] end]
 foreach sweep {asread restored} {
     if {[llength $temps($sweep)] != 35} {
         error "drift: $sweep sweep has [llength $temps($sweep)] of 35 points"
