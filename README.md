@@ -78,7 +78,7 @@ A supply ramp with EN tied high calibrates the same way, because the sequencer w
 | strobe_gain | V/V | at least 100 | 172.7 | 163.6 | 113.9 | schematic |
 <!-- end of results -->
 
-The table is written by `make summary` from the last sign-off run's spec/values.csv and gives the worst value of each row at each corner. Every figure comes from the schematic in ngspice 45 with the kit's models, in the sign-off run of `.ci/run` on a clean clone of commit 4b07400 on 8 cores, which ended SIGNOFF OPEN. A later clean-clone run of commit 688f0d0, whose changes touched only measurement scripts, decks' comments and documents, gave the same value for every row (its sign-off took 2530 s). No layout exists yet, so no figure is extracted.
+The table is written by `make summary` from the last sign-off run's spec/values.csv and gives the worst value of each row at each corner. Every figure comes from the schematic in ngspice 45 with the kit's models, in the sign-off run of `.ci/run` on a clean clone of commit 4b07400 on 8 cores, which ended SIGNOFF OPEN. A later clean-clone run of commit 688f0d0, whose changes touched measurement scripts, options that the configuration already set in two decks, and documents, gave the same value for every row (its sign-off took 2530 s). No layout exists yet, so no figure is extracted.
 
 The offset after calibration is taken over 20 fixed-seed mismatch draws of the whole circuit with the sequencer as the kit's transistors, from offsets of up to 2.69 mV before calibration. The comparator's row is the spread of 20 draws of the comparator alone at its pins. The rows function_ramp (a 100 us supply ramp with EN tied high), comp_offset and strobe_gain belong to the project's own configuration. The Verilog-A model and the sequencer's OpenROAD flow are not built yet, so their rows are listed in signoff/pending, with every other open item.
 
