@@ -10,6 +10,8 @@ if {[llength $argv] > 0} {
 }
 
 # Finger and switch geometry
+# W=8 fingers would make the sinks independent of how a simulator bins nf, but they put four
+# times the drain capacitance on D1 and D2 and cost a fifth of the gain at the strobe.
 set finger_w 2
 set sink_l 16
 set switch_w 0.42
@@ -23,14 +25,20 @@ set inv_l 0.15
 # at the pair's gm1 of about 70 uA/V.
 set diode_fingers 54
 
+# Bit fingers, two to the LSB
+# Bits 5 and 4 are two and one fingers short of binary, so the carries into them are half an LSB
+# and stay under one LSB with the corner shift and mismatch. The search still converges, because
+# no bit outweighs the lower bits plus one LSB.
+set bit_fingers {5 62 4 31 3 16 2 8 1 4 0 2}
+
 # Type one MOS with nf fingers of width w each
-# Drains sit between finger pairs and sources at both ends, so an even nf has nf/2 drain
-# strips and nf/2 + 1 source strips.
+# Drain and source strips alternate, so an even nf has nf/2 drain strips and nf/2 + 1 source
+# strips, and an odd nf has (nf + 1)/2 of each.
 proc mos {name d g s b model w l {nf 1}} {
     set strip 0.29
-    if {$nf == 1} {
-        set drains 1
-        set sources 1
+    if {$nf % 2} {
+        set drains [expr {($nf + 1) / 2}]
+        set sources $drains
     } else {
         set drains [expr {$nf / 2}]
         set sources [expr {$nf / 2 + 1}]
@@ -54,11 +62,10 @@ lappend lines "* diode, $diode_fingers fingers of W=$finger_w L=$sink_l, each in
 lappend lines [mos XMD IDAC IDAC VSS VSS nfet_01v8 $finger_w $sink_l $diode_fingers]
 lappend lines ""
 
-# Binary bits, one device of 2^(i+1) fingers each
+# Bits, one fingered device each
 # One device a bit, because the kit scales its mismatch with the whole W*L and repeated units
 # only cost simulation time.
-for {set bit 5} {$bit >= 0} {incr bit -1} {
-    set fingers [expr {2 * (1 << $bit)}]
+foreach {bit fingers} $bit_fingers {
     puts "gen_cal_dac: bit $bit with $fingers fingers"
     lappend lines "* bit $bit sink, $fingers fingers"
     lappend lines [mos XMB$bit B$bit IDAC VSS VSS nfet_01v8 $finger_w $sink_l $fingers]
