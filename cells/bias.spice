@@ -51,16 +51,18 @@ XMQ1 G DF VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.
 XMR G G E VSS sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; Vgs replica of XMF below
 XQ VSS VSS E sky130_fd_pr__pnp_05v5_W3p40L3p40
 
-* VBE over R2, 3.4 Mohm for about 190 nA
+* VBE over R2, 3.3 Mohm for about 195 nA
+* R2 sits 3.5% below 3.4 Mohm, which trades the DAC weight's rise at 125 C against its rise
+* at -40 C at slow_cold.
 XMF DF G S VSS sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XR2_0 S R2_1 VSS sky130_fd_pr__res_high_po_0p35 L=425
-XR2_1 R2_1 R2_2 VSS sky130_fd_pr__res_high_po_0p35 L=425
-XR2_2 R2_2 R2_3 VSS sky130_fd_pr__res_high_po_0p35 L=425
-XR2_3 R2_3 R2_4 VSS sky130_fd_pr__res_high_po_0p35 L=425
-XR2_4 R2_4 R2_5 VSS sky130_fd_pr__res_high_po_0p35 L=425
-XR2_5 R2_5 R2_6 VSS sky130_fd_pr__res_high_po_0p35 L=425
-XR2_6 R2_6 R2_7 VSS sky130_fd_pr__res_high_po_0p35 L=425
-XR2_7 R2_7 VSS VSS sky130_fd_pr__res_high_po_0p35 L=425
+XR2_0 S R2_1 VSS sky130_fd_pr__res_high_po_0p35 L=410
+XR2_1 R2_1 R2_2 VSS sky130_fd_pr__res_high_po_0p35 L=410
+XR2_2 R2_2 R2_3 VSS sky130_fd_pr__res_high_po_0p35 L=410
+XR2_3 R2_3 R2_4 VSS sky130_fd_pr__res_high_po_0p35 L=410
+XR2_4 R2_4 R2_5 VSS sky130_fd_pr__res_high_po_0p35 L=410
+XR2_5 R2_5 R2_6 VSS sky130_fd_pr__res_high_po_0p35 L=410
+XR2_6 R2_6 R2_7 VSS sky130_fd_pr__res_high_po_0p35 L=410
+XR2_7 R2_7 VSS VSS sky130_fd_pr__res_high_po_0p35 L=410
 
 * PTAT share, two stacks of three IBN units (about 300 nA each)
 * The 3:1 ratio of PTAT to VBE current cancels the rise of gm1 with temperature.
@@ -121,9 +123,22 @@ XCURRENT_SOURCE_1 CURRENT_SOURCE_2 IBP CURRENT_SOURCE_1 VDD sky130_fd_pr__pfet_0
 XCURRENT_SOURCE_2 CURRENT_SOURCE_3 IBP CURRENT_SOURCE_2 VDD sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XCURRENT_SOURCE_3 CURRENT_LOW IBP CURRENT_SOURCE_3 VDD sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* output NOR of SUPPLY_HIGH_B, CURRENT_LOW, STARTUP and EN_B
+* supply check inverter
 XSUPPLY_INV_P SUPPLY_HIGH_B SUPPLY_HIGH VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XSUPPLY_INV_N SUPPLY_HIGH_B SUPPLY_HIGH VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSUPPLY_INV_N SUPPLY_HIGH_B SUPPLY_HIGH SUPPLY_DELAY_1 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* slow assertion of the supply check, about 0.6 us
+* SUPPLY_HIGH rests high while the bias is off and stays high for some 20 ns after STARTUP clears, which
+* pulsed BIAS_OK. SUPPLY_HIGH_B is therefore held high until STARTUP clears and then falls only through
+* a 0.25 uA sink into 200 fF, while its rise, which drops BIAS_OK, keeps the inverter's full pull-up.
+XSUPPLY_DELAY_0 SUPPLY_DELAY_1 IBN SUPPLY_DELAY_2 VSS sky130_fd_pr__nfet_01v8 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSUPPLY_DELAY_1 SUPPLY_DELAY_2 IBN SUPPLY_DELAY_3 VSS sky130_fd_pr__nfet_01v8 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSUPPLY_DELAY_2 SUPPLY_DELAY_3 IBN SUPPLY_DELAY_4 VSS sky130_fd_pr__nfet_01v8 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSUPPLY_DELAY_3 SUPPLY_DELAY_4 IBN VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSUPPLY_DELAY_CAP SUPPLY_HIGH_B VSS sky130_fd_pr__cap_mim_m3_1 W=10 L=10
+XSUPPLY_HOLD SUPPLY_HIGH_B STARTUP_B VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* output NOR of SUPPLY_HIGH_B, CURRENT_LOW, STARTUP and EN_B
 XNOR_P_1 NOR_1 SUPPLY_HIGH_B VDD VDD sky130_fd_pr__pfet_01v8 W=1.26 L=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 XNOR_P_2 NOR_2 CURRENT_LOW NOR_1 VDD sky130_fd_pr__pfet_01v8 W=1.26 L=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 XNOR_P_3 NOR_3 STARTUP NOR_2 VDD sky130_fd_pr__pfet_01v8 W=1.26 L=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
