@@ -4,12 +4,13 @@ SIGNOFF ?= signoff
 CONFIG := signoff/maycalref.toml
 SEQ := build/cal_seq/cal_seq.spice
 SEQ_DIGITAL := build/cal_seq/cal_seq_digital.spice
+UNBALANCED := build/unbalanced/maycalref_offset_inp.spice build/unbalanced/maycalref_offset_inn.spice
 POWERUP_TRANSISTOR_RUN ?= build/powerup_transistor/run
 GENERATED := cells/cal_dac.spice cells/core_res.spice benches/clock_pwl.inc
-BENCHES := powerup powerup_ramp cal drift noise psrr loop startup amp dac comp xhigh_unit seq_bench
+BENCHES := powerup powerup_ramp powerup_low cal drift unbalanced noise psrr loop startup amp dac comp xhigh_unit seq_bench
 CORNER ?= tt
 
-.PHONY: all build check tests generated check-generated rtl-lint powerup-transistor cal-rails summary clean $(BENCHES)
+.PHONY: all build check tests generated check-generated rtl-lint powerup-transistor cal-rails summary crossings clean $(BENCHES)
 
 # Power up at typical from EN and from a supply ramp, and print each verdict
 all: powerup powerup_ramp
@@ -33,14 +34,17 @@ cal-rails: build
 summary:
 	tclsh scripts/summary.tcl
 
-# Synthesise cal_seq and write its transistor and digital views
-build: $(SEQ) $(SEQ_DIGITAL)
+# Synthesise cal_seq and write its transistor and digital views, and the unbalanced levels
+build: $(SEQ) $(SEQ_DIGITAL) $(UNBALANCED)
 
 $(SEQ): rtl/cal_seq.sv scripts/synth_cal_seq.tcl
 	tclsh scripts/synth_cal_seq.tcl
 
 $(SEQ_DIGITAL): $(SEQ) scripts/cosim_cal_seq.tcl
 	tclsh scripts/cosim_cal_seq.tcl
+
+build/unbalanced/maycalref_offset_%.spice: tests/cases/amp_pair_offset_%.spice cells/amp.spice cells/maycalref_analog.spice cells/maycalref.spice scripts/gen_unbalanced.tcl
+	tclsh scripts/gen_unbalanced.tcl $* $@
 
 # Retype the regular arrays into cells/
 generated:
@@ -73,6 +77,10 @@ powerup-transistor: $(SEQ)
 	mkdir -p build/powerup_transistor
 	tclsh scripts/gen_clock.tcl build/powerup_transistor/clock_pwl.inc 170
 	$(SIGNOFF) sim benches/powerup_transistor.toml powerup_transistor --corner tt --out $(POWERUP_TRANSISTOR_RUN)
+
+# Run each block's shortest testbench at the crossings of the specification's ranges and tabulate them in the design notes (not run by CI)
+crossings: build
+	tclsh scripts/crossings.tcl run $(SIGNOFF)
 
 clean:
 	rm -rf build

@@ -51,14 +51,14 @@ proc runaway_reasons {plot nodes} {
     return $reasons
 }
 
-# Records that the deck echoed into the run log, as lists of words after the key
+# Records that the deck echoed into a log of the run folder, as lists of words after the key
 # Every record must have exactly count words after its key, of which those from the index
 # first_number on are numbers, or the run fails.
-proc log_records {key count {first_number 0}} {
+proc log_records {key count {first_number 0} {log run.log}} {
     if {![info exists ::env(SIGNOFF_DIR)]} {
         error "SIGNOFF_DIR is not set"
     }
-    set channel [open [file join $::env(SIGNOFF_DIR) run.log]]
+    set channel [open [file join $::env(SIGNOFF_DIR) $log]]
     set lines [split [read $channel] \n]
     close $channel
     set records {}

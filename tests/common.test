@@ -35,6 +35,19 @@ test records-none {a log without the key gives no record} -body {
     log_records weight 5
 } -result {}
 
+test records-named-log {records come from the named log of the run folder, not from run.log} -body {
+    run_log "sweep inp 27 1.0 1.2 0.0001\n"
+    set channel [open [file join $::env(SIGNOFF_DIR) held.log] w]
+    puts $channel "sweep inn -40 0.999 1.21 -0.0002"
+    close $channel
+    log_records sweep 5 1 held.log
+} -result {{inn -40 0.999 1.21 -0.0002}}
+
+test records-missing-log {a named log that is not there fails} -body {
+    run_log ""
+    log_records sweep 5 1 missing.log
+} -returnCodes error -match glob -result {couldn't open*}
+
 test records-no-folder {no run folder fails} -body {
     unset -nocomplain ::env(SIGNOFF_DIR)
     log_records weight 5
