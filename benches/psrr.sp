@@ -49,7 +49,16 @@ Cload vref 0 10p
 
 .control
 set num_threads=1
+
+* Solve again from a raised gmin when the operating point fell into a false state
 op
+let vbg_bad = (v(xdut.vbg) lt 1.0) + (v(xdut.vbg) gt 1.4)
+if vbg_bad > 0
+  echo "retry: the operating point fell into a false state, solving again from a raised gmin"
+  option gmin=1e-10
+  op
+  option gmin=1e-12
+end
 set filetype=binary
 write psrr_op.raw v(vref) v(bias_ok) v(xdut.inp) v(xdut.inn) v(xdut.xcomp.q) v(xdut.xcomp.q_b)
 ac dec 20 10 10meg
