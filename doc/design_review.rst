@@ -87,12 +87,12 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - cal_seq keeps HALF at 0 through the search and always sets it after the sixth decision. seq_bench checks that the final DAC value lies within half an LSB of the required correction for fourteen required codes, among them 0, 63 and 42.75 (worst case exactly 0.5 LSB), and passed (signoff sim at tt).
    * - S-2
      - Drift, PSRR and noise are judged near mid-scale, where DAC weight errors cancel; a 12 mV correction with a ±2% weight drift adds 26 ppm/°C.
-     - still open
-     - The weight is printed by the drift bench and misses ±1% at fast_hot. The repeats with the pair unbalanced by ±11 mV are not built; the case is listed in signoff/pending.
+     - drift and noise met; PSRR open at slow_cold
+     - The unbalanced bench repeats the three with bench copies of the pair offset by +11 and −11 mV (a threshold shift of one side), each calibrated at 27 °C with its code held, and the project's rows unbalanced_drift, unbalanced_psrr_1k and unbalanced_noise take the worse copy. Over the five sign-off corners the drift is at most 37.29 ppm/°C and the noise at most 104.42 uVrms, but the PSRR is 37.55 dB at slow_cold and 31.13 dB at slow_cold_low_rc against 45 dB, because the DAC's current and the pair's tail current move differently with VDD there (signoff sim of the unbalanced bench at each corner). Three attempts are recorded in the design notes, and the row is listed in signoff/pending. The weight itself still moves up to 3.08% (C-2).
    * - S-3
      - A 100 us ramp cannot show BIAS_OK asserting too early; a 10 ms ramp would calibrate near 1.06 V.
-     - still open
-     - The powerup case that holds VDD just above the measured BIAS_OK trip until RDY is not built; listed in signoff/pending.
+     - fixed
+     - powerup_low holds VDD 30 mV above the BIAS_OK trip measured at the same corner (1.4552, 1.4792 and 1.3863 V at tt, slow_cold and fast_hot) from EN until RDY, then raises it in 5 us, and calibrates at the three corners with 0.171, 0.047 and 0.185 mV at the pins after the raise (signoff sim). Its first runs exposed a BIAS_OK pulse at EN, which is fixed in the bias block. The project's row function_low_supply holds it at every corner.
    * - S-4
      - A reference stuck in its low state passes the function and offset rows, because E1 = Y with both PNPs off.
      - fixed
@@ -229,22 +229,30 @@ The reviewer found harmless, with device-level operating points of its own: firi
    * - C-1
      - At slow_cold the DAC's step across mid-scale (code 31 to 32) is 28.09 nA against 25.59 nA, because the kit scales its corner threshold shift by 0.035·7/w + 0.965 with w the device's total width (1.0875 for the half unit, 1.0263 for bit 0, 0.967 for the diode). The worst residual after the half unit is then 0.243 mV, and 0.342 mV in the worst of 30 draws of the sinks, against 0.195 mV budgeted. With the systematic 0.040 mV and a comparator term of 0.04 mV at 2σ, a draw whose offset lands at the top of the mid-scale interval reaches 0.42 mV.
      - medium, offset budget overspent and yield at risk
-     - Open. Bit 5 at 63 fingers (redundant weighting) brings the step to 2.46 ± 0.38 fingers over 30 draws and the worst residual to about 0.19 mV (reviewer's own deck at ss, −40 °C); bit 4 at 31 fingers does the same for the quarter-scale carries. Listed in signoff/pending as dac_carry_step.
-     - A dac bench figure for each carry step and the worst residual after the half unit, with 20 draws at slow_cold. In the cal bench's 20 draws the worst offset after calibration at slow_cold was 0.258 mV (seed 17, CI run).
+     - Partly fixed. Bits 5 and 4 now have 62 and 31 fingers, so no bit outweighs the lower bits plus one LSB and the carries into them are half an LSB. The worst step at slow_cold is now bit 3's, 1.055 LSB without mismatch and 1.153 LSB in the worst of 20 draws, and the residual after the half unit is 0.228 and 0.258 mV against 0.342 mV before (dac bench). 63 and 31 fingers left 0.264 mV. The budget line of 0.195 mV lies below half an LSB at slow_cold (0.197 mV), so it cannot be met by the carries alone, and dac_carry_step stays listed.
+     - The dac bench prints each carry step in LSB and the worst residual after the half unit at the input (20 draws at slow_cold, signoff sim).
    * - C-2
      - The DAC's weight at the input moves +3.2 to +3.4% from 27 to 125 °C (amp bench). For a 4.2 mV correction (3σ of the offset) the error at 125 °C is 0.14 mV at the input, 0.83 mV at VREF with the gain of 5.95, about 5 ppm/°C of drift, and about 14 ppm/°C at the range's end. The drift row runs without mismatch and cannot see it.
      - low to medium
-     - Open. Retune the PTAT share of IDAC for the 8 uA tail, since the shift is nearly linear (−0.14% at −40 °C). Listed in signoff/pending as dac_weight_flatness.
-     - amp bench lsb_shift_125_pct and lsb_shift_m40_pct at the three corners; the unbalanced-pair drift run (pending).
+     - Open. R2 of IDAC 3.5% lower balances the two ends, and the weight now moves +2.89, +2.98 and +3.08% to 125 °C and +0.12, +2.88 and −1.62% to −40 °C at tt, slow_cold and fast_hot (amp bench). IDAC's own shape is nearly the same at every corner, so the rest comes from the amplifier's headroom (the tail near triode at slow_cold, the pair and cascode at 125 °C) and cannot be trimmed out in IDAC. Listed in signoff/pending as dac_weight_flatness.
+     - amp bench lsb_shift_125_pct and lsb_shift_m40_pct at the three corners. With ±11 mV corrections the two copies of the unbalanced bench drift by 13.75 and 30.24 ppm/°C at tt against 16.66 balanced (signoff sim), the weight's share of the drift.
    * - C-3
      - A1 is 42.77 dB at fast_hot against the 46 dB target, and the gain at the strobe there is 113.9, 14% above its 100.
      - low
-     - Open. A longer cascode would raise A1 but moved the DAC weight by 13.7% at 125 °C when tried, because the pair left saturation. Listed in signoff/pending as first_stage_gain.
-     - amp bench a1_db and strobe_gain at fast_hot.
+     - Open. A1 is now 42.31 dB at fast_hot (amp bench, signoff sim). A longer cascode would raise A1 but moved the DAC weight by 13.7% at 125 °C when tried, because the pair left saturation. Listed in signoff/pending as first_stage_gain. The gain at the strobe, the figure that the offset depends on (DR-20), is held by the project's row strobe_gain.
+     - amp bench a1_db and strobe_gain at fast_hot. With the DAC balanced exactly at the bench's code the gain at the strobe there is 106.2 (signoff sim), and 96.9 at the crossing of ff, 1.98 V and 125 °C with high passives (listed, see the crossings below).
    * - C-4
      - The DAC depends on ngspice's compatibility mode. Without it, model bins are picked by total width, and bit 0 carries 0.81, 0.78 and 0.85 of nominal at tt, ss −40 °C and ff 125 °C, against 1.00, 0.975 and 1.016 in the mode that signoff sets (ngbehavior=hsa).
      - low, sign-off unaffected
-     - Stated in the README: every deck must run with ngbehavior=hsa, as signoff's runs do. Wider fingers (W = 8 um) would remove the dependence and a third of C-1's fixed part, and are kept for the fix of C-1.
+     - Stated in the README: every deck must run with ngbehavior=hsa, as signoff's runs do. Wider fingers (W = 8 um) would remove the dependence, but they loaded D1 and D2 so much that the gain at the strobe fell to 100.4 at fast_hot (amp bench), so the fingers stay at W = 2 um.
      - The reviewer's own decks in both modes.
 
 The reviewer also worked by hand through the sequencer's RTL (eq from S to S+1, development from S+1 to S+3, cmp_clk from S+3 to S+3.5, decision at S+4, release at S+24, hold closing at S+26, RDY at S+90, 126 clocks from rst_n) and found no fault in it, nor in stability, headroom, start-up, noise or PSRR at slow_cold and fast_hot (its own signoff sim runs). It recomputed the supply current at tt as about 30.3 uA (first stage 9 uA with the bleed reference, comparator about 3 uA on its own), over the 30 uA target and under the 60 uA limit. Two suspected cases were checked in the project: powerup_ramp now runs to 245 us, 27.5 us after RDY at slow_cold, and the drift bench now fails when HALF is low at the time it reads the code.
+
+Margins
+-------
+
+The table below gives the worst figure of each row over the sign-off corners against its limit and the plan's design target. It is written by `make summary` from the sign-off run named in the README's results section, and every figure in it comes from the schematic.
+
+.. margins: written by scripts/summary.tcl
+.. end of margins

@@ -8,7 +8,14 @@ set run [expr {[llength $argv] ? [lindex $argv 0] : [file join $root build signo
 set values_path [file join $run spec values.csv]
 set limits_paths [list [file join $root signoff maycalref.limits.toml] [file join $root signoff maycalref.toml]]
 set readme_path [file join $root README.md]
-set corners {tt slow_cold fast_hot}
+set review_path [file join $root doc design_review.rst]
+
+# Design targets of the plan's budget table, inside each limit
+set targets {
+    settling 140 supply_current 30 drift 45 drift_stretch 30 offset_after_cal 0.3 noise 95
+    psrr_1k 50 phase_margin 60 comp_offset 3 strobe_gain 100
+    unbalanced_drift 45 unbalanced_psrr_1k 50 unbalanced_noise 95
+}
 
 # Read the rows of the locked limits, in their order
 proc read_rows {path} {
@@ -33,6 +40,25 @@ proc read_rows {path} {
     return $rows
 }
 
+# Read the corner names of a configuration, in their order
+proc read_corners {path} {
+    set corners {}
+    set inside 0
+    set channel [open $path]
+    foreach line [split [read $channel] \n] {
+        set line [string trim $line]
+        if {[string match {\[*} $line]} {
+            set inside [expr {$line eq {[[corner]]}}]
+            continue
+        }
+        if {$inside && [regexp {^name\s*=\s*"([^"]+)"} $line -> name]} {
+            lappend corners $name
+        }
+    }
+    close $channel
+    return $corners
+}
+
 # Read the values of the run, the worst a row and corner
 proc read_values {path} {
     if {![file readable $path]} {
@@ -51,7 +77,7 @@ proc read_values {path} {
             error "summary: unparsed line in $path: $line"
         }
         lassign $fields row where value unit netlist
-        if {![regexp {^(tt|slow_cold|fast_hot)} $where -> corner]} {
+        if {![regexp {^(\S+)( sample \d+)?$} $where -> corner] || $corner ni $::corners} {
             error "summary: unparsed place '$where' in $path"
         }
         if {![string is double -strict $value]} {
@@ -64,15 +90,18 @@ proc read_values {path} {
 }
 
 set rows {}
+set corners {}
 foreach path $limits_paths {
     lappend rows {*}[read_rows $path]
+    lappend corners {*}[read_corners $path]
 }
 set values [read_values $values_path]
 
-# Write one line a row, the worst value at each corner
+# Write one line a row, the worst value at each corner and over the corners
 set table {}
-lappend table "| row | unit | limit | tt | slow_cold | fast_hot | netlist |"
-lappend table "|---|---|---|---|---|---|---|"
+lappend table "| row | unit | limit | target | [join $corners { | }] | worst | netlist |"
+lappend table "|[string repeat ---| [expr {[llength $corners] + 6}]]"
+set margins {}
 foreach row $rows {
     set name [dict get $row name]
     if {[dict exists $row unit]} {
@@ -95,10 +124,16 @@ foreach row $rows {
     }
     if {[dict exists $row stretch]} { append limit " (stretch)" }
     set cells {}
+    set all {}
+    set worst_corner {}
     foreach corner $corners {
         if {[dict exists $values $name,$corner]} {
             set found [dict get $values $name,$corner]
             set worst [tcl::mathfunc::$pick {*}$found]
+            if {$worst_corner eq "" || [tcl::mathfunc::$pick $worst $all] == $worst} {
+                set worst_corner $corner
+            }
+            lappend all $worst
             set text [format %.4g $worst]
             if {[llength $found] > 1} { append text " (worst of [llength $found])" }
             lappend cells $text
@@ -109,22 +144,31 @@ foreach row $rows {
         }
     }
     set netlist [expr {[dict exists $values $name,netlist] ? [dict get $values $name,netlist] : "not built"}]
-    lappend table "| $name | $unit | $limit | [join $cells { | }] | $netlist |"
+    set target [expr {[dict exists $targets $name] ? [dict get $targets $name] : "none"}]
+    set overall [expr {[llength $all] ? "[format %.4g [tcl::mathfunc::$pick {*}$all]] ($worst_corner)" : "not run"}]
+    lappend table "| $name | $unit | $limit | $target | [join $cells { | }] | $overall | $netlist |"
+    lappend margins "   * - $name" "     - $unit" "     - $limit" "     - $target" "     - $overall" "     - $netlist"
 }
 
-# Replace the table between the markers in the README
-set channel [open $readme_path]
-set text [read $channel]
-close $channel
-set begin "<!-- results: written by scripts/summary.tcl -->"
-set end "<!-- end of results -->"
-set first [string first $begin $text]
-set last [string first $end $text]
-if {$first < 0 || $last < $first} {
-    error "summary: README.md lacks the results markers"
+# Replace the text between two markers of a file
+proc replace_between {path begin end body} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    set first [string first $begin $text]
+    set last [string first $end $text]
+    if {$first < 0 || $last < $first} {
+        error "summary: [file tail $path] lacks the markers '$begin' and '$end'"
+    }
+    set text "[string range $text 0 [expr {$first + [string length $begin] - 1}]]\n$body\n[string range $text $last end]"
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
 }
-set text "[string range $text 0 [expr {$first + [string length $begin] - 1}]]\n[join $table \n]\n[string range $text $last end]"
-set channel [open $readme_path w]
-puts -nonewline $channel $text
-close $channel
-puts "summary: wrote [llength $rows] rows from $values_path into README.md"
+
+# Write the README's table and the review's margins table
+replace_between $readme_path "<!-- results: written by scripts/summary.tcl -->" "<!-- end of results -->" [join $table \n]
+set header [list "" ".. list-table:: Worst figure of each row over the corners" "   :header-rows: 1" "" \
+    "   * - Row" "     - Unit" "     - Limit" "     - Target" "     - Worst (corner)" "     - Netlist"]
+replace_between $review_path ".. margins: written by scripts/summary.tcl" ".. end of margins" [join [concat $header $margins [list ""]] \n]
+puts "summary: wrote [llength $rows] rows from $values_path into README.md and doc/design_review.rst"

@@ -116,10 +116,11 @@ Run these commands from the repository's root:
 | `make BENCH CORNER=C` | runs one testbench at one corner (tt, slow_cold or fast_hot), for example `make drift CORNER=slow_cold`, and prints what its measurement said | seconds to a few minutes |
 | `make cal-rails` | calibrates at typical with bench copies of the input pair about 11 mV off in each direction, so the search starts from each end of the DAC range | about 10 CPU minutes |
 | `make powerup-transistor` | repeats the power-up from EN at typical with the sequencer as the kit's transistors, logged at every clock edge | about 13 CPU minutes |
-| `make summary` | writes the README's results table from build/signoff/maycalref | seconds |
+| `make crossings` | runs each block's shortest testbench once at the crossings of the specification's ranges (fast and hot at 1.62 V, slow and cold with low passives, fast and hot with high passives) and writes their table into the design notes | about 30 minutes on two cores |
+| `make summary` | writes the README's results table and the design review's margins table from build/signoff/maycalref | seconds |
 | `.ci/run` | the whole sign-off at every corner, with the 20 mismatch draws of the calibration | see the bench times below the results |
 
-The testbenches are BENCH = powerup, powerup_ramp, cal, drift, noise, psrr, loop, startup, amp, dac, comp, xhigh_unit and seq_bench. Each run's deck, log and raw files are kept in build/sim/BENCH_CORNER. The dac bench (each bit's current) and the xhigh_unit bench (one res_xhigh_po unit from 1 to 60 V) carry no row, so signoff runs them only when you name them.
+The testbenches are BENCH = powerup, powerup_ramp, powerup_low, cal, drift, unbalanced, noise, psrr, loop, startup, amp, dac, comp, xhigh_unit and seq_bench. Each run's deck, log and raw files are kept in build/sim/BENCH_CORNER. The dac bench (each bit's current) and the xhigh_unit bench (one res_xhigh_po unit from 1 to 60 V) carry no row, so signoff runs them only when you name them.
 
 If you run a deck outside signoff, set `ngbehavior=hsa` in ngspice's .spiceinit as signoff does. Without it ngspice picks the kit's model bins by a fingered device's total width, and the DAC's small bits come out 15 to 22% low.
 

@@ -34,11 +34,14 @@ Note that the kit's continuous model file writes the body's coefficient as tc1 =
 | loop_start | ports EN VBG IBN VDD VSS | EN VBG G2 IBN VDD VSS | It must also pull the second-stage gate down while it injects (see the start-up failure below). |
 | maycalref | rst_n of cal_seq is EN and BIAS_OK | an and2 cell of the kit forms rst_n, and a buf_1 of the kit on VDD sits in every line between maycalref_analog and cal_seq | The sequencer keeps a single reset port, and both views of cal_seq drive and load the analog blocks through real cells. |
 | amp | 4 uA tail, nfet_01v8 mirror and second stage | 8 uA tail, a 2 uA bleed a side at the cascode sources, mirror and second stage of nfet_01v8_lvt W=32 L=4 | The gain at the strobe must reach 100 at every corner, which needs gm1/C_D2 of well over 50 a us (below). |
-| cal_dac | a bit of repeated units | one fingered device a bit, 2^(i+1) fingers of W=2 L=16, a 54-finger diode and a 1-finger half unit | The kit's mismatch scales with the whole width of a device, and the 259 repeated devices cost a quarter of every whole-circuit run. |
+| cal_dac | a binary bit of repeated units | one fingered device a bit, 62, 31, 16, 8, 4 and 2 fingers of W=2 L=16, a 54-finger diode and a 1-finger half unit | The kit's mismatch scales with the whole width of a device, and the 259 repeated devices cost a quarter of every whole-circuit run. Bits 5 and 4 are short of binary, so the carries into them are half an LSB and the kit's width-dependent shift at slow_cold cannot push them past one LSB. |
 | comp | ports INP INN CLK OUT VDD VSS, one preamplifier stage | ports INP INN CLK OUT IBP VDD VSS, two continuous-time stages ahead of the StrongARM | The preamplifier needs a bias current, and a second stage keeps the StrongARM's reset step off D2. |
 | cal_seq | cmp_clk high for one clock | eq high for the clock that sets each trial, 2 us of development, cmp_clk high for the first half of the fourth clock | eq and cmp_clk are then never high together, with half a clock between them at every edge. |
 | powerup bench | two cases in one deck | powerup (EN rises on a settled supply) and powerup_ramp (a 100 us supply ramp with EN tied high), each its own run, with the project's row function_ramp on the second | ngspice cannot reset a d_cosim instance or hold two of them in one run (below). |
 | drift bench | digital view of cal_seq | transistor view of cal_seq, with the clock as one PWL | The temperature sweep resets the circuit, which a d_cosim instance does not survive. |
+| amp | Cc of cap_mim_m3_1, about 2 pF | 40 x 40 um, about 3.2 pF | The phase margin was 53.65 degrees at ss, 1.62 V and -40 °C with low passives. |
+| bias | BIAS_OK from the supply and current checks | the same, with SUPPLY_HIGH_B held high until the start-up latch clears and then let down through 0.25 uA into 200 fF | BIAS_OK pulsed high for tens of ns at EN before the bias had settled. |
+| sign-off corners | tt, slow_cold and fast_hot | also slow_cold_low_rc (ss, 1.62 V, -40 °C, low passives) and fast_hot_low_supply (ff, 1.62 V, 125 °C, low passives) | A block missed a row at each of these crossings before it was mended, so each is kept as a corner of every row that holds at every corner. |
 
 ## Whole-circuit simulation
 
@@ -53,6 +56,50 @@ On the 100 us supply ramp with EN tied high, the bridge thresholds are fixed vol
 The transistor view and the digital view agree at tt. From EN at 5 us, the digital view raised RDY at 130.506 us and the transistor view at 130.503 us, with hold at clock 34, cal at 36 and its fall at 60 in both, and code 31 with HALF in both (own runs of the two views, the transistor one by `make powerup-transistor`). In the transistor-view run rst_n and the synchronised reset never fell, and the state went through start, hold, search, release, run and done once. With the former repeated PWL clock, ngspice took 20 of the clock's crossings in steps of over 3 ns (the widest 12.2 ns) against 0.03 ns on every crossing of the single PWL. The counter then lost a clock in start and gained one in search, and the code came out as 30 with rst_n high throughout. The sequence that once ran twice in the first circuit was therefore a numerical artefact of the clock and not a reset, although the full double run was not reproduced.
 
 This ngspice build reports elapsed time, not CPU time, in `rusage` (`rusage cputime` prints nothing). Every run is single-threaded, so scripts/bench_times.tcl reports ngspice's own elapsed time of each run, which is its CPU time on an idle core and an upper bound on a shared one.
+
+## Unbalanced pair
+
+The drift, psrr and noise benches run with the input pair balanced, where the DAC sits near mid-scale and its weight errors cancel. The unbalanced testbench repeats all three with bench copies of the pair whose INP or INN halves see their gate 11 mV away from the pin (tests/cases/amp_pair_offset_inp.spice and amp_pair_offset_inn.spice). scripts/gen_unbalanced.tcl renames each copy and the levels above it (amp, maycalref_analog and maycalref) into build/unbalanced/, so that both copies can sit in one deck beside the product's own cells. The testbench is a command bench (meas/unbalanced.tcl). It calibrates each copy at 27 °C from EN with the digital view of cal_seq, one ngspice run a copy, and reads the code and HALF at 85 us. It then holds both codes through kit buffers on a supply that carries the AC drive, sweeps -40 to 125 °C with the res_xhigh_po coefficient restored as the drift bench does, and runs .ac and .noise at the corner's own temperature with the body noise added as the noise bench does. Each figure is printed for both copies, and the rows take the worse of the two.
+
+The offset is a threshold offset because the kit's mismatch model moves only the threshold (delvto) of each device. A first pair of copies with the INP or INN halves 1.22 times as wide calibrated to the same codes (2 and 60 at tt), but their offset was a β offset, which grows in proportion to absolute temperature in weak inversion. A calibration at 27 °C cannot follow it, so those copies drifted by 97.6 and 94.7 ppm/°C at tt (own run). The width-sized copies still serve `make cal-rails`, which only checks that the search converges from each end of the range.
+
+| corner | codes (INP offset, INN offset) | drift (ppm/°C) | PSRR at 1 kHz (dB) | noise (uVrms) |
+|---|---|---|---|---|
+| tt | 2, 60 | 13.75, 30.24 | 57.46, 59.52 | 90.63, 90.65 |
+| slow_cold | 2, 60 | 10.25, 32.00 | 37.55, 38.29 | 103.84, 103.43 |
+| fast_hot | 3, 59 | 22.98, 29.78 | 58.28, 59.05 | 88.23, 89.07 |
+| slow_cold_low_rc | 2, 60 | 13.25, 37.29 | 31.13, 31.99 | 104.42, 103.57 |
+| fast_hot_low_supply | 3, 59 | 18.40, 28.25 | 60.51, 57.40 | 88.50, 89.28 |
+
+These figures come from the schematic (`signoff sim` of the unbalanced bench at each corner, one run a corner, with the cells as committed). With the pair balanced, the drift at tt is 16.66 ppm/°C. The difference between the two copies comes from the DAC's weight over temperature, which adds to one correction and subtracts from the other. The row unbalanced_psrr_1k misses at slow_cold and slow_cold_low_rc and is listed in signoff/pending.
+
+### Supply rejection with a large correction
+
+With the pair balanced, the PSRR at 1 kHz is above 80 dB at the three corners of the specification (CI run). With an 11 mV correction it falls to 37.55 dB at slow_cold, because the correction current and the pair's gm1 move differently with VDD. At slow_cold, IDAC rises 15.4%/V and IBP 12%/V, while the eight pfet_01v8 W=2 L=2 tail units keep only about 73 mV over their saturation voltage, so the tail current, and gm1 with it, rises about 26%/V. With IDAC made ideal in a bench copy, the offset at the pins moved 2.9 mV/V, and with the real IDAC it moved 1.2 mV/V. The amplifier's input reaches VREF with a gain of 5.95, so 1.2 mV/V at the pins alone is about −43 dB at VREF. The low passives of slow_cold_low_rc raise the bias current and take the tail's headroom further down (31.13 dB).
+
+Three attempts were run at slow_cold (unbalanced bench, schematic), and none was kept:
+
+| attempt | change | PSRR at 1 kHz (dB) | why it was not kept |
+|---|---|---|---|
+| 1 | tail of W=8 L=2 units biased from a diode of their own off the bleed reference, deep in weak inversion | 37.91 to 40.73 | the tail's headroom rose from 73 to 129 mV but the rejection gained only 2.8 dB, for 1 uA more supply current and a DAC weight that moved by more over temperature at fast_hot |
+| 2 | bias core's weak-inversion pair XMN1 and XMN2 at W=32 L=4, to lower IBP's own supply sensitivity | none | the bias lost its start-up at slow_cold |
+| 3 | the same pair at W=16 L=2 | 40.67 | 2.8 dB, no more than the first attempt gave, for a change to the bias core |
+
+The remaining term is the mismatch between IDAC's and the tail's supply dependence, which only a correction current derived from the tail itself would cancel. Such a replica would also carry the tail's temperature dependence into IDAC and undo the weight's flatness over temperature, so it was not tried. The error scales with the size of the correction. The largest offset before calibration in the 60 draws of the cal bench is 2.69 mV (CI run), and scaled from 11 mV to that offset the rejection at slow_cold would be about 49.8 dB.
+
+## Low-supply power-up
+
+The powerup_low testbench shows that BIAS_OK does not start a calibration too early when the supply sits just above its trip. Its script (meas/powerup_low.tcl, a command bench) first ramps the whole circuit from 0.8 V to the corner's supply in 800 us, with EN tied high and the clock held low, and reads the supply at which BIAS_OK rises. It then holds VDD 30 mV above that trip from before EN until after RDY, raises VDD to the corner's supply in 5 us at 150 us, and judges the run as powerup does, with the offset at the amplifier's pins after the raise held to 0.4 mV. BIAS_OK, rst_n and RDY must each rise once and never fall after EN, and the code read at the held supply must be kept after the raise. A ramp four times slower read the trip 1.4 mV lower at tt. Note that the Icarus shim prints "time reversal" errors when ngspice rejects a step after the sequencer has advanced (six at tt). The script counts these, because the d_cosim source keeps the pending output, but fails on any other error and on d_cosim's warnings of an event in the past.
+
+| corner | trip (V) | held VDD (V) | code | offset held, raised (mV) | RDY (us) |
+|---|---|---|---|---|---|
+| tt | 1.4552 | 1.4852 | 32, HALF | 0.167, 0.171 | 131.5 |
+| slow_cold | 1.4792 | 1.5092 | 31, HALF | 0.108, 0.047 | 132.51 |
+| fast_hot | 1.3863 | 1.4163 | 32, HALF | 0.242, 0.185 | 131.5 |
+
+These figures come from the schematic (signoff sim of powerup_low at each corner, with the BIAS_OK fix below).
+
+The command benches (meas/command.tcl) write their decks from the corner's header and netlist, cut the kit cells that they use out of the PDK's library, and run ngspice in the run folder with a .spiceinit of their own. That file sets ngbehavior=hsa, because ngspice reads .spiceinit only from its working folder, and without the setting it picks a fingered device's model bin by its total width.
 
 ## Design failures
 
@@ -96,3 +143,72 @@ This ngspice build reports elapsed time, not CPU time, in `rusage` (`rusage cput
 | powerup bench | the second case of one deck ran with a dead sequencer, and two instances crashed ngspice | a d_cosim instance cannot be reset, nor doubled in one run | powerup and powerup_ramp, each its own run |
 | drift bench | every run was void with 'mismatched XSPICE/co-simulator input counts' | the sweeps reset the circuit with a d_cosim instance in it | the drift bench calibrates on the transistor view |
 | cal | one draw at tt (seed 7) was void after 'out of range for ^' in a res_xhigh_po body | the first Newton solve of the operating point drove the body expression out of range, and ngspice then converged | every operating point starts from gmin stepping (noopiter in the configuration) |
+| bias | at EN, BIAS_OK pulsed high for 16 to 39 ns and fell again before its real rise, with VDD held 30 mV above its trip at every corner (powerup_low) and at 1.62 V in powerup at slow_cold | SUPPLY_HIGH rests high while the bias is off and stays high for about 20 ns after IBN clears STARTUP, so all four inputs of the NOR were low together | SUPPLY_HIGH_B is held high by a pfet on STARTUP_B until STARTUP clears, then falls only through four stacked IBN units (0.25 uA) into a 200 fF MIM capacitor, about 0.6 us, while its rise keeps the inverter's full pull-up. BIAS_OK now rises once at every corner, and RDY comes one clock later (131.5 us in powerup at tt) |
+| amp | phase margin 53.65 degrees at ss, 1.62 V and -40 °C with low passives (crossings) | the low bias resistor raises gm1 and the low MIM corner shrinks Cc, so the unity-gain frequency rose from 407 to 645 kHz | Cc from 32 x 32 to 40 x 40 um (about 3.2 pF), 63.1 degrees at that crossing and 72.5 at tt (loop bench) |
+| psrr bench | a false operating point with VREF at -2.33 V at ff, 1.62 V and 125 °C with low passives (crossings) | the first gmin-stepping solve landed in the res_xhigh_po false state | the deck checks VBG and solves again from a raised gmin, as the drift and amp decks do; 62.58 dB there |
+| unbalanced bench | with copies of the pair made 1.22 times wider on one side, the drift was 97.6 and 94.7 ppm/°C at tt | a width ratio gives a β offset, which grows with absolute temperature in weak inversion, while the kit's mismatch is a threshold shift | the copies shift the threshold of one side by 11 mV; 13.75 and 30.24 ppm/°C at tt |
+| unbalanced bench | a plain deck with both copies calibrating on the transistor view took 24 minutes for its transient alone at tt | two sequencers as transistors in one run | a command bench that calibrates each copy on the digital view in a run of its own (about 75 s each) and holds the codes in a third run |
+| unbalanced bench | three operating points of the sweep at tt printed 'out of range for ^' in a res_xhigh_po body, which voids the run | the first gmin-stepping iterate from an all-zero start, although ngspice then converged | .nodeset of the held copies' core nodes near their live values |
+| command benches | the first command decks ran without ngbehavior=hsa | ngspice reads .spiceinit only from its working folder, and signoff writes its own beside the plain decks' runs | meas/command.tcl writes a .spiceinit into each run folder and runs ngspice there |
+
+## Crossings
+
+The sign-off corners move process, supply and temperature together, and the passives with the transistors. The crossings that the specification's ranges (1.62 to 1.98 V, -40 to 125 °C) also allow are checked outside CI, with each block's shortest testbench run once at each:
+
+| crossing | process | VDD (V) | temperature (°C) | resistors and capacitors |
+|---|---|---|---|---|
+| fast_hot_low_supply | ff | 1.62 | 125 | low |
+| slow_cold_low_rc | ss | 1.62 | -40 | low |
+| fast_hot_high_rc | ff | 1.98 | 125 | high |
+
+Slow process at -40 °C and 1.62 V with high passives is the sign-off's own slow_cold corner, so it is not repeated.
+
+| bench | block it exercises |
+|---|---|
+| startup | bias and loop_start on fast and slow supply ramps |
+| loop | the amplifier's stability and headroom in the loop |
+| amp | the first stage's gain, the gain at the strobe and the DAC's weight at the input |
+| comp | the comparator alone, one run without mismatch |
+| dac | cal_dac's bit currents |
+| noise, psrr | out_filter and the whole analog part |
+| drift | the core, calibrated at 27 °C with the transistor view of cal_seq |
+| powerup | the whole circuit with the sequencer, from EN |
+
+Run `make crossings` to repeat them. The target runs two testbenches at a time, keeps each run in build/crossings/BENCH_CROSSING and rewrites the table below. The 27 runs took about 56 minutes in all, 28 minutes on two cores, of which the three drift runs took 40. Each row is judged by signoff against its limit at the crossing. A row that the specification binds at tt only is printed and marked so, and a stretch row gates nothing. A run that failed or could not be read is shown as failed, never as met, and the target exits with an error when a run failed or missed a row that binds. Note that the drift bench sets its own temperatures, so at a crossing it differs from a sign-off corner only in process, supply and passives.
+
+<!-- crossings: written by scripts/crossings.tcl -->
+This table is generated by `make crossings`, which ran `signoff sim benches/crossings.toml BENCH --corner C` for every bench and crossing below and ended at 2026-12-25 11:07 UTC. The runs started on commit c8a4bd3, with uncommitted changes in these files that the runs read: benches/crossings.toml, benches/powerup_low.sp, benches/powerup_low_trip.sp, benches/unbalanced.sp, meas/powerup_low.tcl, meas/unbalanced.tcl, signoff/maycalref.toml. These changed between the start of the runs and the writing of the table: benches/dac.sp, benches/powerup_low_trip.sp, benches/unbalanced.sp, benches/unbalanced_cal.sp, cells/bias.spice, cells/cal_dac.spice, meas/command.tcl, meas/common.tcl, meas/dac.tcl, meas/powerup_low.tcl, meas/unbalanced.tcl, signoff/maycalref.toml.
+Every figure comes from the schematic in ngspice.
+The netlists of bias and cal_dac differed between runs, because they were edited while the runs went. The column cells numbers the versions that each run simulated, in the order that the runs met them, so compare only runs of one version.
+Of 27 runs, 1 failed and 2 missed a row that binds at the crossing.
+
+| crossing | bench | cells | rows (signoff's status) | printed figures | status |
+|---|---|---|---|---|---|
+| fast_hot_low_supply | drift | bias 1, cal_dac 1 | drift 15.89 ppm/C (met on the schematic), drift_stretch 15.89 ppm/C (met on the schematic, stretch) | code 31, vref_27_v 0.99997 V, dac_weight_flatness_pct 2.52 %, drift_asread_ppm 38.31 ppm/C | met |
+| fast_hot_low_supply | powerup | bias 2, cal_dac 1 | function_tt 1.0 (met on the schematic, binds at tt only), function 1.0 (met on the schematic), settling 125.5 us (met on the schematic), supply_current 42.098 uA (met on the schematic, binds at tt only) | code 31, offset_mv 0.0799 mV, vref_v 0.99383 V, t_rdy_us 130.51 us | met |
+| fast_hot_low_supply | startup | bias 3, cal_dac 2 | bias_startup 1.0 (met on the schematic), core_startup 1.0 (met on the schematic) | vref_f0_v 1.06859 V, vref_f63_v 0.91575 V, vref_s0_v 1.06859 V, vref_s63_v 0.91575 V | met |
+| fast_hot_low_supply | amp | bias 3, cal_dac 3 | strobe_gain 105.4 V/V (met on the schematic) | a1_db 42.27 dB, lsb_27_mv 0.3955 mV, lsb_shift_m40_pct -0.84 %, lsb_shift_125_pct 2.57 %, g2_minus_d1_mv -0.46 mV | met |
+| fast_hot_low_supply | comp | one version | none | offset_mv -0.0037 mV, wrong_decisions 0, undecided 0, kick_rise_uv 0.755 uV, kick_fall_uv 57.171 uV | ran, no row |
+| fast_hot_low_supply | loop | bias 3, cal_dac 3 | phase_margin 63.37 deg (met on the schematic) | headroom_min_mv 72.4 mV, unity_gain_khz 688.63 kHz, g2_minus_d1_mv -0.35 mV | met |
+| fast_hot_low_supply | noise | bias 3, cal_dac 3 | noise 88.51 uVrms (met on the schematic) | gain_inp_vref 5.949 V/V | met |
+| fast_hot_low_supply | psrr | bias 3, cal_dac 3 | psrr_1k no value dB (not measured) | none | failed: psrr fast_hot_low_supply: the measurement exited with 1, psrr: VREF is -2.3292 V at the operating point, outside 0.9 to 1.1 V, 1 of 1 rows not measured |
+| fast_hot_low_supply | dac | bias 3, cal_dac 3 | none | i_unit_na 13.0815 nA, err_worst_lsb 0.0477 LSB | ran, no row |
+| slow_cold_low_rc | drift | bias 1, cal_dac 1 | drift 15.2 ppm/C (met on the schematic), drift_stretch 15.2 ppm/C (met on the schematic, stretch) | code 31, vref_27_v 1.00105 V, dac_weight_flatness_pct 4.68 %, drift_asread_ppm 38.97 ppm/C | met |
+| slow_cold_low_rc | powerup | bias 2, cal_dac 1 | function_tt 1.0 (met on the schematic, binds at tt only), function 1.0 (met on the schematic), settling 126.5 us (met on the schematic), supply_current 29.719 uA (met on the schematic, binds at tt only) | code 31, offset_mv 0.1666 mV, vref_v 1.00033 V, t_rdy_us 131.51 us | met |
+| slow_cold_low_rc | startup | bias 3, cal_dac 2 | bias_startup 1.0 (met on the schematic), core_startup 1.0 (met on the schematic) | vref_f0_v 1.07364 V, vref_f63_v 0.92425 V, vref_s0_v 1.07364 V, vref_s63_v 0.92425 V | met |
+| slow_cold_low_rc | amp | bias 3, cal_dac 3 | strobe_gain 188.0 V/V (met on the schematic) | a1_db 46.81 dB, lsb_27_mv 0.3895 mV, lsb_shift_m40_pct 2.07 %, lsb_shift_125_pct 4.92 %, g2_minus_d1_mv 9.75 mV | met |
+| slow_cold_low_rc | comp | one version | none | offset_mv -0.0029 mV, wrong_decisions 0, undecided 0, kick_rise_uv 1.916 uV, kick_fall_uv 5.025 uV | ran, no row |
+| slow_cold_low_rc | loop | bias 3, cal_dac 3 | phase_margin 53.65 deg (missed on the schematic) | headroom_min_mv 41.2 mV, unity_gain_khz 644.62 kHz, g2_minus_d1_mv 9.88 mV | missed |
+| slow_cold_low_rc | noise | bias 3, cal_dac 3 | noise 97.85 uVrms (met on the schematic) | gain_inp_vref 5.942 V/V | met |
+| slow_cold_low_rc | psrr | bias 3, cal_dac 3 | psrr_1k 66.71 dB (met on the schematic) | vref_op_v 0.99834 V | met |
+| slow_cold_low_rc | dac | bias 3, cal_dac 3 | none | i_unit_na 12.7941 nA, err_worst_lsb 0.0611 LSB | ran, no row |
+| fast_hot_high_rc | drift | bias 2, cal_dac 1 | drift 18.21 ppm/C (met on the schematic), drift_stretch 18.21 ppm/C (met on the schematic, stretch) | code 31, vref_27_v 1.00036 V, dac_weight_flatness_pct 1.65 %, drift_asread_ppm 40.56 ppm/C | met |
+| fast_hot_high_rc | powerup | bias 3, cal_dac 2 | function_tt 1.0 (met on the schematic, binds at tt only), function 1.0 (met on the schematic), settling 125.5 us (met on the schematic), supply_current 32.523 uA (met on the schematic, binds at tt only) | code 32, offset_mv 0.1799 mV, vref_v 0.99223 V, t_rdy_us 130.51 us | met |
+| fast_hot_high_rc | startup | bias 3, cal_dac 2 | bias_startup 1.0 (met on the schematic), core_startup 1.0 (met on the schematic) | vref_f0_v 1.06776 V, vref_f63_v 0.91712 V, vref_s0_v 1.06776 V, vref_s63_v 0.91712 V | met |
+| fast_hot_high_rc | amp | bias 3, cal_dac 3 | strobe_gain 96.9 V/V (missed on the schematic) | a1_db 41.85 dB, lsb_27_mv 0.3941 mV, lsb_shift_m40_pct 0.23 %, lsb_shift_125_pct 1.61 %, g2_minus_d1_mv 2.02 mV | missed |
+| fast_hot_high_rc | comp | one version | none | offset_mv 0.0463 mV, wrong_decisions 0, undecided 0, kick_rise_uv 2.625 uV, kick_fall_uv 66.788 uV | ran, no row |
+| fast_hot_high_rc | loop | bias 3, cal_dac 3 | phase_margin 66.9 deg (met on the schematic) | headroom_min_mv 58.3 mV, unity_gain_khz 458.77 kHz, g2_minus_d1_mv 2.12 mV | met |
+| fast_hot_high_rc | noise | bias 3, cal_dac 3 | noise 90.54 uVrms (met on the schematic) | gain_inp_vref 5.942 V/V | met |
+| fast_hot_high_rc | psrr | bias 3, cal_dac 3 | psrr_1k 79.79 dB (met on the schematic) | vref_op_v 0.99228 V | met |
+| fast_hot_high_rc | dac | bias 3, cal_dac 3 | none | i_unit_na 13.0825 nA, err_worst_lsb 0.0465 LSB | ran, no row |
+<!-- end of crossings -->
