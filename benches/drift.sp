@@ -74,11 +74,14 @@ set num_threads=1
 
 * Restore the body coefficient by scaling the body length, because ngspice reports the kit's sheet
 * parameter as not found in alterparam. body_scale of core_res and probe_scale follow 1+tc1*dT+tc2*dT^2
-* about 25 C. An operating point with VBG outside vbg_low to vbg_high is a false state.
+* about 25 C. An operating point with VBG or VREF out of its range is a false state, which is solved
+* again from a raised gmin and then, if still false, by source stepping.
 let tc1 = -1.47e-3
 let tc2 = 2.7e-6
 let vbg_low = 1.0
 let vbg_high = 1.4
+let vref_low = 0.8
+let vref_high = 1.2
 
 * calibrate at 27 C with the coefficient restored
 let factor = 1 + tc1*2 + tc2*4
@@ -122,12 +125,22 @@ foreach t -40 -35 -30 -25 -20 -15 -10 -5 0 5 10 15 20 25 27 30 35 40 45 50 55 60
   let vbg = v(x2.vbg)
   let low = vbg lt vbg_low
   let high = vbg gt vbg_high
-  let vbg_bad = low + high
-  if vbg_bad > 0
+  let false_state = low + high + (v(vref2) lt vref_low) + (v(vref2) gt vref_high)
+  if false_state > 0
     echo "retry $t: the operating point fell into a false state, solving again from a raised gmin"
     option gmin=1e-10
     op
     option gmin=1e-12
+    let vbg = v(x2.vbg)
+    let low = vbg lt vbg_low
+    let high = vbg gt vbg_high
+    let false_state = low + high + (v(vref2) lt vref_low) + (v(vref2) gt vref_high)
+  end
+  if false_state > 0
+    echo "retry $t: still a false state, solving again by source stepping"
+    option gminsteps=0
+    op
+    option gminsteps=1
   end
   let rprobe = v(probe)/1u
   let vr = v(vref2)
@@ -149,12 +162,22 @@ foreach t -40 -35 -30 -25 -20 -15 -10 -5 0 5 10 15 20 25 27 30 35 40 45 50 55 60
   let vbg = v(x2.vbg)
   let low = vbg lt vbg_low
   let high = vbg gt vbg_high
-  let vbg_bad = low + high
-  if vbg_bad > 0
+  let false_state = low + high + (v(vref2) lt vref_low) + (v(vref2) gt vref_high)
+  if false_state > 0
     echo "retry $t: the operating point fell into a false state, solving again from a raised gmin"
     option gmin=1e-10
     op
     option gmin=1e-12
+    let vbg = v(x2.vbg)
+    let low = vbg lt vbg_low
+    let high = vbg gt vbg_high
+    let false_state = low + high + (v(vref2) lt vref_low) + (v(vref2) gt vref_high)
+  end
+  if false_state > 0
+    echo "retry $t: still a false state, solving again by source stepping"
+    option gminsteps=0
+    op
+    option gminsteps=1
   end
   let rprobe = v(probe)/1u
   let vr = v(vref2)
@@ -177,12 +200,22 @@ foreach t -40 27 125
   let vbg = v(x2.vbg)
   let low = vbg lt vbg_low
   let high = vbg gt vbg_high
-  let vbg_bad = low + high
-  if vbg_bad > 0
+  let false_state = low + high + (v(vref2) lt vref_low) + (v(vref2) gt vref_high)
+  if false_state > 0
     echo "retry $t: the operating point fell into a false state, solving again from a raised gmin"
     option gmin=1e-10
     op
     option gmin=1e-12
+    let vbg = v(x2.vbg)
+    let low = vbg lt vbg_low
+    let high = vbg gt vbg_high
+    let false_state = low + high + (v(vref2) lt vref_low) + (v(vref2) gt vref_high)
+  end
+  if false_state > 0
+    echo "retry $t: still a false state, solving again by source stepping"
+    option gminsteps=0
+    op
+    option gminsteps=1
   end
   let d0 = v(x2.inp) - v(x2.inn)
   set d0 = "$&d0"
@@ -193,12 +226,22 @@ foreach t -40 27 125
   let vbg = v(x2.vbg)
   let low = vbg lt vbg_low
   let high = vbg gt vbg_high
-  let vbg_bad = low + high
-  if vbg_bad > 0
+  let false_state = low + high + (v(vref2) lt vref_low) + (v(vref2) gt vref_high)
+  if false_state > 0
     echo "retry $t: the operating point fell into a false state, solving again from a raised gmin"
     option gmin=1e-10
     op
     option gmin=1e-12
+    let vbg = v(x2.vbg)
+    let low = vbg lt vbg_low
+    let high = vbg gt vbg_high
+    let false_state = low + high + (v(vref2) lt vref_low) + (v(vref2) gt vref_high)
+  end
+  if false_state > 0
+    echo "retry $t: still a false state, solving again by source stepping"
+    option gminsteps=0
+    op
+    option gminsteps=1
   end
   let d1 = v(x2.inp) - v(x2.inn)
   echo "weight $t $d0 $&d1 $c3v"

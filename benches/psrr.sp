@@ -50,14 +50,20 @@ Cload vref 0 10p
 .control
 set num_threads=1
 
-* Solve again from a raised gmin when the operating point fell into a false state
+* Solve again when the operating point fell into a false state, first from a raised gmin, then by source stepping
+* Keep the retry's option for .ac, which solves its own operating point the same way.
 op
-let vbg_bad = (v(xdut.vbg) lt 1.0) + (v(xdut.vbg) gt 1.4)
-if vbg_bad > 0
+let false_state = (v(xdut.vbg) lt 1.0) + (v(xdut.vbg) gt 1.4) + (v(vref) lt 0.8) + (v(vref) gt 1.2)
+if false_state > 0
   echo "retry: the operating point fell into a false state, solving again from a raised gmin"
   option gmin=1e-10
   op
-  option gmin=1e-12
+  let false_state = (v(xdut.vbg) lt 1.0) + (v(xdut.vbg) gt 1.4) + (v(vref) lt 0.8) + (v(vref) gt 1.2)
+end
+if false_state > 0
+  echo "retry: still a false state, solving again by source stepping"
+  option gminsteps=0
+  op
 end
 set filetype=binary
 write psrr_op.raw v(vref) v(bias_ok) v(xdut.inp) v(xdut.inn) v(xdut.xcomp.q) v(xdut.xcomp.q_b)

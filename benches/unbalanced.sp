@@ -114,11 +114,14 @@ set num_threads=1
 set filetype=binary
 
 * Restore the body coefficient by scaling the body length, as the drift bench does.
-* An operating point with VBG outside vbg_low to vbg_high is a false state.
+* An operating point with VBG or VREF out of its range is a false state. A second retry skips gmin
+* stepping for source stepping, because a raised gmin left one point at 110 C false at slow_cold_low_rc.
 let tc1 = -1.47e-3
 let tc2 = 2.7e-6
 let vbg_low = 1.0
 let vbg_high = 1.4
+let vref_low = 0.8
+let vref_high = 1.2
 
 * sweep with the body coefficient restored and the codes held
 foreach t -40 -35 -30 -25 -20 -15 -10 -5 0 5 10 15 20 25 27 30 35 40 45 50 55 60 65 70 75 80 85 90 95 100 105 110 115 120 125
@@ -130,14 +133,19 @@ foreach t -40 -35 -30 -25 -20 -15 -10 -5 0 5 10 15 20 25 27 30 35 40 45 50 55 60
   reset
   option temp=$t
   op
-  let low = (v(x2inp.vbg) lt vbg_low) + (v(x2inn.vbg) lt vbg_low)
-  let high = (v(x2inp.vbg) gt vbg_high) + (v(x2inn.vbg) gt vbg_high)
-  let vbg_bad = low + high
-  if vbg_bad > 0
+  let false_state = (v(x2inp.vbg) lt vbg_low) + (v(x2inn.vbg) lt vbg_low) + (v(x2inp.vbg) gt vbg_high) + (v(x2inn.vbg) gt vbg_high) + (v(vref_inp) lt vref_low) + (v(vref_inn) lt vref_low) + (v(vref_inp) gt vref_high) + (v(vref_inn) gt vref_high)
+  if false_state > 0
     echo "retry $t: the operating point fell into a false state, solving again from a raised gmin"
     option gmin=1e-10
     op
     option gmin=1e-12
+    let false_state = (v(x2inp.vbg) lt vbg_low) + (v(x2inn.vbg) lt vbg_low) + (v(x2inp.vbg) gt vbg_high) + (v(x2inn.vbg) gt vbg_high) + (v(vref_inp) lt vref_low) + (v(vref_inn) lt vref_low) + (v(vref_inp) gt vref_high) + (v(vref_inn) gt vref_high)
+  end
+  if false_state > 0
+    echo "retry $t: still a false state, solving again by source stepping"
+    option gminsteps=0
+    op
+    option gminsteps=1
   end
   foreach side inp inn
     let vr = v(vref_{$side})
@@ -165,6 +173,20 @@ alterparam probe_scale = $factor
 alterparam runit = $runit
 reset
 op
+let false_state = (v(x2inp.vbg) lt vbg_low) + (v(x2inn.vbg) lt vbg_low) + (v(x2inp.vbg) gt vbg_high) + (v(x2inn.vbg) gt vbg_high) + (v(vref_inp) lt vref_low) + (v(vref_inn) lt vref_low) + (v(vref_inp) gt vref_high) + (v(vref_inn) gt vref_high)
+
+* Keep any retry's option for .ac and .noise, which solve their own operating points the same way.
+if false_state > 0
+  echo "retry at the corner's temperature: the operating point fell into a false state, solving again from a raised gmin"
+  option gmin=1e-10
+  op
+  let false_state = (v(x2inp.vbg) lt vbg_low) + (v(x2inn.vbg) lt vbg_low) + (v(x2inp.vbg) gt vbg_high) + (v(x2inn.vbg) gt vbg_high) + (v(vref_inp) lt vref_low) + (v(vref_inn) lt vref_low) + (v(vref_inp) gt vref_high) + (v(vref_inn) gt vref_high)
+end
+if false_state > 0
+  echo "retry at the corner's temperature: still a false state, solving again by source stepping"
+  option gminsteps=0
+  op
+end
 write unbalanced_op.raw v(vref_inp) v(vref_inn) v(x2inp.vbg) v(x2inn.vbg) v(x2inp.inp) v(x2inp.inn) v(x2inn.inp) v(x2inn.inn) v(celsius)
 ac dec 20 10 10meg
 write unbalanced_ac.raw v(vref_inp) v(vref_inn)

@@ -249,6 +249,53 @@ The reviewer found harmless, with device-level operating points of its own: firi
 
 The reviewer also worked by hand through the sequencer's RTL (eq from S to S+1, development from S+1 to S+3, cmp_clk from S+3 to S+3.5, decision at S+4, release at S+24, hold closing at S+26, RDY at S+90, 126 clocks from rst_n) and found no fault in it, nor in stability, headroom, start-up, noise or PSRR at slow_cold and fast_hot (its own signoff sim runs). It recomputed the supply current at tt as about 30.3 uA (first stage 9 uA with the bleed reference, comparator about 3 uA on its own), over the 30 uA target and under the 60 uA limit. Two suspected cases were checked in the project: powerup_ramp now runs to 245 us, 27.5 us after RDY at slow_cold, and the drift bench now fails when HALF is low at the time it reads the code.
 
+.. list-table:: Review of the plan as changed again (tail, DAC top bits, Miller capacitor, BIAS_OK, added corners)
+   :header-rows: 1
+   :widths: 6 34 10 22 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - R-1
+     - A part whose pair is 2.5 mV off, held at the code it calibrates to (26 with HALF), reads 43.92 dB of PSRR at 1 kHz at slow_cold_low_rc against 45 dB. The psrr bench holds mid-scale and reads 66.71 dB there.
+     - high, fails a row of the specification on a plausible part
+     - Fixed. The tail runs from a diode of its own (design notes, Unbalanced pair), and the same part reads 55.56 dB.
+     - The reviewer's psrr deck with code 26 and HALF and a 2.5 mV copy of the pair at slow_cold_low_rc (signoff sim). The unbalanced bench's 11 mV copies bound this case from above at every corner.
+   * - R-2
+     - The tail keeps 41.2 mV over its saturation voltage at slow_cold_low_rc (Vds 183 mV, Vdsat 142 mV), against the plan's 50 mV, and no pending entry named it.
+     - medium, root of R-1 and R-3
+     - Fixed. The tail keeps 133.9 mV there.
+     - loop bench headroom_min_mv at slow_cold_low_rc (signoff sim).
+   * - R-3
+     - The 2.5 mV part, calibrated on the held supply of powerup_low at slow_cold_low_rc (1.5289 V), reads 0.457 mV after the raise, because the DAC's weight at the held supply is 21% higher.
+     - high, fails the project's function_low_supply on a plausible part
+     - Fixed by the tail of R-1. The part reads 0.061 mV after the raise (code 25 with HALF).
+     - powerup_low at slow_cold_low_rc with the 2.5 mV copy (signoff sim).
+   * - R-4
+     - At slow_cold on the held supply (1.5092 V) the gain at the strobe reads 38.3 on the positive side against 100, and G2 − D1 grows from 8.3 to 23 mV.
+     - low, eats offset margin at the held supply
+     - Not changed. Only the positive side reads low (46.4 against 165.6 on the negative in the amp bench at 1.5092 V, signoff sim), which points to D2's swing at the bench's fixed code rather than to gm1, although this was not traced further. A calibration there still ends well inside the row.
+     - powerup_low at slow_cold with the 2.5 mV copy (signoff sim): code 25 with HALF, 0.020 mV on the held supply and 0.054 mV after the raise.
+   * - R-5
+     - The DAC's weight moves +4.92% to 125 °C and +2.07% to −40 °C at slow_cold_low_rc, and the pending entry quoted only the three original corners.
+     - low, drift rows still met
+     - The tail of R-1 brings it to +4.13% and +1.34%. dac_weight_flatness in signoff/pending now gives every corner's figure.
+     - amp bench at slow_cold_low_rc (signoff sim).
+   * - R-6
+     - offset_after_cal and comp_offset are not judged at the two added corners, although slow_cold_low_rc has the least headroom and fast_hot_low_supply the least gain at the strobe (105.4).
+     - medium, no mismatch evidence at the worst corners
+     - Fixed. comp_offset now holds at every corner, and the project's row offset_after_cal_crossings runs 10 fixed-seed draws of the cal bench at the two added corners.
+     - CI run.
+   * - R-7
+     - A supply dip below the falling BIAS_OK trip after RDY resets the sequencer, and if CLK has stopped the part stays uncalibrated with RDY low.
+     - low, outside the specified supply range
+     - The README's pin table and operation section now say that CLK must run again whenever RDY falls while EN is high.
+     - None; the trip and its hysteresis are measured by powerup_low.
+
+The reviewer also worked these cases and found them harmless: the phase margin at slow_cold_low_rc with the 3.2 pF Cc (63.1°), start-up at slow_cold with the DAC at codes 0 and 63 on 1 us and 1 ms ramps, the G2 pull-down against VBG's rise through Cc, hold droop with the larger Cc (about 0.10 mV), the short bits 5 and 4 (monotonic, and the search converges), the half unit, the sequencer's timing, the equaliser's charge, the and2 reset, fast supply steps inside 1.62 to 1.98 V, the comparator preamplifier's headroom and the bleed's mismatch over temperature. It ran no mismatch draws, nothing at fast_hot_low_supply, and no cal, drift, noise, powerup or powerup_ramp bench.
+
 Margins
 -------
 

@@ -29,7 +29,7 @@ Every line between the analog blocks and the sequencer passes through a sky130_f
 | VDD | supply | 1.62 to 1.98 V | supply of every block |
 | VSS | supply | ground | ground and substrate |
 | EN | input | VDD | high enables the reference and starts a calibration; low powers it down and resets the sequencer |
-| CLK | input | VDD | 1 MHz clock, which must run from EN until RDY |
+| CLK | input | VDD | 1 MHz clock, which must run from EN until RDY, and again whenever RDY falls while EN is high |
 | VREF | output | analog, 0 to VDD | 1.0 V reference into 10 pF |
 | RDY | output | VDD | high once the calibration is done and VREF has settled |
 
@@ -45,7 +45,7 @@ When EN rises, the bias block starts and asserts BIAS_OK once its current is nea
 | release | 2 | HALF is set, the mux returns the inputs, and the hold switch closes |
 | run | 64 | the loop and the output filter settle, then RDY rises and the sequencer's clock stops |
 
-A supply ramp with EN tied high calibrates the same way, because the sequencer waits for BIAS_OK. Without a clock the output still comes up, uncalibrated, and RDY stays low.
+A supply ramp with EN tied high calibrates the same way, because the sequencer waits for BIAS_OK. Without a clock the output still comes up, uncalibrated, and RDY stays low. If VDD falls below the BIAS_OK trip after RDY (the trip rises at 1.39 to 1.50 V over the corners and falls about 30 mV lower), BIAS_OK resets the sequencer at once, so the code returns to mid-scale and RDY falls. The part then calibrates again when VDD recovers, but only if CLK runs, so a system that stops CLK after RDY must restart it when RDY falls.
 
 ## Results
 

@@ -41,6 +41,7 @@ Note that the kit's continuous model file writes the body's coefficient as tc1 =
 | drift bench | digital view of cal_seq | transistor view of cal_seq, with the clock as one PWL | The temperature sweep resets the circuit, which a d_cosim instance does not survive. |
 | amp | Cc of cap_mim_m3_1, about 2 pF | 40 x 40 um, about 3.2 pF | The phase margin was 53.65 degrees at ss, 1.62 V and -40 °C with low passives. |
 | bias | BIAS_OK from the supply and current checks | the same, with SUPPLY_HIGH_B held high until the start-up latch clears and then let down through 0.25 uA into 200 fF | BIAS_OK pulsed high for tens of ns at EN before the bias had settled. |
+| amp | tail of eight IBP units | eight pfet_01v8 W=32 L=2 units mirrored from a diode of their own, which a W=8 L=16 copy of the bleed reference feeds | IBP units kept 41 mV of headroom at ss, 1.62 V and -40 °C with low passives, so a large correction moved with VDD (see Unbalanced pair). |
 | sign-off corners | tt, slow_cold and fast_hot | also slow_cold_low_rc (ss, 1.62 V, -40 °C, low passives) and fast_hot_low_supply (ff, 1.62 V, 125 °C, low passives) | A block missed a row at each of these crossings before it was mended, so each is kept as a corner of every row that holds at every corner. |
 
 ## Whole-circuit simulation
@@ -65,27 +66,33 @@ The offset is a threshold offset because the kit's mismatch model moves only the
 
 | corner | codes (INP offset, INN offset) | drift (ppm/°C) | PSRR at 1 kHz (dB) | noise (uVrms) |
 |---|---|---|---|---|
-| tt | 2, 60 | 13.75, 30.24 | 57.46, 59.52 | 90.63, 90.65 |
-| slow_cold | 2, 60 | 10.25, 32.00 | 37.55, 38.29 | 103.84, 103.43 |
-| fast_hot | 3, 59 | 22.98, 29.78 | 58.28, 59.05 | 88.23, 89.07 |
-| slow_cold_low_rc | 2, 60 | 13.25, 37.29 | 31.13, 31.99 | 104.42, 103.57 |
-| fast_hot_low_supply | 3, 59 | 18.40, 28.25 | 60.51, 57.40 | 88.50, 89.28 |
+| tt | 2, 60 | 12.58, 28.58 | 53.88, 54.05 | 92.86, 92.39 |
+| slow_cold | 2, 60 | 15.34, 29.75 | 42.20, 42.78 | 106.98, 106.32 |
+| fast_hot | 3, 60 | 20.84, 29.56 | 49.16, 50.19 | 89.62, 90.44 |
+| slow_cold_low_rc | 3, 60 | 10.97, 35.13 | 41.85, 42.13 | 106.64, 106.38 |
+| fast_hot_low_supply | 3, 59 | 14.35, 26.18 | 49.24, 49.33 | 90.12, 90.36 |
 
 These figures come from the schematic (`signoff sim` of the unbalanced bench at each corner, one run a corner, with the cells as committed). With the pair balanced, the drift at tt is 16.66 ppm/°C. The difference between the two copies comes from the DAC's weight over temperature, which adds to one correction and subtracts from the other. The row unbalanced_psrr_1k misses at slow_cold and slow_cold_low_rc and is listed in signoff/pending.
 
 ### Supply rejection with a large correction
 
-With the pair balanced, the PSRR at 1 kHz is above 80 dB at the three corners of the specification (CI run). With an 11 mV correction it falls to 37.55 dB at slow_cold, because the correction current and the pair's gm1 move differently with VDD. At slow_cold, IDAC rises 15.4%/V and IBP 12%/V, while the eight pfet_01v8 W=2 L=2 tail units keep only about 73 mV over their saturation voltage, so the tail current, and gm1 with it, rises about 26%/V. With IDAC made ideal in a bench copy, the offset at the pins moved 2.9 mV/V, and with the real IDAC it moved 1.2 mV/V. The amplifier's input reaches VREF with a gain of 5.95, so 1.2 mV/V at the pins alone is about −43 dB at VREF. The low passives of slow_cold_low_rc raise the bias current and take the tail's headroom further down (31.13 dB).
+With the pair balanced, the PSRR at 1 kHz is above 80 dB at the three corners of the specification (CI run). A large correction lowers it, because the correction current and the pair's gm1 must move together with VDD for the corrected offset to stay put. The amplifier's input reaches VREF with a gain of 5.95, so 1 mV/V of offset movement at the pins is −44.5 dB at VREF.
 
-Three attempts were run at slow_cold (unbalanced bench, schematic), and none was kept:
+With the first tail, eight pfet_01v8 W=2 L=2 units on IBP, the unbalanced bench read 37.55 dB at slow_cold and 31.13 dB at slow_cold_low_rc. The tail kept 73 and 41 mV over its saturation voltage there, so its current rose far faster with VDD than IDAC did. The review of the changed plan (R-1 to R-3 in the design review) found that this also failed realistic parts: a part with a 2.5 mV pair offset read 43.92 dB at slow_cold_low_rc in the psrr bench, and 0.457 mV after the raise in powerup_low.
 
-| attempt | change | PSRR at 1 kHz (dB) | why it was not kept |
+Five attempts were run (unbalanced bench, schematic):
+
+| attempt | change | PSRR at 1 kHz, 11 mV copies (dB) | result |
 |---|---|---|---|
-| 1 | tail of W=8 L=2 units biased from a diode of their own off the bleed reference, deep in weak inversion | 37.91 to 40.73 | the tail's headroom rose from 73 to 129 mV but the rejection gained only 2.8 dB, for 1 uA more supply current and a DAC weight that moved by more over temperature at fast_hot |
-| 2 | bias core's weak-inversion pair XMN1 and XMN2 at W=32 L=4, to lower IBP's own supply sensitivity | none | the bias lost its start-up at slow_cold |
-| 3 | the same pair at W=16 L=2 | 40.67 | 2.8 dB, no more than the first attempt gave, for a change to the bias core |
+| 1 | tail of W=8 L=2 units biased from a diode of their own off the bleed reference | 37.91 to 40.73 at slow_cold | not kept, the DAC weight moved by more over temperature at fast_hot |
+| 2 | bias core's weak-inversion pair XMN1 and XMN2 at W=32 L=4, to lower IBP's own supply sensitivity | none | not kept, the bias lost its start-up at slow_cold |
+| 3 | the same pair at W=16 L=2 | 40.67 at slow_cold | not kept, 2.8 dB for a change to the bias core |
+| 4 | tail of W=32 L=2 units from a diode of their own, fed by a W=8 L=16 copy of the bleed reference | 42.20 at slow_cold | kept |
+| 5 | as 4 with the tail units and their diode at W=64 L=4 and the copy of the bleed reference as two stacked W=16 L=16 devices, R2 cut to eight segments of L=320 and a 60-finger DAC diode | 46.92 at slow_cold, 46.30 at slow_cold_low_rc, 51.86 or more elsewhere | not kept, the loop failed to start in powerup_low at slow_cold |
 
-The remaining term is the mismatch between IDAC's and the tail's supply dependence, which only a correction current derived from the tail itself would cancel. Such a replica would also carry the tail's temperature dependence into IDAC and undo the weight's flatness over temperature, so it was not tried. The error scales with the size of the correction. The largest offset before calibration in the 60 draws of the cal bench is 2.69 mV (CI run), and scaled from 11 mV to that offset the rejection at slow_cold would be about 49.8 dB.
+The fourth attempt keeps 134 mV over the tail's saturation voltage at slow_cold_low_rc, where the first tail kept 41 mV. With it the 2.5 mV part of the review reads 55.56 dB in the psrr bench at slow_cold_low_rc and 0.061 mV after the raise in powerup_low, and the DAC's weight moves +2.25% and +1.01% to 125 and −40 °C at tt, +2.07% and +3.27% at slow_cold and +2.79% and −1.08% at fast_hot (amp bench). The tail costs about 1 uA more from VDD. The 11 mV copies still miss 45 dB at slow_cold.
+
+A DC sweep of VDD at slow_cold with the INP copy held at code 2 showed where the supply dependence comes from in the fourth attempt. IBP rises 12.8%/V, the bleed reference 14.1%/V, its copy into the tail's diode 19.5%/V, the tail 28.1%/V and IDAC 16.9%/V, and the offset at the pins moves 1.33 mV/V. With the tail or IDAC made ideal in bench copies, the pins moved 3.26 and 2.14 mV/V, and with both ideal 0.21 mV/V. The fifth attempt took the sink's drain-voltage term out with the stacked devices (17.1%/V) and halved the tail's with L=4 (23.5%/V), which left 0.76 mV/V at the pins and met the row at every corner. Its stacked sink also changed how the tail current follows temperature, so R2 and the DAC diode were retuned to hold the weight within 2.23%. But its tail gates are four times larger (about 20 pF), and the 1 uA sink took some 10 us to turn the tail on after EN. At slow_cold on the held supply of 1.509 V, the loop start had by then driven VBG to 1.43 V, where the loop stayed, and the part calibrated to code 1 with 11.6 mV of offset (powerup_low). The fourth attempt's smaller gates start in time there (code 31, 0.068 mV). A tail that meets the row needs both the fifth attempt's low supply dependence and a start-up path that turns it on within about 1 us of EN, which is not built. The row stays listed in signoff/pending with the fourth attempt's figures.
 
 ## Low-supply power-up
 
@@ -150,6 +157,11 @@ The command benches (meas/command.tcl) write their decks from the corner's heade
 | unbalanced bench | a plain deck with both copies calibrating on the transistor view took 24 minutes for its transient alone at tt | two sequencers as transistors in one run | a command bench that calibrates each copy on the digital view in a run of its own (about 75 s each) and holds the codes in a third run |
 | unbalanced bench | three operating points of the sweep at tt printed 'out of range for ^' in a res_xhigh_po body, which voids the run | the first gmin-stepping iterate from an all-zero start, although ngspice then converged | .nodeset of the held copies' core nodes near their live values |
 | command benches | the first command decks ran without ngbehavior=hsa | ngspice reads .spiceinit only from its working folder, and signoff writes its own beside the plain decks' runs | meas/command.tcl writes a .spiceinit into each run folder and runs ngspice there |
+| amp | a part with a 2.5 mV pair offset read 43.92 dB of PSRR at slow_cold_low_rc and 0.457 mV after the raise in powerup_low (review R-1 and R-3) | the IBP-sized tail kept 41 mV of headroom there, so gm1 rose much faster with VDD than the DAC's current | the tail from a diode of its own; 55.56 dB and 0.061 mV |
+| amp | a W=64 L=4 tail left the loop in a false state at slow_cold on the held supply of powerup_low, code 1 with 11.6 mV | its 20 pF of gates took some 10 us to charge from the 1 uA sink, while the loop start drove VBG to 1.43 V | not used; the W=32 L=2 tail starts in time |
+| unbalanced bench | a point at 110 °C at slow_cold_low_rc stayed false after three raised gmins | gmin stepping landed in the same false state each time | a second retry by source stepping |
+| unbalanced bench | a point at -30 °C at fast_hot_low_supply had VREF at -1017 V with VBG in range | the deck checked only VBG | VREF is checked as well, in the drift and psrr decks too |
+| psrr and unbalanced benches | a retry's raised gmin was put back before .ac and .noise, which solve their own operating points | the option was restored right after the retry | the retry's option is kept for the analyses that follow |
 
 ## Crossings
 
@@ -177,38 +189,38 @@ Slow process at -40 °C and 1.62 V with high passives is the sign-off's own slow
 Run `make crossings` to repeat them. The target runs two testbenches at a time, keeps each run in build/crossings/BENCH_CROSSING and rewrites the table below. The 27 runs took about 56 minutes in all, 28 minutes on two cores, of which the three drift runs took 40. Each row is judged by signoff against its limit at the crossing. A row that the specification binds at tt only is printed and marked so, and a stretch row gates nothing. A run that failed or could not be read is shown as failed, never as met, and the target exits with an error when a run failed or missed a row that binds. Note that the drift bench sets its own temperatures, so at a crossing it differs from a sign-off corner only in process, supply and passives.
 
 <!-- crossings: written by scripts/crossings.tcl -->
-This table is generated by `make crossings`, which ran `signoff sim benches/crossings.toml BENCH --corner C` for every bench and crossing below and ended at 2026-12-25 11:07 UTC. The runs started on commit c8a4bd3, with uncommitted changes in these files that the runs read: benches/crossings.toml, benches/powerup_low.sp, benches/powerup_low_trip.sp, benches/unbalanced.sp, meas/powerup_low.tcl, meas/unbalanced.tcl, signoff/maycalref.toml. These changed between the start of the runs and the writing of the table: benches/dac.sp, benches/powerup_low_trip.sp, benches/unbalanced.sp, benches/unbalanced_cal.sp, cells/bias.spice, cells/cal_dac.spice, meas/command.tcl, meas/common.tcl, meas/dac.tcl, meas/powerup_low.tcl, meas/unbalanced.tcl, signoff/maycalref.toml.
+This table is generated by `make crossings`, which ran `signoff sim benches/crossings.toml BENCH --corner C` for every bench and crossing below and ended at 2026-12-25 12:44 UTC. The runs started on commit c8a4bd3, with uncommitted changes in these files that the runs read: benches/crossings.toml, benches/dac.sp, benches/powerup_low.sp, benches/powerup_low_trip.sp, benches/psrr.sp, benches/unbalanced.sp, benches/unbalanced_cal.sp, cells/amp.spice, cells/bias.spice, cells/cal_dac.spice, meas/command.tcl, meas/common.tcl, meas/dac.tcl, meas/powerup_low.tcl, meas/unbalanced.tcl, signoff/maycalref.toml, signoff/pending. The checkout moved to commit bbb0f4e before the table was written. These changed between the start of the runs and the writing of the table: benches/crossings.toml, benches/dac.sp, benches/powerup_low.sp, benches/powerup_low_trip.sp, benches/psrr.sp, benches/unbalanced.sp, benches/unbalanced_cal.sp, cells/amp.spice, cells/bias.spice, cells/cal_dac.spice, meas/command.tcl, meas/common.tcl, meas/dac.tcl, meas/powerup_low.tcl, meas/unbalanced.tcl, signoff/maycalref.toml, signoff/pending.
 Every figure comes from the schematic in ngspice.
-The netlists of bias and cal_dac differed between runs, because they were edited while the runs went. The column cells numbers the versions that each run simulated, in the order that the runs met them, so compare only runs of one version.
-Of 27 runs, 1 failed and 2 missed a row that binds at the crossing.
+Every run simulated the same netlist of each cell.
+Of 27 runs, 0 failed and 1 missed a row that binds at the crossing.
 
 | crossing | bench | cells | rows (signoff's status) | printed figures | status |
 |---|---|---|---|---|---|
-| fast_hot_low_supply | drift | bias 1, cal_dac 1 | drift 15.89 ppm/C (met on the schematic), drift_stretch 15.89 ppm/C (met on the schematic, stretch) | code 31, vref_27_v 0.99997 V, dac_weight_flatness_pct 2.52 %, drift_asread_ppm 38.31 ppm/C | met |
-| fast_hot_low_supply | powerup | bias 2, cal_dac 1 | function_tt 1.0 (met on the schematic, binds at tt only), function 1.0 (met on the schematic), settling 125.5 us (met on the schematic), supply_current 42.098 uA (met on the schematic, binds at tt only) | code 31, offset_mv 0.0799 mV, vref_v 0.99383 V, t_rdy_us 130.51 us | met |
-| fast_hot_low_supply | startup | bias 3, cal_dac 2 | bias_startup 1.0 (met on the schematic), core_startup 1.0 (met on the schematic) | vref_f0_v 1.06859 V, vref_f63_v 0.91575 V, vref_s0_v 1.06859 V, vref_s63_v 0.91575 V | met |
-| fast_hot_low_supply | amp | bias 3, cal_dac 3 | strobe_gain 105.4 V/V (met on the schematic) | a1_db 42.27 dB, lsb_27_mv 0.3955 mV, lsb_shift_m40_pct -0.84 %, lsb_shift_125_pct 2.57 %, g2_minus_d1_mv -0.46 mV | met |
+| fast_hot_low_supply | drift | one version | drift 16.38 ppm/C (met on the schematic), drift_stretch 16.38 ppm/C (met on the schematic, stretch) | code 32, vref_27_v 0.99843 V, dac_weight_flatness_pct 2.54 %, drift_asread_ppm 38.95 ppm/C | met |
+| fast_hot_low_supply | powerup | one version | function_tt 1.0 (met on the schematic, binds at tt only), function 1.0 (met on the schematic), settling 125.5 us (met on the schematic), supply_current 41.71 uA (met on the schematic, binds at tt only) | code 32, offset_mv 0.1930 mV, vref_v 0.99220 V, t_rdy_us 130.51 us | met |
+| fast_hot_low_supply | startup | one version | bias_startup 1.0 (met on the schematic), core_startup 1.0 (met on the schematic) | vref_f0_v 1.06777 V, vref_f63_v 0.91662 V, vref_s0_v 1.06777 V, vref_s63_v 0.91662 V | met |
+| fast_hot_low_supply | amp | one version | strobe_gain 105.4 V/V (met on the schematic) | a1_db 42.27 dB, lsb_27_mv 0.3955 mV, lsb_shift_m40_pct -0.84 %, lsb_shift_125_pct 2.57 %, g2_minus_d1_mv -0.46 mV | met |
 | fast_hot_low_supply | comp | one version | none | offset_mv -0.0037 mV, wrong_decisions 0, undecided 0, kick_rise_uv 0.755 uV, kick_fall_uv 57.171 uV | ran, no row |
-| fast_hot_low_supply | loop | bias 3, cal_dac 3 | phase_margin 63.37 deg (met on the schematic) | headroom_min_mv 72.4 mV, unity_gain_khz 688.63 kHz, g2_minus_d1_mv -0.35 mV | met |
-| fast_hot_low_supply | noise | bias 3, cal_dac 3 | noise 88.51 uVrms (met on the schematic) | gain_inp_vref 5.949 V/V | met |
-| fast_hot_low_supply | psrr | bias 3, cal_dac 3 | psrr_1k no value dB (not measured) | none | failed: psrr fast_hot_low_supply: the measurement exited with 1, psrr: VREF is -2.3292 V at the operating point, outside 0.9 to 1.1 V, 1 of 1 rows not measured |
-| fast_hot_low_supply | dac | bias 3, cal_dac 3 | none | i_unit_na 13.0815 nA, err_worst_lsb 0.0477 LSB | ran, no row |
-| slow_cold_low_rc | drift | bias 1, cal_dac 1 | drift 15.2 ppm/C (met on the schematic), drift_stretch 15.2 ppm/C (met on the schematic, stretch) | code 31, vref_27_v 1.00105 V, dac_weight_flatness_pct 4.68 %, drift_asread_ppm 38.97 ppm/C | met |
-| slow_cold_low_rc | powerup | bias 2, cal_dac 1 | function_tt 1.0 (met on the schematic, binds at tt only), function 1.0 (met on the schematic), settling 126.5 us (met on the schematic), supply_current 29.719 uA (met on the schematic, binds at tt only) | code 31, offset_mv 0.1666 mV, vref_v 1.00033 V, t_rdy_us 131.51 us | met |
-| slow_cold_low_rc | startup | bias 3, cal_dac 2 | bias_startup 1.0 (met on the schematic), core_startup 1.0 (met on the schematic) | vref_f0_v 1.07364 V, vref_f63_v 0.92425 V, vref_s0_v 1.07364 V, vref_s63_v 0.92425 V | met |
-| slow_cold_low_rc | amp | bias 3, cal_dac 3 | strobe_gain 188.0 V/V (met on the schematic) | a1_db 46.81 dB, lsb_27_mv 0.3895 mV, lsb_shift_m40_pct 2.07 %, lsb_shift_125_pct 4.92 %, g2_minus_d1_mv 9.75 mV | met |
+| fast_hot_low_supply | loop | one version | phase_margin 70.07 deg (met on the schematic) | headroom_min_mv 72.4 mV, unity_gain_khz 474.38 kHz, g2_minus_d1_mv -0.35 mV | met |
+| fast_hot_low_supply | noise | one version | noise 88.33 uVrms (met on the schematic) | gain_inp_vref 5.949 V/V | met |
+| fast_hot_low_supply | psrr | one version | psrr_1k 62.58 dB (met on the schematic) | vref_op_v 0.99237 V | met |
+| fast_hot_low_supply | dac | one version | none | i_unit_na 13.0815 nA, err_worst_lsb 0.0477 LSB | ran, no row |
+| slow_cold_low_rc | drift | one version | drift 16.33 ppm/C (met on the schematic), drift_stretch 16.33 ppm/C (met on the schematic, stretch) | code 31, vref_27_v 1.00047 V, dac_weight_flatness_pct 4.36 %, drift_asread_ppm 39.15 ppm/C | met |
+| slow_cold_low_rc | powerup | one version | function_tt 1.0 (met on the schematic, binds at tt only), function 1.0 (met on the schematic), settling 126.5 us (met on the schematic), supply_current 29.736 uA (met on the schematic, binds at tt only) | code 31, offset_mv 0.0679 mV, vref_v 0.99974 V, t_rdy_us 131.51 us | met |
+| slow_cold_low_rc | startup | one version | bias_startup 1.0 (met on the schematic), core_startup 1.0 (met on the schematic) | vref_f0_v 1.07283 V, vref_f63_v 0.92508 V, vref_s0_v 1.07283 V, vref_s63_v 0.92508 V | met |
+| slow_cold_low_rc | amp | one version | strobe_gain 188.0 V/V (met on the schematic) | a1_db 46.81 dB, lsb_27_mv 0.3895 mV, lsb_shift_m40_pct 2.07 %, lsb_shift_125_pct 4.92 %, g2_minus_d1_mv 9.75 mV | met |
 | slow_cold_low_rc | comp | one version | none | offset_mv -0.0029 mV, wrong_decisions 0, undecided 0, kick_rise_uv 1.916 uV, kick_fall_uv 5.025 uV | ran, no row |
-| slow_cold_low_rc | loop | bias 3, cal_dac 3 | phase_margin 53.65 deg (missed on the schematic) | headroom_min_mv 41.2 mV, unity_gain_khz 644.62 kHz, g2_minus_d1_mv 9.88 mV | missed |
-| slow_cold_low_rc | noise | bias 3, cal_dac 3 | noise 97.85 uVrms (met on the schematic) | gain_inp_vref 5.942 V/V | met |
-| slow_cold_low_rc | psrr | bias 3, cal_dac 3 | psrr_1k 66.71 dB (met on the schematic) | vref_op_v 0.99834 V | met |
-| slow_cold_low_rc | dac | bias 3, cal_dac 3 | none | i_unit_na 12.7941 nA, err_worst_lsb 0.0611 LSB | ran, no row |
-| fast_hot_high_rc | drift | bias 2, cal_dac 1 | drift 18.21 ppm/C (met on the schematic), drift_stretch 18.21 ppm/C (met on the schematic, stretch) | code 31, vref_27_v 1.00036 V, dac_weight_flatness_pct 1.65 %, drift_asread_ppm 40.56 ppm/C | met |
-| fast_hot_high_rc | powerup | bias 3, cal_dac 2 | function_tt 1.0 (met on the schematic, binds at tt only), function 1.0 (met on the schematic), settling 125.5 us (met on the schematic), supply_current 32.523 uA (met on the schematic, binds at tt only) | code 32, offset_mv 0.1799 mV, vref_v 0.99223 V, t_rdy_us 130.51 us | met |
-| fast_hot_high_rc | startup | bias 3, cal_dac 2 | bias_startup 1.0 (met on the schematic), core_startup 1.0 (met on the schematic) | vref_f0_v 1.06776 V, vref_f63_v 0.91712 V, vref_s0_v 1.06776 V, vref_s63_v 0.91712 V | met |
-| fast_hot_high_rc | amp | bias 3, cal_dac 3 | strobe_gain 96.9 V/V (missed on the schematic) | a1_db 41.85 dB, lsb_27_mv 0.3941 mV, lsb_shift_m40_pct 0.23 %, lsb_shift_125_pct 1.61 %, g2_minus_d1_mv 2.02 mV | missed |
+| slow_cold_low_rc | loop | one version | phase_margin 63.1 deg (met on the schematic) | headroom_min_mv 41.2 mV, unity_gain_khz 450.36 kHz, g2_minus_d1_mv 9.88 mV | met |
+| slow_cold_low_rc | noise | one version | noise 97.51 uVrms (met on the schematic) | gain_inp_vref 5.942 V/V | met |
+| slow_cold_low_rc | psrr | one version | psrr_1k 66.73 dB (met on the schematic) | vref_op_v 0.99834 V | met |
+| slow_cold_low_rc | dac | one version | none | i_unit_na 12.7941 nA, err_worst_lsb 0.0611 LSB | ran, no row |
+| fast_hot_high_rc | drift | one version | drift 18.63 ppm/C (met on the schematic), drift_stretch 18.63 ppm/C (met on the schematic, stretch) | code 32, vref_27_v 0.99882 V, dac_weight_flatness_pct 1.55 %, drift_asread_ppm 42.89 ppm/C | met |
+| fast_hot_high_rc | powerup | one version | function_tt 1.0 (met on the schematic, binds at tt only), function 1.0 (met on the schematic), settling 125.5 us (met on the schematic), supply_current 32.522 uA (met on the schematic, binds at tt only) | code 32, offset_mv 0.1715 mV, vref_v 0.99228 V, t_rdy_us 130.51 us | met |
+| fast_hot_high_rc | startup | one version | bias_startup 1.0 (met on the schematic), core_startup 1.0 (met on the schematic) | vref_f0_v 1.06691 V, vref_f63_v 0.91801 V, vref_s0_v 1.06691 V, vref_s63_v 0.91801 V | met |
+| fast_hot_high_rc | amp | one version | strobe_gain 96.9 V/V (missed on the schematic) | a1_db 41.85 dB, lsb_27_mv 0.3941 mV, lsb_shift_m40_pct 0.23 %, lsb_shift_125_pct 1.61 %, g2_minus_d1_mv 2.02 mV | missed |
 | fast_hot_high_rc | comp | one version | none | offset_mv 0.0463 mV, wrong_decisions 0, undecided 0, kick_rise_uv 2.625 uV, kick_fall_uv 66.788 uV | ran, no row |
-| fast_hot_high_rc | loop | bias 3, cal_dac 3 | phase_margin 66.9 deg (met on the schematic) | headroom_min_mv 58.3 mV, unity_gain_khz 458.77 kHz, g2_minus_d1_mv 2.12 mV | met |
-| fast_hot_high_rc | noise | bias 3, cal_dac 3 | noise 90.54 uVrms (met on the schematic) | gain_inp_vref 5.942 V/V | met |
-| fast_hot_high_rc | psrr | bias 3, cal_dac 3 | psrr_1k 79.79 dB (met on the schematic) | vref_op_v 0.99228 V | met |
-| fast_hot_high_rc | dac | bias 3, cal_dac 3 | none | i_unit_na 13.0825 nA, err_worst_lsb 0.0465 LSB | ran, no row |
+| fast_hot_high_rc | loop | one version | phase_margin 72.85 deg (met on the schematic) | headroom_min_mv 58.3 mV, unity_gain_khz 310.60 kHz, g2_minus_d1_mv 2.12 mV | met |
+| fast_hot_high_rc | noise | one version | noise 90.32 uVrms (met on the schematic) | gain_inp_vref 5.942 V/V | met |
+| fast_hot_high_rc | psrr | one version | psrr_1k 79.68 dB (met on the schematic) | vref_op_v 0.99228 V | met |
+| fast_hot_high_rc | dac | one version | none | i_unit_na 13.0825 nA, err_worst_lsb 0.0465 LSB | ran, no row |
 <!-- end of crossings -->
