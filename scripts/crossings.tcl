@@ -28,6 +28,8 @@ namespace eval crossings {
     }
 }
 
+source [file join $crossings::root scripts signoff_files.tcl]
+
 # Accept a plain finite number only, because Tcl reads nan and inf as doubles
 proc crossings::number {text} {
     regexp {^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$} $text
@@ -40,24 +42,7 @@ proc crossings::read_rows {paths} {
         if {![file readable $path]} {
             error "crossings: cannot read $path"
         }
-        set channel [open $path]
-        set lines [split [read $channel] \n]
-        close $channel
-        set inside 0
-        foreach line $lines {
-            set line [string trim $line]
-            if {[string match {\[*} $line]} {
-                if {$inside} { lappend rows $current }
-                set inside [expr {$line eq {[[spec]]}}]
-                set current [dict create]
-                continue
-            }
-            if {$inside && [regexp {^(\w+)\s*=\s*(.*)$} $line -> key value]} {
-                regexp {^"(.*)"$} $value -> value
-                dict set current $key $value
-            }
-        }
-        if {$inside} { lappend rows $current }
+        lappend rows {*}[signoff_files::sections $path spec]
     }
     foreach row $rows {
         if {![dict exists $row name]} {
@@ -99,22 +84,12 @@ proc crossings::read_table {path} {
 
 # Read signoff's values of a run, by row name
 proc crossings::read_values {path} {
-    if {![file readable $path]} {
-        error "crossings: no values at $path"
-    }
-    set channel [open $path]
-    set lines [split [string trim [read $channel]] \n]
-    close $channel
-    if {[lindex $lines 0] ne "row,where,value,unit,netlist"} {
-        error "crossings: unexpected header in $path"
-    }
     set values [dict create]
-    foreach line [lrange $lines 1 end] {
-        set fields [split $line ,]
-        if {[llength $fields] != 5 || ![number [lindex $fields 2]]} {
-            error "crossings: unparsed line in $path: $line"
-        }
+    foreach fields [signoff_files::values $path crossings] {
         lassign $fields row where value unit netlist
+        if {![number $value]} {
+            error "crossings: unparsed line in $path: [join $fields ,]"
+        }
         dict set values $row [dict create value $value unit $unit netlist $netlist]
     }
     return $values

@@ -9,73 +9,19 @@ set values_path [file join $run spec values.csv]
 set limits_paths [list [file join $root signoff maycalref.limits.toml] [file join $root signoff maycalref.toml]]
 set readme_path [file join $root README.md]
 set review_path [file join $root doc design_review.rst]
+source [file join $root scripts signoff_files.tcl]
 
 # Design targets of the plan's budget table, inside each limit
 set targets {
     settling 140 supply_current 30 drift 45 drift_stretch 30 offset_after_cal 0.3 noise 95
     psrr_1k 50 phase_margin 60 comp_offset 3 strobe_gain 100
-    unbalanced_drift 45 unbalanced_psrr_1k 50 unbalanced_noise 95
-}
-
-# Read the rows of the locked limits, in their order
-proc read_rows {path} {
-    set rows {}
-    set current {}
-    set inside 0
-    set channel [open $path]
-    foreach line [split [read $channel] \n] {
-        set line [string trim $line]
-        if {[string match {\[*} $line]} {
-            if {$inside} { lappend rows $current }
-            set inside [expr {$line eq {[[spec]]}}]
-            set current [dict create]
-            continue
-        }
-        if {$inside && [regexp {^(\w+)\s*=\s*(.*)$} $line -> key value]} {
-            dict set current $key [string trim $value {"}]
-        }
-    }
-    close $channel
-    if {$inside} { lappend rows $current }
-    return $rows
-}
-
-# Read the corner names of a configuration, in their order
-proc read_corners {path} {
-    set corners {}
-    set inside 0
-    set channel [open $path]
-    foreach line [split [read $channel] \n] {
-        set line [string trim $line]
-        if {[string match {\[*} $line]} {
-            set inside [expr {$line eq {[[corner]]}}]
-            continue
-        }
-        if {$inside && [regexp {^name\s*=\s*"([^"]+)"} $line -> name]} {
-            lappend corners $name
-        }
-    }
-    close $channel
-    return $corners
+    unbalanced_drift 45 unbalanced_psrr_1k 50 unbalanced_noise 95 offset_after_cal_crossings 0.3
 }
 
 # Read the values of the run, the worst a row and corner
 proc read_values {path} {
-    if {![file readable $path]} {
-        error "summary: no values at $path; run signoff first"
-    }
-    set channel [open $path]
-    set lines [split [string trim [read $channel]] \n]
-    close $channel
-    if {[lindex $lines 0] ne "row,where,value,unit,netlist"} {
-        error "summary: unexpected header in $path: [lindex $lines 0]"
-    }
     set values [dict create]
-    foreach line [lrange $lines 1 end] {
-        set fields [lmap {- quoted plain} [regexp -all -inline {(?:^|,)(?:"([^"]*)"|([^,]*))} $line] {expr {$quoted ne "" ? $quoted : $plain}}]
-        if {[llength $fields] != 5} {
-            error "summary: unparsed line in $path: $line"
-        }
+    foreach fields [signoff_files::values $path summary] {
         lassign $fields row where value unit netlist
         if {![regexp {^(\S+)( sample \d+)?$} $where -> corner] || $corner ni $::corners} {
             error "summary: unparsed place '$where' in $path"
@@ -92,8 +38,8 @@ proc read_values {path} {
 set rows {}
 set corners {}
 foreach path $limits_paths {
-    lappend rows {*}[read_rows $path]
-    lappend corners {*}[read_corners $path]
+    lappend rows {*}[signoff_files::sections $path spec]
+    lappend corners {*}[lmap corner [signoff_files::sections $path corner] {dict get $corner name}]
 }
 set values [read_values $values_path]
 
