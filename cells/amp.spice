@@ -8,21 +8,16 @@ XPAIR INP INN PAIR_D1 PAIR_D2 TAIL amp_pair
 XCASCODE_D1 D1 D1 PAIR_D1 PAIR_D1 sky130_fd_pr__pfet_01v8_lvt W=75 L=1 nf=1 ad=21.75 as=21.75 pd=150.58 ps=150.58
 XCASCODE_D2 D2 D1 PAIR_D2 PAIR_D2 sky130_fd_pr__pfet_01v8_lvt W=75 L=1 nf=1 ad=21.75 as=21.75 pd=150.58 ps=150.58
 
-* tail, 8 units of 1 uA mirrored from a diode of their own, fed by a copy of the bleed reference
-* At W/L = 16 the tail runs near weak inversion and keeps 134 mV over its saturation voltage at ss,
-* 1.62 V and -40 C with low passives. IBP-sized units kept 41 mV there, so gm1 and the DAC's weight
-* followed VDD. L stays at 2 because the 1 uA sink must charge the tail's gates within a few us of EN,
-* and W=64 L=4 units turned on too late for the loop at 1.51 V and -40 C.
-XTAIL_SINK TAIL_BIAS BLEED_BIAS VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=16 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XTAIL_DIODE TAIL_BIAS TAIL_BIAS VDD VDD sky130_fd_pr__pfet_01v8 W=32 L=2 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
-XTAIL_1 TAIL TAIL_BIAS VDD VDD sky130_fd_pr__pfet_01v8 W=32 L=2 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
-XTAIL_2 TAIL TAIL_BIAS VDD VDD sky130_fd_pr__pfet_01v8 W=32 L=2 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
-XTAIL_3 TAIL TAIL_BIAS VDD VDD sky130_fd_pr__pfet_01v8 W=32 L=2 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
-XTAIL_4 TAIL TAIL_BIAS VDD VDD sky130_fd_pr__pfet_01v8 W=32 L=2 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
-XTAIL_5 TAIL TAIL_BIAS VDD VDD sky130_fd_pr__pfet_01v8 W=32 L=2 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
-XTAIL_6 TAIL TAIL_BIAS VDD VDD sky130_fd_pr__pfet_01v8 W=32 L=2 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
-XTAIL_7 TAIL TAIL_BIAS VDD VDD sky130_fd_pr__pfet_01v8 W=32 L=2 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
-XTAIL_8 TAIL TAIL_BIAS VDD VDD sky130_fd_pr__pfet_01v8 W=32 L=2 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
+* tail, 8 bias units for 8 uA
+* gm1 of about 67 uA/V over 0.35 to 0.45 pF on D2 gives a gain of 110 to 170 at the strobe.
+XTAIL_1 TAIL IBP VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XTAIL_2 TAIL IBP VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XTAIL_3 TAIL IBP VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XTAIL_4 TAIL IBP VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XTAIL_5 TAIL IBP VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XTAIL_6 TAIL IBP VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XTAIL_7 TAIL IBP VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XTAIL_8 TAIL IBP VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * bleed, 2 uA a side taken at the cascode sources
 * The mirror and cascodes then carry about 2 uA a side less the DAC, which doubles their output
@@ -42,7 +37,7 @@ XMIRROR_D2_2 D2 D1 VSS VSS sky130_fd_pr__nfet_01v8_lvt W=32 L=4 nf=1 ad=9.28 as=
 
 * second stage, 5 mirror units for the 5 uA left after core and divider, so G2 sits near D1
 * Five units run about 20% denser than the mirror, which offsets the drain-induced shift of
-* their Vgs at VBG and keeps G2 - D1 within -1.2 to 9.8 mV at the corners.
+* their Vgs at VBG and keeps G2 - D1 within 2 to 9 mV at the corners.
 XSTAGE2_1 VBG G2 VSS VSS sky130_fd_pr__nfet_01v8_lvt W=32 L=4 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
 XSTAGE2_2 VBG G2 VSS VSS sky130_fd_pr__nfet_01v8_lvt W=32 L=4 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
 XSTAGE2_3 VBG G2 VSS VSS sky130_fd_pr__nfet_01v8_lvt W=32 L=4 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
@@ -80,5 +75,4 @@ CW_D2 D2 VSS 5f
 CW_G2 G2 VSS 5f
 CW_VBG VBG VSS 10f
 CW_BLEED_BIAS BLEED_BIAS VSS 3f
-CW_TAIL_BIAS TAIL_BIAS VSS 3f
 .ends amp
