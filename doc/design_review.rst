@@ -1,7 +1,7 @@
 Design review of maycalref
 ==========================
 
-The plan was reviewed before design work by reviewers who had no part in it and worked concrete failing cases through it. A second review of the plan added four cases (S-1 to S-4). The first circuit was then reviewed (DR-13 to DR-18), the plan that this changed was reviewed again (DR-19 to DR-23), and the plan as changed by the resulting design was given with the specification to one more reviewer (C-1 to C-4). The table below keeps every finding, its failing case, its severity, the fix or the reason for none, and the test or run that covers it. Results quote the run that made them. "CI run" means `.ci/run` on a clean clone of commit 4b07400 with 8 cores and an empty HOME, which ended SIGNOFF OPEN with every failing row on the pending list; clean-clone runs of commits ebf5ce1 (before) and 688f0d0 (after) gave the same value for every row that they share. Every figure is from the schematic in ngspice 45; no layout exists yet.
+The plan was reviewed before design work by reviewers who had no part in it and worked concrete failing cases through it. A second review of the plan added four cases (S-1 to S-4). The first circuit was then reviewed (DR-13 to DR-18), the plan that this changed was reviewed again (DR-19 to DR-23), and the plan as changed by the resulting design was given with the specification to one more reviewer (C-1 to C-4). The plan as changed again (the DAC's top bits, the Miller capacitor, BIAS_OK and the two added corners) was given with the specification to a fresh reviewer (R-1 to R-7). The table below keeps every finding, its failing case, its severity, the fix or the reason for none, and the test or run that covers it. Results quote the run that made them. "CI run" means `.ci/run` on a clean clone of commit 4b07400 with 8 cores and an empty HOME, which ended SIGNOFF OPEN with every failing row on the pending list; clean-clone runs of commits ebf5ce1 (before) and 688f0d0 (after) gave the same value for every row that they share. Every figure is from the schematic in ngspice 45; no layout exists yet.
 
 .. list-table:: Findings of the plan's review
    :header-rows: 1
@@ -87,8 +87,8 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - cal_seq keeps HALF at 0 through the search and always sets it after the sixth decision. seq_bench checks that the final DAC value lies within half an LSB of the required correction for fourteen required codes, among them 0, 63 and 42.75 (worst case exactly 0.5 LSB), and passed (signoff sim at tt).
    * - S-2
      - Drift, PSRR and noise are judged near mid-scale, where DAC weight errors cancel; a 12 mV correction with a ±2% weight drift adds 26 ppm/°C.
-     - drift and noise met; PSRR open at slow_cold
-     - The unbalanced bench repeats the three with bench copies of the pair offset by +11 and −11 mV (a threshold shift of one side), each calibrated at 27 °C with its code held, and the project's rows unbalanced_drift, unbalanced_psrr_1k and unbalanced_noise take the worse copy. Over the five sign-off corners the drift is at most 37.29 ppm/°C and the noise at most 104.42 uVrms, but the PSRR is 37.55 dB at slow_cold and 31.13 dB at slow_cold_low_rc against 45 dB, because the DAC's current and the pair's tail current move differently with VDD there (signoff sim of the unbalanced bench at each corner). Three attempts are recorded in the design notes, and the row is listed in signoff/pending. The weight itself still moves up to 3.08% (C-2).
+     - drift and noise met; PSRR open at slow_cold and slow_cold_low_rc
+     - The unbalanced bench repeats the three with bench copies of the pair offset by +11 and −11 mV (a threshold shift of one side), each calibrated at 27 °C with its code held, and the project's rows unbalanced_drift, unbalanced_psrr_1k and unbalanced_noise take the worse copy. Over the five sign-off corners the drift is at most 37.29 ppm/°C and the noise at most 104.42 uVrms, but the PSRR is 37.55 dB at slow_cold and 31.13 dB at slow_cold_low_rc against 45 dB, because the tail keeps too little headroom there and its current rises far faster with VDD than the DAC's current (signoff sim of the unbalanced bench at each corner). Five attempts are recorded in the design notes, and the row is listed in signoff/pending. The weight itself still moves up to 3.08% at the specification's three corners and 4.92% at slow_cold_low_rc (amp bench, C-2).
    * - S-3
      - A 100 us ramp cannot show BIAS_OK asserting too early; a 10 ms ramp would calibrate near 1.06 V.
      - fixed
@@ -234,8 +234,8 @@ The reviewer found harmless, with device-level operating points of its own: firi
    * - C-2
      - The DAC's weight at the input moves +3.2 to +3.4% from 27 to 125 °C (amp bench). For a 4.2 mV correction (3σ of the offset) the error at 125 °C is 0.14 mV at the input, 0.83 mV at VREF with the gain of 5.95, about 5 ppm/°C of drift, and about 14 ppm/°C at the range's end. The drift row runs without mismatch and cannot see it.
      - low to medium
-     - Open. R2 of IDAC 3.5% lower balances the two ends, and the weight now moves +2.89, +2.98 and +3.08% to 125 °C and +0.12, +2.88 and −1.62% to −40 °C at tt, slow_cold and fast_hot (amp bench). IDAC's own shape is nearly the same at every corner, so the rest comes from the amplifier's headroom (the tail near triode at slow_cold, the pair and cascode at 125 °C) and cannot be trimmed out in IDAC. Listed in signoff/pending as dac_weight_flatness.
-     - amp bench lsb_shift_125_pct and lsb_shift_m40_pct at the three corners. With ±11 mV corrections the two copies of the unbalanced bench drift by 13.75 and 30.24 ppm/°C at tt against 16.66 balanced (signoff sim), the weight's share of the drift.
+     - Open. R2 of IDAC 3.5% lower balances the two ends, and the weight now moves +2.89, +2.98 and +3.08% to 125 °C and +0.12, +2.88 and −1.62% to −40 °C at tt, slow_cold and fast_hot (amp bench). A shorter R2 flattened the slope with the fifth tail attempt of the design notes (+1.97 and +0.13% at tt with eight segments of L=320 against +4.58 and −1.83% with L=410) but not the spread between corners. IDAC's own shape is nearly the same at every corner, so the rest comes from the amplifier's headroom (the tail near triode at slow_cold, the pair and cascode at 125 °C) and cannot be trimmed out in IDAC. Listed in signoff/pending as dac_weight_flatness.
+     - amp bench lsb_shift_125_pct and lsb_shift_m40_pct at the three corners. With ±11 mV corrections the two copies of the unbalanced bench drift by 13.75 and 30.24 ppm/°C at tt (signoff sim) against the balanced drift bench's figure in the results table, the weight's share of the drift.
    * - C-3
      - A1 is 42.77 dB at fast_hot against the 46 dB target, and the gain at the strobe there is 113.9, 14% above its 100.
      - low
@@ -249,7 +249,7 @@ The reviewer found harmless, with device-level operating points of its own: firi
 
 The reviewer also worked by hand through the sequencer's RTL (eq from S to S+1, development from S+1 to S+3, cmp_clk from S+3 to S+3.5, decision at S+4, release at S+24, hold closing at S+26, RDY at S+90, 126 clocks from rst_n) and found no fault in it, nor in stability, headroom, start-up, noise or PSRR at slow_cold and fast_hot (its own signoff sim runs). It recomputed the supply current at tt as about 30.3 uA (first stage 9 uA with the bleed reference, comparator about 3 uA on its own), over the 30 uA target and under the 60 uA limit. Two suspected cases were checked in the project: powerup_ramp now runs to 245 us, 27.5 us after RDY at slow_cold, and the drift bench now fails when HALF is low at the time it reads the code.
 
-.. list-table:: Review of the plan as changed again (tail, DAC top bits, Miller capacitor, BIAS_OK, added corners)
+.. list-table:: Review of the plan as changed again (DAC top bits, Miller capacitor, BIAS_OK, IDAC trim, added corners)
    :header-rows: 1
    :widths: 6 34 10 22 28
 
@@ -261,27 +261,27 @@ The reviewer also worked by hand through the sequencer's RTL (eq from S to S+1, 
    * - R-1
      - A part whose pair is 2.5 mV off, held at the code it calibrates to (26 with HALF), reads 43.92 dB of PSRR at 1 kHz at slow_cold_low_rc against 45 dB. The psrr bench holds mid-scale and reads 66.71 dB there.
      - high, fails a row of the specification on a plausible part
-     - Fixed. The tail runs from a diode of its own (design notes, Unbalanced pair), and the same part reads 55.56 dB.
+     - Open, listed in signoff/pending as psrr_with_offset. A tail on a diode of its own gave 55.56 dB, but it started a few us after EN and let VBG overshoot, so it was not kept (design notes, Unbalanced pair).
      - The reviewer's psrr deck with code 26 and HALF and a 2.5 mV copy of the pair at slow_cold_low_rc (signoff sim). The unbalanced bench's 11 mV copies bound this case from above at every corner.
    * - R-2
      - The tail keeps 41.2 mV over its saturation voltage at slow_cold_low_rc (Vds 183 mV, Vdsat 142 mV), against the plan's 50 mV, and no pending entry named it.
      - medium, root of R-1 and R-3
-     - Fixed. The tail keeps 133.9 mV there.
+     - Open, listed in signoff/pending as tail_headroom. The tail of R-1's attempt kept 133.9 mV there.
      - loop bench headroom_min_mv at slow_cold_low_rc (signoff sim).
    * - R-3
      - The 2.5 mV part, calibrated on the held supply of powerup_low at slow_cold_low_rc (1.5289 V), reads 0.457 mV after the raise, because the DAC's weight at the held supply is 21% higher.
      - high, fails the project's function_low_supply on a plausible part
-     - Fixed by the tail of R-1. The part reads 0.061 mV after the raise (code 25 with HALF).
+     - Open, listed in signoff/pending as low_supply_with_offset. The tail of R-1's attempt gave 0.061 mV after the raise (code 25 with HALF).
      - powerup_low at slow_cold_low_rc with the 2.5 mV copy (signoff sim).
    * - R-4
      - At slow_cold on the held supply (1.5092 V) the gain at the strobe reads 38.3 on the positive side against 100, and G2 − D1 grows from 8.3 to 23 mV.
      - low, eats offset margin at the held supply
-     - Not changed. Only the positive side reads low (46.4 against 165.6 on the negative in the amp bench at 1.5092 V, signoff sim), which points to D2's swing at the bench's fixed code rather than to gm1, although this was not traced further. A calibration there still ends well inside the row.
-     - powerup_low at slow_cold with the 2.5 mV copy (signoff sim): code 25 with HALF, 0.020 mV on the held supply and 0.054 mV after the raise.
+     - Not changed. In the reviewer's run the 2.5 mV part calibrated there to 0.324 mV on the held supply and 0.078 mV after the raise. Only the positive side reads low, which points to D2's swing at the amp bench's fixed code rather than to gm1, although this was not traced further.
+     - The reviewer's amp bench at 1.5092 V and powerup_low at slow_cold with the 2.5 mV copy (signoff sim).
    * - R-5
      - The DAC's weight moves +4.92% to 125 °C and +2.07% to −40 °C at slow_cold_low_rc, and the pending entry quoted only the three original corners.
      - low, drift rows still met
-     - The tail of R-1 brings it to +4.13% and +1.34%. dac_weight_flatness in signoff/pending now gives every corner's figure.
+     - Open. dac_weight_flatness in signoff/pending now gives the figures at slow_cold_low_rc too. The tail of R-1's attempt brought them to +4.13% and +1.34%.
      - amp bench at slow_cold_low_rc (signoff sim).
    * - R-6
      - offset_after_cal and comp_offset are not judged at the two added corners, although slow_cold_low_rc has the least headroom and fast_hot_low_supply the least gain at the strobe (105.4).

@@ -41,7 +41,6 @@ Note that the kit's continuous model file writes the body's coefficient as tc1 =
 | drift bench | digital view of cal_seq | transistor view of cal_seq, with the clock as one PWL | The temperature sweep resets the circuit, which a d_cosim instance does not survive. |
 | amp | Cc of cap_mim_m3_1, about 2 pF | 40 x 40 um, about 3.2 pF | The phase margin was 53.65 degrees at ss, 1.62 V and -40 °C with low passives. |
 | bias | BIAS_OK from the supply and current checks | the same, with SUPPLY_HIGH_B held high until the start-up latch clears and then let down through 0.25 uA into 200 fF | BIAS_OK pulsed high for tens of ns at EN before the bias had settled. |
-| amp | tail of eight IBP units | eight pfet_01v8 W=32 L=2 units mirrored from a diode of their own, which a W=8 L=16 copy of the bleed reference feeds | IBP units kept 41 mV of headroom at ss, 1.62 V and -40 °C with low passives, so a large correction moved with VDD (see Unbalanced pair). |
 | sign-off corners | tt, slow_cold and fast_hot | also slow_cold_low_rc (ss, 1.62 V, -40 °C, low passives) and fast_hot_low_supply (ff, 1.62 V, 125 °C, low passives) | A block missed a row at each of these crossings before it was mended, so each is kept as a corner of every row that holds at every corner. |
 
 ## Whole-circuit simulation
@@ -66,11 +65,11 @@ The offset is a threshold offset because the kit's mismatch model moves only the
 
 | corner | codes (INP offset, INN offset) | drift (ppm/°C) | PSRR at 1 kHz (dB) | noise (uVrms) |
 |---|---|---|---|---|
-| tt | 2, 60 | 12.58, 28.58 | 53.88, 54.05 | 92.86, 92.39 |
-| slow_cold | 2, 60 | 15.34, 29.75 | 42.20, 42.78 | 106.98, 106.32 |
-| fast_hot | 3, 60 | 20.84, 29.56 | 49.16, 50.19 | 89.62, 90.44 |
-| slow_cold_low_rc | 3, 60 | 10.97, 35.13 | 41.85, 42.13 | 106.64, 106.38 |
-| fast_hot_low_supply | 3, 59 | 14.35, 26.18 | 49.24, 49.33 | 90.12, 90.36 |
+| tt | 2, 60 | 13.75, 30.24 | 57.46, 59.52 | 90.63, 90.65 |
+| slow_cold | 2, 60 | 10.25, 32.00 | 37.55, 38.29 | 103.84, 103.43 |
+| fast_hot | 3, 59 | 22.98, 29.78 | 58.28, 59.05 | 88.23, 89.07 |
+| slow_cold_low_rc | 2, 60 | 13.25, 37.29 | 31.13, 31.99 | 104.42, 103.57 |
+| fast_hot_low_supply | 3, 59 | 18.40, 28.25 | 60.51, 57.40 | 88.50, 89.28 |
 
 These figures come from the schematic (`signoff sim` of the unbalanced bench at each corner, one run a corner, with the cells as committed). With the pair balanced, the drift at tt is 16.66 ppm/°C. The difference between the two copies comes from the DAC's weight over temperature, which adds to one correction and subtracts from the other. The row unbalanced_psrr_1k misses at slow_cold and slow_cold_low_rc and is listed in signoff/pending.
 
@@ -78,21 +77,21 @@ These figures come from the schematic (`signoff sim` of the unbalanced bench at 
 
 With the pair balanced, the PSRR at 1 kHz is above 80 dB at the three corners of the specification (CI run). A large correction lowers it, because the correction current and the pair's gm1 must move together with VDD for the corrected offset to stay put. The amplifier's input reaches VREF with a gain of 5.95, so 1 mV/V of offset movement at the pins is −44.5 dB at VREF.
 
-With the first tail, eight pfet_01v8 W=2 L=2 units on IBP, the unbalanced bench read 37.55 dB at slow_cold and 31.13 dB at slow_cold_low_rc. The tail kept 73 and 41 mV over its saturation voltage there, so its current rose far faster with VDD than IDAC did. The review of the changed plan (R-1 to R-3 in the design review) found that this also failed realistic parts: a part with a 2.5 mV pair offset read 43.92 dB at slow_cold_low_rc in the psrr bench, and 0.457 mV after the raise in powerup_low.
+The tail is eight pfet_01v8 W=2 L=2 units on IBP. It keeps only 73 mV over its saturation voltage at slow_cold and 41 mV at slow_cold_low_rc, so its current rises far faster with VDD than IDAC does, and the unbalanced bench reads 37.55 and 31.13 dB there. The review of the changed plan (R-1 to R-3 in the design review) found that realistic parts fail too: a part with a 2.5 mV pair offset reads 43.92 dB in the psrr bench at slow_cold_low_rc, and 0.457 mV after the raise in powerup_low. These cases are listed in signoff/pending.
 
-Five attempts were run (unbalanced bench, schematic):
+Five attempts were run (unbalanced bench, schematic), and none was kept:
 
-| attempt | change | PSRR at 1 kHz, 11 mV copies (dB) | result |
+| attempt | change | PSRR at 1 kHz, 11 mV copies (dB) | why it was not kept |
 |---|---|---|---|
-| 1 | tail of W=8 L=2 units biased from a diode of their own off the bleed reference | 37.91 to 40.73 at slow_cold | not kept, the DAC weight moved by more over temperature at fast_hot |
-| 2 | bias core's weak-inversion pair XMN1 and XMN2 at W=32 L=4, to lower IBP's own supply sensitivity | none | not kept, the bias lost its start-up at slow_cold |
-| 3 | the same pair at W=16 L=2 | 40.67 at slow_cold | not kept, 2.8 dB for a change to the bias core |
-| 4 | tail of W=32 L=2 units from a diode of their own, fed by a W=8 L=16 copy of the bleed reference | 42.20 at slow_cold | kept |
-| 5 | as 4 with the tail units and their diode at W=64 L=4 and the copy of the bleed reference as two stacked W=16 L=16 devices, R2 cut to eight segments of L=320 and a 60-finger DAC diode | 46.92 at slow_cold, 46.30 at slow_cold_low_rc, 51.86 or more elsewhere | not kept, the loop failed to start in powerup_low at slow_cold |
+| 1 | tail of W=8 L=2 units biased from a diode of their own off the bleed reference | 37.91 to 40.73 at slow_cold | the DAC weight moved by more over temperature at fast_hot |
+| 2 | bias core's weak-inversion pair XMN1 and XMN2 at W=32 L=4, to lower IBP's own supply sensitivity | none | the bias lost its start-up at slow_cold |
+| 3 | the same pair at W=16 L=2 | 40.67 at slow_cold | 2.8 dB for a change to the bias core |
+| 4 | tail of W=32 L=2 units from a diode of their own, fed by a W=8 L=16 copy of the bleed reference | 42.20 at slow_cold, 41.85 at slow_cold_low_rc | the tail turns on about 2 us after EN, VBG overshot to 1.52 V at slow_cold and 1.71 V at fast_hot, and two of the CI run's cal draws failed (below) |
+| 5 | as 4 with the tail units and their diode at W=64 L=4, the copy of the bleed reference as two stacked W=16 L=16 devices, R2 cut to eight segments of L=320 and a 60-finger DAC diode | 46.92 at slow_cold, 46.30 at slow_cold_low_rc, 51.86 or more elsewhere | the tail's 20 pF of gates took some 10 us to charge, and at slow_cold on the held supply of powerup_low the loop stayed with VBG at 1.43 V and calibrated to code 1 with 11.6 mV of offset |
 
-The fourth attempt keeps 134 mV over the tail's saturation voltage at slow_cold_low_rc, where the first tail kept 41 mV. With it the 2.5 mV part of the review reads 55.56 dB in the psrr bench at slow_cold_low_rc and 0.061 mV after the raise in powerup_low, and the DAC's weight moves +2.25% and +1.01% to 125 and −40 °C at tt, +2.07% and +3.27% at slow_cold and +2.79% and −1.08% at fast_hot (amp bench). The tail costs about 1 uA more from VDD. The 11 mV copies still miss 45 dB at slow_cold.
+The fourth attempt kept 134 mV of headroom at slow_cold_low_rc, and with it the 2.5 mV part read 55.56 dB and 0.061 mV after the raise, and every unbalanced row was met except the PSRR at the two cold corners. But its tail is mirrored from a 1 uA sink into about 5 pF of gates, while the IBP units that feed VBG start at once. In a CI run of commit e9a0ce9, stopped once the cause was clear, one cal draw at slow_cold (seed 16) ran away with VBG at 2.72 V and VOUT_RAW at −635 V at 8.6 us, and one at fast_hot (seed 5) raised hold at 23 us instead of about 40 us and never strobed the comparator. Run again from the same deck, the fast_hot draw raised hold at 71 us, so the sequencer's start on the transistor view was no longer repeatable, while the IBP tail gave hold at 40 us in both draws.
 
-A DC sweep of VDD at slow_cold with the INP copy held at code 2 showed where the supply dependence comes from in the fourth attempt. IBP rises 12.8%/V, the bleed reference 14.1%/V, its copy into the tail's diode 19.5%/V, the tail 28.1%/V and IDAC 16.9%/V, and the offset at the pins moves 1.33 mV/V. With the tail or IDAC made ideal in bench copies, the pins moved 3.26 and 2.14 mV/V, and with both ideal 0.21 mV/V. The fifth attempt took the sink's drain-voltage term out with the stacked devices (17.1%/V) and halved the tail's with L=4 (23.5%/V), which left 0.76 mV/V at the pins and met the row at every corner. Its stacked sink also changed how the tail current follows temperature, so R2 and the DAC diode were retuned to hold the weight within 2.23%. But its tail gates are four times larger (about 20 pF), and the 1 uA sink took some 10 us to turn the tail on after EN. At slow_cold on the held supply of 1.509 V, the loop start had by then driven VBG to 1.43 V, where the loop stayed, and the part calibrated to code 1 with 11.6 mV of offset (powerup_low). The fourth attempt's smaller gates start in time there (code 31, 0.068 mV). A tail that meets the row needs both the fifth attempt's low supply dependence and a start-up path that turns it on within about 1 us of EN, which is not built. The row stays listed in signoff/pending with the fourth attempt's figures.
+A DC sweep of VDD at slow_cold with the INP copy held at code 2 showed where the supply dependence comes from in the fourth attempt. IBP rose 12.8%/V, the bleed reference 14.1%/V, its copy into the tail's diode 19.5%/V, the tail 28.1%/V and IDAC 16.9%/V, and the offset at the pins moved 1.33 mV/V. With the tail or IDAC made ideal in bench copies, the pins moved 3.26 and 2.14 mV/V, and with both ideal 0.21 mV/V. The fifth attempt took the sink's drain-voltage term out with the stacked devices (17.1%/V) and halved the tail's with L=4 (23.5%/V), which left 0.76 mV/V at the pins. A tail that meets the row therefore needs the fifth attempt's low supply dependence together with a start-up path that turns it on within about 1 us of EN, or a tail reference current large enough to charge its gates that fast. Neither is built.
 
 ## Low-supply power-up
 
@@ -152,13 +151,14 @@ The command benches (meas/command.tcl) write their decks from the corner's heade
 | cal | one draw at tt (seed 7) was void after 'out of range for ^' in a res_xhigh_po body | the first Newton solve of the operating point drove the body expression out of range, and ngspice then converged | every operating point starts from gmin stepping (noopiter in the configuration) |
 | bias | at EN, BIAS_OK pulsed high for 16 to 39 ns and fell again before its real rise, with VDD held 30 mV above its trip at every corner (powerup_low) and at 1.62 V in powerup at slow_cold | SUPPLY_HIGH rests high while the bias is off and stays high for about 20 ns after IBN clears STARTUP, so all four inputs of the NOR were low together | SUPPLY_HIGH_B is held high by a pfet on STARTUP_B until STARTUP clears, then falls only through four stacked IBN units (0.25 uA) into a 200 fF MIM capacitor, about 0.6 us, while its rise keeps the inverter's full pull-up. BIAS_OK now rises once at every corner, and RDY comes one clock later (131.5 us in powerup at tt) |
 | amp | phase margin 53.65 degrees at ss, 1.62 V and -40 °C with low passives (crossings) | the low bias resistor raises gm1 and the low MIM corner shrinks Cc, so the unity-gain frequency rose from 407 to 645 kHz | Cc from 32 x 32 to 40 x 40 um (about 3.2 pF), 63.1 degrees at that crossing and 72.5 at tt (loop bench) |
-| psrr bench | a false operating point with VREF at -2.33 V at ff, 1.62 V and 125 °C with low passives (crossings) | the first gmin-stepping solve landed in the res_xhigh_po false state | the deck checks VBG and solves again from a raised gmin, as the drift and amp decks do; 62.58 dB there |
+| psrr bench | a false operating point with VREF at -2.33 V at ff, 1.62 V and 125 °C with low passives (crossings) | the first gmin-stepping solve landed in the res_xhigh_po false state | the deck checks VBG and solves again from a raised gmin, as the drift and amp decks do; with the retry's option kept for .ac (below) it reads 74.74 dB there (make crossings) |
 | unbalanced bench | with copies of the pair made 1.22 times wider on one side, the drift was 97.6 and 94.7 ppm/°C at tt | a width ratio gives a β offset, which grows with absolute temperature in weak inversion, while the kit's mismatch is a threshold shift | the copies shift the threshold of one side by 11 mV; 13.75 and 30.24 ppm/°C at tt |
 | unbalanced bench | a plain deck with both copies calibrating on the transistor view took 24 minutes for its transient alone at tt | two sequencers as transistors in one run | a command bench that calibrates each copy on the digital view in a run of its own (about 75 s each) and holds the codes in a third run |
 | unbalanced bench | three operating points of the sweep at tt printed 'out of range for ^' in a res_xhigh_po body, which voids the run | the first gmin-stepping iterate from an all-zero start, although ngspice then converged | .nodeset of the held copies' core nodes near their live values |
 | command benches | the first command decks ran without ngbehavior=hsa | ngspice reads .spiceinit only from its working folder, and signoff writes its own beside the plain decks' runs | meas/command.tcl writes a .spiceinit into each run folder and runs ngspice there |
-| amp | a part with a 2.5 mV pair offset read 43.92 dB of PSRR at slow_cold_low_rc and 0.457 mV after the raise in powerup_low (review R-1 and R-3) | the IBP-sized tail kept 41 mV of headroom there, so gm1 rose much faster with VDD than the DAC's current | the tail from a diode of its own; 55.56 dB and 0.061 mV |
-| amp | a W=64 L=4 tail left the loop in a false state at slow_cold on the held supply of powerup_low, code 1 with 11.6 mV | its 20 pF of gates took some 10 us to charge from the 1 uA sink, while the loop start drove VBG to 1.43 V | not used; the W=32 L=2 tail starts in time |
+| amp | a part with a 2.5 mV pair offset read 43.92 dB of PSRR at slow_cold_low_rc and 0.457 mV after the raise in powerup_low (review R-1 and R-3) | the IBP-sized tail keeps 41 mV of headroom there, so gm1 rises much faster with VDD than the DAC's current | open; a tail on a diode of its own gave 55.56 dB and 0.061 mV but started too late (next rows), listed in signoff/pending |
+| amp | a W=64 L=4 tail left the loop in a false state at slow_cold on the held supply of powerup_low, code 1 with 11.6 mV | its 20 pF of gates took some 10 us to charge from the 1 uA sink, while the loop start drove VBG to 1.43 V | not used |
+| amp | with a W=32 L=2 tail on its own diode, VBG overshot to 1.5 to 1.7 V after EN, one CI cal draw ran away at slow_cold and one at fast_hot started its search at a different clock from run to run | the 1 uA sink charges about 5 pF of tail gates in some 2 us while the IBP load current into VBG starts at once | not used; the tail stays on IBP |
 | unbalanced bench | a point at 110 °C at slow_cold_low_rc stayed false after three raised gmins | gmin stepping landed in the same false state each time | a second retry by source stepping |
 | unbalanced bench | a point at -30 °C at fast_hot_low_supply had VREF at -1017 V with VBG in range | the deck checked only VBG | VREF is checked as well, in the drift and psrr decks too |
 | psrr and unbalanced benches | a retry's raised gmin was put back before .ac and .noise, which solve their own operating points | the option was restored right after the retry | the retry's option is kept for the analyses that follow |
@@ -186,10 +186,10 @@ Slow process at -40 °C and 1.62 V with high passives is the sign-off's own slow
 | drift | the core, calibrated at 27 °C with the transistor view of cal_seq |
 | powerup | the whole circuit with the sequencer, from EN |
 
-Run `make crossings` to repeat them. The target runs two testbenches at a time, keeps each run in build/crossings/BENCH_CROSSING and rewrites the table below. The 27 runs took about 56 minutes in all, 28 minutes on two cores, of which the three drift runs took 40. Each row is judged by signoff against its limit at the crossing. A row that the specification binds at tt only is printed and marked so, and a stretch row gates nothing. A run that failed or could not be read is shown as failed, never as met, and the target exits with an error when a run failed or missed a row that binds. Note that the drift bench sets its own temperatures, so at a crossing it differs from a sign-off corner only in process, supply and passives.
+Run `make crossings` to repeat them. The target runs two testbenches at a time, keeps each run in build/crossings/BENCH_CROSSING and rewrites the table below. The last run of the 27 took 32 minutes on two cores while a CI run shared the machine, most of it in the three drift runs. Each row is judged by signoff against its limit at the crossing. A row that the specification binds at tt only is printed and marked so, and a stretch row gates nothing. A run that failed or could not be read is shown as failed, never as met, and the target exits with an error when a run failed or missed a row that binds. Note that the drift bench sets its own temperatures, so at a crossing it differs from a sign-off corner only in process, supply and passives.
 
 <!-- crossings: written by scripts/crossings.tcl -->
-This table is generated by `make crossings`, which ran `signoff sim benches/crossings.toml BENCH --corner C` for every bench and crossing below and ended at 2026-12-25 12:44 UTC. The runs started on commit c8a4bd3, with uncommitted changes in these files that the runs read: benches/crossings.toml, benches/dac.sp, benches/powerup_low.sp, benches/powerup_low_trip.sp, benches/psrr.sp, benches/unbalanced.sp, benches/unbalanced_cal.sp, cells/amp.spice, cells/bias.spice, cells/cal_dac.spice, meas/command.tcl, meas/common.tcl, meas/dac.tcl, meas/powerup_low.tcl, meas/unbalanced.tcl, signoff/maycalref.toml, signoff/pending. The checkout moved to commit bbb0f4e before the table was written. These changed between the start of the runs and the writing of the table: benches/crossings.toml, benches/dac.sp, benches/powerup_low.sp, benches/powerup_low_trip.sp, benches/psrr.sp, benches/unbalanced.sp, benches/unbalanced_cal.sp, cells/amp.spice, cells/bias.spice, cells/cal_dac.spice, meas/command.tcl, meas/common.tcl, meas/dac.tcl, meas/powerup_low.tcl, meas/unbalanced.tcl, signoff/maycalref.toml, signoff/pending.
+This table is generated by `make crossings`, which ran `signoff sim benches/crossings.toml BENCH --corner C` for every bench and crossing below and ended at 2026-12-25 15:03 UTC. The runs started on commit 1423644, with no uncommitted change in the files that the runs read (cells, benches, meas, rtl and signoff).
 Every figure comes from the schematic in ngspice.
 Every run simulated the same netlist of each cell.
 Of 27 runs, 0 failed and 1 missed a row that binds at the crossing.
@@ -203,7 +203,7 @@ Of 27 runs, 0 failed and 1 missed a row that binds at the crossing.
 | fast_hot_low_supply | comp | one version | none | offset_mv -0.0037 mV, wrong_decisions 0, undecided 0, kick_rise_uv 0.755 uV, kick_fall_uv 57.171 uV | ran, no row |
 | fast_hot_low_supply | loop | one version | phase_margin 70.07 deg (met on the schematic) | headroom_min_mv 72.4 mV, unity_gain_khz 474.38 kHz, g2_minus_d1_mv -0.35 mV | met |
 | fast_hot_low_supply | noise | one version | noise 88.33 uVrms (met on the schematic) | gain_inp_vref 5.949 V/V | met |
-| fast_hot_low_supply | psrr | one version | psrr_1k 62.58 dB (met on the schematic) | vref_op_v 0.99237 V | met |
+| fast_hot_low_supply | psrr | one version | psrr_1k 74.74 dB (met on the schematic) | vref_op_v 0.99237 V | met |
 | fast_hot_low_supply | dac | one version | none | i_unit_na 13.0815 nA, err_worst_lsb 0.0477 LSB | ran, no row |
 | slow_cold_low_rc | drift | one version | drift 16.33 ppm/C (met on the schematic), drift_stretch 16.33 ppm/C (met on the schematic, stretch) | code 31, vref_27_v 1.00047 V, dac_weight_flatness_pct 4.36 %, drift_asread_ppm 39.15 ppm/C | met |
 | slow_cold_low_rc | powerup | one version | function_tt 1.0 (met on the schematic, binds at tt only), function 1.0 (met on the schematic), settling 126.5 us (met on the schematic), supply_current 29.736 uA (met on the schematic, binds at tt only) | code 31, offset_mv 0.0679 mV, vref_v 0.99974 V, t_rdy_us 131.51 us | met |
@@ -224,3 +224,6 @@ Of 27 runs, 0 failed and 1 missed a row that binds at the crossing.
 | fast_hot_high_rc | psrr | one version | psrr_1k 79.68 dB (met on the schematic) | vref_op_v 0.99228 V | met |
 | fast_hot_high_rc | dac | one version | none | i_unit_na 13.0825 nA, err_worst_lsb 0.0465 LSB | ran, no row |
 <!-- end of crossings -->
+
+Two crossings found faults in earlier versions of the circuit. At slow_cold_low_rc the phase margin was 53.65 degrees until the Miller capacitor grew to 3.2 pF, and at fast_hot_low_supply the psrr deck's operating point fell into a false state until the deck solved such a point again from a raised gmin. Both crossings are now corners of the sign-off, so every row that holds at every corner runs there. At fast_hot_high_rc the gain at the strobe is 96.9 against 100, because the high bias resistor cuts the bias current. It is listed in signoff/pending as crossing_strobe_gain.
+
