@@ -1,7 +1,7 @@
 Design review of maycalref
 ==========================
 
-The plan was reviewed before design work by reviewers who had no part in it and worked concrete failing cases through it. A second review of the plan added four cases (S-1 to S-4). The first circuit was then reviewed (DR-13 to DR-18), the plan that this changed was reviewed again (DR-19 to DR-23), and the plan as changed by the resulting design was given with the specification to one more reviewer (C-1 to C-4). The plan as changed again (the DAC's top bits, the Miller capacitor, BIAS_OK and the two added corners) was given with the specification to a fresh reviewer (R-1 to R-7). The table below keeps every finding, its failing case, its severity, the fix or the reason for none, and the test or run that covers it. Results quote the run that made them. "CI run" means `.ci/run` on a clean clone of commit 4b07400 with 8 cores and an empty HOME, which ended SIGNOFF OPEN with every failing row on the pending list; clean-clone runs of commits ebf5ce1 (before) and 688f0d0 (after) gave the same value for every row that they share. Every figure is from the schematic in ngspice 45; no layout exists yet.
+The plan was reviewed before design work by reviewers who had no part in it and worked concrete failing cases through it. A second review of the plan added four cases (S-1 to S-4). The first circuit was then reviewed (DR-13 to DR-18), the plan that this changed was reviewed again (DR-19 to DR-23), and the plan as changed by the resulting design was given with the specification to one more reviewer (C-1 to C-4). The plan as changed again (the DAC's top bits, the Miller capacitor, BIAS_OK and the two added corners) was given with the specification to a fresh reviewer (R-1 to R-7). The table below keeps every finding, its failing case, its severity, the fix or the reason for none, and the test or run that covers it. Results quote the run that made them. "CI run" means `.ci/run` on a clean clone of commit 4b07400 with 8 cores and an empty HOME, which ended SIGNOFF OPEN with every failing row on the pending list; clean-clone runs of commits ebf5ce1 (before) and 688f0d0 (after) gave the same value for every row that they share. "Last CI run" means the same on commit 1423644, the present circuit, whose figures the margins table below gives. Every figure is from the schematic in ngspice 45; no layout exists yet.
 
 .. list-table:: Findings of the plan's review
    :header-rows: 1
@@ -71,7 +71,7 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - The tail has about 0.13 V at slow_cold 1.62 V.
      - minor
      - Target of Vds − Vdsat at least 50 mV for every amplifier device; the tail may sit in weak inversion.
-     - loop bench's Vds − Vdsat table at slow_cold and fast_hot. The smallest margin is 73.3 mV at slow_cold and 71.0 mV at fast_hot (loop bench, CI run), above the 50 mV target.
+     - loop bench's Vds − Vdsat table at slow_cold and fast_hot. The smallest margin is 73.3 mV at slow_cold and 71.0 mV at fast_hot (loop bench, CI run), above the 50 mV target. In the last CI run the smallest is 41.2 mV at slow_cold_low_rc, below the target, which signoff/pending lists as tail_headroom (R-2).
 
 .. list-table:: Cases of the second review
    :header-rows: 1
@@ -179,7 +179,7 @@ The reviewer found harmless, with device-level operating points of its own: firi
      - The offset row names the sequencer on transistors.
      - serious
      - The cal bench, and only it among the rows' benches, uses the transistor view, with its clock as one PWL without a repeat. The drift bench also calibrates on the transistor view, because its sweeps reset the circuit.
-     - The cal bench's netlist holds cal_seq's kit cells as transistors. Over its 20 fixed-seed draws the offset after calibration is 0.009 to 0.188 mV at tt (mean 0.104), 0.008 to 0.258 mV at slow_cold (mean 0.120) and 0.007 to 0.238 mV at fast_hot (mean 0.107), from offsets before calibration of up to 2.69 mV (CI run), so offset_after_cal is met at every corner and the worst draw (slow_cold, seed 17) is inside the 0.3 mV budget. Of the 360 decisions, two went against the sign of D2 − D1, at −0.54 mV (slow_cold, seed 17) and +3.16 mV (slow_cold, seed 2), which is the comparator's own offset (2.4 mV rms at its pins) and 3 and 19 uV at the amplifier's input. The 60 runs took 252.8 minutes of ngspice's own elapsed time, 4.2 a run (longest 5.4) against about 4 planned, with a peak of 948 MB a run.
+     - The cal bench's netlist holds cal_seq's kit cells as transistors. Over its 20 fixed-seed draws the offset after calibration is 0.009 to 0.188 mV at tt (mean 0.104), 0.008 to 0.258 mV at slow_cold (mean 0.120) and 0.007 to 0.238 mV at fast_hot (mean 0.107), from offsets before calibration of up to 2.69 mV (CI run), so offset_after_cal is met at every corner and the worst draw (slow_cold, seed 17) is inside the 0.3 mV budget. Of the 360 decisions, two went against the sign of D2 − D1, at −0.54 mV (slow_cold, seed 17) and +3.16 mV (slow_cold, seed 2), which is the comparator's own offset (2.4 mV rms at its pins) and 3 and 19 uV at the amplifier's input. The 60 runs took 252.8 minutes of ngspice's own elapsed time, 4.2 a run (longest 5.4) against about 4 planned, with a peak of 948 MB a run. In the last CI run the offset after calibration is 0.005 to 0.220 mV at tt (worst seed 17, 0.806 mV before), 0.001 to 0.251 mV at slow_cold (worst seed 19, 0.554 mV before) and 0.000 to 0.215 mV at fast_hot (worst seed 17, 0.845 mV before) over 20 draws, and 0.006 to 0.103 mV at slow_cold_low_rc (worst seed 3) and 0.006 to 0.126 mV at fast_hot_low_supply (worst seed 9) over 10, from offsets before calibration of up to 2.48, 2.49, 2.44, 2.46 and 2.46 mV at those corners.
    * - DR-23
      - The digital view cannot show why the first circuit once ran its sequence twice.
      - serious until explained
@@ -286,8 +286,8 @@ The reviewer also worked by hand through the sequencer's RTL (eq from S to S+1, 
    * - R-6
      - offset_after_cal and comp_offset are not judged at the two added corners, although slow_cold_low_rc has the least headroom and fast_hot_low_supply the least gain at the strobe (105.4).
      - medium, no mismatch evidence at the worst corners
-     - Fixed. comp_offset now holds at every corner, and the project's row offset_after_cal_crossings runs 10 fixed-seed draws of the cal bench at the two added corners.
-     - CI run.
+     - Fixed. comp_offset now names all five corners, and the project's row offset_after_cal_crossings runs 10 fixed-seed draws of the cal bench at the two added corners.
+     - Last CI run: offset_after_cal_crossings at most 0.103 and 0.126 mV. That run judged comp_offset at tt alone (2.384 mV), because no corners were named yet; `signoff sim` of the other four corners gave 2.427, 2.332, 2.429 and 2.357 mV.
    * - R-7
      - A supply dip below the falling BIAS_OK trip after RDY resets the sequencer, and if CLK has stopped the part stays uncalibrated with RDY low.
      - low, outside the specified supply range
@@ -302,4 +302,189 @@ Margins
 The table below gives the worst figure of each row over the sign-off corners against its limit and the plan's design target. It is written by `make summary` from the sign-off run named in the README's results section, and every figure in it comes from the schematic.
 
 .. margins: written by scripts/summary.tcl
+
+.. list-table:: Worst figure of each row over the corners
+   :header-rows: 1
+
+   * - Row
+     - Unit
+     - Limit
+     - Target
+     - Worst (corner)
+     - Netlist
+   * - function_tt
+     - 1 when met
+     - at least 1
+     - none
+     - 1 (tt)
+     - schematic
+   * - function
+     - 1 when met
+     - at least 1
+     - none
+     - 1 (tt)
+     - schematic
+   * - settling
+     - us
+     - at most 200
+     - 140
+     - 127.5 (slow_cold)
+     - schematic
+   * - supply_current
+     - uA
+     - at most 60
+     - 30
+     - 30.14 (tt)
+     - schematic
+   * - drift
+     - ppm/C
+     - at most 60
+     - 45
+     - 18.21 (slow_cold)
+     - schematic
+   * - drift_stretch
+     - ppm/C
+     - at most 30 (stretch)
+     - 30
+     - 17.07 (tt)
+     - schematic
+   * - offset_after_cal
+     - mV
+     - at most 0.4
+     - 0.3
+     - 0.2507 (slow_cold)
+     - schematic
+   * - noise
+     - uVrms
+     - at most 120
+     - 95
+     - 97.51 (slow_cold_low_rc)
+     - schematic
+   * - psrr_1k
+     - dB
+     - at least 45
+     - 50
+     - 66.73 (slow_cold_low_rc)
+     - schematic
+   * - phase_margin
+     - deg
+     - at least 55
+     - 60
+     - 63.1 (slow_cold_low_rc)
+     - schematic
+   * - bias_startup
+     - 1 when met
+     - at least 1
+     - none
+     - 1 (tt)
+     - schematic
+   * - core_startup
+     - 1 when met
+     - at least 1
+     - none
+     - 1 (tt)
+     - schematic
+   * - model_agreement
+     - mV
+     - at most 1.5
+     - none
+     - not run
+     - not built
+   * - seq_bench_failures
+     - count
+     - at most 0
+     - none
+     - 0 (tt)
+     - configured
+   * - seq_ends_converged
+     - count
+     - at least 2
+     - none
+     - 2 (tt)
+     - configured
+   * - seq_reset_unknowns
+     - count
+     - at most 0
+     - none
+     - 0 (tt)
+     - configured
+   * - seq_route_violations
+     - count
+     - at most 0
+     - none
+     - not run
+     - not built
+   * - seq_setup_slack_slow
+     - ns
+     - at least 0
+     - none
+     - not run
+     - not built
+   * - seq_hold_slack_slow
+     - ns
+     - at least 0
+     - none
+     - not run
+     - not built
+   * - seq_setup_slack_fast
+     - ns
+     - at least 0
+     - none
+     - not run
+     - not built
+   * - seq_hold_slack_fast
+     - ns
+     - at least 0
+     - none
+     - not run
+     - not built
+   * - function_ramp
+     - 1 when met
+     - at least 1
+     - none
+     - 1 (tt)
+     - schematic
+   * - function_low_supply
+     - 1 when met
+     - at least 1
+     - none
+     - 1 (tt)
+     - schematic
+   * - unbalanced_drift
+     - ppm/C
+     - at most 60
+     - 45
+     - 37.29 (slow_cold_low_rc)
+     - schematic
+   * - unbalanced_psrr_1k
+     - dB
+     - at least 45
+     - 50
+     - 31.13 (slow_cold_low_rc)
+     - schematic
+   * - unbalanced_noise
+     - uVrms
+     - at most 120
+     - 95
+     - 104.4 (slow_cold_low_rc)
+     - schematic
+   * - comp_offset
+     - mV
+     - at most 3
+     - 3
+     - 2.384 (tt)
+     - schematic
+   * - strobe_gain
+     - V/V
+     - at least 100
+     - 100
+     - 105.4 (fast_hot_low_supply)
+     - schematic
+   * - offset_after_cal_crossings
+     - mV
+     - at most 0.4
+     - 0.3
+     - 0.1257 (fast_hot_low_supply)
+     - schematic
+
 .. end of margins

@@ -23,7 +23,7 @@ proc read_values {path} {
     set values [dict create]
     foreach fields [signoff_files::values $path summary] {
         lassign $fields row where value unit netlist
-        if {![regexp {^(\S+)( sample \d+)?$} $where -> corner] || $corner ni $::corners} {
+        if {![regexp {^([^ ,]+)(?: sample \d+|, sigma of \d+ samples)?$} $where -> corner] || $corner ni $::corners} {
             error "summary: unparsed place '$where' in $path"
         }
         if {![string is double -strict $value]} {
@@ -76,8 +76,9 @@ foreach row $rows {
         if {[dict exists $values $name,$corner]} {
             set found [dict get $values $name,$corner]
             set worst [tcl::mathfunc::$pick {*}$found]
-            if {$worst_corner eq "" || [tcl::mathfunc::$pick $worst $all] == $worst} {
+            if {$worst_corner eq "" || ($pick eq "max" ? $worst > $worst_value : $worst < $worst_value)} {
                 set worst_corner $corner
+                set worst_value $worst
             }
             lappend all $worst
             set text [format %.4g $worst]

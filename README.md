@@ -50,54 +50,63 @@ A supply ramp with EN tied high calibrates the same way, because the sequencer w
 ## Results
 
 <!-- results: written by scripts/summary.tcl -->
-| row | unit | limit | tt | slow_cold | fast_hot | netlist |
-|---|---|---|---|---|---|---|
-| function_tt | 1 when met | at least 1 | 1 | not a corner of the row | not a corner of the row | schematic |
-| function | 1 when met | at least 1 | 1 | 1 | 1 | schematic |
-| settling | us | at most 200 | 125.5 | 126.5 | 125.5 | schematic |
-| supply_current | uA | at most 60 | 30.12 | not a corner of the row | not a corner of the row | schematic |
-| drift | ppm/C | at most 60 | 16.66 | 19.09 | 15.84 | schematic |
-| drift_stretch | ppm/C | at most 30 (stretch) | 16.66 | not a corner of the row | not a corner of the row | schematic |
-| offset_after_cal | mV | at most 0.4 | 0.1879 (worst of 20) | 0.2582 (worst of 20) | 0.2382 (worst of 20) | schematic |
-| noise | uVrms | at most 120 | 85.54 | 96.48 | 88.27 | schematic |
-| psrr_1k | dB | at least 45 | 80.86 | 84.17 | 93.76 | schematic |
-| phase_margin | deg | at least 55 | 66.32 | 61.58 | 63.13 | schematic |
-| bias_startup | 1 when met | at least 1 | 1 | 1 | 1 | schematic |
-| core_startup | 1 when met | at least 1 | 1 | 1 | 1 | schematic |
-| model_agreement | mV | at most 1.5 | not run | not run | not run | not built |
-| seq_bench_failures | count | at most 0 | 0 | not a corner of the row | not a corner of the row | configured |
-| seq_ends_converged | count | at least 2 | 2 | not a corner of the row | not a corner of the row | configured |
-| seq_reset_unknowns | count | at most 0 | 0 | not a corner of the row | not a corner of the row | configured |
-| seq_route_violations | count | at most 0 | not run | not a corner of the row | not a corner of the row | not built |
-| seq_setup_slack_slow | ns | at least 0 | not run | not a corner of the row | not a corner of the row | not built |
-| seq_hold_slack_slow | ns | at least 0 | not run | not a corner of the row | not a corner of the row | not built |
-| seq_setup_slack_fast | ns | at least 0 | not run | not a corner of the row | not a corner of the row | not built |
-| seq_hold_slack_fast | ns | at least 0 | not run | not a corner of the row | not a corner of the row | not built |
-| function_ramp | 1 when met | at least 1 | 1 | 1 | 1 | schematic |
-| comp_offset | mV | at most 3 | 2.384 | 2.427 | 2.332 | schematic |
-| strobe_gain | V/V | at least 100 | 172.7 | 163.6 | 113.9 | schematic |
+| row | unit | limit | target | tt | slow_cold | fast_hot | slow_cold_low_rc | fast_hot_low_supply | worst | netlist |
+|---|---|---|---|---|---|---|---|---|---|---|
+| function_tt | 1 when met | at least 1 | none | 1 | not a corner of the row | not a corner of the row | not a corner of the row | not a corner of the row | 1 (tt) | schematic |
+| function | 1 when met | at least 1 | none | 1 | 1 | 1 | 1 | 1 | 1 (tt) | schematic |
+| settling | us | at most 200 | 140 | 126.5 | 127.5 | 125.5 | 126.5 | 125.5 | 127.5 (slow_cold) | schematic |
+| supply_current | uA | at most 60 | 30 | 30.14 | not a corner of the row | not a corner of the row | not a corner of the row | not a corner of the row | 30.14 (tt) | schematic |
+| drift | ppm/C | at most 60 | 45 | 17.07 | 18.21 | 15.96 | 16.33 | 16.38 | 18.21 (slow_cold) | schematic |
+| drift_stretch | ppm/C | at most 30 (stretch) | 30 | 17.07 | not a corner of the row | not a corner of the row | not a corner of the row | not a corner of the row | 17.07 (tt) | schematic |
+| offset_after_cal | mV | at most 0.4 | 0.3 | 0.2204 (worst of 20) | 0.2507 (worst of 20) | 0.2152 (worst of 20) | not a corner of the row | not a corner of the row | 0.2507 (slow_cold) | schematic |
+| noise | uVrms | at most 120 | 95 | 85.32 | 96.11 | 88.07 | 97.51 | 88.33 | 97.51 (slow_cold_low_rc) | schematic |
+| psrr_1k | dB | at least 45 | 50 | 79.8 | 75.17 | 91.06 | 66.73 | 74.74 | 66.73 (slow_cold_low_rc) | schematic |
+| phase_margin | deg | at least 55 | 60 | 72.46 | 69.21 | 70.02 | 63.1 | 70.07 | 63.1 (slow_cold_low_rc) | schematic |
+| bias_startup | 1 when met | at least 1 | none | 1 | 1 | 1 | 1 | 1 | 1 (tt) | schematic |
+| core_startup | 1 when met | at least 1 | none | 1 | 1 | 1 | 1 | 1 | 1 (tt) | schematic |
+| model_agreement | mV | at most 1.5 | none | not run | not run | not run | not run | not run | not run | not built |
+| seq_bench_failures | count | at most 0 | none | 0 | not a corner of the row | not a corner of the row | not a corner of the row | not a corner of the row | 0 (tt) | configured |
+| seq_ends_converged | count | at least 2 | none | 2 | not a corner of the row | not a corner of the row | not a corner of the row | not a corner of the row | 2 (tt) | configured |
+| seq_reset_unknowns | count | at most 0 | none | 0 | not a corner of the row | not a corner of the row | not a corner of the row | not a corner of the row | 0 (tt) | configured |
+| seq_route_violations | count | at most 0 | none | not run | not a corner of the row | not a corner of the row | not a corner of the row | not a corner of the row | not run | not built |
+| seq_setup_slack_slow | ns | at least 0 | none | not run | not a corner of the row | not a corner of the row | not a corner of the row | not a corner of the row | not run | not built |
+| seq_hold_slack_slow | ns | at least 0 | none | not run | not a corner of the row | not a corner of the row | not a corner of the row | not a corner of the row | not run | not built |
+| seq_setup_slack_fast | ns | at least 0 | none | not run | not a corner of the row | not a corner of the row | not a corner of the row | not a corner of the row | not run | not built |
+| seq_hold_slack_fast | ns | at least 0 | none | not run | not a corner of the row | not a corner of the row | not a corner of the row | not a corner of the row | not run | not built |
+| function_ramp | 1 when met | at least 1 | none | 1 | 1 | 1 | 1 | 1 | 1 (tt) | schematic |
+| function_low_supply | 1 when met | at least 1 | none | 1 | 1 | 1 | 1 | 1 | 1 (tt) | schematic |
+| unbalanced_drift | ppm/C | at most 60 | 45 | 30.24 | 32 | 29.78 | 37.29 | 28.25 | 37.29 (slow_cold_low_rc) | schematic |
+| unbalanced_psrr_1k | dB | at least 45 | 50 | 57.46 | 37.55 | 58.28 | 31.13 | 57.4 | 31.13 (slow_cold_low_rc) | schematic |
+| unbalanced_noise | uVrms | at most 120 | 95 | 90.65 | 103.8 | 89.07 | 104.4 | 89.28 | 104.4 (slow_cold_low_rc) | schematic |
+| comp_offset | mV | at most 3 | 3 | 2.384 | not run | not run | not run | not run | 2.384 (tt) | schematic |
+| strobe_gain | V/V | at least 100 | 100 | 175.6 | 164.8 | 106.2 | 188 | 105.4 | 105.4 (fast_hot_low_supply) | schematic |
+| offset_after_cal_crossings | mV | at most 0.4 | 0.3 | not a corner of the row | not a corner of the row | not a corner of the row | 0.1026 (worst of 10) | 0.1257 (worst of 10) | 0.1257 (fast_hot_low_supply) | schematic |
 <!-- end of results -->
 
-The table is written by `make summary` from the last sign-off run's spec/values.csv and gives the worst value of each row at each corner. Every figure comes from the schematic in ngspice 45 with the kit's models, in the sign-off run of `.ci/run` on a clean clone of commit 4b07400 on 8 cores, which ended SIGNOFF OPEN. A later clean-clone run of commit 688f0d0, whose changes touched measurement scripts, options that the configuration already set in two decks, and documents, gave the same value for every row (its sign-off took 2530 s). No layout exists yet, so no figure is extracted.
+The table is written by `make summary` from the last sign-off run's spec/values.csv and gives the worst value of each row at each corner, the plan's design target and the worst over the corners. Every figure comes from the schematic in ngspice 45 with the kit's models, in the sign-off run of `.ci/run` on a clean clone of commit 1423644 on 8 cores, which ended SIGNOFF OPEN with every failing row on the pending list. No layout exists yet, so no figure is extracted.
 
-The offset after calibration is taken over 20 fixed-seed mismatch draws of the whole circuit with the sequencer as the kit's transistors, from offsets of up to 2.69 mV before calibration. The comparator's row is the spread of 20 draws of the comparator alone at its pins. The rows function_ramp (a 100 us supply ramp with EN tied high), comp_offset and strobe_gain belong to the project's own configuration. The Verilog-A model and the sequencer's OpenROAD flow are not built yet, so their rows are listed in signoff/pending, with every other open item.
+Note that in that run comp_offset was judged at tt only, because the configuration named no corners for it and signoff then drew its samples at tt alone. The configuration now names all five corners. The 80 draws at slow_cold, fast_hot, slow_cold_low_rc and fast_hot_low_supply were run afterwards with `signoff sim` and gave a spread of 2.427, 2.332, 2.429 and 2.357 mV (sigma of 20), all within 3 mV, so the table above shows the row at tt alone.
 
-As ngspice reads the kit, without the restored res_xhigh_po temperature coefficient, the drift would be 39.95, 41.87 and 38.91 ppm/°C at tt, slow_cold and fast_hot. The supply current after calibration is 22.0 uA at slow_cold and 44.2 uA at fast_hot, where no row binds it. The gain from the amplifier's input to VREF is 5.95.
+The offset after calibration is taken over 20 fixed-seed mismatch draws of the whole circuit at each corner of the specification and 10 at each added corner, with the sequencer as the kit's transistors, from offsets of up to 2.49 mV before calibration. The worst draw is seed 19 at slow_cold with 0.2507 mV. The comparator's row is the spread of 20 draws of the comparator alone at its pins. The rows function_ramp, function_low_supply, the three unbalanced rows, comp_offset, strobe_gain and offset_after_cal_crossings belong to the project's own configuration. The unbalanced PSRR misses at slow_cold and slow_cold_low_rc, and the Verilog-A model and the sequencer's OpenROAD flow are not built yet, so their rows are listed in signoff/pending, with every other open item.
 
-The sign-off run took 2253 s (38 minutes) on 8 cores, over the 30-minute aim, which signoff/pending records. ngspice's own elapsed times of its runs were:
+As ngspice reads the kit, without the restored res_xhigh_po temperature coefficient, the drift would be 40.27, 41.97 and 38.65 ppm/°C at tt, slow_cold and fast_hot. The supply current after calibration is 22.0 uA at slow_cold and 43.5 uA at fast_hot, where no row binds it. The gain from the amplifier's input to VREF is 5.95.
+
+The sign-off run took 4892 s (82 minutes) on 8 cores, over the 30-minute aim, which signoff/pending records. ngspice's own elapsed times of its runs were:
 
 | bench | runs | minutes in all | longest run, minutes | peak memory a run, MB |
 |---|---|---|---|---|
-| cal | 60 | 232.4 | 4.7 | 948 |
-| drift | 3 | 28.2 | 9.5 | 1066 |
-| comp | 60 | 18.2 | 0.3 | 137 |
-| powerup_ramp | 3 | 5.8 | 2.0 | 311 |
-| powerup | 3 | 4.9 | 1.7 | 310 |
-| startup | 3 | 2.8 | 1.4 | 681 |
-| amp | 3 | 1.4 | 0.5 | 256 |
-| loop, noise, psrr | 9 | 0.3 | under 0.1 | 255 |
+| cal | 80 | 480.2 | 8.5 | 952 |
+| drift | 5 | 74.8 | 15.4 | 1082 |
+| unbalanced | 5 | 19.1 | 3.9 | 412 |
+| powerup_low | 5 | 14.6 | 3.1 | 315 |
+| powerup_ramp | 5 | 12.7 | 2.6 | 315 |
+| powerup | 5 | 11.9 | 2.5 | 314 |
+| comp | 20 | 7.0 | 0.4 | 136 |
+| startup | 5 | 5.5 | 1.9 | 699 |
+| amp | 5 | 3.1 | 0.7 | 261 |
+| loop, noise, psrr | 15 | 0.6 | under 0.1 | 259 |
 
-This ngspice build reports elapsed time, not CPU time. Every run is single-threaded, so on a loaded machine the figure is an upper bound on its CPU time.
+This ngspice build reports elapsed time, not CPU time. Every run is single-threaded, so on a loaded machine the figure is an upper bound on its CPU time. The unbalanced and powerup_low figures sum the decks that their commands ran.
 
 ## Tools
 

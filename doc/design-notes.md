@@ -71,7 +71,7 @@ The offset is a threshold offset because the kit's mismatch model moves only the
 | slow_cold_low_rc | 2, 60 | 13.25, 37.29 | 31.13, 31.99 | 104.42, 103.57 |
 | fast_hot_low_supply | 3, 59 | 18.40, 28.25 | 60.51, 57.40 | 88.50, 89.28 |
 
-These figures come from the schematic (`signoff sim` of the unbalanced bench at each corner, one run a corner, with the cells as committed). With the pair balanced, the drift at tt is 16.66 ppm/°C. The difference between the two copies comes from the DAC's weight over temperature, which adds to one correction and subtracts from the other. The row unbalanced_psrr_1k misses at slow_cold and slow_cold_low_rc and is listed in signoff/pending.
+These figures come from the schematic, in `signoff sim` of the unbalanced bench at each corner and again, with the same values, in the last CI run (commit 1423644). With the pair balanced, the drift at tt is 17.07 ppm/°C in that run. The difference between the two copies comes from the DAC's weight over temperature, which adds to one correction and subtracts from the other. The row unbalanced_psrr_1k misses at slow_cold and slow_cold_low_rc and is listed in signoff/pending.
 
 ### Supply rejection with a large correction
 
@@ -100,10 +100,12 @@ The powerup_low testbench shows that BIAS_OK does not start a calibration too ea
 | corner | trip (V) | held VDD (V) | code | offset held, raised (mV) | RDY (us) |
 |---|---|---|---|---|---|
 | tt | 1.4552 | 1.4852 | 32, HALF | 0.167, 0.171 | 131.5 |
-| slow_cold | 1.4792 | 1.5092 | 31, HALF | 0.108, 0.047 | 132.51 |
-| fast_hot | 1.3863 | 1.4163 | 32, HALF | 0.242, 0.185 | 131.5 |
+| slow_cold | 1.4792 | 1.5092 | 31, HALF | 0.125, 0.064 | 132.5 |
+| fast_hot | 1.3863 | 1.4163 | 32, HALF | 0.233, 0.177 | 131.5 |
+| slow_cold_low_rc | 1.4937 | 1.5237 | 31, HALF | 0.143, 0.068 | 131.5 |
+| fast_hot_low_supply | 1.3859 | 1.4159 | 32, HALF | 0.223, 0.193 | 131.5 |
 
-These figures come from the schematic (signoff sim of powerup_low at each corner, with the BIAS_OK fix below).
+These figures come from the schematic, in the last CI run (commit 1423644), with the BIAS_OK fix below. The row runs without mismatch. A part whose pair is 2.5 mV off reads 0.457 mV after the raise at slow_cold_low_rc (design review R-3), which signoff/pending lists.
 
 The command benches (meas/command.tcl) write their decks from the corner's header and netlist, cut the kit cells that they use out of the PDK's library, and run ngspice in the run folder with a .spiceinit of their own. That file sets ngbehavior=hsa, because ngspice reads .spiceinit only from its working folder, and without the setting it picks a fingered device's model bin by its total width.
 
