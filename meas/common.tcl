@@ -80,3 +80,13 @@ proc log_records {key count {first_number 0} {log run.log}} {
     }
     return $records
 }
+
+# Check the end of a calibrated run, one reason a failed check
+proc end_reasons {rdy_end vdd t_vref end offset final} {
+    set reasons {}
+    if {$rdy_end < $vdd / 2} { lappend reasons "RDY low at the end" }
+    if {$t_vref > $end - 5e-6} { lappend reasons "VREF not settled to 0.1%" }
+    if {$offset > 0.4} { lappend reasons "offset [format %.3f $offset] mV above 0.4 mV" }
+    if {$final < 0.9 || $final > 1.1} { lappend reasons "VREF [format %.4f $final] V outside the live window 0.9 to 1.1 V" }
+    return $reasons
+}

@@ -30,10 +30,7 @@ if {[catch {meas::settle_time $times $vref 1e-3 $final} t_vref]} {
 }
 lassign [read_code $plot x1 $end [expr {$vdd / 2}]] code half
 
-if {[lindex $rdy end] < $vdd / 2} { lappend reasons "RDY low at the end" }
-if {$t_vref > $end - 5e-6} { lappend reasons "VREF not settled to 0.1%" }
-if {$offset > 0.4} { lappend reasons "offset [format %.3f $offset] mV above 0.4 mV" }
-if {$final < 0.9 || $final > 1.1} { lappend reasons "VREF [format %.4f $final] V outside the live window 0.9 to 1.1 V" }
+lappend reasons {*}[end_reasons [lindex $rdy end] $vdd $t_vref $end $offset $final]
 if {[llength $reasons] > 0} {
     puts "not calibrated: [join $reasons {, }]"
 } else {

@@ -53,4 +53,16 @@ test records-no-folder {no run folder fails} -body {
     log_records weight 5
 } -returnCodes error -result {SIGNOFF_DIR is not set}
 
+test end-good {a settled, calibrated end gives no reason} -body {
+    end_reasons 1.8 1.8 120e-6 230e-6 0.15 1.0
+} -result {}
+
+test end-every-check {each failed check gives its reason} -body {
+    llength [end_reasons 0.1 1.8 229e-6 230e-6 0.41 1.2]
+} -result 4
+
+test end-offset {an offset above 0.4 mV fails} -body {
+    end_reasons 1.8 1.8 120e-6 230e-6 0.401 1.0
+} -result {{offset 0.401 mV above 0.4 mV}}
+
 cleanupTests
