@@ -45,7 +45,7 @@ When EN rises, the bias block starts and asserts BIAS_OK once its current is nea
 | release | 2 | HALF is set, the mux returns the inputs, and the hold switch closes |
 | run | 64 | the loop and the output filter settle, then RDY rises and the sequencer's clock stops |
 
-A supply ramp with EN tied high calibrates the same way, because the sequencer waits for BIAS_OK. Without a clock the output still comes up, uncalibrated, and RDY stays low. If VDD falls below the BIAS_OK trip after RDY (the trip rises at 1.39 to 1.50 V over the corners and falls about 30 mV lower), BIAS_OK resets the sequencer at once, so the code returns to mid-scale and RDY falls. The part then calibrates again when VDD recovers, but only if CLK runs, so a system that stops CLK after RDY must restart it when RDY falls.
+A supply ramp with EN tied high calibrates the same way, because the sequencer waits for BIAS_OK. Without a clock the output still comes up, uncalibrated, and RDY stays low. If VDD falls below the BIAS_OK trip after RDY (the trip rises at 1.386 to 1.494 V over the corners in powerup_low in the last CI run, and falls about 30 mV lower, by the design review's hand estimate), BIAS_OK resets the sequencer at once, so the code returns to mid-scale and RDY falls. The part then calibrates again when VDD recovers, but only if CLK runs, so a system that stops CLK after RDY must restart it when RDY falls.
 
 ## Results
 

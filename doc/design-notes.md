@@ -164,6 +164,8 @@ The command benches (meas/command.tcl) write their decks from the corner's heade
 | unbalanced bench | a point at 110 °C at slow_cold_low_rc stayed false after three raised gmins | gmin stepping landed in the same false state each time | a second retry by source stepping |
 | unbalanced bench | a point at -30 °C at fast_hot_low_supply had VREF at -1017 V with VBG in range | the deck checked only VBG | VREF is checked as well, in the drift and psrr decks too |
 | psrr and unbalanced benches | a retry's raised gmin was put back before .ac and .noise, which solve their own operating points | the option was restored right after the retry | the retry's option is kept for the analyses that follow |
+| sign-off configuration | comp_offset ran at tt alone in the CI run of 1423644 | the corners of the row were taken out so that it would hold at every corner, but signoff draws a sampled row with no corners named at tt only | all five corners named; the other four corners gave 2.427, 2.332, 2.429 and 2.357 mV in `signoff sim` |
+| summary script | `make summary` stopped on the CI run's values.csv | it read only "CORNER sample N" places, not "CORNER, sigma of 20 samples", and passed the list of earlier worst values as one argument | both forms are read, and the worst corner is the first strictly worse value |
 
 ## Crossings
 
