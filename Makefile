@@ -9,8 +9,10 @@ POWERUP_TRANSISTOR_RUN ?= build/powerup_transistor/run
 GENERATED := cells/cal_dac.spice cells/core_res.spice benches/clock_pwl.inc
 BENCHES := powerup powerup_ramp powerup_low cal drift unbalanced noise psrr loop startup amp dac comp xhigh_unit seq_bench
 CORNER ?= tt
+LEAVES := core_pnp core_res amp_pair
+MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all build check tests generated check-generated rtl-lint powerup-transistor cal-rails summary crossings clean $(BENCHES)
+.PHONY: all build check tests generated check-generated rtl-lint powerup-transistor cal-rails summary crossings layout extracted layout-pictures clean $(BENCHES)
 
 # Power up at typical from EN and from a supply ramp, and print each verdict
 all: powerup powerup_ramp
@@ -26,7 +28,7 @@ $(BENCHES): build
 cal-rails: build
 	@for side in inp inn; do \
 	    echo "== cal with the $$side halves widened, run folder build/sim/cal_rail_$$side"; \
-	    $(SIGNOFF) sim $(CONFIG) cal --corner tt --samples 0 -D pair=tests/cases/amp_pair_wide_$$side.spice --out build/sim/cal_rail_$$side; \
+	    $(SIGNOFF) sim $(CONFIG) cal --corner tt --samples 0 --schematic -D pair=tests/cases/amp_pair_wide_$$side.spice --out build/sim/cal_rail_$$side; \
 	    tclsh scripts/show_run.tcl build/sim/cal_rail_$$side cal || exit 1; \
 	done
 
@@ -45,6 +47,27 @@ $(SEQ_DIGITAL): $(SEQ) scripts/cosim_cal_seq.tcl
 
 build/unbalanced/maycalref_offset_%.spice: tests/cases/amp_pair_offset_%.spice cells/amp.spice cells/maycalref_analog.spice cells/maycalref.spice scripts/gen_unbalanced.tcl
 	tclsh scripts/gen_unbalanced.tcl $* $@
+
+# Draw the three matched leaves with Magic, each into build/layout as GDS, LEF and a flat .mag
+layout: $(LEAVES:%=build/layout/%.gds)
+
+# Magic writes into its working folder, so each script runs in build/layout.
+build/layout/%.gds: layout/%.tcl layout/common.tcl cells/%.spice
+	@mkdir -p build/layout
+	@echo "== drawing $* with Magic"
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGIC_RC) $(CURDIR)/layout/$*.tcl > $*.log 2>&1 || { tail -20 $*.log; exit 1; }
+	@test -s $@ || { echo "Magic wrote no $@; see build/layout/$*.log"; exit 1; }
+
+# Extract the core resistors and write their lengths in body_scale, which the drift testbench steps
+extracted: build/extracted/core_res_scaled.spice
+
+build/extracted/core_res_scaled.spice: build/layout/core_res.gds signoff/core_res.toml scripts/extracted_core_res.tcl
+	$(SIGNOFF) extract signoff/core_res.toml core_res --to build/extracted/magic
+	tclsh scripts/extracted_core_res.tcl build/extracted/magic/core_res.spice $@
+
+# Redraw the committed layout pictures in doc/ from the flat views (not run by CI)
+layout-pictures: layout
+	for leaf in $(LEAVES); do tclsh scripts/layout_png.tcl build/layout/$${leaf}_flat.mag doc/$${leaf}.png || exit 1; done
 
 # Retype the regular arrays into cells/
 generated:

@@ -78,12 +78,12 @@ op
 set filetype=binary
 write loop_op.raw v(vref) v(vbg) v(e1) v(y) v(d1) v(d2) v(g2) v(inp) v(inn) v(vdd) v(ibp)
 * headroom of every amplifier device: Vds and Vdsat at the operating point
-let vds = abs(@m.xamp.xpair.xinp_a.msky130_fd_pr__pfet_01v8_lvt[vds])
-let vdsat = abs(@m.xamp.xpair.xinp_a.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-echo "headroom pair_inp $&vds $&vdsat"
-let vds = abs(@m.xamp.xpair.xinn_a.msky130_fd_pr__pfet_01v8_lvt[vds])
-let vdsat = abs(@m.xamp.xpair.xinn_a.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-echo "headroom pair_inn $&vds $&vdsat"
+* The drawn pair's devices are renumbered by extraction and can't be probed, so its Vds is read
+* across its nets and its Vdsat is that of a --schematic run.
+let vds = v(xamp.tail) - v(xamp.pair_d2)
+echo "pair_vds pair_inp $&vds"
+let vds = v(xamp.tail) - v(xamp.pair_d1)
+echo "pair_vds pair_inn $&vds"
 let vds = abs(@m.xamp.xcascode_d1.msky130_fd_pr__pfet_01v8_lvt[vds])
 let vdsat = abs(@m.xamp.xcascode_d1.msky130_fd_pr__pfet_01v8_lvt[vdsat])
 echo "headroom cascode_d1 $&vds $&vdsat"

@@ -100,7 +100,19 @@ foreach record [log_records headroom 3 1] {
     puts [format "%-12s %8.1f %8.1f %10.1f" $device [expr {$vds * 1e3}] [expr {$vdsat * 1e3}] $margin]
     lappend margins $margin
 }
-if {[llength $margins] != 12} {
-    error "loop: [llength $margins] of 12 headroom lines"
+if {[llength $margins] != 10} {
+    error "loop: [llength $margins] of 10 headroom lines"
 }
 meas::figure headroom_min_mv [meas::worst min $margins] %.1f
+
+# Pair's Vds across its nets
+set pair {}
+foreach record [log_records pair_vds 2 1] {
+    lassign $record device vds
+    puts [format "%-12s %8.1f" $device [expr {$vds * 1e3}]]
+    lappend pair [expr {$vds * 1e3}]
+}
+if {[llength $pair] != 2} {
+    error "loop: [llength $pair] of 2 pair_vds lines"
+}
+meas::figure pair_vds_min_mv [meas::worst min $pair] %.1f

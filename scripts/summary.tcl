@@ -9,6 +9,7 @@ set values_path [file join $run spec values.csv]
 set limits_paths [list [file join $root signoff maycalref.limits.toml] [file join $root signoff maycalref.toml]]
 set readme_path [file join $root README.md]
 set review_path [file join $root doc design_review.rst]
+set schematic_path [file join $root doc results_schematic.csv]
 source [file join $root scripts signoff_files.tcl]
 
 # Design targets of the plan's budget table, inside each limit
@@ -43,10 +44,41 @@ foreach path $limits_paths {
 }
 set values [read_values $values_path]
 
+# Name the drawn leaves that the run simulated from their extraction
+# signoff calls a run schematic while any block is, so the drawn leaves are named from the configuration.
+set drawn [lmap cell [signoff_files::sections [lindex $limits_paths 1] cell] {
+    expr {[dict exists $cell layout] ? [dict get $cell name] : [continue]}
+}]
+set pair_copies {unbalanced_drift unbalanced_psrr_1k unbalanced_noise}
+proc netlist_words {name netlist} {
+    global drawn pair_copies
+    if {$netlist ne "schematic" || [llength $drawn] == 0} {
+        return $netlist
+    }
+    set leaves $drawn
+    if {$name in $pair_copies} {
+        set leaves [lsearch -all -inline -not -exact $leaves amp_pair]
+        return "[join $leaves {, }] extracted, the pair's offset copies and the rest schematic"
+    }
+    return "[join $leaves {, }] extracted, the rest schematic"
+}
+
+# Read the worst figure of each row in the last run on the schematic alone
+set schematic [dict create]
+set channel [open $schematic_path]
+foreach line [split [read $channel] \n] {
+    if {$line eq "" || [string match "#*" $line] || $line eq "row,worst,corner"} {
+        continue
+    }
+    lassign [split $line ,] name worst corner
+    dict set schematic $name [expr {$corner eq "" ? $worst : "$worst ($corner)"}]
+}
+close $channel
+
 # Write one line a row, the worst value at each corner and over the corners
 set table {}
-lappend table "| row | unit | limit | target | [join $corners { | }] | worst | netlist |"
-lappend table "|[string repeat ---| [expr {[llength $corners] + 6}]]"
+lappend table "| row | unit | limit | target | [join $corners { | }] | worst | netlists | worst on the schematic |"
+lappend table "|[string repeat ---| [expr {[llength $corners] + 7}]]"
 set margins {}
 foreach row $rows {
     set name [dict get $row name]
@@ -90,11 +122,12 @@ foreach row $rows {
             lappend cells "not run"
         }
     }
-    set netlist [expr {[dict exists $values $name,netlist] ? [dict get $values $name,netlist] : "not built"}]
+    set netlist [expr {[dict exists $values $name,netlist] ? [netlist_words $name [dict get $values $name,netlist]] : "not built"}]
     set target [expr {[dict exists $targets $name] ? [dict get $targets $name] : "none"}]
     set overall [expr {[llength $all] ? "[format %.4g [tcl::mathfunc::$pick {*}$all]] ($worst_corner)" : "not run"}]
-    lappend table "| $name | $unit | $limit | $target | [join $cells { | }] | $overall | $netlist |"
-    lappend margins "   * - $name" "     - $unit" "     - $limit" "     - $target" "     - $overall" "     - $netlist"
+    set before [expr {[dict exists $schematic $name] ? [dict get $schematic $name] : "not run"}]
+    lappend table "| $name | $unit | $limit | $target | [join $cells { | }] | $overall | $netlist | $before |"
+    lappend margins "   * - $name" "     - $unit" "     - $limit" "     - $target" "     - $overall" "     - $netlist" "     - $before"
 }
 
 # Replace the text between two markers of a file
@@ -116,6 +149,43 @@ proc replace_between {path begin end body} {
 # Write the README's table and the review's margins table
 replace_between $readme_path "<!-- results: written by scripts/summary.tcl -->" "<!-- end of results -->" [join $table \n]
 set header [list "" ".. list-table:: Worst figure of each row over the corners" "   :header-rows: 1" "" \
-    "   * - Row" "     - Unit" "     - Limit" "     - Target" "     - Worst (corner)" "     - Netlist"]
+    "   * - Row" "     - Unit" "     - Limit" "     - Target" "     - Worst (corner)" "     - Netlists" "     - Worst on the schematic"]
 replace_between $review_path ".. margins: written by scripts/summary.tcl" ".. end of margins" [join [concat $header $margins [list ""]] \n]
 puts "summary: wrote [llength $rows] rows from $values_path into README.md and doc/design_review.rst"
+
+# Write the drawn leaves' table from each leaf configuration's last run
+package require json
+set leaves {}
+lappend leaves "| leaf | verdict | DRC | LVS | LEF | area (um²) | wiring (fF) | row | worst |"
+lappend leaves "|[string repeat ---| 9]"
+foreach config [lsort [glob [file join $root signoff *.toml]]] {
+    set leaf [file rootname [file tail $config]]
+    if {[string match *.limits $leaf] || $leaf eq "maycalref"} {
+        continue
+    }
+    set report_path [file join $root build signoff $leaf report.json]
+    if {![file exists $report_path]} {
+        error "summary: no report of $leaf at $report_path; run signoff run $config first"
+    }
+    set channel [open $report_path]
+    set report [json::json2dict [read $channel]]
+    close $channel
+    set checks [dict get $report checks]
+    set texts {}
+    foreach check {drc lvs lef} {
+        set items [dict get $checks $check items]
+        lappend texts "[dict get $checks $check status]: [join [lmap item $items {dict get $item text}] {, }]"
+    }
+    set figures [dict get $report figures]
+    set area [format %.1f [dict get $figures $leaf.area_um2]]
+    set wiring [format %.2f [dict get $figures $leaf.wiring_fF]]
+    set row_names [lmap row [signoff_files::sections $config spec] {dict get $row name}]
+    if {[llength $row_names] != 1} {
+        error "summary: $config holds [llength $row_names] rows, not one"
+    }
+    set row [lindex $row_names 0]
+    set worst [format %.5g [dict get $figures spec.$row]]
+    lappend leaves "| $leaf | [dict get $report verdict] | [join $texts { | }] | $area | $wiring | $row | $worst |"
+}
+replace_between $readme_path "<!-- leaves: written by scripts/summary.tcl -->" "<!-- end of leaves -->" [join $leaves \n]
+puts "summary: wrote [expr {[llength $leaves] - 2}] drawn leaves into README.md"

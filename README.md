@@ -108,11 +108,26 @@ The sign-off run took 4892 s (82 minutes) on 8 cores, over the 30-minute aim, wh
 
 This ngspice build reports elapsed time, not CPU time. Every run is single-threaded, so on a loaded machine the figure is an upper bound on its CPU time. The unbalanced and powerup_low figures sum the decks that their commands ran.
 
+## Layout
+
+The PNP array, the core resistors and the input pair are drawn common-centroid by Magic Tcl scripts in layout/ from the kit's own devices, and every sign-off bench simulates their extracted netlists (capacitance only) in place of their schematics. The other blocks are simulated from their schematics with junction areas and estimated wire loads.
+
+| core_pnp | core_res | amp_pair |
+|---|---|---|
+| ![core_pnp](doc/core_pnp.png) | ![core_res](doc/core_res.png) | ![amp_pair](doc/amp_pair.png) |
+
+Each leaf has a sign-off configuration of its own, which runs the kit's KLayout DRC deck and Magic's full rules, netgen LVS against the cell's SPICE, the LEF check and one row of the block alone on its extracted netlist at tt, slow_cold and fast_hot:
+
+<!-- leaves: written by scripts/summary.tcl -->
+<!-- end of leaves -->
+
+The table is written by `make summary` from each leaf's last sign-off run (build/signoff/LEAF/report.json). The core_pnp configuration also plants a layout slip, one outer unit's emitter strapped to E1 (tests/faults/pnp_unit_on_e1.patch), which its row must catch. The design notes give each leaf's drawing, its failures on the way and how the drift testbench still steps the resistors' temperature coefficient on the extracted cell.
+
 ## Tools
 
-The project needs these tools on the machine: ngspice 45 with d_cosim, Yosys with read_slang, Icarus Verilog (iverilog and vvp), tclsh 8.6, GNU make and the SKY130 PDK under $PDK_ROOT (sky130A). Sign-off uses `signoff`, the project's sign-off command, installed on the machine. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list, signoff/pending.
+The project needs these tools on the machine: ngspice 45 with d_cosim, Yosys with read_slang, Icarus Verilog (iverilog and vvp), Magic 8.3, Netgen, KLayout, tclsh 8.6 with tcllib, GNU make and the SKY130 PDK under $PDK_ROOT (sky130A). Sign-off uses `signoff`, the project's sign-off command, installed on the machine. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list, signoff/pending.
 
-`.ci/run` installs Tcl from Debian in its shell preamble when tclsh is missing, then installs the Debian packages tcl and make where they are missing, and nothing else. It checks that signoff, ngspice, yosys, iverilog, vvp and make are on the path and that $PDK_ROOT holds sky130A, runs `make check`, runs `signoff run` on every configuration in signoff/ with every core, prints each bench's run time and peak memory as ngspice reported them, and prints signoff/pending.
+`.ci/run` installs Tcl from Debian in its shell preamble when tclsh is missing, then installs the Debian packages tcl and make where they are missing, and nothing else. It checks that signoff, ngspice, yosys, iverilog, vvp, make, magic, netgen and klayout are on the path and that $PDK_ROOT holds sky130A, runs `make check`, draws the leaves and writes the core resistors' extraction (`make layout extracted`), runs `signoff run` on every configuration in signoff/ with every core, prints each bench's run time and peak memory as ngspice reported them, and prints signoff/pending.
 
 ## Use
 
@@ -126,7 +141,10 @@ Run these commands from the repository's root:
 | `make cal-rails` | calibrates at typical with bench copies of the input pair about 11 mV off in each direction, so the search starts from each end of the DAC range | about 10 CPU minutes |
 | `make powerup-transistor` | repeats the power-up from EN at typical with the sequencer as the kit's transistors, logged at every clock edge | about 13 CPU minutes |
 | `make crossings` | runs each block's shortest testbench once at the crossings of the specification's ranges (fast and hot at 1.62 V, slow and cold with low passives, fast and hot with high passives) and writes their table into the design notes | about 30 minutes on two cores |
-| `make summary` | writes the README's results table and the design review's margins table from build/signoff/maycalref | seconds |
+| `make layout` | draws core_pnp, core_res and amp_pair with Magic into build/layout (GDS, LEF and .mag) | seconds |
+| `make extracted` | extracts the core resistors and writes their netlist with each unit's length in body_scale, which the drift testbench steps | seconds |
+| `make layout-pictures` | redraws doc/core_pnp.png, doc/core_res.png and doc/amp_pair.png from the drawn leaves | seconds |
+| `make summary` | writes the README's results and leaf tables and the design review's margins table from the last runs in build/signoff | seconds |
 | `.ci/run` | the whole sign-off at every corner, with the 20 mismatch draws of the calibration | see the bench times below the results |
 
 The testbenches are BENCH = powerup, powerup_ramp, powerup_low, cal, drift, unbalanced, noise, psrr, loop, startup, amp, dac, comp, xhigh_unit and seq_bench. Each run's deck, log and raw files are kept in build/sim/BENCH_CORNER. The dac bench (each bit's current) and the xhigh_unit bench (one res_xhigh_po unit from 1 to 60 V) carry no row, so signoff runs them only when you name them.
@@ -142,6 +160,7 @@ If you run a deck outside signoff, set `ngbehavior=hsa` in ngspice's .spiceinit 
 | benches/ | ngspice decks, one a testbench, the sequencer's Icarus testbench and the generated transistor-view clock |
 | meas/ | Tcl measurement procedures and the scripts that turn each testbench's raw file into figures |
 | scripts/ | synthesis of the sequencer and its digital view, the generators of the regular netlists, and the check, summary and run-time scripts |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| layout/ | the Magic Tcl scripts of the drawn leaves |
+| signoff/ | the sign-off configurations of the whole circuit and of each drawn leaf, the locked limits and the pending list |
 | tests/ | tcltest tests of the measurement procedures; tests/cases/generate.tcl writes the raw-file cases into build/tests/cases when the tests run |
-| doc/ | design notes and the design review |
+| doc/ | design notes, the design review, the layout pictures and the worst figures of the last run on the schematic alone |

@@ -167,6 +167,36 @@ The command benches (meas/command.tcl) write their decks from the corner's heade
 | sign-off configuration | comp_offset ran at tt alone in the CI run of 1423644 | the corners of the row were taken out so that it would hold at every corner, but signoff draws a sampled row with no corners named at tt only | all five corners named; the other four corners gave 2.427, 2.332, 2.429 and 2.357 mV in `signoff sim` |
 | summary script | `make summary` stopped on the CI run's values.csv | it read only "CORNER sample N" places, not "CORNER, sigma of 20 samples", and passed the list of earlier worst values as one argument | both forms are read, and the worst corner is the first strictly worse value |
 
+## Layout
+
+The three leaves that set the reference's accuracy are drawn by Magic Tcl scripts in layout/, one a leaf, from the kit's own devices. `make layout` runs each script in build/layout under Magic in batch mode and writes the cell as .mag, GDS and a LEF abstract, with a flat copy for its picture. `make layout-pictures` redraws doc/core_pnp.png, doc/core_res.png and doc/amp_pair.png from those flat copies with scripts/layout_png.tcl. Each leaf has a sign-off configuration of its own (signoff/core_pnp.toml, core_res.toml and amp_pair.toml, kind analog), which runs the kit's KLayout DRC deck and Magic's full rules, netgen LVS against the cell's SPICE, the LEF check, and one row of the block alone on its extracted netlist.
+
+| leaf | drawing | size (um) | wiring (fF) | row |
+|---|---|---|---|---|
+| core_pnp | nine of the kit's fixed pnp_05v5_W3p40L3p40 cells at its 6.44 um array pitch, Q1 in the centre, the eight E8 emitters strapped into a metal2 ring, E1 and E8 leaving on metal3 in a mirror-symmetric spine, a substrate guard ring on VSS | 22.18 x 22.18 | 12.45 | area_ratio, 8.0 to 8.4 |
+| core_res | 3 rows of 31 res_xhigh_po_0p35 units from the kit's generator, a dummy at both ends of each row and one at the centre, R2a, R2b, R3, Ra and Rb interdigitated by a unit map that is point-symmetric about the centre, so that every resistor's centroid falls at the array's centre, chains on metal1 and metal2 over the unit heads, metal3 risers in the gaps between columns, a substrate tap ring on VSS | 27.35 x 26.31 | 158.8 | r2b_r3, 5.5944 to 5.6056 |
+| amp_pair | six lvt pfets of four W=18.75 L=1 fingers in the order dummy, INP, INN, INN, INP, dummy on one shared diffusion, drains and gates on equal-length metal2 tracks with source tracks between, one n-well with an n-tap ring on S | 34.8 x 26.3 | 185.0 | pair_offset, at most 0.1 mV |
+
+These figures come from `signoff run` of each leaf's configuration, run once each while the leaves were drawn. Every check passed, with zero DRC errors and an LVS match. The extracted D1 and D2 of the pair carry 26.37 fF each, and INP and INN 28.32 and 28.10 fF.
+
+In the whole circuit, signoff/maycalref.toml gives the three leaves their layout, so every bench of the sign-off simulates their extracted netlists (capacitance only) in place of the schematics. The levels above keep their estimated wire loads, which stand for the routing between blocks. Magic writes each resistor unit with its drawn length, l=3.27, which leaves the drift, unbalanced and noise benches nothing to step with temperature (an alterparam of body_scale on Magic's netlist crashed ngspice). `make extracted` therefore writes the core resistors' netlist again with every unit's length as the schematic gives it, 0.0592 + 3.2108·body_scale um, which is 3.27 um at body_scale = 1 (scripts/extracted_core_res.tcl), and the configuration names that file as the cell's extraction. signoff checks that it matches the schematic and holds Magic's capacitance. The loop bench can't probe the drawn pair's devices, which extraction renumbers, so it reads the pair's Vds across its nets (pair_vds_min_mv).
+
+The unbalanced bench's copies of the pair (tests/cases) stay schematic, and `make cal-rails` runs on the schematic (signoff sim --schematic) so that its swapped pair is the one simulated. `make crossings` runs the schematic too, because benches/crossings.toml names no layout.
+
+Note that the kit's mismatch model spreads a res_xhigh_po unit by 3.2% (0.0347 over the root of its 1.14 um² area), which no placement narrows. Thirty draws of the core resistors at tt spread R2b/R3 with a sigma of 0.135 (2.4%) on the extracted cell and 0.111 on the schematic, which tilts VBG by roughly 28 ppm/°C a sigma. The drift row draws no mismatch, so no row judges it yet (drift_per_draw in signoff/pending).
+
+### Layout failures
+
+| leaf | failure | cause | fix |
+|---|---|---|---|
+| amp_pair | 42 KLayout m1.3ab and 25 Magic met1.3b spacing errors | metal1 gate bars of 4.8 x 4.1 um are wide metal, which needs 0.28 um to other metal1, and they sat 0.205 um from the generator's contact strips | a thin bar along the gate contacts with a narrow stem to the tracks |
+| amp_pair | 472 via1 enclosure errors in Magic's rules | a 0.26 um via1 on the generator's 0.23 um contact strips lacked 0.03 um of metal1 on two opposite sides | a 0.26 x 0.32 um metal1 pad under every via1 |
+| amp_pair | INP carried 0.7 fF more to S than INN | with full-width gate bars each INP bar sat beside a dummy's bar | the stems; 28.32 and 28.10 fF |
+| core_res | 4 KLayout and 8 Magic li.5 errors at the corners of the substrate ring | the local interconnect was only as wide as the tap contact strip, so the corner contacts lacked 0.08 um of enclosure on two sides | a 0.33 um local-interconnect band over each side of the ring |
+| core_res | the generator placed nothing in batch mode | Magic answered "Box tool must be present" with no box set | the script sets the box before every call |
+| core_pnp, core_res | signoff refused each leaf's row | the deck never uses {vdd}, since the leaf has no supply | each row carries its reason: the corners reach the leaf through process, passives and temperature alone |
+| core_pnp | port labels came out 3 internal units high | a label size given as a bare 0.4 | sizes given in um |
+
 ## Crossings
 
 The sign-off corners move process, supply and temperature together, and the passives with the transistors. The crossings that the specification's ranges (1.62 to 1.98 V, -40 to 125 °C) also allow are checked outside CI, with each block's shortest testbench run once at each:
