@@ -6,7 +6,7 @@ SEQ := build/cal_seq/cal_seq.spice
 SEQ_DIGITAL := build/cal_seq/cal_seq_digital.spice
 UNBALANCED := build/unbalanced/maycalref_offset_inp.spice build/unbalanced/maycalref_offset_inn.spice
 POWERUP_TRANSISTOR_RUN ?= build/powerup_transistor/run
-GENERATED := cells/cal_dac.spice cells/core_res.spice benches/clock_pwl.inc
+GENERATED := cells/cal_dac.spice cells/core_res.spice benches/clock_pwl.inc benches/unbalanced_nodeset.inc
 BENCHES := powerup powerup_ramp powerup_low cal drift unbalanced noise psrr loop startup amp dac comp xhigh_unit seq_bench
 CORNER ?= tt
 LEAVES := core_pnp core_res amp_pair
@@ -74,6 +74,7 @@ generated:
 	tclsh scripts/gen_cal_dac.tcl cells/cal_dac.spice
 	tclsh scripts/gen_core_res.tcl cells/core_res.spice
 	tclsh scripts/gen_clock.tcl benches/clock_pwl.inc
+	tclsh scripts/gen_core_nodeset.tcl benches/unbalanced_nodeset.inc x2inp x2inn
 
 # Build, test the measurement procedures, compare generated cells and lint the RTL
 check:
@@ -88,6 +89,7 @@ check-generated:
 	tclsh scripts/gen_cal_dac.tcl build/generated/cal_dac.spice
 	tclsh scripts/gen_core_res.tcl build/generated/core_res.spice
 	tclsh scripts/gen_clock.tcl build/generated/clock_pwl.inc
+	tclsh scripts/gen_core_nodeset.tcl build/generated/unbalanced_nodeset.inc x2inp x2inn
 	for cell in $(GENERATED); do cmp $$cell build/generated/$$(basename $$cell) || exit 1; done
 	@echo "generated cells match their scripts"
 

@@ -47,7 +47,8 @@ Cload_s63 vref_s63 0 10p
 
 .control
 set num_threads=1
-tran 20n 1.2m 0 2u
+* Keep steps at 0.5 us, because a 2 us step once let a res_xhigh_po body reach its false state.
+tran 20n 1.2m 0 0.5u
 set filetype=binary
 write startup.raw v(fast) v(slow) v(ok_f0) v(ok_f63) v(ok_s0) v(ok_s63) v(vref_f0) v(vref_f63) v(vref_s0) v(vref_s63) v(xf0.ibn) v(xf63.ibn) v(xs0.ibn) v(xs63.ibn) v(xf0.vbg) v(xf63.vbg) v(xs0.vbg) v(xs63.vbg)
 rusage all

@@ -315,6 +315,21 @@ rect metal2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.
 rect via1 [expr {$x - $via1_half}] [expr {$y - $via1_half}] [expr {$x + $via1_half}] [expr {$y + $via1_half}]
 rect via2 [expr {$x - $via2_half}] [expr {$y - $via2_half}] [expr {$x + $via2_half}] [expr {$y + $via2_half}]
 
+# Label each chain's inner nets with the schematic's names on one of their heads
+# Benches probe and nodeset these nets, and the names keep the same in the extracted netlist.
+foreach key [lsort -dictionary [array names head]] {
+    set net $head($key)
+    if {$net in $ports || [info exists labelled($net)]} continue
+    set labelled($net) 1
+    lassign [split $key ,] column row side
+    lassign [set head_$side] head_low head_high
+    set x [column_x $column]
+    set y [expr {$row * $row_pitch + ($head_low + $head_high) / 2.0}]
+    box [um $x] [um $y] [um $x] [um $y]
+    label $net c metal1
+}
+puts "labelled [array size labelled] inner nets"
+
 # Label the ports on the risers at the bottom edge
 set index 0
 foreach port $ports {

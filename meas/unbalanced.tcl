@@ -39,7 +39,7 @@ foreach side $sides {
 }
 
 # Hold both codes through a sweep, an AC run and .noise
-run_deck unbalanced benches/unbalanced.sp [concat $levels [lmap side $sides {string cat build/unbalanced/maycalref_offset_$side.spice}]] $parameters
+run_deck unbalanced benches/unbalanced.sp [concat $levels [lmap side $sides {string cat build/unbalanced/maycalref_offset_$side.spice}] benches/unbalanced_nodeset.inc] $parameters
 
 # Collect each copy's sweep
 foreach side $sides {
