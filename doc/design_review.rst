@@ -1,7 +1,7 @@
 Design review of maycalref
 ==========================
 
-The plan was reviewed before design work by reviewers who had no part in it and worked concrete failing cases through it. A second review of the plan added four cases (S-1 to S-4). The first circuit was then reviewed (DR-13 to DR-18), the plan that this changed was reviewed again (DR-19 to DR-23), and the plan as changed by the resulting design was given with the specification to one more reviewer (C-1 to C-4). The plan as changed again (the DAC's top bits, the Miller capacitor, BIAS_OK and the two added corners) was given with the specification to a fresh reviewer (R-1 to R-7). The table below keeps every finding, its failing case, its severity, the fix or the reason for none, and the test or run that covers it. Results quote the run that made them. "CI run" means `.ci/run` on a clean clone of commit 4b07400 with 8 cores and an empty HOME, which ended SIGNOFF OPEN with every failing row on the pending list; clean-clone runs of commits ebf5ce1 (before) and 688f0d0 (after) gave the same value for every row that they share. "Last CI run" means the same on commit 1423644, the present circuit, whose figures the margins table below gives. Every figure is from the schematic in ngspice 45; no layout exists yet.
+The plan was reviewed before design work by reviewers who had no part in it and worked concrete failing cases through it. A second review of the plan added four cases (S-1 to S-4). The first circuit was then reviewed (DR-13 to DR-18), the plan that this changed was reviewed again (DR-19 to DR-23), and the plan as changed by the resulting design was given with the specification to one more reviewer (C-1 to C-4). The plan as changed again (the DAC's top bits, the Miller capacitor, BIAS_OK and the two added corners) was given with the specification to a fresh reviewer (R-1 to R-7). The table below keeps every finding, its failing case, its severity, the fix or the reason for none, and the test or run that covers it. Results quote the run that made them. "CI run" means `.ci/run` on a clean clone of commit 4b07400 with 8 cores and an empty HOME, which ended SIGNOFF OPEN with every failing row on the pending list; clean-clone runs of commits ebf5ce1 (before) and 688f0d0 (after) gave the same value for every row that they share. "Last CI run" means the same on commit 1423644, the present circuit on its schematic. Every figure in the findings is from the schematic in ngspice 45. The margins table below gives the CI run of commit 52c8a93, in which core_pnp, core_res and amp_pair are simulated from their extracted layouts, beside the worst figure of the last CI run on the schematic.
 
 .. list-table:: Findings of the plan's review
    :header-rows: 1
@@ -299,7 +299,7 @@ The reviewer also worked these cases and found them harmless: the phase margin a
 Margins
 -------
 
-The table below gives the worst figure of each row over the sign-off corners against its limit and the plan's design target. It is written by `make summary` from the sign-off run named in the README's results section, and every figure in it comes from the schematic.
+The table below gives the worst figure of each row over the sign-off corners against its limit and the plan's design target. It is written by `make summary` from the sign-off run named in the README's results section, in which the three drawn leaves are extracted and every other block is schematic, and its last column from the last run on the schematic alone.
 
 .. margins: written by scripts/summary.tcl
 
@@ -311,180 +311,210 @@ The table below gives the worst figure of each row over the sign-off corners aga
      - Limit
      - Target
      - Worst (corner)
-     - Netlist
+     - Netlists
+     - Worst on the schematic
    * - function_tt
      - 1 when met
      - at least 1
      - none
      - 1 (tt)
-     - schematic
+     - amp_pair, core_pnp, core_res extracted, the rest schematic
+     - 1 (tt)
    * - function
      - 1 when met
      - at least 1
      - none
      - 1 (tt)
-     - schematic
+     - amp_pair, core_pnp, core_res extracted, the rest schematic
+     - 1 (tt)
    * - settling
      - us
      - at most 200
      - 140
      - 127.5 (slow_cold)
-     - schematic
+     - amp_pair, core_pnp, core_res extracted, the rest schematic
+     - 127.5 (slow_cold)
    * - supply_current
      - uA
      - at most 60
      - 30
      - 30.14 (tt)
-     - schematic
+     - amp_pair, core_pnp, core_res extracted, the rest schematic
+     - 30.14 (tt)
    * - drift
      - ppm/C
      - at most 60
      - 45
+     - 18.18 (slow_cold)
+     - amp_pair, core_pnp, core_res extracted, the rest schematic
      - 18.21 (slow_cold)
-     - schematic
    * - drift_stretch
      - ppm/C
      - at most 30 (stretch)
      - 30
+     - 16.94 (tt)
+     - amp_pair, core_pnp, core_res extracted, the rest schematic
      - 17.07 (tt)
-     - schematic
    * - offset_after_cal
      - mV
      - at most 0.4
      - 0.3
+     - no value
+     - runs void in part, see signoff/pending
      - 0.2507 (slow_cold)
-     - schematic
    * - noise
      - uVrms
      - at most 120
      - 95
+     - 97.56 (slow_cold_low_rc)
+     - amp_pair, core_pnp, core_res extracted, the rest schematic
      - 97.51 (slow_cold_low_rc)
-     - schematic
    * - psrr_1k
      - dB
      - at least 45
      - 50
+     - 66.49 (slow_cold_low_rc)
+     - amp_pair, core_pnp, core_res extracted, the rest schematic
      - 66.73 (slow_cold_low_rc)
-     - schematic
    * - phase_margin
      - deg
      - at least 55
      - 60
+     - 61.59 (slow_cold_low_rc)
+     - amp_pair, core_pnp, core_res extracted, the rest schematic
      - 63.1 (slow_cold_low_rc)
-     - schematic
    * - bias_startup
      - 1 when met
      - at least 1
      - none
      - 1 (tt)
-     - schematic
+     - amp_pair, core_pnp, core_res extracted, the rest schematic
+     - 1 (tt)
    * - core_startup
      - 1 when met
      - at least 1
      - none
      - 1 (tt)
-     - schematic
+     - amp_pair, core_pnp, core_res extracted, the rest schematic
+     - 1 (tt)
    * - model_agreement
      - mV
      - at most 1.5
      - none
      - not run
      - not built
+     - not run
    * - seq_bench_failures
      - count
      - at most 0
      - none
      - 0 (tt)
      - configured
+     - 0 (tt)
    * - seq_ends_converged
      - count
      - at least 2
      - none
      - 2 (tt)
      - configured
+     - 2 (tt)
    * - seq_reset_unknowns
      - count
      - at most 0
      - none
      - 0 (tt)
      - configured
+     - 0 (tt)
    * - seq_route_violations
      - count
      - at most 0
      - none
      - not run
      - not built
+     - not run
    * - seq_setup_slack_slow
      - ns
      - at least 0
      - none
      - not run
      - not built
+     - not run
    * - seq_hold_slack_slow
      - ns
      - at least 0
      - none
      - not run
      - not built
+     - not run
    * - seq_setup_slack_fast
      - ns
      - at least 0
      - none
      - not run
      - not built
+     - not run
    * - seq_hold_slack_fast
      - ns
      - at least 0
      - none
      - not run
      - not built
+     - not run
    * - function_ramp
      - 1 when met
      - at least 1
      - none
      - 1 (tt)
-     - schematic
+     - amp_pair, core_pnp, core_res extracted, the rest schematic
+     - 1 (tt)
    * - function_low_supply
      - 1 when met
      - at least 1
      - none
      - 1 (tt)
-     - schematic
+     - amp_pair, core_pnp, core_res extracted, the rest schematic
+     - 1 (tt)
    * - unbalanced_drift
      - ppm/C
      - at most 60
      - 45
+     - 37.27 (slow_cold_low_rc)
+     - core_pnp, core_res extracted, the pair's offset copies and the rest schematic
      - 37.29 (slow_cold_low_rc)
-     - schematic
    * - unbalanced_psrr_1k
      - dB
      - at least 45
      - 50
      - 31.13 (slow_cold_low_rc)
-     - schematic
+     - core_pnp, core_res extracted, the pair's offset copies and the rest schematic
+     - 31.13 (slow_cold_low_rc)
    * - unbalanced_noise
      - uVrms
      - at most 120
      - 95
      - 104.4 (slow_cold_low_rc)
-     - schematic
+     - core_pnp, core_res extracted, the pair's offset copies and the rest schematic
+     - 104.4 (slow_cold_low_rc)
    * - comp_offset
      - mV
      - at most 3
      - 3
+     - 2.429 (slow_cold_low_rc)
+     - amp_pair, core_pnp, core_res extracted, the rest schematic
      - 2.384 (tt)
-     - schematic
    * - strobe_gain
      - V/V
      - at least 100
      - 100
      - 105.4 (fast_hot_low_supply)
-     - schematic
+     - amp_pair, core_pnp, core_res extracted, the rest schematic
+     - 105.4 (fast_hot_low_supply)
    * - offset_after_cal_crossings
      - mV
      - at most 0.4
      - 0.3
+     - 0.2505 (fast_hot_low_supply)
+     - amp_pair, core_pnp, core_res extracted, the rest schematic
      - 0.1257 (fast_hot_low_supply)
-     - schematic
 
 .. end of margins

@@ -44,6 +44,18 @@ foreach path $limits_paths {
 }
 set values [read_values $values_path]
 
+# Read each row's status, to tell a row with void runs from one that was not run
+package require json
+set statuses [dict create]
+set report_path [file join $run report.json]
+if {[file exists $report_path]} {
+    set channel [open $report_path]
+    foreach item [dict get [json::json2dict [read $channel]] checks spec items] {
+        dict set statuses [dict get $item name] [dict get $item status]
+    }
+    close $channel
+}
+
 # Name the drawn leaves that the run simulated from their extraction
 # signoff calls a run schematic while any block is, so the drawn leaves are named from the configuration.
 set drawn [lmap cell [signoff_files::sections [lindex $limits_paths 1] cell] {
@@ -118,13 +130,24 @@ foreach row $rows {
             lappend cells $text
         } elseif {$corner ni $row_corners} {
             lappend cells "not a corner of the row"
+        } elseif {[dict exists $statuses $name] && [dict get $statuses $name] eq "error"} {
+            lappend cells "no value"
         } else {
             lappend cells "not run"
         }
     }
-    set netlist [expr {[dict exists $values $name,netlist] ? [netlist_words $name [dict get $values $name,netlist]] : "not built"}]
+    if {[dict exists $values $name,netlist]} {
+        set netlist [netlist_words $name [dict get $values $name,netlist]]
+    } elseif {[dict exists $statuses $name] && [dict get $statuses $name] eq "error"} {
+        set netlist "runs void in part, see signoff/pending"
+    } else {
+        set netlist "not built"
+    }
     set target [expr {[dict exists $targets $name] ? [dict get $targets $name] : "none"}]
     set overall [expr {[llength $all] ? "[format %.4g [tcl::mathfunc::$pick {*}$all]] ($worst_corner)" : "not run"}]
+    if {![llength $all] && [dict exists $statuses $name] && [dict get $statuses $name] eq "error"} {
+        set overall "no value"
+    }
     set before [expr {[dict exists $schematic $name] ? [dict get $schematic $name] : "not run"}]
     lappend table "| $name | $unit | $limit | $target | [join $cells { | }] | $overall | $netlist | $before |"
     lappend margins "   * - $name" "     - $unit" "     - $limit" "     - $target" "     - $overall" "     - $netlist" "     - $before"
@@ -154,7 +177,6 @@ replace_between $review_path ".. margins: written by scripts/summary.tcl" ".. en
 puts "summary: wrote [llength $rows] rows from $values_path into README.md and doc/design_review.rst"
 
 # Write the drawn leaves' table from each leaf configuration's last run
-package require json
 set leaves {}
 lappend leaves "| leaf | verdict | DRC | LVS | LEF | area (um²) | wiring (fF) | row | worst |"
 lappend leaves "|[string repeat ---| 9]"

@@ -50,61 +50,61 @@ A supply ramp with EN tied high calibrates the same way, because the sequencer w
 ## Results
 
 <!-- results: written by scripts/summary.tcl -->
-| row | unit | limit | target | tt | slow_cold | fast_hot | slow_cold_low_rc | fast_hot_low_supply | worst | netlist |
-|---|---|---|---|---|---|---|---|---|---|---|
-| function_tt | 1 when met | at least 1 | none | 1 | not a corner of the row | not a corner of the row | not a corner of the row | not a corner of the row | 1 (tt) | schematic |
-| function | 1 when met | at least 1 | none | 1 | 1 | 1 | 1 | 1 | 1 (tt) | schematic |
-| settling | us | at most 200 | 140 | 126.5 | 127.5 | 125.5 | 126.5 | 125.5 | 127.5 (slow_cold) | schematic |
-| supply_current | uA | at most 60 | 30 | 30.14 | not a corner of the row | not a corner of the row | not a corner of the row | not a corner of the row | 30.14 (tt) | schematic |
-| drift | ppm/C | at most 60 | 45 | 17.07 | 18.21 | 15.96 | 16.33 | 16.38 | 18.21 (slow_cold) | schematic |
-| drift_stretch | ppm/C | at most 30 (stretch) | 30 | 17.07 | not a corner of the row | not a corner of the row | not a corner of the row | not a corner of the row | 17.07 (tt) | schematic |
-| offset_after_cal | mV | at most 0.4 | 0.3 | 0.2204 (worst of 20) | 0.2507 (worst of 20) | 0.2152 (worst of 20) | not a corner of the row | not a corner of the row | 0.2507 (slow_cold) | schematic |
-| noise | uVrms | at most 120 | 95 | 85.32 | 96.11 | 88.07 | 97.51 | 88.33 | 97.51 (slow_cold_low_rc) | schematic |
-| psrr_1k | dB | at least 45 | 50 | 79.8 | 75.17 | 91.06 | 66.73 | 74.74 | 66.73 (slow_cold_low_rc) | schematic |
-| phase_margin | deg | at least 55 | 60 | 72.46 | 69.21 | 70.02 | 63.1 | 70.07 | 63.1 (slow_cold_low_rc) | schematic |
-| bias_startup | 1 when met | at least 1 | none | 1 | 1 | 1 | 1 | 1 | 1 (tt) | schematic |
-| core_startup | 1 when met | at least 1 | none | 1 | 1 | 1 | 1 | 1 | 1 (tt) | schematic |
-| model_agreement | mV | at most 1.5 | none | not run | not run | not run | not run | not run | not run | not built |
-| seq_bench_failures | count | at most 0 | none | 0 | not a corner of the row | not a corner of the row | not a corner of the row | not a corner of the row | 0 (tt) | configured |
-| seq_ends_converged | count | at least 2 | none | 2 | not a corner of the row | not a corner of the row | not a corner of the row | not a corner of the row | 2 (tt) | configured |
-| seq_reset_unknowns | count | at most 0 | none | 0 | not a corner of the row | not a corner of the row | not a corner of the row | not a corner of the row | 0 (tt) | configured |
-| seq_route_violations | count | at most 0 | none | not run | not a corner of the row | not a corner of the row | not a corner of the row | not a corner of the row | not run | not built |
-| seq_setup_slack_slow | ns | at least 0 | none | not run | not a corner of the row | not a corner of the row | not a corner of the row | not a corner of the row | not run | not built |
-| seq_hold_slack_slow | ns | at least 0 | none | not run | not a corner of the row | not a corner of the row | not a corner of the row | not a corner of the row | not run | not built |
-| seq_setup_slack_fast | ns | at least 0 | none | not run | not a corner of the row | not a corner of the row | not a corner of the row | not a corner of the row | not run | not built |
-| seq_hold_slack_fast | ns | at least 0 | none | not run | not a corner of the row | not a corner of the row | not a corner of the row | not a corner of the row | not run | not built |
-| function_ramp | 1 when met | at least 1 | none | 1 | 1 | 1 | 1 | 1 | 1 (tt) | schematic |
-| function_low_supply | 1 when met | at least 1 | none | 1 | 1 | 1 | 1 | 1 | 1 (tt) | schematic |
-| unbalanced_drift | ppm/C | at most 60 | 45 | 30.24 | 32 | 29.78 | 37.29 | 28.25 | 37.29 (slow_cold_low_rc) | schematic |
-| unbalanced_psrr_1k | dB | at least 45 | 50 | 57.46 | 37.55 | 58.28 | 31.13 | 57.4 | 31.13 (slow_cold_low_rc) | schematic |
-| unbalanced_noise | uVrms | at most 120 | 95 | 90.65 | 103.8 | 89.07 | 104.4 | 89.28 | 104.4 (slow_cold_low_rc) | schematic |
-| comp_offset | mV | at most 3 | 3 | 2.384 | not run | not run | not run | not run | 2.384 (tt) | schematic |
-| strobe_gain | V/V | at least 100 | 100 | 175.6 | 164.8 | 106.2 | 188 | 105.4 | 105.4 (fast_hot_low_supply) | schematic |
-| offset_after_cal_crossings | mV | at most 0.4 | 0.3 | not a corner of the row | not a corner of the row | not a corner of the row | 0.1026 (worst of 10) | 0.1257 (worst of 10) | 0.1257 (fast_hot_low_supply) | schematic |
+| row | unit | limit | target | tt | slow_cold | fast_hot | slow_cold_low_rc | fast_hot_low_supply | worst | netlists | worst on the schematic |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| function_tt | 1 when met | at least 1 | none | 1 | not a corner of the row | not a corner of the row | not a corner of the row | not a corner of the row | 1 (tt) | amp_pair, core_pnp, core_res extracted, the rest schematic | 1 (tt) |
+| function | 1 when met | at least 1 | none | 1 | 1 | 1 | 1 | 1 | 1 (tt) | amp_pair, core_pnp, core_res extracted, the rest schematic | 1 (tt) |
+| settling | us | at most 200 | 140 | 126.5 | 127.5 | 125.5 | 126.5 | 125.5 | 127.5 (slow_cold) | amp_pair, core_pnp, core_res extracted, the rest schematic | 127.5 (slow_cold) |
+| supply_current | uA | at most 60 | 30 | 30.14 | not a corner of the row | not a corner of the row | not a corner of the row | not a corner of the row | 30.14 (tt) | amp_pair, core_pnp, core_res extracted, the rest schematic | 30.14 (tt) |
+| drift | ppm/C | at most 60 | 45 | 16.94 | 18.18 | 15.95 | 15.39 | 16.38 | 18.18 (slow_cold) | amp_pair, core_pnp, core_res extracted, the rest schematic | 18.21 (slow_cold) |
+| drift_stretch | ppm/C | at most 30 (stretch) | 30 | 16.94 | not a corner of the row | not a corner of the row | not a corner of the row | not a corner of the row | 16.94 (tt) | amp_pair, core_pnp, core_res extracted, the rest schematic | 17.07 (tt) |
+| offset_after_cal | mV | at most 0.4 | 0.3 | no value | no value | no value | not a corner of the row | not a corner of the row | no value | runs void in part, see signoff/pending | 0.2507 (slow_cold) |
+| noise | uVrms | at most 120 | 95 | 85.33 | 96.14 | 88.06 | 97.56 | 88.32 | 97.56 (slow_cold_low_rc) | amp_pair, core_pnp, core_res extracted, the rest schematic | 97.51 (slow_cold_low_rc) |
+| psrr_1k | dB | at least 45 | 50 | 79.81 | 74.86 | 91.1 | 66.49 | 74.92 | 66.49 (slow_cold_low_rc) | amp_pair, core_pnp, core_res extracted, the rest schematic | 66.73 (slow_cold_low_rc) |
+| phase_margin | deg | at least 55 | 60 | 71.92 | 68.08 | 69.47 | 61.59 | 69.53 | 61.59 (slow_cold_low_rc) | amp_pair, core_pnp, core_res extracted, the rest schematic | 63.1 (slow_cold_low_rc) |
+| bias_startup | 1 when met | at least 1 | none | 1 | 1 | 1 | 1 | 1 | 1 (tt) | amp_pair, core_pnp, core_res extracted, the rest schematic | 1 (tt) |
+| core_startup | 1 when met | at least 1 | none | 1 | 1 | 1 | 1 | 1 | 1 (tt) | amp_pair, core_pnp, core_res extracted, the rest schematic | 1 (tt) |
+| model_agreement | mV | at most 1.5 | none | not run | not run | not run | not run | not run | not run | not built | not run |
+| seq_bench_failures | count | at most 0 | none | 0 | not a corner of the row | not a corner of the row | not a corner of the row | not a corner of the row | 0 (tt) | configured | 0 (tt) |
+| seq_ends_converged | count | at least 2 | none | 2 | not a corner of the row | not a corner of the row | not a corner of the row | not a corner of the row | 2 (tt) | configured | 2 (tt) |
+| seq_reset_unknowns | count | at most 0 | none | 0 | not a corner of the row | not a corner of the row | not a corner of the row | not a corner of the row | 0 (tt) | configured | 0 (tt) |
+| seq_route_violations | count | at most 0 | none | not run | not a corner of the row | not a corner of the row | not a corner of the row | not a corner of the row | not run | not built | not run |
+| seq_setup_slack_slow | ns | at least 0 | none | not run | not a corner of the row | not a corner of the row | not a corner of the row | not a corner of the row | not run | not built | not run |
+| seq_hold_slack_slow | ns | at least 0 | none | not run | not a corner of the row | not a corner of the row | not a corner of the row | not a corner of the row | not run | not built | not run |
+| seq_setup_slack_fast | ns | at least 0 | none | not run | not a corner of the row | not a corner of the row | not a corner of the row | not a corner of the row | not run | not built | not run |
+| seq_hold_slack_fast | ns | at least 0 | none | not run | not a corner of the row | not a corner of the row | not a corner of the row | not a corner of the row | not run | not built | not run |
+| function_ramp | 1 when met | at least 1 | none | 1 | 1 | 1 | 1 | 1 | 1 (tt) | amp_pair, core_pnp, core_res extracted, the rest schematic | 1 (tt) |
+| function_low_supply | 1 when met | at least 1 | none | 1 | 1 | 1 | 1 | 1 | 1 (tt) | amp_pair, core_pnp, core_res extracted, the rest schematic | 1 (tt) |
+| unbalanced_drift | ppm/C | at most 60 | 45 | 30.21 | 32.7 | 29.63 | 37.27 | 28.22 | 37.27 (slow_cold_low_rc) | core_pnp, core_res extracted, the pair's offset copies and the rest schematic | 37.29 (slow_cold_low_rc) |
+| unbalanced_psrr_1k | dB | at least 45 | 50 | 57.46 | 37.55 | 58.28 | 31.13 | 57.4 | 31.13 (slow_cold_low_rc) | core_pnp, core_res extracted, the pair's offset copies and the rest schematic | 31.13 (slow_cold_low_rc) |
+| unbalanced_noise | uVrms | at most 120 | 95 | 90.64 | 103.8 | 89.07 | 104.4 | 89.28 | 104.4 (slow_cold_low_rc) | core_pnp, core_res extracted, the pair's offset copies and the rest schematic | 104.4 (slow_cold_low_rc) |
+| comp_offset | mV | at most 3 | 3 | 2.384 | 2.427 | 2.332 | 2.429 | 2.357 | 2.429 (slow_cold_low_rc) | amp_pair, core_pnp, core_res extracted, the rest schematic | 2.384 (tt) |
+| strobe_gain | V/V | at least 100 | 100 | 175.6 | 164.5 | 106.2 | 187.6 | 105.4 | 105.4 (fast_hot_low_supply) | amp_pair, core_pnp, core_res extracted, the rest schematic | 105.4 (fast_hot_low_supply) |
+| offset_after_cal_crossings | mV | at most 0.4 | 0.3 | not a corner of the row | not a corner of the row | not a corner of the row | 0.1551 (worst of 10) | 0.2505 (worst of 10) | 0.2505 (fast_hot_low_supply) | amp_pair, core_pnp, core_res extracted, the rest schematic | 0.1257 (fast_hot_low_supply) |
 <!-- end of results -->
 
-The table is written by `make summary` from the last sign-off run's spec/values.csv and gives the worst value of each row at each corner, the plan's design target and the worst over the corners. Every figure comes from the schematic in ngspice 45 with the kit's models, in the sign-off run of `.ci/run` on a clean clone of commit 1423644 on 8 cores, which ended SIGNOFF OPEN with every failing row on the pending list. No layout exists yet, so no figure is extracted.
+The table is written by `make summary` from the last sign-off run's spec/values.csv and report.json and gives the worst value of each row at each corner, the plan's design target and the worst over the corners. Every figure comes from ngspice 45 with the kit's models, in the sign-off run of `.ci/run` on a clean clone of commit 52c8a93 on 8 cores with an empty HOME, which ended SIGNOFF OPEN with every failing row on the pending list. In that run core_pnp, core_res and amp_pair are simulated from their extracted layouts (capacitance only) and every other block from its schematic, as the netlists column says. The last column gives the worst figure of the same row in the last run on the schematic alone (commit 1423644, kept in doc/results_schematic.csv). That run judged comp_offset at tt only.
 
-Note that in that run comp_offset was judged at tt only, because the configuration named no corners for it and signoff then drew its samples at tt alone. The configuration now names all five corners. The 80 draws at slow_cold, fast_hot, slow_cold_low_rc and fast_hot_low_supply were run afterwards with `signoff sim` and gave a spread of 2.427, 2.332, 2.429 and 2.357 mV (sigma of 20), all within 3 mV, so the table above shows the row at tt alone.
+The offset after calibration is taken over 20 fixed-seed mismatch draws of the whole circuit at each corner of the specification and 10 at each added corner, with the sequencer as the kit's transistors, from offsets of up to 2.55 mV before calibration. Two of the 20 draws at fast_hot gave no value, so signoff reports the row as void in part and the table shows no figure for it. In draw 18 the sequencer never held, as in the run of commit 2608861, where a rerun of that draw's deck showed the kit flip-flop that holds the sequencer's count bit 0 losing its master latch at every clock edge. In draw 6 hold rose between 44 and 48 us, against about 40 us in the other draws, which left the release too little time before the end of the run. Draw 6 was not investigated further. signoff/pending and the design notes give the cause as far as it is known. The other 58 draws met the row, with worst draws of 0.1995 mV at tt (seed 9), 0.2163 mV at slow_cold (seed 3) and 0.1947 mV at fast_hot (seed 9), read from each draw's post.log.
 
-The offset after calibration is taken over 20 fixed-seed mismatch draws of the whole circuit at each corner of the specification and 10 at each added corner, with the sequencer as the kit's transistors, from offsets of up to 2.49 mV before calibration. The worst draw is seed 19 at slow_cold with 0.2507 mV. The comparator's row is the spread of 20 draws of the comparator alone at its pins. The rows function_ramp, function_low_supply, the three unbalanced rows, comp_offset, strobe_gain and offset_after_cal_crossings belong to the project's own configuration. The unbalanced PSRR misses at slow_cold and slow_cold_low_rc, and the Verilog-A model and the sequencer's OpenROAD flow are not built yet, so their rows are listed in signoff/pending, with every other open item.
+The comparator's row is the spread of 20 draws of the comparator alone at its pins. The rows function_ramp, function_low_supply, the three unbalanced rows, comp_offset, strobe_gain and offset_after_cal_crossings belong to the project's own configuration. The unbalanced PSRR misses at slow_cold and slow_cold_low_rc, and the Verilog-A model and the sequencer's OpenROAD flow are not built yet, so their rows are listed in signoff/pending, with every other open item.
 
-As ngspice reads the kit, without the restored res_xhigh_po temperature coefficient, the drift would be 40.27, 41.97 and 38.65 ppm/°C at tt, slow_cold and fast_hot. The supply current after calibration is 22.0 uA at slow_cold and 43.5 uA at fast_hot, where no row binds it. The gain from the amplifier's input to VREF is 5.95.
+As ngspice reads the kit, without the restored res_xhigh_po temperature coefficient, the drift would be 40.26, 41.96 and 38.64 ppm/°C at tt, slow_cold and fast_hot. The supply current after calibration is 22.0 uA at slow_cold and 43.5 uA at fast_hot, where no row binds it. The gain from the amplifier's input to VREF is 5.95.
 
-The sign-off run took 4892 s (82 minutes) on 8 cores, over the 30-minute aim, which signoff/pending records. ngspice's own elapsed times of its runs were:
+The sign-off run of maycalref took 4640 s (77 minutes) on 8 cores, over the 30-minute aim, which signoff/pending records, and each leaf's run took a few seconds. ngspice's own elapsed times of its runs, as scripts/bench_times.tcl printed them, were:
 
 | bench | runs | minutes in all | longest run, minutes | peak memory a run, MB |
 |---|---|---|---|---|
-| cal | 80 | 480.2 | 8.5 | 952 |
-| drift | 5 | 74.8 | 15.4 | 1082 |
-| unbalanced | 5 | 19.1 | 3.9 | 412 |
-| powerup_low | 5 | 14.6 | 3.1 | 315 |
-| powerup_ramp | 5 | 12.7 | 2.6 | 315 |
-| powerup | 5 | 11.9 | 2.5 | 314 |
-| comp | 20 | 7.0 | 0.4 | 136 |
-| startup | 5 | 5.5 | 1.9 | 699 |
-| amp | 5 | 3.1 | 0.7 | 261 |
-| loop, noise, psrr | 15 | 0.6 | under 0.1 | 259 |
+| cal | 80 | 427.9 | 6.7 | 959 |
+| drift | 5 | 61.7 | 12.6 | 1074 |
+| comp | 100 | 29.5 | 0.3 | 137 |
+| unbalanced | 5 | 17.7 | 3.8 | 412 |
+| powerup_ramp | 5 | 14.1 | 3.0 | 322 |
+| powerup_low | 5 | 13.8 | 2.9 | 322 |
+| startup | 5 | 11.7 | 3.1 | 786 |
+| powerup | 5 | 10.2 | 2.4 | 321 |
+| amp | 5 | 2.7 | 0.6 | 270 |
+| loop, noise, psrr | 15 | 0.7 | 0.1 | 266 |
 
 This ngspice build reports elapsed time, not CPU time. Every run is single-threaded, so on a loaded machine the figure is an upper bound on its CPU time. The unbalanced and powerup_low figures sum the decks that their commands ran.
 
@@ -119,6 +119,11 @@ The PNP array, the core resistors and the input pair are drawn common-centroid b
 Each leaf has a sign-off configuration of its own, which runs the kit's KLayout DRC deck and Magic's full rules, netgen LVS against the cell's SPICE, the LEF check and one row of the block alone on its extracted netlist at tt, slow_cold and fast_hot:
 
 <!-- leaves: written by scripts/summary.tcl -->
+| leaf | verdict | DRC | LVS | LEF | area (um²) | wiring (fF) | row | worst |
+|---|---|---|---|---|---|---|---|---|
+| amp_pair | PASS | pass: no violation | pass: 6 devices and 5 ports match | pass: 0 pieces of metal under no PIN or OBS, 5 pins, 34.8 by 26.3 um | 915.2 | 185.02 | pair_offset | 5.5471e-10 |
+| core_pnp | PASS | pass: no violation | pass: 9 devices and 3 ports match | pass: 0 pieces of metal under no PIN or OBS, 3 pins, 22.18 by 22.18 um | 503.1 | 12.45 | area_ratio | 8.2247 |
+| core_res | PASS | pass: no violation | pass: 90 devices and 6 ports match | pass: 0 pieces of metal under no PIN or OBS, 6 pins, 27.35 by 26.31 um | 733.1 | 158.84 | r2b_r3 | 5.5991 |
 <!-- end of leaves -->
 
 The table is written by `make summary` from each leaf's last sign-off run (build/signoff/LEAF/report.json). The core_pnp configuration also plants a layout slip, one outer unit's emitter strapped to E1 (tests/faults/pnp_unit_on_e1.patch), which its row must catch. The design notes give each leaf's drawing, its failures on the way and how the drift testbench still steps the resistors' temperature coefficient on the extracted cell.

@@ -165,6 +165,7 @@ The command benches (meas/command.tcl) write their decks from the corner's heade
 | unbalanced bench | a point at -30 °C at fast_hot_low_supply had VREF at -1017 V with VBG in range | the deck checked only VBG | VREF is checked as well, in the drift and psrr decks too |
 | psrr and unbalanced benches | a retry's raised gmin was put back before .ac and .noise, which solve their own operating points | the option was restored right after the retry | the retry's option is kept for the analyses that follow |
 | sign-off configuration | comp_offset ran at tt alone in the CI run of 1423644 | the corners of the row were taken out so that it would hold at every corner, but signoff draws a sampled row with no corners named at tt only | all five corners named; the other four corners gave 2.427, 2.332, 2.429 and 2.357 mV in `signoff sim` |
+| cal_seq | in the CI run of commit 2608861, draw 18 at fast_hot never held, and offset_after_cal had no value there | the kit dfrtp_1 holding count_0 lost its master latch at each rising clock edge: the master node a_543_47 shares its charge with a_639_47, which rests near 0 V, and with this draw's mismatch it fell below its inverter's threshold, so the keeper pulled it to 0 V (rerun of the deck alone; with mismatch off the counter runs) | open, listed in signoff/pending |
 | summary script | `make summary` stopped on the CI run's values.csv | it read only "CORNER sample N" places, not "CORNER, sigma of 20 samples", and passed the list of earlier worst values as one argument | both forms are read, and the worst corner is the first strictly worse value |
 
 ## Layout
@@ -174,10 +175,10 @@ The three leaves that set the reference's accuracy are drawn by Magic Tcl script
 | leaf | drawing | size (um) | wiring (fF) | row |
 |---|---|---|---|---|
 | core_pnp | nine of the kit's fixed pnp_05v5_W3p40L3p40 cells at its 6.44 um array pitch, Q1 in the centre, the eight E8 emitters strapped into a metal2 ring, E1 and E8 leaving on metal3 in a mirror-symmetric spine, a substrate guard ring on VSS | 22.18 x 22.18 | 12.45 | area_ratio, 8.0 to 8.4 |
-| core_res | 3 rows of 31 res_xhigh_po_0p35 units from the kit's generator, a dummy at both ends of each row and one at the centre, R2a, R2b, R3, Ra and Rb interdigitated by a unit map that is point-symmetric about the centre, so that every resistor's centroid falls at the array's centre, chains on metal1 and metal2 over the unit heads, metal3 risers in the gaps between columns, a substrate tap ring on VSS | 27.35 x 26.31 | 158.8 | r2b_r3, 5.5944 to 5.6056 |
+| core_res | 3 rows of 31 res_xhigh_po_0p35 units from the kit's generator, a dummy at both ends of each row and one at the centre, R2a, R2b, R3, Ra and Rb interdigitated by a unit map that is point-symmetric about the centre, so that every resistor's centroid falls at the array's centre, chains on metal1 and metal2 over the unit heads with every inner net labelled by its schematic name, metal3 risers in the gaps between columns, a substrate tap ring on VSS | 27.35 x 26.31 | 158.8 | r2b_r3, 5.5944 to 5.6056 |
 | amp_pair | six lvt pfets of four W=18.75 L=1 fingers in the order dummy, INP, INN, INN, INP, dummy on one shared diffusion, drains and gates on equal-length metal2 tracks with source tracks between, one n-well with an n-tap ring on S | 34.8 x 26.3 | 185.0 | pair_offset, at most 0.1 mV |
 
-These figures come from `signoff run` of each leaf's configuration, run once each while the leaves were drawn. Every check passed, with zero DRC errors and an LVS match. The extracted D1 and D2 of the pair carry 26.37 fF each, and INP and INN 28.32 and 28.10 fF.
+These figures come from `signoff run` of each leaf's configuration while the leaves were drawn, and again, with the same figures, in the CI run of commit 52c8a93. Every check passed, with zero DRC errors and an LVS match, and the faults check of core_pnp caught the planted emitter strap (area ratio 3.55 against the band of 8.0 to 8.4). The extracted D1 and D2 of the pair carry 26.37 fF each, and INP and INN 28.32 and 28.10 fF.
 
 In the whole circuit, signoff/maycalref.toml gives the three leaves their layout, so every bench of the sign-off simulates their extracted netlists (capacitance only) in place of the schematics. The levels above keep their estimated wire loads, which stand for the routing between blocks. Magic writes each resistor unit with its drawn length, l=3.27, which leaves the drift, unbalanced and noise benches nothing to step with temperature (an alterparam of body_scale on Magic's netlist crashed ngspice). `make extracted` therefore writes the core resistors' netlist again with every unit's length as the schematic gives it, 0.0592 + 3.2108·body_scale um, which is 3.27 um at body_scale = 1 (scripts/extracted_core_res.tcl), and the configuration names that file as the cell's extraction. signoff checks that it matches the schematic and holds Magic's capacitance. The loop bench can't probe the drawn pair's devices, which extraction renumbers, so it reads the pair's Vds across its nets (pair_vds_min_mv).
 
