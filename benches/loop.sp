@@ -78,8 +78,8 @@ op
 set filetype=binary
 write loop_op.raw v(vref) v(vbg) v(e1) v(y) v(d1) v(d2) v(g2) v(inp) v(inn) v(vdd) v(ibp)
 * headroom of every amplifier device: Vds and Vdsat at the operating point
-* The drawn pair's devices are renumbered by extraction and can't be probed, so its Vds is read
-* across its nets and its Vdsat is that of a --schematic run.
+* The drawn pair's devices are renumbered by extraction and can't be probed, so only its Vds is
+* read, across its nets.
 let vds = v(xamp.tail) - v(xamp.pair_d2)
 echo "pair_vds pair_inp $&vds"
 let vds = v(xamp.tail) - v(xamp.pair_d1)
