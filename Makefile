@@ -54,6 +54,7 @@ layout: $(LEAVES:%=build/layout/%.gds)
 # Magic writes into its working folder, so each script runs in build/layout.
 build/layout/%.gds: layout/%.tcl layout/common.tcl cells/%.spice
 	@mkdir -p build/layout
+	@rm -f $@
 	@echo "== drawing $* with Magic"
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGIC_RC) $(CURDIR)/layout/$*.tcl > $*.log 2>&1 || { tail -20 $*.log; exit 1; }
 	@test -s $@ || { echo "Magic wrote no $@; see build/layout/$*.log"; exit 1; }

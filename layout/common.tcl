@@ -24,7 +24,8 @@ proc finish_leaf {name} {
         save ${name}_flat
     } message]} {
         puts stderr "writing $name failed: $message"
-        quit -noprompt 1
+        # Use exit, because Magic's quit ends with status 0 whatever it is given.
+        exit 1
     }
     puts "wrote $name.mag, $name.gds, $name.lef and ${name}_flat.mag in [pwd]"
     quit -noprompt

@@ -44,16 +44,22 @@ foreach path $limits_paths {
 }
 set values [read_values $values_path]
 
-# Read each row's status, to tell a row with void runs from one that was not run
+# Read a run's report.json
 package require json
-set statuses [dict create]
-set report_path [file join $run report.json]
-if {[file exists $report_path]} {
-    set channel [open $report_path]
-    foreach item [dict get [json::json2dict [read $channel]] checks spec items] {
-        dict set statuses [dict get $item name] [dict get $item status]
+proc read_report {path} {
+    if {![file exists $path]} {
+        error "summary: no report at $path; run signoff first"
     }
+    set channel [open $path]
+    set report [json::json2dict [read $channel]]
     close $channel
+    return $report
+}
+
+# Read each row's status, to tell a row with void runs from one that was not run
+set statuses [dict create]
+foreach item [dict get [read_report [file join $run report.json]] checks spec items] {
+    dict set statuses [dict get $item name] [dict get $item status]
 }
 
 # Name the drawn leaves that the run simulated from their extraction
@@ -113,6 +119,7 @@ foreach row $rows {
         set pick min
     }
     if {[dict exists $row stretch]} { append limit " (stretch)" }
+    set void [expr {[dict exists $statuses $name] && [dict get $statuses $name] eq "error"}]
     set cells {}
     set all {}
     set worst_corner {}
@@ -130,7 +137,7 @@ foreach row $rows {
             lappend cells $text
         } elseif {$corner ni $row_corners} {
             lappend cells "not a corner of the row"
-        } elseif {[dict exists $statuses $name] && [dict get $statuses $name] eq "error"} {
+        } elseif {$void} {
             lappend cells "no value"
         } else {
             lappend cells "not run"
@@ -138,14 +145,14 @@ foreach row $rows {
     }
     if {[dict exists $values $name,netlist]} {
         set netlist [netlist_words $name [dict get $values $name,netlist]]
-    } elseif {[dict exists $statuses $name] && [dict get $statuses $name] eq "error"} {
+    } elseif {$void} {
         set netlist "runs void in part, see signoff/pending"
     } else {
         set netlist "not built"
     }
     set target [expr {[dict exists $targets $name] ? [dict get $targets $name] : "none"}]
     set overall [expr {[llength $all] ? "[format %.4g [tcl::mathfunc::$pick {*}$all]] ($worst_corner)" : "not run"}]
-    if {![llength $all] && [dict exists $statuses $name] && [dict get $statuses $name] eq "error"} {
+    if {![llength $all] && $void} {
         set overall "no value"
     }
     set before [expr {[dict exists $schematic $name] ? [dict get $schematic $name] : "not run"}]
@@ -185,13 +192,7 @@ foreach config [lsort [glob [file join $root signoff *.toml]]] {
     if {[string match *.limits $leaf] || $leaf eq "maycalref"} {
         continue
     }
-    set report_path [file join $root build signoff $leaf report.json]
-    if {![file exists $report_path]} {
-        error "summary: no report of $leaf at $report_path; run signoff run $config first"
-    }
-    set channel [open $report_path]
-    set report [json::json2dict [read $channel]]
-    close $channel
+    set report [read_report [file join $root build signoff $leaf report.json]]
     set checks [dict get $report checks]
     set texts {}
     foreach check {drc lvs lef} {

@@ -126,7 +126,7 @@ Each leaf has a sign-off configuration of its own, which runs the kit's KLayout 
 | core_res | PASS | pass: no violation | pass: 90 devices and 6 ports match | pass: 0 pieces of metal under no PIN or OBS, 6 pins, 27.35 by 26.31 um | 733.1 | 158.84 | r2b_r3 | 5.5991 |
 <!-- end of leaves -->
 
-The table is written by `make summary` from each leaf's last sign-off run (build/signoff/LEAF/report.json). The core_pnp configuration also plants a layout slip, one outer unit's emitter strapped to E1 (tests/faults/pnp_unit_on_e1.patch), which its row must catch. The design notes give each leaf's drawing, its failures on the way and how the drift testbench still steps the resistors' temperature coefficient on the extracted cell.
+The table is written by `make summary` from each leaf's last sign-off run (build/signoff/LEAF/report.json), here the CI run of commit 52c8a93. Every figure in it is from the leaf's extracted layout. The core_pnp configuration also plants a layout slip, one outer unit's emitter strapped to E1 (tests/faults/pnp_unit_on_e1.patch), which its row must catch. The design notes give each leaf's drawing, its failures on the way and how the drift testbench still steps the resistors' temperature coefficient on the extracted cell.
 
 ## Tools
 

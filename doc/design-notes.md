@@ -184,7 +184,7 @@ In the whole circuit, signoff/maycalref.toml gives the three leaves their layout
 
 The unbalanced bench's copies of the pair (tests/cases) stay schematic, and `make cal-rails` runs on the schematic (signoff sim --schematic) so that its swapped pair is the one simulated. `make crossings` runs the schematic too, because benches/crossings.toml names no layout.
 
-Note that the kit's mismatch model spreads a res_xhigh_po unit by 3.2% (0.0347 over the root of its 1.14 um² area), which no placement narrows. Thirty draws of the core resistors at tt spread R2b/R3 with a sigma of 0.135 (2.4%) on the extracted cell and 0.111 on the schematic, which tilts VBG by roughly 28 ppm/°C a sigma. The drift row draws no mismatch, so no row judges it yet (drift_per_draw in signoff/pending).
+Note that the kit's mismatch model spreads a res_xhigh_po unit by 3.2% (0.0347 over the root of its 1.14 um² area), which no placement narrows. Thirty draws of the core resistors at tt (`signoff sim` of the core_res bench with --samples 30, run while the leaf was drawn) spread R2b/R3 with a sigma of 0.135 (2.4%) on the extracted cell and 0.111 on the schematic, which tilts VBG by roughly 28 ppm/°C a sigma. The drift row draws no mismatch, so no row judges it yet (drift_per_draw in signoff/pending).
 
 ### Layout failures
 
