@@ -25,11 +25,11 @@
 Iprobe 0 probe 1u
 XRprobe probe 0 0 sky130_fd_pr__res_xhigh_po_0p35 l={0.0592+3.2108*probe_scale}
 
-* calibrating copy: supply, enable at 5 us, 1 MHz clock through 50 ohm
+* calibrating copy: supply, enable just after the operating point, 1 MHz clock through 50 ohm
 * The sequencer is the kit's transistors here, because the sweeps below reset the circuit and the
 * digital view's co-simulation cannot be reset. Its clock is one PWL without a repeat.
 Vdd vdd 0 {vdd*cal_supply}
-Ven en_src 0 pulse(0 {vdd} 5u 5n 5n 1 2)
+Ven en_src 0 pulse(0 {vdd} 0.1u 5n 5n 1 2)
 Ren en_src en 50
 .include benches/clock_pwl.inc
 Rclk clk_src clk 50
@@ -71,6 +71,8 @@ Cload2 vref2 0 10p
 
 .control
 set num_threads=1
+set filetype=binary
+save v(vdd) v(clk) v(x1.rst_n) v(x1.seq_cmp) v(rdy) v(x1.hold) v(x1.cal) v(x1.cmp_clk) v(x1.eq) v(x1.dac5) v(x1.dac4) v(x1.dac3) v(x1.dac2) v(x1.dac1) v(x1.dac0) v(x1.half) v(x2.vbg) v(x2.inp) v(x2.inn) v(vref2) v(probe)
 
 * Restore the body coefficient by scaling the body length, because ngspice reports the kit's sheet
 * parameter as not found in alterparam. body_scale of core_res and probe_scale follow 1+tc1*dT+tc2*dT^2
@@ -90,15 +92,29 @@ alterparam core_res body_scale = $factor
 alterparam probe_scale = $factor
 reset
 option temp=27
-tran 10n 86u 0 200n
-meas tran c5 find v(x1.dac5) at=85u
-meas tran c4 find v(x1.dac4) at=85u
-meas tran c3 find v(x1.dac3) at=85u
-meas tran c2 find v(x1.dac2) at=85u
-meas tran c1 find v(x1.dac1) at=85u
-meas tran c0 find v(x1.dac0) at=85u
-meas tran ch find v(x1.half) at=85u
+
+* Stop 3 us after HALF rises, 1 us after the hold switch closes, and read the code at the last point
+* A draw that never sets HALF runs to 100 us, so that its sequence can still be checked.
+stop when v(x1.half) > 0.8
+tran 10n 100u 0 200n
+let t_half = time[length(time) - 1]
+let t_stop = t_half + 3u
+delete all
+if t_half < 99u
+  stop when time > $&t_stop
+  resume
+end
+let c5 = v(x1.dac5)[length(time) - 1]
+let c4 = v(x1.dac4)[length(time) - 1]
+let c3 = v(x1.dac3)[length(time) - 1]
+let c2 = v(x1.dac2)[length(time) - 1]
+let c1 = v(x1.dac1)[length(time) - 1]
+let c0 = v(x1.dac0)[length(time) - 1]
+let ch = v(x1.half)[length(time) - 1]
+let t_code = time[length(time) - 1]
 echo "cal_code $&c5 $&c4 $&c3 $&c2 $&c1 $&c0 $&ch"
+echo "cal_code_time $&t_code"
+write drift_cal.raw v(vdd) v(clk) v(x1.rst_n) v(x1.seq_cmp) v(rdy) v(x1.hold) v(x1.cal) v(x1.cmp_clk) v(x1.eq) v(x1.dac5) v(x1.dac4) v(x1.dac3) v(x1.dac2) v(x1.dac1) v(x1.dac0) v(x1.half)
 set c3v = "$&c3"
 let c3flip = vecmax(v(vdd)) - c3
 set c3flip = "$&c3flip"

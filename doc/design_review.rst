@@ -1,7 +1,7 @@
 Design review of maycalref
 ==========================
 
-The plan was reviewed before design work by reviewers who had no part in it and worked concrete failing cases through it. A second review of the plan added four cases (S-1 to S-4). The first circuit was then reviewed (DR-13 to DR-18), the plan that this changed was reviewed again (DR-19 to DR-23), and the plan as changed by the resulting design was given with the specification to one more reviewer (C-1 to C-4). The plan as changed again (the DAC's top bits, the Miller capacitor, BIAS_OK and the two added corners) was given with the specification to a fresh reviewer (R-1 to R-7). The table below keeps every finding, its failing case, its severity, the fix or the reason for none, and the test or run that covers it. Results quote the run that made them. "CI run" means `.ci/run` on a clean clone of commit 4b07400 with 8 cores and an empty HOME, which ended SIGNOFF OPEN with every failing row on the pending list; clean-clone runs of commits ebf5ce1 (before) and 688f0d0 (after) gave the same value for every row that they share. "Last CI run" means the same on commit 1423644, the present circuit on its schematic. Every figure in the findings is from the schematic in ngspice 45. The margins table below gives the CI run of commit 52c8a93, in which core_pnp, core_res and amp_pair are simulated from their extracted layouts, beside the worst figure of the last CI run on the schematic.
+The plan was reviewed before design work by reviewers who had no part in it and worked concrete failing cases through it. A second review of the plan added four cases (S-1 to S-4). The first circuit was then reviewed (DR-13 to DR-18), the plan that this changed was reviewed again (DR-19 to DR-23), and the plan as changed by the resulting design was given with the specification to one more reviewer (C-1 to C-4). The plan as changed again (the DAC's top bits, the Miller capacitor, BIAS_OK and the two added corners) was given with the specification to a fresh reviewer (R-1 to R-7). The landed design with its drawn core (commit 96e2ede) was then read and run by three reviewers, each hunting one kind of failure (DR-24 to DR-39) with single-block decks at one corner, and none of them ran the whole sign-off. The table below keeps every finding, its failing case, its severity, the fix or the reason for none, and the test or run that covers it. Results quote the run that made them. "CI run" means `.ci/run` on a clean clone of commit 4b07400 with 8 cores and an empty HOME, which ended SIGNOFF OPEN with every failing row on the pending list; clean-clone runs of commits ebf5ce1 (before) and 688f0d0 (after) gave the same value for every row that they share. "Last CI run" means the same on commit 1423644, the present circuit on its schematic. Every figure in the findings is from the schematic in ngspice 45. The margins table below gives the CI run of commit 52c8a93, in which core_pnp, core_res and amp_pair are simulated from their extracted layouts, beside the worst figure of the last CI run on the schematic.
 
 .. list-table:: Findings of the plan's review
    :header-rows: 1
@@ -295,6 +295,96 @@ The reviewer also worked by hand through the sequencer's RTL (eq from S to S+1, 
      - None; the trip and its hysteresis are measured by powerup_low.
 
 The reviewer also worked these cases and found them harmless: the phase margin at slow_cold_low_rc with the 3.2 pF Cc (63.1°), start-up at slow_cold with the DAC at codes 0 and 63 on 1 us and 1 ms ramps, the G2 pull-down against VBG's rise through Cc, hold droop with the larger Cc (about 0.10 mV), the short bits 5 and 4 (monotonic, and the search converges), the half unit, the sequencer's timing, the equaliser's charge, the and2 reset, fast supply steps inside 1.62 to 1.98 V, the comparator preamplifier's headroom and the bleed's mismatch over temperature. It ran no mismatch draws, nothing at fast_hot_low_supply, and no cal, drift, noise, powerup or powerup_ramp bench.
+
+.. list-table:: Review of the corners, the mismatch runs and the drawn core
+   :header-rows: 1
+   :widths: 6 34 10 22 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - DR-24
+     - Draws 6 and 18 of the cal bench at fast_hot give no value (CI run of commit 52c8a93). In draw 18 a count flop's Q fell from 1.98 to 1.13 V within one 0.16 ns step while its clock was still low, and the next edge captured the wrong value. In draw 6 count bit 3 dropped the same way, the count went from 15 to 8 and hold rose 8 clocks late. A single dfrtp_1 with draw 18's device values toggles correctly, and the same deck counts correctly with reltol=1e-4 or chgtol=1e-16 at about twice the cost. The kit's cell netlist has no junction areas or wire capacitance, so the cells' internal nodes hold 2 to 4 fC, below ngspice's default chgtol of 10 fC, and the step control never checks them.
+     - critical, offset_after_cal has no value at fast_hot
+     - FIX-PENDING
+     - TEST-PENDING
+   * - DR-25
+     - The cal bench ends every draw at a fixed time, so a draw whose release came after 70 us was void instead of failed, and its cause, a miscount (DR-24), was reported as a fault of the run window. Draw 6 at fast_hot, whose hold rose late, was void in the CI run of commit 52c8a93.
+     - high, a miscounting draw reads as void, not failed
+     - FIX-PENDING
+     - TEST-PENDING
+   * - DR-26
+     - The sign-off took 77 minutes on 8 cores against the 30-minute aim, and its 80 cal draws took 428 of the 590 bench minutes, 5.3 minutes a draw (CI run of commit 52c8a93). Of a draw's time points, 81% fall in the 20 ns after each of its 156 clock edges, and 1,227 of its 1,526 MOSFETs are the sequencer's. Every row without a corner list of its own runs at all five corners. A fix for DR-24 that doubled the cost of a draw would take CI near its 120-minute limit.
+     - medium, over the aim now and near the limit once DR-24 is fixed
+     - FIX-PENDING
+     - TEST-PENDING
+   * - DR-27
+     - `make cal-rails` drops the exit status of `signoff sim`, CI's bench-times step always passes, and a row listed whole in signoff/pending hides a new draw over its limit at another corner.
+     - high, a failing run can pass
+     - FIX-PENDING
+     - TEST-PENDING
+   * - DR-28
+     - At slow_cold_low_rc the 1.62 V supply splits into VBE1 0.822 V, the pair's Vgs 0.615 V and the tail's Vds 0.183 V, and the W=2 L=2 tail unit's Vdsat is 142 mV. The tail current moves about 50%/V with VDD against 17%/V for IDAC, so a part offset by 2.5 mV reads 43.92 dB and one offset by 11 mV 31.13 dB of PSRR at 1 kHz, against 45 dB.
+     - high, fails psrr_1k on a plausible part
+     - Every IBP unit at W=8 L=2 on one gate net, which the review puts at 104 mV or more of headroom at every corner and 48.09 dB at slow_cold with the 11 mV offset. The supply dependence left is the bias's own, 12.8%/V. Not built yet. Listed in signoff/pending as tail_headroom, psrr_with_offset and unbalanced_psrr_1k.
+     - The tail's 41.2 mV over Vdsat is the loop bench's headroom_min_mv at slow_cold_low_rc (last CI run). The 2.5 mV part is R-1's psrr deck (signoff sim), and the 11 mV part the unbalanced bench (CI run of commit 52c8a93). The voltage split and the supply slopes are from the review's own decks. Once built, the loop bench's headroom and the unbalanced bench's PSRR at every corner, and the psrr deck with the 2.5 mV part.
+   * - DR-29
+     - The DAC sinks its current at D1 and D2, below the cascodes. From 27 to 125 °C at slow_cold_low_rc the share of the pair's signal current that passes the cascode falls from 0.946 to 0.903, and the DAC's weight at the input moves +4.85%.
+     - medium, the root of dac_weight_flatness
+     - Inject the DAC's current at PAIR_D1 and PAIR_D2, beside the bleed, which the review puts at +0.49% and −1.02% at that corner, and which also raises gm1/C_D2. Not built yet. Listed in signoff/pending as dac_weight_flatness.
+     - The review's own deck at slow_cold_low_rc. The amp bench there read +4.92% (signoff sim, R-5). Once built, the amp bench's lsb_shift_125_pct, lsb_shift_m40_pct and strobe_gain at every corner.
+   * - DR-30
+     - The kit's delvto width term takes the total width of a fingered bit, while each finger is W=2 in silicon. Repeated W=2 units give a worst carry step of 1.0006 LSB against the fingered bits' 1.055 LSB at slow_cold. The residual budget of 0.195 mV lies below half an LSB, so no DAC can meet it.
+     - low, a model artefact and a budget line that cannot be met
+     - Judge the carry step as silicon has it, and budget the residual as half an LSB plus the DNL. Not built yet. Listed in signoff/pending as dac_carry_step.
+     - The dac bench at slow_cold read 1.055 LSB without mismatch and 1.153 LSB in the worst of 20 draws (signoff sim, C-1), and the review's own deck with repeated units read 1.0006 LSB. Once built, the dac bench's carry steps with the width of one finger, against the restated budget.
+   * - DR-31
+     - The supply current at tt is 30.1 uA, of which the comparator draws 3.0 uA and loop_start 2.98 uA, and neither needs its full current after calibration.
+     - low, over the 30 uA target and under the 60 uA limit
+     - Turn the comparator off outside calibration and run loop_start's branches at 0.25 uA, still armed, for about 25 uA. Not built yet, and no entry in signoff/pending covers it yet.
+     - supply_current at tt, 30.14 uA (powerup bench, CI run of commit 52c8a93), and the review's split of it between the blocks. Once built, supply_current at tt, and the startup bench to show that loop_start still arms.
+   * - DR-32
+     - At slow_cold_low_rc the mux's run switches see a Vgs of 0.798 V against a Vth of 0.944 V, about 158 kΩ each. A draw with 19 mV more threshold takes the phase margin to 56.4°, and half the switch width takes it to 49.1°, against the 55° limit.
+     - medium, 1.4° over the limit in one draw
+     - lvt or wider run switches, and a loop bench that draws the mux's mismatch. Not built yet, and no entry in signoff/pending covers it yet.
+     - The review's own loop deck at slow_cold_low_rc, with a draw of 19 mV more threshold and with half the switch width. Once built, the loop bench's phase_margin at every corner with the mux's mismatch drawn.
+   * - DR-33
+     - A1 is 42.3 dB at fast_hot against the 46 dB target, because the cascode keeps only 72 mV over its Vdsat there.
+     - low, the comparator's share at the input is 25 uV rms
+     - A longer mirror, paid for by the D2 capacitance that the injection point of DR-29 frees. Not built yet. Listed in signoff/pending as first_stage_gain.
+     - The amp bench's a1_db at fast_hot, 42.31 dB (signoff sim, C-3), and the review's own deck at fast_hot for the cascode's 72 mV. Once built, the amp bench's a1_db and strobe_gain at every corner.
+   * - DR-34
+     - The leaf rows cannot see placement. The pair drawn INP INP INN INN, Q1 moved to an edge unit and R3's units moved out of the centroid each pass LVS with every leaf row unchanged, and the planted layout fault is stopped by LVS before its row runs.
+     - medium, a placement that spoils matching passes sign-off
+     - A row per leaf that scales each unit by a gradient from its drawn place, and a planted slip that LVS passes. Not built yet, and no entry in signoff/pending covers it yet.
+     - The review's own edits of the three drawn leaves, run through LVS and each leaf's row. Once built, the gradient row and the planted slip in each leaf's sign-off configuration.
+   * - DR-35
+     - With res_xhigh_po_0p35 units the kit's mismatch spreads R2b/R3 by a sigma of 2.0 to 2.4%, which tilts the drift by 28 to 33 ppm/°C a sigma, so roughly one part in six misses 60 ppm/°C. Units of res_xhigh_po_1p41 give 0.25%.
+     - high, about one part in six misses the drift limit
+     - Wider units, a sampled row on the ratio's sigma, and the drift of each mismatch draw with its own code. Not built yet. Listed in signoff/pending as drift_per_draw.
+     - The core_res bench over 30 draws at tt gave a sigma of 0.111 on the schematic and 0.135 on the extracted cell (signoff sim, design notes, Layout). Once built, the sampled row on R2b/R3 and the drift-per-draw run.
+   * - DR-36
+     - body_scale steps each core resistor's length for the temperature coefficient, which also scales a draw's mismatch by 0.951 at −40 °C and 1.065 at 125 °C, about 6 ppm/°C of false drift a sigma.
+     - low now, no drift row draws mismatch yet
+     - Write mult beside l so that w·l·mult stays fixed as body_scale steps. Not built yet, and no entry in signoff/pending covers it yet.
+     - Found by the review from body_scale's steps at −40 and 125 °C. Once built, a sampled run of the core resistors at −40, 27 and 125 °C, whose sigma must not move, and the drift-per-draw run.
+   * - DR-37
+     - amp_pair's pins are unequal metal2 pieces inside the cell, nothing keeps routes or fill off the matched devices, and the pair's n-well has no p-tap ring.
+     - medium, the level above cannot place the leaves as drawn
+     - Mirrored edge pins on metal3, routing obstructions, fill blocks and a p-tap ring. Not built yet, and no entry in signoff/pending covers it yet.
+     - The review's reading of the drawn leaves and their LEF abstracts. Once built, each leaf's DRC, LVS and LEF check, and the routing of the level above once it is drawn.
+   * - DR-38
+     - Q1 is the only interior unit of core_pnp. The E1 spine crosses an E8 unit, and with no dummy ring the outer E8 units see a different neighbourhood.
+     - medium, no row sees it (DR-34)
+     - A 5 x 5 array with 16 dummies. Not built yet, and no entry in signoff/pending covers it yet.
+     - The review's reading of the drawn core_pnp. Once built, core_pnp's area_ratio row and planted emitter strap, and the gradient row of DR-34.
+   * - DR-39
+     - RDY rises a fixed count of clocks after release, so with a clock faster than 1 MHz it can rise before VREF has settled within 0.1%. The README states no clock range.
+     - medium, RDY can assert on an unsettled VREF
+     - State the clock range and show its ends, or make RDY wait for the settling at any clock rate. Not built yet, and no entry in signoff/pending covers it yet.
+     - The review's reading of the sequencer and the README. Once built, the powerup bench at each end of the stated clock range, with settling judged at RDY.
 
 Margins
 -------

@@ -1,6 +1,11 @@
 # Drift figures
 
 source [file join [file dirname [file normalize [info script]]] common.tcl]
+source [file join $measDir sequence.tcl]
+
+# Check the calibration's sequence clock by clock before anything can stop the script
+set vdd [bench_vdd]
+sequence::report [sequence::check [bench_plot drift_cal.raw] x1 rdy $vdd $::env(SIGNOFF_DIR)]
 
 # Collect the sweep lines that the deck printed
 set weights {}
@@ -23,12 +28,13 @@ foreach record [log_records weight 4] {
     dict set weights $temp [expr {abs($d1 - $d0) / 8.0 * 1e6}]
 }
 set code [lindex [log_records cal_code 7] end]
+set code_time [lindex [log_records cal_code_time 1] end]
 foreach sweep {asread restored} {
     if {[llength $temps($sweep)] != 35} {
         error "drift: $sweep sweep has [llength $temps($sweep)] of 35 points"
     }
 }
-if {[dict size $weights] != 3 || [llength $code] != 7} {
+if {[dict size $weights] != 3 || [llength $code] != 7 || [llength $code_time] != 1} {
     error "drift: the weight or the code lines are missing"
 }
 
@@ -45,13 +51,14 @@ foreach sweep {asread restored} {
     }
 }
 
-# Report the held code and the DAC weight
+# Report the held code, read at the end of the calibration, and the DAC weight
 set value 0
 foreach bit [lrange $code 0 5] {
-    set value [expr {2 * $value + ($bit > 0.9)}]
+    set value [expr {2 * $value + ($bit > $vdd / 2)}]
 }
 meas::figure code $value %d
-set half [expr {[lindex $code 6] > 0.9}]
+meas::figure t_code_us [expr {$code_time * 1e6}] %.2f
+set half [expr {[lindex $code 6] > $vdd / 2}]
 if {!$half} {
     error "drift: HALF is low when the code is read, so the search had not finished"
 }

@@ -32,6 +32,8 @@ module cal_seq (
     logic [5:0] count;
     logic [2:0] bit_index;
     logic [1:0] phase;
+    logic       phase_end;
+    logic       searching;
     logic       strobe;
     logic       strobe_late;
 
@@ -39,8 +41,8 @@ module cal_seq (
     // The synchroniser runs on the gated clock, so reset_n is released a
     // clock-to-output delay after the edge that every other flop sees.
     always_ff @(posedge gated_clk or negedge rst_n)
-        if (!rst_n) sync <= 2'b00;
-        else        sync <= {sync[0], 1'b1};
+        if (!rst_n)        sync <= 2'b00;
+        else if (!sync[1]) sync <= {sync[0], 1'b1};
 
     assign reset_n = sync[1];
 
@@ -54,78 +56,71 @@ module cal_seq (
 
     assign gated_clk = clk & ~stop;
 
-    // Decode the search position
+    // Decode the search position and the last clock of each phase
     assign bit_index = 3'd5 - count[4:2];
     assign phase     = count[1:0];
 
-    // Step through the sequence
-    always_ff @(posedge gated_clk or negedge reset_n) begin
+    always_comb
+        case (state)
+            START:   phase_end = count == 6'd31;
+            HOLD:    phase_end = count == 6'd1;
+            SEARCH:  phase_end = count == 6'd23;
+            RELEASE: phase_end = count == 6'd1;
+            RUN:     phase_end = count == 6'd63;
+            default: phase_end = 1'b0;
+        endcase
+
+    assign searching = state == SEARCH || (state == HOLD && phase_end);
+
+    // Count clocks within each phase
+    // The clock stops for good in DONE, so the count needs no hold there.
+    always_ff @(posedge gated_clk or negedge reset_n)
+        if (!reset_n)       count <= '0;
+        else if (phase_end) count <= '0;
+        else                count <= count + 6'd1;
+
+    // Step through the phases
+    // These flops change only at the last clock of a phase, so they are
+    // clocked only then, which leaves them quiet for most of the sequence.
+    always_ff @(posedge gated_clk or negedge reset_n)
         if (!reset_n) begin
-            state   <= START;
-            count   <= '0;
-            cal     <= 1'b0;
-            hold    <= 1'b0;
-            eq      <= 1'b0;
-            strobe  <= 1'b0;
-            dac     <= 6'b100000;
-            half    <= 1'b0;
-            rdy     <= 1'b0;
-        end else begin
-            count <= count + 6'd1;
+            state <= START;
+            cal   <= 1'b0;
+            hold  <= 1'b0;
+            half  <= 1'b0;
+            rdy   <= 1'b0;
+        end else if (phase_end) begin
             case (state)
-                START:
-                    if (count == 6'd31) begin
-                        state <= HOLD;
-                        count <= '0;
-                        hold  <= 1'b1;
-                    end
-
-                HOLD:
-                    if (count == 6'd1) begin
-                        state <= SEARCH;
-                        count <= '0;
-                        cal   <= 1'b1;
-                        eq    <= 1'b1;
-                    end
-
-                // Equalise for one clock, develop for two, strobe, decide
-                SEARCH: begin
-                    if (phase == 2'd0) eq <= 1'b0;
-                    if (phase == 2'd2) strobe <= 1'b1;
-                    if (phase == 2'd3) begin
-                        strobe <= 1'b0;
-                        if (cmp) dac[bit_index] <= 1'b0;
-                        if (bit_index != 3'd0) begin
-                            dac[bit_index - 3'd1] <= 1'b1;
-                            eq <= 1'b1;
-                        end
-                    end
-                    if (count == 6'd23) begin
-                        state <= RELEASE;
-                        count <= '0;
-                        cal   <= 1'b0;
-                        half  <= 1'b1;
-                    end
-                end
-
-                RELEASE:
-                    if (count == 6'd1) begin
-                        state <= RUN;
-                        count <= '0;
-                        hold  <= 1'b0;
-                    end
-
-                RUN:
-                    if (count == 6'd63) begin
-                        state <= DONE;
-                        rdy   <= 1'b1;
-                    end
-
-                default:
-                    count <= count;
+                START:   begin state <= HOLD;    hold <= 1'b1; end
+                HOLD:    begin state <= SEARCH;  cal  <= 1'b1; end
+                SEARCH:  begin state <= RELEASE; cal  <= 1'b0; half <= 1'b1; end
+                RELEASE: begin state <= RUN;     hold <= 1'b0; end
+                RUN:     begin state <= DONE;    rdy  <= 1'b1; end
+                default: ;
             endcase
         end
-    end
+
+    // Equalise for one clock, develop for two, strobe, decide
+    always_ff @(posedge gated_clk or negedge reset_n)
+        if (!reset_n) begin
+            eq     <= 1'b0;
+            strobe <= 1'b0;
+            dac    <= 6'b100000;
+        end else if (searching) begin
+            if (state == HOLD) eq <= 1'b1;
+            else begin
+                if (phase == 2'd0) eq <= 1'b0;
+                if (phase == 2'd2) strobe <= 1'b1;
+                if (phase == 2'd3) begin
+                    strobe <= 1'b0;
+                    if (cmp) dac[bit_index] <= 1'b0;
+                    if (bit_index != 3'd0) begin
+                        dac[bit_index - 3'd1] <= 1'b1;
+                        eq <= 1'b1;
+                    end
+                end
+            end
+        end
 
     // Shorten the strobe to the first half of its clock
     // strobe_late copies strobe half a clock later, so cmp_clk ends at the

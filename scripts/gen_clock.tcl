@@ -5,7 +5,7 @@ exec tclsh "$0" "$@"
 
 set here [file dirname [file normalize [info script]]]
 set outfile [file normalize [file join $here .. benches clock_pwl.inc]]
-set stop_us 90
+set stop_us 100
 if {[llength $argv] > 0} {
     set outfile [lindex $argv 0]
 }

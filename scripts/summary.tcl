@@ -3,172 +3,286 @@
 exec tclsh "$0" "$@"
 # README results table from the last sign-off run
 
-set root [file dirname [file dirname [file normalize [info script]]]]
-set run [expr {[llength $argv] ? [lindex $argv 0] : [file join $root build signoff maycalref]}]
-set values_path [file join $run spec values.csv]
-set limits_paths [list [file join $root signoff maycalref.limits.toml] [file join $root signoff maycalref.toml]]
-set readme_path [file join $root README.md]
-set review_path [file join $root doc design_review.rst]
-set schematic_path [file join $root doc results_schematic.csv]
-source [file join $root scripts signoff_files.tcl]
+package require json
 
-# Design targets of the plan's budget table, inside each limit
-set targets {
-    settling 140 supply_current 30 drift 45 drift_stretch 30 offset_after_cal 0.3 noise 95
-    psrr_1k 50 phase_margin 60 comp_offset 3 strobe_gain 100
-    unbalanced_drift 45 unbalanced_psrr_1k 50 unbalanced_noise 95 offset_after_cal_crossings 0.3
-}
+namespace eval summary {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+    variable config signoff/maycalref.toml
+    variable readme README.md
+    variable review doc/design_review.rst
+    variable schematic doc/results_schematic.csv
 
-# Read the values of the run, the worst a row and corner
-proc read_values {path} {
-    set values [dict create]
-    foreach fields [signoff_files::values $path summary] {
-        lassign $fields row where value unit netlist
-        if {![regexp {^([^ ,]+)(?: sample \d+|, sigma of \d+ samples)?$} $where -> corner] || $corner ni $::corners} {
-            error "summary: unparsed place '$where' in $path"
-        }
-        if {![string is double -strict $value]} {
-            error "summary: unparsed value '$value' in $path"
-        }
-        dict lappend values $row,$corner $value
-        dict set values $row,netlist $netlist
+    # Design targets of the plan's budget table, inside each limit
+    variable targets {
+        settling 140 supply_current 30 drift 45 drift_stretch 30 offset_after_cal 0.3 noise 95
+        psrr_1k 50 phase_margin 60 comp_offset 3 strobe_gain 100
+        unbalanced_drift 45 unbalanced_psrr_1k 50 unbalanced_noise 95 offset_after_cal_crossings 0.3
     }
-    return $values
+
+    # Rows that simulate bench copies of the input pair in place of the drawn one
+    variable pair_copies {unbalanced_drift unbalanced_psrr_1k unbalanced_noise}
 }
 
-set rows {}
-set corners {}
-foreach path $limits_paths {
-    lappend rows {*}[signoff_files::sections $path spec]
-    lappend corners {*}[lmap corner [signoff_files::sections $path corner] {dict get $corner name}]
-}
-set values [read_values $values_path]
+source [file join $summary::root scripts signoff_files.tcl]
 
 # Read a run's report.json
-package require json
-proc read_report {path} {
-    if {![file exists $path]} {
+proc summary::read_report {path} {
+    if {![file readable $path]} {
         error "summary: no report at $path; run signoff first"
     }
     set channel [open $path]
-    set report [json::json2dict [read $channel]]
+    set text [read $channel]
     close $channel
+    if {[catch {json::json2dict $text} report] || ![dict exists $report checks]} {
+        error "summary: unreadable report at $path"
+    }
     return $report
 }
 
-# Read each row's status, to tell a row with void runs from one that was not run
-set statuses [dict create]
-foreach item [dict get [read_report [file join $run report.json]] checks spec items] {
-    dict set statuses [dict get $item name] [dict get $item status]
+# Read the text of each spec item, which says why a row without values has none
+proc summary::read_faults {path} {
+    set report [read_report $path]
+    if {![dict exists $report checks spec items]} {
+        error "summary: no spec check in $path"
+    }
+    set faults [dict create]
+    foreach item [dict get $report checks spec items] {
+        if {![dict exists $item name] || ![dict exists $item text]} {
+            error "summary: a spec item without a name or text in $path"
+        }
+        dict set faults [dict get $item name] [dict get $item text]
+    }
+    return $faults
 }
 
-# Name the drawn leaves that the run simulated from their extraction
-# signoff calls a run schematic while any block is, so the drawn leaves are named from the configuration.
-set drawn [lmap cell [signoff_files::sections [lindex $limits_paths 1] cell] {
-    expr {[dict exists $cell layout] ? [dict get $cell name] : [continue]}
-}]
-set pair_copies {unbalanced_drift unbalanced_psrr_1k unbalanced_noise}
-proc netlist_words {name netlist} {
-    global drawn pair_copies
-    if {$netlist ne "schematic" || [llength $drawn] == 0} {
-        return $netlist
+# Read the worst figure of each row and its corner in the last run on the schematic alone
+proc summary::read_schematic {path} {
+    if {![file readable $path]} {
+        error "summary: cannot read $path"
     }
-    set leaves $drawn
-    if {$name in $pair_copies} {
-        set leaves [lsearch -all -inline -not -exact $leaves amp_pair]
-        return "[join $leaves {, }] extracted, the pair's offset copies and the rest schematic"
-    }
-    return "[join $leaves {, }] extracted, the rest schematic"
-}
-
-# Read the worst figure of each row in the last run on the schematic alone
-set schematic [dict create]
-set channel [open $schematic_path]
-foreach line [split [read $channel] \n] {
-    if {$line eq "" || [string match "#*" $line] || $line eq "row,worst,corner"} {
-        continue
-    }
-    lassign [split $line ,] name worst corner
-    dict set schematic $name [expr {$corner eq "" ? $worst : "$worst ($corner)"}]
-}
-close $channel
-
-# Write one line a row, the worst value at each corner and over the corners
-set table {}
-lappend table "| row | unit | limit | target | [join $corners { | }] | worst | netlists | worst on the schematic |"
-lappend table "|[string repeat ---| [expr {[llength $corners] + 7}]]"
-set margins {}
-foreach row $rows {
-    set name [dict get $row name]
-    if {[dict exists $row unit]} {
-        set unit [dict get $row unit]
-    } elseif {[dict exists $row min] && [dict get $row min] == 1} {
-        set unit "1 when met"
-    } else {
-        set unit "count"
-    }
-    set row_corners $corners
-    if {[dict exists $row corners]} {
-        set row_corners [regexp -all -inline {[a-z_]+} [dict get $row corners]]
-    }
-    if {[dict exists $row max]} {
-        set limit "at most [dict get $row max]"
-        set pick max
-    } else {
-        set limit "at least [dict get $row min]"
-        set pick min
-    }
-    if {[dict exists $row stretch]} { append limit " (stretch)" }
-    set void [expr {[dict exists $statuses $name] && [dict get $statuses $name] eq "error"}]
-    set cells {}
-    set all {}
-    set worst_corner {}
-    foreach corner $corners {
-        if {[dict exists $values $name,$corner]} {
-            set found [dict get $values $name,$corner]
-            set worst [tcl::mathfunc::$pick {*}$found]
-            if {$worst_corner eq "" || ($pick eq "max" ? $worst > $worst_value : $worst < $worst_value)} {
-                set worst_corner $corner
-                set worst_value $worst
-            }
-            lappend all $worst
-            set text [format %.4g $worst]
-            if {[llength $found] > 1} { append text " (worst of [llength $found])" }
-            lappend cells $text
-        } elseif {$corner ni $row_corners} {
-            lappend cells "not a corner of the row"
-        } elseif {$void} {
-            lappend cells "no value"
-        } else {
-            lappend cells "not run"
+    set channel [open $path]
+    set lines [split [string trim [read $channel]] \n]
+    close $channel
+    set figures [dict create]
+    foreach line $lines {
+        if {$line eq "" || [string match "#*" $line] || $line eq "row,worst,corner"} {
+            continue
+        }
+        set fields [split $line ,]
+        lassign $fields name worst corner
+        if {[llength $fields] != 3 || !([signoff_files::number $worst] || ($worst eq "not run" && $corner eq ""))} {
+            error "summary: unparsed line in $path: $line"
+        }
+        if {$worst ne "not run"} {
+            dict set figures $name [list $worst $corner]
         }
     }
-    if {[dict exists $values $name,netlist]} {
-        set netlist [netlist_words $name [dict get $values $name,netlist]]
-    } elseif {$void} {
-        set netlist "runs void in part, see signoff/pending"
+    return $figures
+}
+
+# Give a row's worst value at a corner, a dash where it does not bind, or why there is none
+proc summary::cell {run row corner} {
+    set name [dict get $row name]
+    if {$corner ni [signoff_files::row_corners $row [dict get $run config corners]]} {
+        return "-"
+    }
+    if {[dict exists $run values $name,$corner]} {
+        return [format %.4g [signoff_files::worst $row [dict get $run values $name,$corner]]]
+    }
+    return [missing $run $name]
+}
+
+# Say why a row has no value: its bench is not built, or its runs gave none
+proc summary::missing {run name} {
+    if {![dict exists $run faults $name]} {
+        return "not run"
+    }
+    set text [dict get $run faults $name]
+    if {[string match "there is no \\\[\\\[bench\\\]\\\] named*" $text] || [string match "the row names no figure*" $text]} {
+        return "not run"
+    }
+    return "no value"
+}
+
+# Find a row's worst value over its corners and the corner that gave it
+proc summary::overall {run row} {
+    set name [dict get $row name]
+    set worsts {}
+    set corners {}
+    foreach corner [signoff_files::row_corners $row [dict get $run config corners]] {
+        if {[dict exists $run values $name,$corner]} {
+            lappend worsts [signoff_files::worst $row [dict get $run values $name,$corner]]
+            lappend corners $corner
+        }
+    }
+    if {[llength $worsts] == 0} {
+        return [list [missing $run $name] -]
+    }
+    set worst [signoff_files::worst $row $worsts]
+    return [list [format %.4g $worst] [lindex $corners [lsearch -exact $worsts $worst]]]
+}
+
+# Say which netlists the run simulated, with the rows that differ
+# signoff names a run schematic while any block is, so the drawn leaves are named from the configuration.
+proc summary::netlists {run} {
+    variable pair_copies
+    set drawn [dict get $run config drawn]
+    set copies {}
+    set plain {}
+    dict for {name netlist} [dict get $run netlists] {
+        if {$netlist eq "configured"} {
+            lappend plain $name
+        } elseif {$name in $pair_copies} {
+            lappend copies $name
+        }
+    }
+    set parts {}
+    if {[llength $drawn] > 0} {
+        lappend parts "[words $drawn] are simulated from their extracted layouts"
+    }
+    if {[llength [dict get $run config kit]] > 0} {
+        lappend parts "the kit's standard cells from the kit's extracted layouts"
+    }
+    if {[llength $parts] == 0} {
+        set text "In this run every block is simulated from its schematic"
     } else {
-        set netlist "not built"
+        set text "In this run [join $parts {, }] and every other block from its schematic"
     }
-    set target [expr {[dict exists $targets $name] ? [dict get $targets $name] : "none"}]
-    set overall [expr {[llength $all] ? "[format %.4g [tcl::mathfunc::$pick {*}$all]] ($worst_corner)" : "not run"}]
-    if {![llength $all] && $void} {
-        set overall "no value"
+    if {[llength $copies] > 0 && "amp_pair" in $drawn} {
+        append text ", except in [words $copies], which simulate the pair's offset copies in place of amp_pair"
     }
-    set before [expr {[dict exists $schematic $name] ? [dict get $schematic $name] : "not run"}]
-    lappend table "| $name | $unit | $limit | $target | [join $cells { | }] | $overall | $netlist | $before |"
-    lappend margins "   * - $name" "     - $unit" "     - $limit" "     - $target" "     - $overall" "     - $netlist" "     - $before"
+    append text "."
+    if {[llength $plain] > 0} {
+        append text " The rows [words $plain] come from benches that hold no cell of the library."
+    }
+    return $text
+}
+
+# Join names as in a sentence
+proc summary::words {names} {
+    if {[llength $names] < 2} {
+        return [join $names]
+    }
+    return "[join [lrange $names 0 end-1] {, }] and [lindex $names end]"
+}
+
+# Tell whether a row binds at any of some corners
+proc summary::binds {run row corners} {
+    foreach corner [signoff_files::row_corners $row [dict get $run config corners]] {
+        if {$corner in $corners} {
+            return 1
+        }
+    }
+    return 0
+}
+
+# Read a sign-off run with its configuration
+proc summary::read_run {folder path schematic} {
+    set config [signoff_files::configuration $path summary]
+    lassign [signoff_files::run_values [file join $folder spec values.csv] [dict get $config names] summary] values netlists
+    return [dict create config $config values $values netlists $netlists \
+        faults [read_faults [file join $folder report.json]] schematic [read_schematic $schematic]]
+}
+
+# Write the README's block: the main corners, the crossings beneath, the netlists and the schematic comparison
+proc summary::results {run} {
+    variable targets
+    set config [dict get $run config]
+    set main [dict get $config main]
+    set crossings [dict get $config own]
+
+    # Main corners
+    set lines [list "| row | unit | limit | target | [join $main { | }] | worst |" "|[string repeat ---| [expr {[llength $main] + 5}]]"]
+    dict for {name row} [dict get $config rows] {
+        set target [expr {[dict exists $targets $name] ? [dict get $targets $name] : "-"}]
+        set cells [lmap corner $main {cell $run $row $corner}]
+        lappend lines "| $name | [signoff_files::unit $row] | [signoff_files::limit $row] | $target | [join $cells { | }] | [lindex [overall $run $row] 0] |"
+    }
+
+    # Crossings kept as corners
+    if {[llength $crossings] > 0} {
+        lappend lines "" "| row | unit | limit | [join $crossings { | }] |" "|[string repeat ---| [expr {[llength $crossings] + 3}]]"
+        dict for {name row} [dict get $config rows] {
+            if {[binds $run $row $crossings]} {
+                set cells [lmap corner $crossings {cell $run $row $corner}]
+                lappend lines "| $name | [signoff_files::unit $row] | [signoff_files::limit $row] | [join $cells { | }] |"
+            }
+        }
+    }
+
+    lappend lines "" [netlists $run]
+
+    # Worst figures on the schematic alone beside this run's, flags and counts left out
+    set schematic [dict get $run schematic]
+    if {[dict size $schematic] > 0} {
+        lappend lines "" "| row | unit | worst on the schematic alone | corner | worst in this run | corner |" "|[string repeat ---| 6]"
+        dict for {name row} [dict get $config rows] {
+            if {[dict exists $schematic $name] && [signoff_files::unit $row] ni {"1 when met" count}} {
+                lassign [dict get $schematic $name] before where
+                lassign [overall $run $row] worst corner
+                lappend lines "| $name | [signoff_files::unit $row] | $before | $where | $worst | $corner |"
+            }
+        }
+    }
+    return $lines
+}
+
+# Write the design review's margins block, one figure a cell
+proc summary::margins {run} {
+    variable targets
+    set config [dict get $run config]
+    set schematic [dict get $run schematic]
+    set lines [list "" ".. list-table:: Worst figure of each row over the corners" "   :header-rows: 1" "" \
+        "   * - Row" "     - Unit" "     - Limit" "     - Target" "     - Worst" "     - Corner" "     - Worst on the schematic alone" "     - Corner"]
+    dict for {name row} [dict get $config rows] {
+        lassign [overall $run $row] worst corner
+        set before [expr {[dict exists $schematic $name] ? [dict get $schematic $name] : {{} {}}}]
+        set target [expr {[dict exists $targets $name] ? [dict get $targets $name] : ""}]
+        set cells [list [signoff_files::unit $row] [signoff_files::limit $row] $target $worst [expr {$corner eq "-" ? "" : $corner}] {*}$before]
+        lappend lines "   * - $name" {*}[lmap cell $cells {string trimright "     - $cell"}]
+    }
+    lappend lines "" [netlists $run] ""
+    return $lines
+}
+
+# Write the drawn leaves' table from each leaf configuration's last run
+proc summary::leaves {root} {
+    set lines [list "| leaf | verdict | DRC | LVS | LEF | area (um²) | wiring (fF) | row | worst |" "|[string repeat ---| 9]"]
+    foreach config [lsort [glob [file join $root signoff *.toml]]] {
+        set leaf [file rootname [file tail $config]]
+        if {[string match *.limits $leaf] || $leaf eq "maycalref"} {
+            continue
+        }
+        set report [read_report [file join $root build signoff $leaf report.json]]
+        set checks [dict get $report checks]
+        set texts {}
+        foreach check {drc lvs lef} {
+            set items [dict get $checks $check items]
+            lappend texts "[dict get $checks $check status]: [join [lmap item $items {dict get $item text}] {, }]"
+        }
+        set figures [dict get $report figures]
+        set area [format %.1f [dict get $figures $leaf.area_um2]]
+        set wiring [format %.2f [dict get $figures $leaf.wiring_fF]]
+        set row_names [lmap row [signoff_files::sections $config spec] {dict get $row name}]
+        if {[llength $row_names] != 1} {
+            error "summary: $config holds [llength $row_names] rows, not one"
+        }
+        set row [lindex $row_names 0]
+        set worst [format %.5g [dict get $figures spec.$row]]
+        lappend lines "| $leaf | [dict get $report verdict] | [join $texts { | }] | $area | $wiring | $row | $worst |"
+    }
+    return $lines
 }
 
 # Replace the text between two markers of a file
-proc replace_between {path begin end body} {
+proc summary::replace_between {path begin end body} {
     set channel [open $path]
     set text [read $channel]
     close $channel
     set first [string first $begin $text]
     set last [string first $end $text]
-    if {$first < 0 || $last < $first} {
-        error "summary: [file tail $path] lacks the markers '$begin' and '$end'"
+    if {$first < 0 || $last < $first || [string first $begin $text [expr {$first + 1}]] >= 0} {
+        error "summary: [file tail $path] lacks one pair of the markers '$begin' and '$end'"
     }
     set text "[string range $text 0 [expr {$first + [string length $begin] - 1}]]\n$body\n[string range $text $last end]"
     set channel [open $path w]
@@ -176,39 +290,25 @@ proc replace_between {path begin end body} {
     close $channel
 }
 
-# Write the README's table and the review's margins table
-replace_between $readme_path "<!-- results: written by scripts/summary.tcl -->" "<!-- end of results -->" [join $table \n]
-set header [list "" ".. list-table:: Worst figure of each row over the corners" "   :header-rows: 1" "" \
-    "   * - Row" "     - Unit" "     - Limit" "     - Target" "     - Worst (corner)" "     - Netlists" "     - Worst on the schematic"]
-replace_between $review_path ".. margins: written by scripts/summary.tcl" ".. end of margins" [join [concat $header $margins [list ""]] \n]
-puts "summary: wrote [llength $rows] rows from $values_path into README.md and doc/design_review.rst"
+proc summary::main {arguments} {
+    variable root
+    cd $root
+    set folder [expr {[llength $arguments] ? [lindex $arguments 0] : [file join build signoff maycalref]}]
+    set run [read_run $folder $summary::config $summary::schematic]
 
-# Write the drawn leaves' table from each leaf configuration's last run
-set leaves {}
-lappend leaves "| leaf | verdict | DRC | LVS | LEF | area (um²) | wiring (fF) | row | worst |"
-lappend leaves "|[string repeat ---| 9]"
-foreach config [lsort [glob [file join $root signoff *.toml]]] {
-    set leaf [file rootname [file tail $config]]
-    if {[string match *.limits $leaf] || $leaf eq "maycalref"} {
-        continue
-    }
-    set report [read_report [file join $root build signoff $leaf report.json]]
-    set checks [dict get $report checks]
-    set texts {}
-    foreach check {drc lvs lef} {
-        set items [dict get $checks $check items]
-        lappend texts "[dict get $checks $check status]: [join [lmap item $items {dict get $item text}] {, }]"
-    }
-    set figures [dict get $report figures]
-    set area [format %.1f [dict get $figures $leaf.area_um2]]
-    set wiring [format %.2f [dict get $figures $leaf.wiring_fF]]
-    set row_names [lmap row [signoff_files::sections $config spec] {dict get $row name}]
-    if {[llength $row_names] != 1} {
-        error "summary: $config holds [llength $row_names] rows, not one"
-    }
-    set row [lindex $row_names 0]
-    set worst [format %.5g [dict get $figures spec.$row]]
-    lappend leaves "| $leaf | [dict get $report verdict] | [join $texts { | }] | $area | $wiring | $row | $worst |"
+    # Write the README's tables and the review's margins
+    replace_between $summary::readme "<!-- results: written by scripts/summary.tcl -->" "<!-- end of results -->" [join [results $run] \n]
+    replace_between $summary::review ".. margins: written by scripts/summary.tcl" ".. end of margins" [join [margins $run] \n]
+    puts "summary: wrote [dict size [dict get $run config rows]] rows from $folder into $summary::readme and $summary::review"
+
+    set leaves [leaves $root]
+    replace_between $summary::readme "<!-- leaves: written by scripts/summary.tcl -->" "<!-- end of leaves -->" [join $leaves \n]
+    puts "summary: wrote [expr {[llength $leaves] - 2}] drawn leaves into $summary::readme"
 }
-replace_between $readme_path "<!-- leaves: written by scripts/summary.tcl -->" "<!-- end of leaves -->" [join $leaves \n]
-puts "summary: wrote [expr {[llength $leaves] - 2}] drawn leaves into README.md"
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {summary::main $argv} message]} {
+        puts stderr $message
+        exit 1
+    }
+}

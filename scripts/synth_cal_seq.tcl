@@ -53,8 +53,9 @@ set script [join [list \
     "read_slang $rtl" \
     "hierarchy -check -top cal_seq" \
     "synth -top cal_seq -flatten -nofsm" \
+    "clockgate -pos sky130_fd_sc_hd__dlclkp_1 GATE:CLK:GCLK -min_net_size 2" \
     "dfflibmap -liberty $liberty$dont_use_args" \
-    "setattr -set clkbuf_sink 1 =sky130_fd_sc_hd__df*/w:CLK =sky130_fd_sc_hd__df*/w:CLK_N" \
+    "setattr -set clkbuf_sink 1 =sky130_fd_sc_hd__df*/w:CLK =sky130_fd_sc_hd__df*/w:CLK_N =sky130_fd_sc_hd__dlclkp*/w:CLK" \
     "clkbufmap -buf sky130_fd_sc_hd__clkbuf_4 X:A" \
     "abc -liberty $liberty$dont_use_args" \
     "opt_clean -purge" \

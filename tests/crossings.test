@@ -17,174 +17,234 @@ proc write {path text} {
     return $path
 }
 
-# Configuration rows as read_rows gives them
-set rows [list \
-    [dict create name settling about "enable to settled" max 200 unit us] \
-    [dict create name supply_current about "supply current" max 60 unit uA corners {["tt"]}] \
-    [dict create name drift about "box drift" max 60 unit ppm/C] \
-    [dict create name drift_stretch about "stretch drift" max 30 unit ppm/C stretch true corners {["tt"]}]]
-
-set header "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |\n|---|---|---|---|---|---|---|---|\n"
-
-# Write one run folder: table lines, values lines and the measurement log
-proc run_folder {name table values figures} {
-    global cases header
+# Write a run folder with its values and report
+proc run_folder {name values {verdict OPEN}} {
+    global cases
     set folder [file join $cases $name]
-    write [file join $folder spec table.md] "$header[join $table \n]\n"
     write [file join $folder spec values.csv] "row,where,value,unit,netlist\n[join $values \n]\n"
-    write [file join $folder spec powerup xc post.log] "calibrated: code 31\n[join $figures \n]\n"
-    write [file join $cases $name.log] "powerup xc: code=31, settling=125.5\n"
+    write [file join $folder report.json] "{\"verdict\": \"$verdict\", \"inputs\": {}}\n"
     return $folder
 }
 
-set good_table {
-    "| enable to settled | at most 200 | 125.5 | us | xc | 125.5 | 125.5 | met on the schematic |"
-    "| supply current | at most 60 | 44.177 | uA | xc | 44.177 | 44.177 | met on the schematic |"
+# Limits, a sign-off configuration with one added corner and a crossing configuration with another
+set limits [write [file join $cases limits.toml] {
+[[corner]]
+name = "tt"
+process = "tt"
+
+[[corner]]
+name = "slow_cold"
+process = "ss"
+res = "high"
+cap = "high"
+
+[[spec]]
+name = "settling"
+figure = "powerup.t_settle_us"
+max = 200
+unit = "us"
+
+[[spec]]
+name = "current"
+figure = "powerup.idd_ua"
+max = 60
+unit = "uA"
+corners = ["tt"]
+
+[[spec]]
+name = "margin"
+figure = "loop.pm_deg"
+min = 55
+unit = "deg"
+
+[[spec]]
+name = "offset"
+figure = "cal.offset_mv"
+max = 0.4
+unit = "mV"
+samples = 3
+}]
+set signoff_config [write [file join $cases signoff.toml] "include = \"$limits\"\n[string trimleft {
+[[corner]]
+name = "low"
+process = "ss"
+res = "low"
+cap = "low"
+
+[[cell]]
+name = "pair"
+layout = "build/layout/{cell}.gds"
+
+[[bench]]
+name = "powerup"
+
+[[bench]]
+name = "loop"
+
+[[bench]]
+name = "cal"
+
+[[spec]]
+name = "spread"
+figure = "loop.spread_mv"
+max = 3
+unit = "mV"
+samples = 3
+corners = ["tt", "low"]
+}]"]
+set crossing_config [write [file join $cases crossing.toml] "include = \[\"$limits\"\]\n[string trimleft {
+[[corner]]
+name = "high"
+process = "ff"
+res = "high"
+cap = "high"
+
+[[cell]]
+name = "pair"
+layout = "build/layout/{cell}.gds"
+
+[[bench]]
+name = "powerup"
+
+[[bench]]
+name = "loop"
+
+[[bench]]
+name = "dac"
+
+[[spec]]
+name = "residual"
+figure = "dac.residual_mv"
+max = 0.4
+unit = "mV"
+corners = ["high"]
+}]"]
+
+set signoff_values {
+    settling,tt,125.5,us,schematic settling,slow_cold,127.5,us,schematic settling,low,126.5,us,schematic
+    current,tt,30.14,uA,schematic
+    margin,tt,71.92,deg,schematic margin,slow_cold,68.08,deg,schematic margin,low,61.59,deg,schematic
+    "offset,tt sample 1,0.1,mV,schematic" "offset,tt sample 2,0.2,mV,schematic" "offset,tt sample 3,0.15,mV,schematic"
+    "spread,\"tt, sigma of 3 samples\",2.384,mV,schematic"
+    "spread,low sample 1,2.1,mV,schematic" "spread,low sample 2,2.429,mV,schematic" "spread,low sample 3,1.9,mV,schematic"
 }
-set good_values {settling,xc,125.5,us,schematic supply_current,xc,44.177,uA,schematic}
-set good_figures {{code = 31} {offset_mv = 0.1001} {t_settle_us = 125.50}}
-set wanted {code {} offset_mv mV}
+set crossing_values {
+    settling,tt,125.5,us,schematic settling,slow_cold,127.5,us,schematic settling,high,125,us,schematic
+    current,tt,30.14,uA,schematic
+    margin,tt,71.92,deg,schematic margin,slow_cold,68.08,deg,schematic margin,high,72.85,deg,schematic
+    residual,high,0.2092,mV,schematic
+}
+set header [list "| row | unit | limit | low | high |" "|---|---|---|---|---|"]
 
-test table-good {a table reads back, one dict a row} -body {
-    set folder [run_folder good $good_table $good_values $good_figures]
-    lmap entry [crossings::read_table [file join $folder spec table.md]] {
-        list [dict get $entry row] [dict get $entry worst] [dict get $entry status]
-    }
-} -result {{{enable to settled} 125.5 {met on the schematic}} {{supply current} 44.177 {met on the schematic}}}
+proc configs {} {
+    global signoff_config crossing_config
+    list [signoff_files::configuration $crossing_config test] [signoff_files::configuration $signoff_config test]
+}
 
-test table-missing {a missing table fails} -body {
-    crossings::read_table [file join $cases nowhere table.md]
-} -returnCodes error -match glob -result {*no table*}
+# Read a run's values by row and corner
+proc values_of {path corners} {
+    lindex [signoff_files::run_values $path $corners test] 0
+}
 
-test table-garbled {a line with a cell too few fails} -body {
-    set folder [run_folder short {"| enable to settled | at most 200 | 125.5 | us | xc | 125.5 | met on the schematic |"} $good_values $good_figures]
-    crossings::read_table [file join $folder spec table.md]
-} -returnCodes error -match glob -result {*unparsed line*}
+test config-read {a configuration reads back with its limits' rows and its own corners} -body {
+    lassign [configs] crossing signoff
+    list [dict keys [dict get $signoff rows]] [dict get $signoff own] [dict get $crossing benches] [dict get $crossing drawn]
+} -result {{settling current margin offset spread} low {powerup loop dac} pair}
 
-test table-header {a table with another header fails} -body {
-    set path [write [file join $cases header table.md] "| Row | Status |\n|---|---|\n| a | met |\n"]
-    crossings::read_table $path
-} -returnCodes error -match glob -result {*unexpected header*}
+test values-good {values read back by row and corner} -body {
+    set folder [run_folder values $signoff_values]
+    set values [values_of [file join $folder spec values.csv] {tt slow_cold low}]
+    list [dict get $values settling,low] [dict get $values offset,tt] [dict get $values spread,tt] [dict get $values spread,low]
+} -result {126.5 {0.1 0.2 0.15} 2.384 {2.1 2.429 1.9}}
 
-test table-value {a worst value that is no number fails} -body {
-    set folder [run_folder word {"| enable to settled | at most 200 | fast | us | xc | 125.5 | 125.5 | met on the schematic |"} $good_values $good_figures]
-    crossings::read_table [file join $folder spec table.md]
-} -returnCodes error -match glob -result {*unparsed line*}
-
-test values-garbled {a value that is no number fails} -body {
-    set path [write [file join $cases values bad.csv] "row,where,value,unit,netlist\nsettling,xc,n/a,us,schematic\n"]
-    crossings::read_values $path
-} -returnCodes error -match glob -result {*unparsed line*}
-
-test values-missing {missing values fail} -body {
-    crossings::read_values [file join $cases nowhere values.csv]
+test values-missing {a missing values file fails} -body {
+    values_of [file join $cases nowhere values.csv] {tt}
 } -returnCodes error -match glob -result {*no values*}
 
-test figures-good {figures read back by name} -body {
-    set path [write [file join $cases figures good.log] "calibrated: code 31\ncode = 31\noffset_mv = 0.1001\n"]
-    crossings::read_figures $path
-} -result {code 31 offset_mv 0.1001}
+test values-garbled {a line with a field too few fails} -body {
+    set folder [run_folder short {settling,tt,125.5,us}]
+    values_of [file join $folder spec values.csv] {tt}
+} -returnCodes error -match glob -result {*unparsed line*}
 
-test figures-garbled {a figure that is no number fails} -body {
-    set path [write [file join $cases figures bad.log] "offset_mv = nan\n"]
-    crossings::read_figures $path
-} -returnCodes error -match glob -result {*unparsed figure*}
+test values-number {a value that is no number fails} -body {
+    set folder [run_folder word {settling,tt,nan,us,schematic}]
+    values_of [file join $folder spec values.csv] {tt}
+} -returnCodes error -match glob -result {*unparsed line*}
 
-test names-unknown {a table line that matches no row fails} -body {
-    crossings::name_entries [list [dict create row "other row" status met]] $rows
-} -returnCodes error -match glob -result {*matches no row*}
+test values-corner {a value at an unknown corner fails} -body {
+    set folder [run_folder corner {settling,hot,125.5,us,schematic}]
+    values_of [file join $folder spec values.csv] {tt}
+} -returnCodes error -match glob -result {*unparsed place 'hot'*}
 
-test names-order {two rows with one about take the configuration's order} -body {
-    set twin [list [dict create name function_tt about "to calibrated"] [dict create name function about "to calibrated"]]
-    set entries [list [dict create row "to calibrated" status a] [dict create row "to calibrated" status b]]
-    lmap entry [crossings::name_entries $entries $twin] {list [dict get $entry name] [dict get $entry status]}
-} -result {{function_tt a} {function b}}
+test worst-order {the worst of unequal values is the same in both orders} -body {
+    set high [dict create name a max 1]
+    set low [dict create name b min 1]
+    list [signoff_files::worst $high {0.1 0.2}] [signoff_files::worst $high {0.2 0.1}] \
+        [signoff_files::worst $low {50 100}] [signoff_files::worst $low {100 50}]
+} -result {0.2 0.2 50 50}
 
-test judge-met {a run with every row met is met, and a tt-only row says so} -body {
-    set folder [run_folder met $good_table $good_values $good_figures]
-    set result [crossings::judge_run $folder powerup xc 0 [file join $cases met.log] $rows $wanted]
-    list [dict get $result verdict] [crossings::format_line xc powerup $result]
-} -result {met {| xc | powerup | one version | settling 125.5 us (met on the schematic), supply_current 44.177 uA (met on the schematic, binds at tt only) | code 31, offset_mv 0.1001 mV | met |}}
+test table-good {known values give known cells, the worst draw of a sampled row and each crossing in its own column} -body {
+    lassign [configs] crossing signoff
+    set signoff_run [run_folder signoff $signoff_values]
+    set crossing_run [run_folder crossing $crossing_values]
+    set sources [list $signoff [values_of [file join $signoff_run spec values.csv] {tt slow_cold low}] \
+        $crossing [values_of [file join $crossing_run spec values.csv] {tt slow_cold high}]]
+    crossings::table $crossing $sources
+} -result [concat $header [list \
+    "| settling | us | at most 200 | 126.5 | 125 |" \
+    "| margin | deg | at least 55 | 61.59 | 72.85 |" \
+    "| spread | mV | at most 3 | 2.429 | - |" \
+    "| residual | mV | at most 0.4 | - | 0.2092 |"]]
 
-test judge-exit {a non-zero exit with every row met is a failure} -body {
-    set folder [run_folder exit $good_table $good_values $good_figures]
-    set result [crossings::judge_run $folder powerup xc 1 [file join $cases exit.log] $rows $wanted]
-    crossings::format_line xc powerup $result
-} -match glob -result {*| failed: powerup xc: code=31*exit 1 with no row missed |}
+test table-swapped {the sign-off run's and the crossing run's figures stay in their own columns} -body {
+    lassign [configs] crossing signoff
+    set signoff_run [run_folder signoff_swapped {settling,low,150,us,schematic margin,low,60,deg,schematic "spread,\"low, sigma of 3 samples\",1,mV,schematic"}]
+    set crossing_run [run_folder crossing_swapped {settling,high,75,us,schematic margin,high,80,deg,schematic residual,high,0.3,mV,schematic}]
+    set sources [list $signoff [values_of [file join $signoff_run spec values.csv] {tt slow_cold low}] \
+        $crossing [values_of [file join $crossing_run spec values.csv] {tt slow_cold high}]]
+    lrange [crossings::table $crossing $sources] 2 3
+} -result {{| settling | us | at most 200 | 150 | 75 |} {| margin | deg | at least 55 | 60 | 80 |}}
 
-test judge-missed {a missed binding row makes the run missed} -body {
-    set table [list [lindex $good_table 0] "| box drift | at most 60 | 61.2 | ppm/C | xc | 61.2 | 61.2 | missed on the schematic |"]
-    set folder [run_folder missed $table {settling,xc,125.5,us,schematic drift,xc,61.2,ppm/C,schematic} $good_figures]
-    dict get [crossings::judge_run $folder powerup xc 1 [file join $cases missed.log] $rows $wanted] verdict
-} -result missed
+test table-no-value {a row without a value where it binds fails} -body {
+    lassign [configs] crossing signoff
+    set crossing_run [run_folder crossing_short {settling,high,125,us,schematic residual,high,0.2092,mV,schematic}]
+    set sources [list $crossing [values_of [file join $crossing_run spec values.csv] {high}]]
+    crossings::table $crossing $sources
+} -returnCodes error -match glob -result {*no value of margin at high*}
 
-test judge-stretch {a missed stretch row gates nothing} -body {
-    set table [list [lindex $good_table 0] "| stretch drift | at most 30 | 31.2 | ppm/C | xc | 31.2 | 31.2 | missed on the schematic (stretch) |"]
-    set folder [run_folder stretch $table {settling,xc,125.5,us,schematic drift_stretch,xc,31.2,ppm/C,schematic} $good_figures]
-    dict get [crossings::judge_run $folder powerup xc 1 [file join $cases stretch.log] $rows $wanted] verdict
-} -result met
+test report-good {the report replaces the block between the markers and names both runs} -body {
+    set notes [write [file join $cases notes.md] "# Notes\n$crossings::begin\nold\n$crossings::end\nafter\n"]
+    crossings::report $crossing_config [run_folder crossing $crossing_values FAIL] \
+        $signoff_config [run_folder signoff $signoff_values OPEN] $notes abc1234
+    set channel [open $notes]
+    set lines [split [read $channel] \n]
+    close $channel
+    list [lindex $lines 0] [lindex $lines 1] [regexp {^This table is written by `make crossings`\. The figures at high come from `signoff run .*crossing.toml`, which ended at .* UTC with SIGNOFF FAIL, and those at low from .* with SIGNOFF OPEN\. Every file that the two runs read is unchanged in the checkout of commit abc1234\. Both runs simulate pair from their extracted layouts} [lindex $lines 2]] \
+        [lrange $lines 4 6] [lrange $lines end-2 end]
+} -result [list "# Notes" $crossings::begin 1 [concat $header [list "| settling | us | at most 200 | 126.5 | 125 |"]] [list $crossings::end after ""]]
 
-test judge-unmeasured {a row without a value is a failure} -body {
-    set table [list "| enable to settled | at most 200 |  | us |  |  |  | not measured |"]
-    set folder [run_folder unmeasured $table {} $good_figures]
-    crossings::format_line xc powerup [crossings::judge_run $folder powerup xc 1 [file join $cases unmeasured.log] $rows $wanted]
-} -match glob -result {*| failed: *1 of 1 rows not measured |}
+test report-no-report {a run without its report fails} -body {
+    set folder [run_folder noreport $crossing_values]
+    file delete [file join $folder report.json]
+    crossings::report $crossing_config $folder $signoff_config [run_folder signoff $signoff_values] [file join $cases notes.md] abc1234
+} -returnCodes error -match glob -result {*no report*}
 
-test judge-no-table {a run without a table is a failure, never a pass} -body {
-    set folder [run_folder notable $good_table $good_values $good_figures]
-    file delete [file join $folder spec table.md]
-    set result [crossings::judge_run $folder powerup xc 0 [file join $cases notable.log] $rows $wanted]
-    list [dict get $result verdict] [string match "*no table*" [dict get $result reason]]
-} -result {failed 1}
+test report-garbled {a garbled report fails} -body {
+    set folder [run_folder garbled $crossing_values]
+    write [file join $folder report.json] "\{\"verdict\": "
+    crossings::report $crossing_config $folder $signoff_config [run_folder signoff $signoff_values] [file join $cases notes.md] abc1234
+} -returnCodes error -match glob -result {*unreadable report*}
 
-test judge-garbled {a garbled table is a failure, never a pass} -body {
-    set folder [run_folder garbled [list "| enable to settled | 125.5 | met |"] $good_values $good_figures]
-    dict get [crossings::judge_run $folder powerup xc 0 [file join $cases garbled.log] $rows $wanted] verdict
-} -result failed
+test report-no-values {a run without values fails} -body {
+    set folder [run_folder novalues $crossing_values]
+    file delete [file join $folder spec values.csv]
+    crossings::report $crossing_config $folder $signoff_config [run_folder signoff $signoff_values] [file join $cases notes.md] abc1234
+} -returnCodes error -match glob -result {*no values*}
 
-test judge-figure {a figure missing from the log is a failure} -body {
-    set folder [run_folder nofigure $good_table $good_values {{code = 31}}]
-    crossings::format_line xc powerup [crossings::judge_run $folder powerup xc 0 [file join $cases nofigure.log] $rows $wanted]
-} -match glob -result {*| failed: no offset_mv in the measurement log |}
-
-test judge-no-row {a bench without a row that ran says so} -body {
-    set folder [run_folder norow {} {} $good_figures]
-    crossings::format_line xc dac [crossings::judge_run $folder powerup xc 0 [file join $cases norow.log] $rows $wanted]
-} -result {| xc | dac | one version | none | code 31, offset_mv 0.1001 mV | ran, no row |}
-
-test versions-order {cell versions are numbered in the order that the runs started, whatever the keys' order} -body {
-    set runs [dict create \
-        late,x [list 300 [dict create bias 7 comp 5]] \
-        early,x [list 100 [dict create bias 9 comp 5]] \
-        middle,x [list 200 [dict create bias 9 cal_dac 4]] \
-        none,x [list 0 [dict create]]]
-    lassign [crossings::cell_versions $runs] changed labels
-    list $changed [dict get $labels early,x] [dict get $labels late,x] [dict get $labels middle,x] [dict get $labels none,x]
-} -result {bias {bias 1} {bias 2} {bias 1} {one version}}
-
-test versions-alike {runs of one netlist each get no number} -body {
-    set runs [dict create a,x [list 200 [dict create bias 7]] b,x [list 100 [dict create bias 7]]]
-    crossings::cell_versions $runs
-} -result {{} {a,x {one version} b,x {one version}}}
-
-test versions-folder {a run folder's netlists are read, and a missing folder gives none} -body {
-    set folder [file join $cases prints]
-    write [file join $folder netlists bias.schematic.spice] "* bias\n"
-    write [file join $folder netlists kit sky130_fd_sc_hd__inv_1.spice] "* inv\n"
-    list [dict keys [lindex [crossings::cell_prints $folder] 1]] [crossings::cell_prints [file join $cases nowhere]]
-} -result {bias {0 {}}}
-
-test post-error {the error line of a failed measurement is quoted} -body {
-    set path [write [file join $cases post error.log] "op vbg 1.2 V\npsrr: VREF is -2.3292 V\n    while executing\n\"error ...\"\n"]
-    crossings::post_error $path
-} -result {psrr: VREF is -2.3292 V}
-
-test post-failed {a failed post names its exit and its error} -body {
-    set folder [run_folder post {"| enable to settled | at most 200 |  | us |  |  |  | not measured |"} {} {}]
-    write [file join $folder spec powerup xc post.log] "powerup: VREF ran away\n    while executing\n"
-    write [file join $cases post.log] "powerup xc: the post of bench powerup exited with 1: \"error ...\"; see [file join $folder spec powerup xc post.log]\n"
-    crossings::format_line xc powerup [crossings::judge_run $folder powerup xc 1 [file join $cases post.log] $rows $wanted]
-} -match glob -result {*| failed: powerup xc: the measurement exited with 1, powerup: VREF ran away, 1 of 1 rows not measured |}
+test report-config {a missing configuration fails} -body {
+    crossings::report [file join $cases nowhere.toml] [run_folder crossing $crossing_values] \
+        $signoff_config [run_folder signoff $signoff_values] [file join $cases notes.md] abc1234
+} -returnCodes error -match glob -result {*cannot read*nowhere.toml*}
 
 test block-replace {the text between the markers is replaced} -body {
     set text "# Notes\n$crossings::begin\nold\n$crossings::end\nafter\n"
@@ -195,10 +255,8 @@ test block-missing {notes without the markers fail} -body {
     crossings::replace_block "# Notes\n" "new"
 } -returnCodes error -match glob -result {*markers*}
 
-test checkout-moved {files that changed during the runs are named} -body {
-    set start [dict create commit abc changed [dict create cells/bias.spice 11 benches/amp.sp 22]]
-    set now [dict create commit abc changed [dict create cells/bias.spice 33 benches/amp.sp 22 cells/cal_dac.spice 44]]
-    crossings::describe_checkout $start $now
-} -result {The runs started on commit abc, with uncommitted changes in these files that the runs read: benches/amp.sp, cells/bias.spice. These changed between the start of the runs and the writing of the table: cells/bias.spice, cells/cal_dac.spice.}
+test block-twice {notes with two opening markers fail} -body {
+    crossings::replace_block "$crossings::begin\n$crossings::begin\nold\n$crossings::end\n" "new"
+} -returnCodes error -match glob -result {*markers*}
 
 cleanupTests

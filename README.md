@@ -83,7 +83,7 @@ A supply ramp with EN tied high calibrates the same way, because the sequencer w
 | offset_after_cal_crossings | mV | at most 0.4 | 0.3 | not a corner of the row | not a corner of the row | not a corner of the row | 0.1551 (worst of 10) | 0.2505 (worst of 10) | 0.2505 (fast_hot_low_supply) | amp_pair, core_pnp, core_res extracted, the rest schematic | 0.1257 (fast_hot_low_supply) |
 <!-- end of results -->
 
-The table is written by `make summary` from the last sign-off run's spec/values.csv and report.json and gives the worst value of each row at each corner, the plan's design target and the worst over the corners. Every figure comes from ngspice 45 with the kit's models, in the sign-off run of `.ci/run` on a clean clone of commit 52c8a93 on 8 cores with an empty HOME, which ended SIGNOFF OPEN with every failing row on the pending list. In that run core_pnp, core_res and amp_pair are simulated from their extracted layouts (capacitance only) and every other block from its schematic, as the netlists column says. The last column gives the worst figure of the same row in the last run on the schematic alone (commit 1423644, kept in doc/results_schematic.csv). That run judged comp_offset at tt only.
+The tables are written by `make summary` from the last sign-off run's spec/values.csv and report.json. The first gives the worst value of each row at each sign-off corner, the plan's design target and the worst over every corner of the row, the two crossings included. The second gives the crossings that are kept as corners (slow_cold_low_rc and fast_hot_low_supply). A sampled row gives its worst draw at each corner. A dash marks a corner at which the row does not bind, "no value" a row whose runs gave none and "not run" a row whose bench is not built yet. The sentence below the tables says which blocks are simulated from their extracted layouts (capacitance only), and the last table sets the worst figure of each analog row beside its worst in the last run on the schematic alone (commit 1423644, kept in doc/results_schematic.csv), which judged comp_offset at tt only. Every figure comes from ngspice 45 with the kit's models, in the sign-off run of `.ci/run` on a clean clone of commit 52c8a93 on 8 cores with an empty HOME, which ended SIGNOFF OPEN with every failing row on the pending list.
 
 The offset after calibration is taken over 20 fixed-seed mismatch draws of the whole circuit at each corner of the specification and 10 at each added corner, with the sequencer as the kit's transistors, from offsets of up to 2.55 mV before calibration. Two of the 20 draws at fast_hot gave no value, so signoff reports the row as void in part and the table shows no figure for it. In draw 18 the sequencer never held, as in the run of commit 2608861, where a rerun of that draw's deck showed the kit flip-flop that holds the sequencer's count bit 0 losing its master latch at every clock edge. In draw 6 hold rose between 44 and 48 us, against about 40 us in the other draws, which left the release too little time before the end of the run. Draw 6 was not investigated further. signoff/pending and the design notes give the cause as far as it is known. The other 58 draws met the row, with worst draws of 0.1995 mV at tt (seed 9), 0.2163 mV at slow_cold (seed 3) and 0.1947 mV at fast_hot (seed 9), read from each draw's post.log.
 
@@ -141,15 +141,15 @@ Run these commands from the repository's root:
 | command | what it does | cost |
 |---|---|---|
 | `make check` | synthesises the sequencer, builds its two views, runs the measurement tests, compares the generated cells with their scripts and lints the RTL, ending with a line `check: N passed, N failed` | under a minute |
-| `make` | powers up at typical from EN and from a 100 us supply ramp, printing each verdict with its reasons and figures | about 4 CPU minutes |
-| `make BENCH CORNER=C` | runs one testbench at one corner (tt, slow_cold or fast_hot), for example `make drift CORNER=slow_cold`, and prints what its measurement said | seconds to a few minutes |
+| `make` | draws the three leaves and extracts the core resistors where they are out of date, then powers up at typical from EN and from a 100 us supply ramp, printing each verdict with its reasons and figures | about 4 CPU minutes |
+| `make BENCH CORNER=C` | runs one testbench at one corner (tt, slow_cold or fast_hot), for example `make drift CORNER=slow_cold`, after drawing the leaves as `make` does, and prints what its measurement said | seconds to a few minutes |
 | `make cal-rails` | calibrates at typical with bench copies of the input pair about 11 mV off in each direction, so the search starts from each end of the DAC range | about 10 CPU minutes |
 | `make powerup-transistor` | repeats the power-up from EN at typical with the sequencer as the kit's transistors, logged at every clock edge | about 13 CPU minutes |
-| `make crossings` | runs each block's shortest testbench once at the crossings of the specification's ranges (fast and hot at 1.62 V, slow and cold with low passives, fast and hot with high passives) and writes their table into the design notes | about 30 minutes on two cores |
+| `make crossings` | signs off benches/crossings.toml, which runs each block's shortest testbench at fast_hot_high_rc (ff, 1.98 V, 125 °C, high passives) and the locked rows' testbenches at the three sign-off corners too, then writes the table of the three crossings into the design notes, the other two from the last sign-off run | about an hour of CPU time, estimated from the bench times above |
 | `make layout` | draws core_pnp, core_res and amp_pair with Magic into build/layout (GDS, LEF and .mag) | seconds |
 | `make extracted` | extracts the core resistors and writes their netlist with each unit's length in body_scale, which the drift testbench steps | seconds |
 | `make layout-pictures` | redraws doc/core_pnp.png, doc/core_res.png and doc/amp_pair.png from the drawn leaves | seconds |
-| `make summary` | writes the README's results and leaf tables and the design review's margins table from the last runs in build/signoff | seconds |
+| `make summary` | writes the README's results, crossing and leaf tables and the design review's margins table from the last runs in build/signoff | seconds |
 | `.ci/run` | the whole sign-off at every corner, with the 20 mismatch draws of the calibration | see the bench times below the results |
 
 The testbenches are BENCH = powerup, powerup_ramp, powerup_low, cal, drift, unbalanced, noise, psrr, loop, startup, amp, dac, comp, xhigh_unit and seq_bench. Each run's deck, log and raw files are kept in build/sim/BENCH_CORNER. The dac bench (each bit's current) and the xhigh_unit bench (one res_xhigh_po unit from 1 to 60 V) carry no row, so signoff runs them only when you name them.
