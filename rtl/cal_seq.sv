@@ -62,7 +62,7 @@ module cal_seq (
 
     always_comb
         case (state)
-            START:   phase_end = count == 6'd31;
+            START:   phase_end = count == 6'd15;
             HOLD:    phase_end = count == 6'd1;
             SEARCH:  phase_end = count == 6'd23;
             RELEASE: phase_end = count == 6'd1;

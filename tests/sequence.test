@@ -96,7 +96,7 @@ proc check {name plot} {
 set rows [stimulus 240 1101001]
 set outputs [replay reference $rows]
 
-test sequence-rtl {the replay holds at clock 34 and ends on the code that its decisions give} -body {
+test sequence-rtl {the replay holds at clock 18 and ends on the code that its decisions give} -body {
     # Read each decision at the rising edge a clock after its strobe
     set code ""
     foreach strobe [lsearch -all -index 4 $outputs 1] {
@@ -105,7 +105,7 @@ test sequence-rtl {the replay holds at clock 34 and ends on the code that its de
     set hold [lsearch -index 2 $outputs 1]
     set half [lsearch -index 1 $outputs 1]
     list [expr {($hold - 6) / 2 + 1}] [expr {($half - 6) / 2 + 1}] $code [lindex $outputs end 0]
-} -result {34 60 001011 001011}
+} -result {18 44 011000 011000}
 
 test sequence-match {a matching sequence gives no error} -body {
     set result [check match [plot_of $rows $outputs]]
@@ -129,7 +129,7 @@ test sequence-report {the report names the first wrong clock and its lines} -bod
 sequence: rst_n rises at 3.100 us, and clock 1 is the first rising edge after it
 seq_errors = 1
 seq_edges_checked = 240
-sequence: first wrong at clock 45 (rising edge at 47.500 us): dac 101000 on transistors against 001000 in the RTL
+sequence: first wrong at clock 45 (rising edge at 47.500 us): dac 111000 on transistors against 011000 in the RTL
 sequence: misses by line: dac 1
 }
 
