@@ -29,5 +29,6 @@ let gm_ua_per_v = abs(gm) * 1e6
 echo "offset_mv = $&offset_mv"
 echo "gm_ua_per_v = $&gm_ua_per_v"
 echo "source_v = $&source_v"
+rusage all
 .endc
 .end

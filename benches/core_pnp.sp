@@ -18,5 +18,6 @@ let ratio = exp(dvbe / vt)
 echo "vbe1_v = $&v(e1)"
 echo "dvbe_mv = $&dvbe_mv"
 echo "area_ratio = $&ratio"
+rusage all
 .endc
 .end

@@ -26,5 +26,6 @@ echo "r2b_r2a = $&r2b_r2a"
 echo "rb_ra = $&rb_ra"
 echo "r3_kohm = $&r3_kohm"
 echo "vout_raw_v = $&v(vout_raw)"
+rusage all
 .endc
 .end

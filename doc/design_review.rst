@@ -1,7 +1,7 @@
 Design review of maycalref
 ==========================
 
-The plan was reviewed before design work by reviewers who had no part in it and worked concrete failing cases through it. A second review of the plan added four cases (S-1 to S-4). The first circuit was then reviewed (DR-13 to DR-18), the plan that this changed was reviewed again (DR-19 to DR-23), and the plan as changed by the resulting design was given with the specification to one more reviewer (C-1 to C-4). The plan as changed again (the DAC's top bits, the Miller capacitor, BIAS_OK and the two added corners) was given with the specification to a fresh reviewer (R-1 to R-7). The landed design with its drawn core (commit 96e2ede) was then read and run by three reviewers, each hunting one kind of failure (DR-24 to DR-39) with single-block decks at one corner, and none of them ran the whole sign-off. The table below keeps every finding, its failing case, its severity, the fix or the reason for none, and the test or run that covers it. Results quote the run that made them. "CI run" means `.ci/run` on a clean clone of commit 4b07400 with 8 cores and an empty HOME, which ended SIGNOFF OPEN with every failing row on the pending list; clean-clone runs of commits ebf5ce1 (before) and 688f0d0 (after) gave the same value for every row that they share. "Last CI run" means the same on commit 1423644, the present circuit on its schematic. Every figure in the findings is from the schematic in ngspice 45. The margins table below gives the CI run of commit 52c8a93, in which core_pnp, core_res and amp_pair are simulated from their extracted layouts, beside the worst figure of the last CI run on the schematic.
+The plan was reviewed before design work by reviewers who had no part in it and worked concrete failing cases through it. A second review of the plan added four cases (S-1 to S-4). The first circuit was then reviewed (DR-13 to DR-18), the plan that this changed was reviewed again (DR-19 to DR-23), and the plan as changed by the resulting design was given with the specification to one more reviewer (C-1 to C-4). The plan as changed again (the DAC's top bits, the Miller capacitor, BIAS_OK and the two added corners) was given with the specification to a fresh reviewer (R-1 to R-7). The landed design with its drawn core (commit 96e2ede) was then read and run by three reviewers, each hunting one kind of failure (DR-24 to DR-39) with single-block decks at one corner, and none of them ran the whole sign-off. The plan as changed for those findings (a shorter start phase, clock gating, the kit's cells from their layouts and the cal bench's window) was given with the specification to one more fresh reviewer (P-1 to P-3), who worked by hand. The table below keeps every finding, its failing case, its severity, the fix or the reason for none, and the test or run that covers it. Results quote the run that made them. "CI run" means `.ci/run` on a clean clone of commit 4b07400 with 8 cores and an empty HOME, which ended SIGNOFF OPEN with every failing row on the pending list; clean-clone runs of commits ebf5ce1 (before) and 688f0d0 (after) gave the same value for every row that they share. "Last CI run" means the same on commit 1423644, the present circuit on its schematic. Every figure in the findings up to R-7 is from the schematic in ngspice 45. From DR-24 on, the cal, drift and powerup figures come from runs with core_pnp, core_res and amp_pair extracted and every other block schematic. The margins table below gives the CI run of commit 52c8a93, in which core_pnp, core_res and amp_pair are simulated from their extracted layouts, beside the worst figure of the last CI run on the schematic.
 
 .. list-table:: Findings of the plan's review
    :header-rows: 1
@@ -308,23 +308,23 @@ The reviewer also worked these cases and found them harmless: the phase margin a
    * - DR-24
      - Draws 6 and 18 of the cal bench at fast_hot give no value (CI run of commit 52c8a93). In draw 18 a count flop's Q fell from 1.98 to 1.13 V within one 0.16 ns step while its clock was still low, and the next edge captured the wrong value. In draw 6 count bit 3 dropped the same way, the count went from 15 to 8 and hold rose 8 clocks late. A single dfrtp_1 with draw 18's device values toggles correctly, and the same deck counts correctly with reltol=1e-4 or chgtol=1e-16 at about twice the cost. The kit's cell netlist has no junction areas or wire capacitance, so the cells' internal nodes hold 2 to 4 fC, below ngspice's default chgtol of 10 fC, and the step control never checks them.
      - critical, offset_after_cal has no value at fast_hot
-     - FIX-PENDING
-     - TEST-PENDING
+     - Fixed. Every configuration simulates the kit's cells from their own layouts, extracted by signoff with capacitance only (benches/kit_cells.toml), and the transistor-view clock keeps its points every 0.5 ns around mid-swing. Rerun alone, draws 18 and 6 at fast_hot count right with the extraction (codes 33 and 29), as with chgtol=1e-15 or 1e-16 at 1.7 to 2.5 times the iterations, while the extraction costs what the miscounting netlist did (design notes, counting on the transistor view). The design review's case P-2 shows that the extraction alone does not make the step control check the inner nodes, so every transistor-view run checks its sequence clock by clock against the RTL.
+     - Draws 6 and 18 at fast_hot rerun alone with each remedy (design notes). The rows cal_sequence (20 draws at tt, slow_cold and fast_hot), cal_sequence_crossings (10 draws at the two added corners) and drift_sequence hold seq_errors at 0. CIFIG_DR24
    * - DR-25
      - The cal bench ends every draw at a fixed time, so a draw whose release came after 70 us was void instead of failed, and its cause, a miscount (DR-24), was reported as a fault of the run window. Draw 6 at fast_hot, whose hold rose late, was void in the CI run of commit 52c8a93.
      - high, a miscounting draw reads as void, not failed
-     - FIX-PENDING
-     - TEST-PENDING
+     - Fixed. EN rises at 0.1 us, and the cal run stops 10 us after HALF rises, 8 us after the hold switch closes, or at 100 us if HALF never rises. The sequence check prints seq_errors and the first wrong clock, so a miscounted draw fails cal_sequence with its figure instead of leaving offset_after_cal void.
+     - A draw with a clock of two points an edge kept a DAC bit against its decision and printed seq_errors 36 with its first wrong clock (52), and draws that never held ran to 100 us and printed seq_errors of 131 to 133 (design notes). CIFIG_DR25
    * - DR-26
      - The sign-off took 77 minutes on 8 cores against the 30-minute aim, and its 80 cal draws took 428 of the 590 bench minutes, 5.3 minutes a draw (CI run of commit 52c8a93). Of a draw's time points, 81% fall in the 20 ns after each of its 156 clock edges, and 1,227 of its 1,526 MOSFETs are the sequencer's. Every row without a corner list of its own runs at all five corners. A fix for DR-24 that doubled the cost of a draw would take CI near its 120-minute limit.
      - medium, over the aim now and near the limit once DR-24 is fixed
-     - FIX-PENDING
-     - TEST-PENDING
+     - EN at 0.1 us, the run ending 8 us after release, bypass in the cal bench, a start phase of 16 clocks instead of 32 (design review P-1), the idle state and DAC flops behind clock gates, and the extraction of DR-24 in place of tighter tolerances, which would have cost 1.7 times the iterations. Every row, corner and draw still runs in CI.
+     - CIFIG_DR26
    * - DR-27
      - `make cal-rails` drops the exit status of `signoff sim`, CI's bench-times step always passes, and a row listed whole in signoff/pending hides a new draw over its limit at another corner.
      - high, a failing run can pass
-     - FIX-PENDING
-     - TEST-PENDING
+     - Fixed. `make cal-rails` fails when either side's `signoff sim` or its display fails, and scripts/bench_times.tcl fails CI when it cannot read a run's time. offset_after_cal has left signoff/pending, and unbalanced_psrr_1k is split, so that its pending entry (unbalanced_psrr_1k_cold) covers only slow_cold and slow_cold_low_rc. signoff keys a pending row by the row's name, so a locked row cannot be listed for one corner only.
+     - tests/bench_times.test (an unreadable time fails). CIFIG_DR27
    * - DR-28
      - At slow_cold_low_rc the 1.62 V supply splits into VBE1 0.822 V, the pair's Vgs 0.615 V and the tail's Vds 0.183 V, and the W=2 L=2 tail unit's Vdsat is 142 mV. The tail current moves about 50%/V with VDD against 17%/V for IDAC, so a part offset by 2.5 mV reads 43.92 dB and one offset by 11 mV 31.13 dB of PSRR at 1 kHz, against 45 dB.
      - high, fails psrr_1k on a plausible part
@@ -343,12 +343,12 @@ The reviewer also worked these cases and found them harmless: the phase margin a
    * - DR-31
      - The supply current at tt is 30.1 uA, of which the comparator draws 3.0 uA and loop_start 2.98 uA, and neither needs its full current after calibration.
      - low, over the 30 uA target and under the 60 uA limit
-     - Turn the comparator off outside calibration and run loop_start's branches at 0.25 uA, still armed, for about 25 uA. Not built yet, and no entry in signoff/pending covers it yet.
+     - Turn the comparator off outside calibration and run loop_start's branches at 0.25 uA, still armed, for about 25 uA. Not built yet, listed in signoff/pending as comp_idle_current.
      - supply_current at tt, 30.14 uA (powerup bench, CI run of commit 52c8a93), and the review's split of it between the blocks. Once built, supply_current at tt, and the startup bench to show that loop_start still arms.
    * - DR-32
      - At slow_cold_low_rc the mux's run switches see a Vgs of 0.798 V against a Vth of 0.944 V, about 158 kΩ each. A draw with 19 mV more threshold takes the phase margin to 56.4°, and half the switch width takes it to 49.1°, against the 55° limit.
      - medium, 1.4° over the limit in one draw
-     - lvt or wider run switches, and a loop bench that draws the mux's mismatch. Not built yet, and no entry in signoff/pending covers it yet.
+     - lvt or wider run switches, and a loop bench that draws the mux's mismatch. Not built yet, listed in signoff/pending as mux_run_switches.
      - The review's own loop deck at slow_cold_low_rc, with a draw of 19 mV more threshold and with half the switch width. Once built, the loop bench's phase_margin at every corner with the mux's mismatch drawn.
    * - DR-33
      - A1 is 42.3 dB at fast_hot against the 46 dB target, because the cascode keeps only 72 mV over its Vdsat there.
@@ -358,7 +358,7 @@ The reviewer also worked these cases and found them harmless: the phase margin a
    * - DR-34
      - The leaf rows cannot see placement. The pair drawn INP INP INN INN, Q1 moved to an edge unit and R3's units moved out of the centroid each pass LVS with every leaf row unchanged, and the planted layout fault is stopped by LVS before its row runs.
      - medium, a placement that spoils matching passes sign-off
-     - A row per leaf that scales each unit by a gradient from its drawn place, and a planted slip that LVS passes. Not built yet, and no entry in signoff/pending covers it yet.
+     - A row per leaf that scales each unit by a gradient from its drawn place, and a planted slip that LVS passes. Not built yet, listed in signoff/pending as placement_rows.
      - The review's own edits of the three drawn leaves, run through LVS and each leaf's row. Once built, the gradient row and the planted slip in each leaf's sign-off configuration.
    * - DR-35
      - With res_xhigh_po_0p35 units the kit's mismatch spreads R2b/R3 by a sigma of 2.0 to 2.4%, which tilts the drift by 28 to 33 ppm/°C a sigma, so roughly one part in six misses 60 ppm/°C. Units of res_xhigh_po_1p41 give 0.25%.
@@ -368,23 +368,51 @@ The reviewer also worked these cases and found them harmless: the phase margin a
    * - DR-36
      - body_scale steps each core resistor's length for the temperature coefficient, which also scales a draw's mismatch by 0.951 at −40 °C and 1.065 at 125 °C, about 6 ppm/°C of false drift a sigma.
      - low now, no drift row draws mismatch yet
-     - Write mult beside l so that w·l·mult stays fixed as body_scale steps. Not built yet, and no entry in signoff/pending covers it yet.
+     - Write mult beside l so that w·l·mult stays fixed as body_scale steps. Not built yet, listed in signoff/pending as body_scale_mismatch.
      - Found by the review from body_scale's steps at −40 and 125 °C. Once built, a sampled run of the core resistors at −40, 27 and 125 °C, whose sigma must not move, and the drift-per-draw run.
    * - DR-37
      - amp_pair's pins are unequal metal2 pieces inside the cell, nothing keeps routes or fill off the matched devices, and the pair's n-well has no p-tap ring.
      - medium, the level above cannot place the leaves as drawn
-     - Mirrored edge pins on metal3, routing obstructions, fill blocks and a p-tap ring. Not built yet, and no entry in signoff/pending covers it yet.
+     - Mirrored edge pins on metal3, routing obstructions, fill blocks and a p-tap ring. Not built yet, listed in signoff/pending as leaf_abstracts.
      - The review's reading of the drawn leaves and their LEF abstracts. Once built, each leaf's DRC, LVS and LEF check, and the routing of the level above once it is drawn.
    * - DR-38
      - Q1 is the only interior unit of core_pnp. The E1 spine crosses an E8 unit, and with no dummy ring the outer E8 units see a different neighbourhood.
      - medium, no row sees it (DR-34)
-     - A 5 x 5 array with 16 dummies. Not built yet, and no entry in signoff/pending covers it yet.
+     - A 5 x 5 array with 16 dummies. Not built yet, listed in signoff/pending as pnp_array_5x5.
      - The review's reading of the drawn core_pnp. Once built, core_pnp's area_ratio row and planted emitter strap, and the gradient row of DR-34.
    * - DR-39
      - RDY rises a fixed count of clocks after release, so with a clock faster than 1 MHz it can rise before VREF has settled within 0.1%. The README states no clock range.
      - medium, RDY can assert on an unsettled VREF
-     - State the clock range and show its ends, or make RDY wait for the settling at any clock rate. Not built yet, and no entry in signoff/pending covers it yet.
+     - State the clock range and show its ends, or make RDY wait for the settling at any clock rate. Not built yet, listed in signoff/pending as rdy_clock_range.
      - The review's reading of the sequencer and the README. Once built, the powerup bench at each end of the stated clock range, with settling judged at RDY.
+
+
+.. list-table:: Review of the plan as changed for the count and the run time (start phase, clock gating, the kit's cells from their layouts, the cal bench's window)
+   :header-rows: 1
+   :widths: 6 34 10 22 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - P-1
+     - With the start phase at 16 clocks, a slow supply ramp with EN tied high reaches the search earlier, at a lower VDD. The reviewer's hand estimate put the BIAS_OK trip at 1.05 to 1.25 V, so on the 100 us ramp at −40 °C bit 4 would be decided at about 1.50 V with the tail in triode and the DAC's weight 25 to 40% high, leaving about 1.2 mV on a 7 mV part. On a 1 ms ramp the whole search falls within 70 mV of the trip, under both the former and the present start phase.
+     - medium as measured (high by the hand estimate)
+     - Kept at 16 clocks. The trip measured by powerup_low rises at 1.386 to 1.494 V over the corners (CI run of commit 52c8a93), so on the 100 us ramp BIAS_OK rises after 85 us and the search, from clock 20 after the release, begins after the ramp has ended. A calibration on a supply held just above the trip is the case of the row function_low_supply, met without mismatch, while the same case with a 2.5 mV part stays listed (low_supply_with_offset). Ramps slower than 100 us are not simulated, and are listed in signoff/pending as slow_ramp_calibration.
+     - powerup_ramp (function_ramp) and powerup_low (function_low_supply) at every sign-off corner in the sign-off run.
+   * - P-2
+     - Extracting the kit's cells does not remove the cause named for the miscount. ngspice checks chgtol against each charge state alone, and the extraction adds only 0.2 to 0.5 fF a node, so every state of a flop's inner nodes stays under 2 fC, far below the 10 fC of chgtol, and the step control still does not check them.
+     - medium, a draw can still miscount
+     - Agreed in principle, and shown by a run. With the extraction, bypass and a clock of three points an edge (0, 2.5 and 5 ns), count_0 stopped toggling in 4 of the 10 draws that finished (tt and fast_hot, seeds 1 and 3, start phase of 32 clocks), and tt seed 1 did the same without bypass, while the same deck with the clock's points every 0.5 ns around mid-swing counted right with and without bypass, as did draws 6 and 18 at fast_hot. So the count rests on the extraction together with the clock's fine points, and the clock keeps them. chgtol=1e-15 also counts right but costs 1.7 times the iterations, which the sign-off's time cannot carry, so it is not used. Every transistor-view run checks its sequence clock by clock, and a miscount fails cal_sequence, cal_sequence_crossings or drift_sequence.
+     - The design notes' section on counting on the transistor view, and the three sequence rows in the sign-off run.
+   * - P-3
+     - Clock gating saves little: the count flops still toggle at every edge, so no time point goes away, and only the gated flops' clock devices can be bypassed. Each DAC bit was expected to need its own gate, which would cost more than it saves.
+     - low, CPU only
+     - Kept. The synthesised netlist has two gates, one for the three state flops and one shared by the six DAC bits, so the expected per-bit gates do not occur. The iterations per microsecond of run are unchanged (486 against 479), and the gating's share of the 13% that bypass saves was not measured separately.
+     - The design notes' counting table and the sign-off run's bench times.
+
+The reviewer also worked these cases and found them harmless: the loop at the hold on a settled supply, including the 11 mV part that starts from the low state, the output filter loading VBG during the hold (about 1 mV on VBG and 50 uV on E1, both inputs sitting on E1), the settling row with RDY about 120 us after EN, the clock gate's glitch and reset behaviour, the Icarus view's zero-delay race, bypass, the 5 ns edges at the stop gate and the cal bench's early stop. It ran no simulation.
 
 Margins
 -------

@@ -274,6 +274,30 @@ proc summary::leaves {root} {
     return $lines
 }
 
+# Write the bench times of a sign-off run as a table, from scripts/bench_times.tcl's report
+proc summary::times {folder} {
+    variable root
+    if {[catch {exec [info nameofexecutable] [file join $root scripts bench_times.tcl] $folder} output]} {
+        error "summary: bench times of $folder could not be read: $output"
+    }
+    set rows {}
+    foreach line [split $output \n] {
+        set words [regexp -all -inline {\S+} $line]
+        if {[llength $words] == 5 && [string is integer -strict [lindex $words 1]]} {
+            lassign $words bench runs total longest peak
+            lappend rows [list $bench $runs $total $longest $peak]
+        }
+    }
+    if {[llength $rows] == 0} {
+        error "summary: no bench time in the report of $folder"
+    }
+    set lines [list "| bench | runs | minutes in all | longest run, minutes | peak memory a run, MB |" "|---|---|---|---|---|"]
+    foreach row [lsort -real -decreasing -index 2 $rows] {
+        lappend lines "| [join $row { | }] |"
+    }
+    return $lines
+}
+
 # Replace the text between two markers of a file
 proc summary::replace_between {path begin end body} {
     set channel [open $path]
@@ -300,6 +324,10 @@ proc summary::main {arguments} {
     replace_between $summary::readme "<!-- results: written by scripts/summary.tcl -->" "<!-- end of results -->" [join [results $run] \n]
     replace_between $summary::review ".. margins: written by scripts/summary.tcl" ".. end of margins" [join [margins $run] \n]
     puts "summary: wrote [dict size [dict get $run config rows]] rows from $folder into $summary::readme and $summary::review"
+
+    set times [times $folder]
+    replace_between $summary::readme "<!-- bench times: written by scripts/summary.tcl -->" "<!-- end of bench times -->" [join $times \n]
+    puts "summary: wrote [expr {[llength $times] - 2}] bench times from $folder into $summary::readme"
 
     set leaves [leaves $root]
     replace_between $summary::readme "<!-- leaves: written by scripts/summary.tcl -->" "<!-- end of leaves -->" [join $leaves \n]

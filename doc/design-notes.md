@@ -42,6 +42,9 @@ Note that the kit's continuous model file writes the body's coefficient as tc1 =
 | amp | Cc of cap_mim_m3_1, about 2 pF | 40 x 40 um, about 3.2 pF | The phase margin was 53.65 degrees at ss, 1.62 V and -40 °C with low passives. |
 | bias | BIAS_OK from the supply and current checks | the same, with SUPPLY_HIGH_B held high until the start-up latch clears and then let down through 0.25 uA into 200 fF | BIAS_OK pulsed high for tens of ns at EN before the bias had settled. |
 | sign-off corners | tt, slow_cold and fast_hot | also slow_cold_low_rc (ss, 1.62 V, -40 °C, low passives) and fast_hot_low_supply (ff, 1.62 V, 125 °C, low passives) | A block missed a row at each of these crossings before it was mended, so each is kept as a corner of every row that holds at every corner. |
+| cal_seq | start phase of 32 clocks | 16 clocks, so hold rises 18 clocks after the reset release and RDY 110 | The core settles within about 4 us of EN at tt and slow_cold (cal bench draws, signoff sim), so 16 clocks leave a margin of three, and every transistor-view draw is a quarter shorter. The design review's case P-1 covers slow supply ramps. |
+| cal_seq | every flop on the one gated clock | the three state flops and the six DAC bits behind two of the kit's clock gates (dlclkp_1), inserted by Yosys's clockgate pass from their shared enables | Idle flops are not clocked, so bypass can skip their devices between edges. |
+| kit cells | the kit's SPICE netlist | every sky130_fd_sc_hd cell extracted by signoff from the kit's own layout, capacitance only | The kit's netlist has no junction areas or wire capacitance, and the transistor view miscounted under it (see counting on the transistor view). |
 
 ## Whole-circuit simulation
 
@@ -53,7 +56,7 @@ The sequencer has two views of one gate netlist, build/cal_seq/cal_seq.v. The tr
 
 On the 100 us supply ramp with EN tied high, the bridge thresholds are fixed voltages. While VDD is below 0.9 V (the first 50 us) every input of the digital view reads 0, so the sequencer sits in reset with no clock edge and no unknown value. The bridges' outputs stay at the corner's full VDD while the boundary buffers pass levels that follow the ramp. BIAS_OK and rst_n rose at 81.2 us with VDD at 1.46 V, and RDY followed 126 clocks later, at 206.5 us (own run of the digital view at tt).
 
-The transistor view and the digital view agree at tt. From EN at 5 us, the digital view raised RDY at 130.506 us and the transistor view at 130.503 us, with hold at clock 34, cal at 36 and its fall at 60 in both, and code 31 with HALF in both (own runs of the two views, the transistor one by `make powerup-transistor`). In the transistor-view run rst_n and the synchronised reset never fell, and the state went through start, hold, search, release, run and done once. With the former repeated PWL clock, ngspice took 20 of the clock's crossings in steps of over 3 ns (the widest 12.2 ns) against 0.03 ns on every crossing of the single PWL. The counter then lost a clock in start and gained one in search, and the code came out as 30 with rst_n high throughout. The sequence that once ran twice in the first circuit was therefore a numerical artefact of the clock and not a reset, although the full double run was not reproduced.
+The transistor view and the digital view agree at tt. These runs, and the ramp run above, were made with the former start phase of 32 clocks. From EN at 5 us, the digital view raised RDY at 130.506 us and the transistor view at 130.503 us, with hold at clock 34, cal at 36 and its fall at 60 in both, and code 31 with HALF in both (own runs of the two views, the transistor one by `make powerup-transistor`). In the transistor-view run rst_n and the synchronised reset never fell, and the state went through start, hold, search, release, run and done once. With the former repeated PWL clock, ngspice took 20 of the clock's crossings in steps of over 3 ns (the widest 12.2 ns) against 0.03 ns on every crossing of the single PWL. The counter then lost a clock in start and gained one in search, and the code came out as 30 with rst_n high throughout. The sequence that once ran twice in the first circuit was therefore a numerical artefact of the clock and not a reset, although the full double run was not reproduced.
 
 This ngspice build reports elapsed time, not CPU time, in `rusage` (`rusage cputime` prints nothing). Every run is single-threaded, so scripts/bench_times.tcl reports ngspice's own elapsed time of each run, which is its CPU time on an idle core and an upper bound on a shared one.
 
@@ -72,7 +75,7 @@ The kit's sky130_fd_sc_hd SPICE netlist gives its transistors no junction areas 
 | extracted cells, present deck | code 33, 0.0921 mV, no sequence error | code 29, 0.0339 mV, no sequence error | 34,762 | 289 |
 | extracted cells and bypass, present deck | code 33, 0.0866 mV, no sequence error | not run | 34,636 | 252 |
 
-The former deck is the cal bench of commit 96e2ede (EN at 5 us, a fixed 78 us run, clock points every 0.5 ns around mid-swing). The present deck raises EN at 0.1 us, stops 8 us after the hold switch closes and runs the sequencer with its idle flops gated. Both tighter tolerances count right, but at 1.7 to 2.5 times the iterations. The extraction counts right at the cost of the miscounting netlist, because it gives the inner nodes the charge that silicon gives them, so every configuration now simulates the kit's cells from their own layouts (benches/kit_cells.toml, generated by scripts/gen_kit_cells.tcl, which signoff extracts with capacitance only). A draw's offset after calibration moves by a few microvolts with bypass (0.0921 against 0.0866 mV in draw 18), far inside the 0.4 mV limit.
+The former deck is the cal bench of commit 96e2ede (EN at 5 us, a fixed 78 us run, clock points every 0.5 ns around mid-swing). The present deck raises EN at 0.1 us, stops 8 us after the hold switch closes and runs the sequencer with its idle flops gated. Both tighter tolerances count right, but at 1.7 to 2.5 times the iterations. reltol=1e-4, which the design review found to count right at about twice the cost, was not run again here. The extraction counts right at the cost of the miscounting netlist, because it gives the inner nodes the charge that silicon gives them, so every configuration now simulates the kit's cells from their own layouts (benches/kit_cells.toml, generated by scripts/gen_kit_cells.tcl, which signoff extracts with capacitance only). A draw's offset after calibration moves by a few microvolts with bypass (0.0921 against 0.0866 mV in draw 18), far inside the 0.4 mV limit. The bench clock keeps its points every 0.5 ns around mid-swing. With two points an edge, draw 18 (extracted cells and bypass) ran in 19,402 iterations but kept a DAC bit against its decision (seq_errors 36, first wrong at clock 52). With three points an edge (0, 2.5 and 5 ns), draw 18 counted right in 29,972 iterations, but of the ten draws that finished at tt, slow_cold and fast_hot (seeds 1 to 3, and 5 at slow_cold), count_0 stopped toggling in draws 1 and 3 at tt and at fast_hot, which then never held, and tt draw 1 did the same without bypass. Every slow_cold draw counted right.
 
 Every run with the sequencer as transistors now checks its sequence clock by clock. After the run, meas/sequence.tcl samples rst_n and the comparator's output just before each clock edge and the code, HALF, hold, EQ, cmp_clk, cal and RDY 0.4 us after it, replays the same rst_n and decisions on rtl/cal_seq.sv in Icarus (benches/seq_replay.sv, which starts from a reset, as the run does from its operating point with EN low), and prints seq_errors, the number of edges at which any line differs, with the first wrong clock. The project's rows cal_sequence, cal_sequence_crossings and drift_sequence hold seq_errors at 0 in every draw, so a miscounted draw fails a row instead of leaving it void. Without the extraction, draw 18 of the present deck still counted right by chance (seq_errors 0, code 33), so the check and not a single lucky draw is what guards the count.
 
@@ -184,8 +187,11 @@ The command benches (meas/command.tcl) write their decks from the corner's heade
 | unbalanced bench | a point at -30 °C at fast_hot_low_supply had VREF at -1017 V with VBG in range | the deck checked only VBG | VREF is checked as well, in the drift and psrr decks too |
 | psrr and unbalanced benches | a retry's raised gmin was put back before .ac and .noise, which solve their own operating points | the option was restored right after the retry | the retry's option is kept for the analyses that follow |
 | sign-off configuration | comp_offset ran at tt alone in the CI run of 1423644 | the corners of the row were taken out so that it would hold at every corner, but signoff draws a sampled row with no corners named at tt only | all five corners named; the other four corners gave 2.427, 2.332, 2.429 and 2.357 mV in `signoff sim` |
-| cal_seq | in the CI run of commit 2608861, draw 18 at fast_hot never held, and offset_after_cal had no value there | the kit dfrtp_1 holding count_0 lost its master latch at each rising clock edge: the master node a_543_47 shares its charge with a_639_47, which rests near 0 V, and with this draw's mismatch it fell below its inverter's threshold, so the keeper pulled it to 0 V (rerun of the deck alone; with mismatch off the counter runs) | open, listed in signoff/pending |
+| cal_seq | in the CI run of commit 2608861, draw 18 at fast_hot never held, and offset_after_cal had no value there | the kit dfrtp_1 holding count_0 lost its master latch at each rising clock edge: the master node a_543_47 shares its charge with a_639_47, which rests near 0 V, and with this draw's mismatch it fell below its inverter's threshold, so the keeper pulled it to 0 V (rerun of the deck alone; with mismatch off the counter runs) | the kit's cells are simulated from their own layouts, and every transistor-view run checks its sequence clock by clock (see counting on the transistor view) |
 | summary script | `make summary` stopped on the CI run's values.csv | it read only "CORNER sample N" places, not "CORNER, sigma of 20 samples", and passed the list of earlier worst values as one argument | both forms are read, and the worst corner is the first strictly worse value |
+| cal bench | with three clock points an edge, count_0 stopped toggling in 4 of 10 draws, which then never held | the coarser steps across the clock edge let ngspice settle the flop's master latch wrong, even with the extracted cells | the clock keeps its points every 0.5 ns around mid-swing |
+| sequence check | every draw at fast_hot read x from the replayed RTL | rst_n rose before the first clock edge, so the replay, which began at that edge, never saw a reset | the replay starts from a reset, as the run does from its operating point with EN low, and a run whose rst_n is high at its start fails |
+| sequence check | runs that had started before the start phase was shortened showed a wrong hold at clock 18 | the check replays rtl/cal_seq.sv as it is when the run ends, not the source of the run's netlist | those runs were judged again with the RTL of their netlist; a sign-off builds the netlist and runs the check from one source |
 
 ## Layout
 
