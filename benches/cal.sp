@@ -35,9 +35,6 @@ Crdy rdy 0 10f
 * Use KLU, which speeds the long transients (the noise bench keeps the default solver, since KLU breaks .noise)
 .option klu
 
-* Skip devices whose terminals have not moved, since most of the sequencer is idle between clock edges
-.option bypass=1
-
 .control
 set num_threads=1
 set filetype=binary

@@ -318,7 +318,7 @@ The reviewer also worked these cases and found them harmless: the phase margin a
    * - DR-26
      - The sign-off took 77 minutes on 8 cores against the 30-minute aim, and its 80 cal draws took 428 of the 590 bench minutes, 5.3 minutes a draw (CI run of commit 52c8a93). Of a draw's time points, 81% fall in the 20 ns after each of its 156 clock edges, and 1,227 of its 1,526 MOSFETs are the sequencer's. Every row without a corner list of its own runs at all five corners. A fix for DR-24 that doubled the cost of a draw would take CI near its 120-minute limit.
      - medium, over the aim now and near the limit once DR-24 is fixed
-     - EN at 0.1 us, the run ending 8 us after release, bypass in the cal bench, a start phase of 16 clocks instead of 32 (design review P-1), the idle state and DAC flops behind clock gates, and the extraction of DR-24 in place of tighter tolerances, which would have cost 1.7 times the iterations. Every row, corner and draw still runs in CI.
+     - EN at 0.1 us, the run ending 8 us after release, a start phase of 16 clocks instead of 32 (design review P-1), the idle state and DAC flops behind clock gates, and the extraction of DR-24 in place of tighter tolerances, which would have cost 1.7 times the iterations. ngspice's bypass saved about 13% more, but one of 20 draws at fast_hot then ran away during the start-up, so it is not used, and a clock of three points an edge saved 18% but miscounted (design notes). Every row, corner and draw still runs in CI.
      - CIFIG_DR26
    * - DR-27
      - `make cal-rails` drops the exit status of `signoff sim`, CI's bench-times step always passes, and a row listed whole in signoff/pending hides a new draw over its limit at another corner.
@@ -409,10 +409,10 @@ The reviewer also worked these cases and found them harmless: the phase margin a
    * - P-3
      - Clock gating saves little: the count flops still toggle at every edge, so no time point goes away, and only the gated flops' clock devices can be bypassed. Each DAC bit was expected to need its own gate, which would cost more than it saves.
      - low, CPU only
-     - Kept. The synthesised netlist has two gates, one for the three state flops and one shared by the six DAC bits, so the expected per-bit gates do not occur. The iterations per microsecond of run are unchanged (486 against 479), and the gating's share of the 13% that bypass saves was not measured separately.
+     - Kept. The synthesised netlist has two gates, one for the three state flops and one shared by the six DAC bits, so the expected per-bit gates do not occur. The iterations per microsecond of run are unchanged (486 against 479), and the gating's own saving was not measured separately.
      - The design notes' counting table and the sign-off run's bench times.
 
-The reviewer also worked these cases and found them harmless: the loop at the hold on a settled supply, including the 11 mV part that starts from the low state, the output filter loading VBG during the hold (about 1 mV on VBG and 50 uV on E1, both inputs sitting on E1), the settling row with RDY about 120 us after EN, the clock gate's glitch and reset behaviour, the Icarus view's zero-delay race, bypass, the 5 ns edges at the stop gate and the cal bench's early stop. It ran no simulation.
+The reviewer also worked these cases and found them harmless: the loop at the hold on a settled supply, including the 11 mV part that starts from the low state, the output filter loading VBG during the hold (about 1 mV on VBG and 50 uV on E1, both inputs sitting on E1), the settling row with RDY about 120 us after EN, the clock gate's glitch and reset behaviour, the Icarus view's zero-delay race, ngspice's bypass (since dropped, see DR-26), the 5 ns edges at the stop gate and the cal bench's early stop. It ran no simulation.
 
 Margins
 -------
