@@ -61,6 +61,43 @@ proc sequence::clock_numbers {edges origin} {
     return $numbers
 }
 
+# Indices of the rising edges that lie within a window of a reset release
+proc sequence::ambiguous_edges {edges releases window} {
+    set found {}
+    set index 0
+    foreach edge $edges {
+        lassign $edge t kind
+        if {$kind eq "rise"} {
+            foreach release $releases {
+                if {abs($release - $t) < $window} {
+                    lappend found $index
+                    break
+                }
+            }
+        }
+        incr index
+    }
+    if {[llength $found] > 2} {
+        error "sequence: rst_n rises near [llength $found] clock edges, more than the check replays"
+    }
+    return $found
+}
+
+# Every stimulus that reads rst_n low or high at each ambiguous edge
+proc sequence::variants {stimulus ambiguous} {
+    set variants [list $stimulus]
+    foreach index $ambiguous {
+        set more {}
+        foreach variant $variants {
+            foreach reset {0 1} {
+                lappend more [lreplace $variant $index $index [list $reset [lindex $variant $index 1]]]
+            }
+        }
+        set variants $more
+    }
+    return $variants
+}
+
 # Write one line of rst_n and cmp a half clock, after a count line
 proc sequence::write_stimulus {path rows} {
     set channel [open $path w]
@@ -242,12 +279,26 @@ proc sequence::check {plot prefix rdy vdd folder} {
     }
 
     # Replay the same inputs on the RTL
-    set path [file join $folder seq_stimulus.txt]
-    sequence::write_stimulus $path $stimulus
-    set rtl [sequence::replay $folder $path [llength $stimulus]]
+    # A reset release within 20 ns of a rising clock edge can be taken at that edge or at the next,
+    # as in silicon, where the synchroniser exists for it, so each reading is replayed and the one
+    # with fewer differences is kept.
+    set releases [meas::rise_times $times [raw::vector $plot v($prefix.rst_n)] $level]
+    set ambiguous [sequence::ambiguous_edges $edges $releases 20e-9]
+    set result {}
+    foreach variant [sequence::variants $stimulus $ambiguous] {
+        set path [file join $folder seq_stimulus.txt]
+        sequence::write_stimulus $path $variant
+        set rtl [sequence::replay $folder $path [llength $variant]]
+        set compared [sequence::compare $transistor $rtl]
+        if {$result eq "" || [dict get $compared errors] < [dict get $result errors]} {
+            set result $compared
+            dict set result rtl $rtl
+        }
+    }
+    set rtl [dict get $result rtl]
+    dict set result ambiguous [lmap index $ambiguous {lindex $edges $index 0}]
 
     set origin [meas::first_rise $times [raw::vector $plot v($prefix.rst_n)] $level]
-    set result [sequence::compare $transistor $rtl]
     dict set result edges $edges
     dict set result numbers [sequence::clock_numbers $edges [expr {$origin < 0 ? [lindex $times 0] : $origin}]]
     dict set result origin $origin
@@ -266,6 +317,9 @@ proc sequence::report {result} {
         puts "sequence: rst_n never rises, so clocks are counted from the start of the run"
     } else {
         puts [format "sequence: rst_n rises at %.3f us, and clock 1 is the first rising edge after it" [expr {$origin * 1e6}]]
+    }
+    foreach t [dict get $result ambiguous] {
+        puts [format "sequence: rst_n rises within 20 ns of the clock edge at %.3f us, so the replay took the reading that matches" [expr {$t * 1e6}]]
     }
     meas::figure seq_errors [dict get $result errors] %d
     meas::figure seq_edges_checked [dict get $result checked] %d

@@ -204,4 +204,20 @@ test sequence-short-run {a run too short for two edges fails} -body {
     check short $plot
 } -returnCodes error -match glob -result {*under two clock edges*}
 
+test sequence-ambiguous-near {a reset release 3 ns before a rising edge makes that edge ambiguous} -body {
+    sequence::ambiguous_edges {{1.0e-6 rise} {1.5e-6 fall} {2.0e-6 rise}} {1.997e-6} 20e-9
+} -result {2}
+
+test sequence-ambiguous-far {a release far from any rising edge, or near a falling one, leaves none ambiguous} -body {
+    sequence::ambiguous_edges {{1.0e-6 rise} {1.5e-6 fall} {2.0e-6 rise}} {1.25e-6 1.499e-6} 20e-9
+} -result {}
+
+test sequence-ambiguous-many {releases near three rising edges fail} -body {
+    sequence::ambiguous_edges {{1e-6 rise} {2e-6 rise} {3e-6 rise}} {1e-6 2e-6 3e-6} 20e-9
+} -returnCodes error -match glob -result {*near 3 clock edges*}
+
+test sequence-variants {each ambiguous edge is read with rst_n low and high, keeping cmp} -body {
+    sequence::variants {{0 0} {0 1} {1 1}} {1}
+} -result {{{0 0} {0 1} {1 1}} {{0 0} {1 1} {1 1}}}
+
 cleanupTests

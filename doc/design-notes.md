@@ -192,6 +192,7 @@ The command benches (meas/command.tcl) write their decks from the corner's heade
 | cal bench | with three clock points an edge, count_0 stopped toggling in 4 of 10 draws, which then never held | the coarser steps across the clock edge let ngspice settle the flop's master latch wrong, even with the extracted cells | the clock keeps its points every 0.5 ns around mid-swing |
 | sequence check | every draw at fast_hot read x from the replayed RTL | rst_n rose before the first clock edge, so the replay, which began at that edge, never saw a reset | the replay starts from a reset, as the run does from its operating point with EN low, and a run whose rst_n is high at its start fails |
 | sequence check | runs that had started before the start phase was shortened showed a wrong hold at clock 18 | the check replays rtl/cal_seq.sv as it is when the run ends, not the source of the run's netlist | those runs were judged again with the RTL of their netlist; a sign-off builds the netlist and runs the check from one source |
+| sequence check | the drift bench at slow_cold read 36 sequence errors in the CI run of commit e3674c2, hold a clock early on transistors | rst_n rose 3 ns before a rising clock edge, so the synchroniser took the release at that edge, while the replay read rst_n 5 ns before the edge | a release within 20 ns of a rising edge is replayed both ways and the reading that matches is kept, as the synchroniser in silicon may take either |
 
 ## Layout
 
