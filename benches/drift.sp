@@ -25,11 +25,11 @@
 Iprobe 0 probe 1u
 XRprobe probe 0 0 sky130_fd_pr__res_xhigh_po_0p35 l={0.0592+3.2108*probe_scale}
 
-* calibrating copy: supply, enable just after the operating point, 1 MHz clock through 50 ohm
+* calibrating copy: supply, enable on the clock's first falling edge as in the cal bench, 1 MHz clock through 50 ohm
 * The sequencer is the kit's transistors here, because the sweeps below reset the circuit and the
 * digital view's co-simulation cannot be reset. Its clock is one PWL without a repeat.
 Vdd vdd 0 {vdd*cal_supply}
-Ven en_src 0 pulse(0 {vdd} 0.1u 5n 5n 1 2)
+Ven en_src 0 pulse(0 {vdd} 1u 5n 5n 1 2)
 Ren en_src en 50
 .include benches/clock_pwl.inc
 Rclk clk_src clk 50
@@ -65,6 +65,12 @@ Cload2 vref2 0 10p
 
 * Set the held copy's comparator latch, which an operating point leaves metastable with a crowbar current.
 .nodeset v(x2.xcomp.q)=0 v(x2.xcomp.q_b)={vdd}
+
+* Start the held copy's core near its bias
+* Gmin stepping from far off drove a res_xhigh_po body expression out of range in the sweep at
+* slow_cold_low_rc, so the ports and the chains' inner nets (benches/drift_nodeset.inc) start on their divider line.
+.nodeset v(x2.vbg)=1.218 v(x2.vout_raw)=1.0 v(x2.e1)=0.65 v(x2.y)=0.65 v(x2.xcore.e8)=0.6
+.include benches/drift_nodeset.inc
 
 * Use KLU, which speeds the long transients (the noise bench keeps the default solver, since KLU breaks .noise)
 .option klu
