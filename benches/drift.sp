@@ -66,9 +66,8 @@ Cload2 vref2 0 10p
 * Set the held copy's comparator latch, which an operating point leaves metastable with a crowbar current.
 .nodeset v(x2.xcomp.q)=0 v(x2.xcomp.q_b)={vdd}
 
-* Start the held copy's core near its bias
-* Gmin stepping from far off drove a res_xhigh_po body expression out of range in the sweep at
-* slow_cold_low_rc, so the ports and the chains' inner nets (benches/drift_nodeset.inc) start on their divider line.
+* Start the held copy's core near its bias, its ports and the chains' inner nets (benches/drift_nodeset.inc)
+* on their divider line, as in the unbalanced bench
 .nodeset v(x2.vbg)=1.218 v(x2.vout_raw)=1.0 v(x2.e1)=0.65 v(x2.y)=0.65 v(x2.xcore.e8)=0.6
 .include benches/drift_nodeset.inc
 
@@ -138,9 +137,13 @@ alterparam half_v = $&ch
 alterparam cal_supply = 0
 
 * sweep as ngspice reads the kit
+* Every sweep's operating points are solved with 1e12 ohm from each node to ground, because without
+* it gmin stepping drove a res_xhigh_po body expression out of range at 90 C at slow_cold_low_rc. It
+* moves VREF by about 20 uV, the same at every temperature.
 alterparam core_res body_scale = 1
 alterparam probe_scale = 1
 reset
+option rshunt=1e12
 foreach t -40 -35 -30 -25 -20 -15 -10 -5 0 5 10 15 20 25 27 30 35 40 45 50 55 60 65 70 75 80 85 90 95 100 105 110 115 120 125
   option temp=$t
   op
@@ -179,6 +182,7 @@ foreach t -40 -35 -30 -25 -20 -15 -10 -5 0 5 10 15 20 25 27 30 35 40 45 50 55 60
   alterparam core_res body_scale = $factor
   alterparam probe_scale = $factor
   reset
+  option rshunt=1e12
   option temp=$t
   op
   let vbg = v(x2.vbg)
@@ -217,6 +221,7 @@ foreach t -40 27 125
   alterparam probe_scale = $factor
   alterparam code3_v = $c3v
   reset
+  option rshunt=1e12
   option temp=$t
   op
   let vbg = v(x2.vbg)
@@ -243,6 +248,7 @@ foreach t -40 27 125
   set d0 = "$&d0"
   alterparam code3_v = $c3flip
   reset
+  option rshunt=1e12
   option temp=$t
   op
   let vbg = v(x2.vbg)
