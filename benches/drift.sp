@@ -25,11 +25,11 @@
 Iprobe 0 probe 1u
 XRprobe probe 0 0 sky130_fd_pr__res_xhigh_po_0p35 l={0.0592+3.2108*probe_scale}
 
-* calibrating copy: supply, enable on the clock's first falling edge as in the cal bench, 1 MHz clock through 50 ohm
+* calibrating copy: supply, enable just after the operating point, 1 MHz clock through 50 ohm
 * The sequencer is the kit's transistors here, because the sweeps below reset the circuit and the
 * digital view's co-simulation cannot be reset. Its clock is one PWL without a repeat.
 Vdd vdd 0 {vdd*cal_supply}
-Ven en_src 0 pulse(0 {vdd} 1u 5n 5n 1 2)
+Ven en_src 0 pulse(0 {vdd} 0.1u 5n 5n 1 2)
 Ren en_src en 50
 .include benches/clock_pwl.inc
 Rclk clk_src clk 50
@@ -65,11 +65,6 @@ Cload2 vref2 0 10p
 
 * Set the held copy's comparator latch, which an operating point leaves metastable with a crowbar current.
 .nodeset v(x2.xcomp.q)=0 v(x2.xcomp.q_b)={vdd}
-
-* Start the held copy's core near its bias, its ports and the chains' inner nets (benches/drift_nodeset.inc)
-* on their divider line, as in the unbalanced bench
-.nodeset v(x2.vbg)=1.218 v(x2.vout_raw)=1.0 v(x2.e1)=0.65 v(x2.y)=0.65 v(x2.xcore.e8)=0.6
-.include benches/drift_nodeset.inc
 
 * Use KLU, which speeds the long transients (the noise bench keeps the default solver, since KLU breaks .noise)
 .option klu
@@ -137,13 +132,9 @@ alterparam half_v = $&ch
 alterparam cal_supply = 0
 
 * sweep as ngspice reads the kit
-* Every sweep's operating points are solved with 1e12 ohm from each node to ground, because without
-* it gmin stepping drove a res_xhigh_po body expression out of range at 90 C at slow_cold_low_rc. It
-* moves VREF by about 20 uV, the same at every temperature.
 alterparam core_res body_scale = 1
 alterparam probe_scale = 1
 reset
-option rshunt=1e12
 foreach t -40 -35 -30 -25 -20 -15 -10 -5 0 5 10 15 20 25 27 30 35 40 45 50 55 60 65 70 75 80 85 90 95 100 105 110 115 120 125
   option temp=$t
   op
@@ -182,7 +173,6 @@ foreach t -40 -35 -30 -25 -20 -15 -10 -5 0 5 10 15 20 25 27 30 35 40 45 50 55 60
   alterparam core_res body_scale = $factor
   alterparam probe_scale = $factor
   reset
-  option rshunt=1e12
   option temp=$t
   op
   let vbg = v(x2.vbg)
@@ -221,7 +211,6 @@ foreach t -40 27 125
   alterparam probe_scale = $factor
   alterparam code3_v = $c3v
   reset
-  option rshunt=1e12
   option temp=$t
   op
   let vbg = v(x2.vbg)
@@ -248,7 +237,6 @@ foreach t -40 27 125
   set d0 = "$&d0"
   alterparam code3_v = $c3flip
   reset
-  option rshunt=1e12
   option temp=$t
   op
   let vbg = v(x2.vbg)
