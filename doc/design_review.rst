@@ -1,7 +1,7 @@
 Design review of maycalref
 ==========================
 
-The plan was reviewed before design work by reviewers who had no part in it and worked concrete failing cases through it. A second review of the plan added four cases (S-1 to S-4). The first circuit was then reviewed (DR-13 to DR-18), the plan that this changed was reviewed again (DR-19 to DR-23), and the plan as changed by the resulting design was given with the specification to one more reviewer (C-1 to C-4). The plan as changed again (the DAC's top bits, the Miller capacitor, BIAS_OK and the two added corners) was given with the specification to a fresh reviewer (R-1 to R-7). The landed design with its drawn core (commit 96e2ede) was then read and run by three reviewers, each hunting one kind of failure (DR-24 to DR-39) with single-block decks at one corner, and none of them ran the whole sign-off. The plan as changed for those findings (a shorter start phase, clock gating, the kit's cells from their layouts and the cal bench's window) was given with the specification to one more fresh reviewer (P-1 to P-3), who worked by hand. The table below keeps every finding, its failing case, its severity, the fix or the reason for none, and the test or run that covers it. Results quote the run that made them. "CI run" means `.ci/run` on a clean clone of commit 4b07400 with 8 cores and an empty HOME, which ended SIGNOFF OPEN with every failing row on the pending list; clean-clone runs of commits ebf5ce1 (before) and 688f0d0 (after) gave the same value for every row that they share. "Last CI run" means the same on commit 1423644, the present circuit on its schematic. Every figure in the findings up to R-7 is from the schematic in ngspice 45. From DR-24 on, the cal, drift and powerup figures come from runs with core_pnp, core_res and amp_pair extracted and every other block schematic. The margins table below gives the CI run of commit 52c8a93, in which core_pnp, core_res and amp_pair are simulated from their extracted layouts, beside the worst figure of the last CI run on the schematic.
+The plan was reviewed before design work by reviewers who had no part in it and worked concrete failing cases through it. A second review of the plan added four cases (S-1 to S-4). The first circuit was then reviewed (DR-13 to DR-18), the plan that this changed was reviewed again (DR-19 to DR-23), and the plan as changed by the resulting design was given with the specification to one more reviewer (C-1 to C-4). The plan as changed again (the DAC's top bits, the Miller capacitor, BIAS_OK and the two added corners) was given with the specification to a fresh reviewer (R-1 to R-7). The landed design with its drawn core (commit 96e2ede) was then read and run by three reviewers, each hunting one kind of failure (DR-24 to DR-39) with single-block decks at one corner, and none of them ran the whole sign-off. The plan as changed for those findings (a shorter start phase, clock gating, the kit's cells from their layouts and the cal bench's window) was given with the specification to one more fresh reviewer (P-1 to P-3), who worked by hand. The table below keeps every finding, its failing case, its severity, the fix or the reason for none, and the test or run that covers it. Results quote the run that made them. "CI run" means `.ci/run` on a clean clone of commit 4b07400 with 8 cores and an empty HOME, which ended SIGNOFF OPEN with every failing row on the pending list; clean-clone runs of commits ebf5ce1 (before) and 688f0d0 (after) gave the same value for every row that they share. "Last CI run" means the same on commit 1423644, the present circuit on its schematic. Every figure in the findings up to R-7 is from the schematic in ngspice 45. From DR-24 on, the cal, drift and powerup figures come from runs with core_pnp, core_res and amp_pair extracted and every other block schematic. The margins table below gives the CI run of commit 69d996b, in which core_pnp, core_res and amp_pair are simulated from their extracted layouts and the kit's cells from the kit's layouts, beside the worst figure of the last CI run on the schematic.
 
 .. list-table:: Findings of the plan's review
    :header-rows: 1
@@ -309,22 +309,22 @@ The reviewer also worked these cases and found them harmless: the phase margin a
      - Draws 6 and 18 of the cal bench at fast_hot give no value (CI run of commit 52c8a93). In draw 18 a count flop's Q fell from 1.98 to 1.13 V within one 0.16 ns step while its clock was still low, and the next edge captured the wrong value. In draw 6 count bit 3 dropped the same way, the count went from 15 to 8 and hold rose 8 clocks late. A single dfrtp_1 with draw 18's device values toggles correctly, and the same deck counts correctly with reltol=1e-4 or chgtol=1e-16 at about twice the cost. The kit's cell netlist has no junction areas or wire capacitance, so the cells' internal nodes hold 2 to 4 fC, below ngspice's default chgtol of 10 fC, and the step control never checks them.
      - critical, offset_after_cal has no value at fast_hot
      - Fixed. Every configuration simulates the kit's cells from their own layouts, extracted by signoff with capacitance only (benches/kit_cells.toml), and the transistor-view clock keeps its points every 0.5 ns around mid-swing. Rerun alone, draws 18 and 6 at fast_hot count right with the extraction (codes 33 and 29), as with chgtol=1e-15 or 1e-16 at 1.7 to 2.5 times the iterations, while the extraction costs what the miscounting netlist did (design notes, counting on the transistor view). The design review's case P-2 shows that the extraction alone does not make the step control check the inner nodes, so every transistor-view run checks its sequence clock by clock against the RTL.
-     - Draws 6 and 18 at fast_hot rerun alone with each remedy (design notes). The rows cal_sequence (20 draws at tt, slow_cold and fast_hot), cal_sequence_crossings (10 draws at the two added corners) and drift_sequence hold seq_errors at 0. CIFIG_DR24
+     - Draws 6 and 18 at fast_hot rerun alone with each remedy (design notes). The rows cal_sequence (20 draws at tt, slow_cold and fast_hot), cal_sequence_crossings (10 draws at the two added corners) and drift_sequence hold seq_errors at 0. In the CI run of commit 69d996b every one of the 80 cal draws counted right (seq_errors 0), as did the drift bench's calibration at four corners, and offset_after_cal is met with every draw valid, worst 0.2491 mV (fast_hot, seed 10). The drift bench's run at slow_cold_low_rc is void for another cause, listed in signoff/pending.
    * - DR-25
      - The cal bench ends every draw at a fixed time, so a draw whose release came after 70 us was void instead of failed, and its cause, a miscount (DR-24), was reported as a fault of the run window. Draw 6 at fast_hot, whose hold rose late, was void in the CI run of commit 52c8a93.
      - high, a miscounting draw reads as void, not failed
      - Fixed. EN rises at 0.1 us, and the cal run stops 10 us after HALF rises, 8 us after the hold switch closes, or at 100 us if HALF never rises. The sequence check prints seq_errors and the first wrong clock, so a miscounted draw fails cal_sequence with its figure instead of leaving offset_after_cal void.
-     - A draw with a clock of two points an edge kept a DAC bit against its decision and printed seq_errors 36 with its first wrong clock (52), and draws that never held ran to 100 us and printed seq_errors of 131 to 133 (design notes). CIFIG_DR25
+     - A draw with a clock of two points an edge kept a DAC bit against its decision and printed seq_errors 36 with its first wrong clock (52), and draws that never held ran to 100 us and printed seq_errors of 131 to 133 (design notes). In the CI run of commit 69d996b the hold switch closed 46.5 to 48.5 us into each draw, and no draw was void.
    * - DR-26
      - The sign-off took 77 minutes on 8 cores against the 30-minute aim, and its 80 cal draws took 428 of the 590 bench minutes, 5.3 minutes a draw (CI run of commit 52c8a93). Of a draw's time points, 81% fall in the 20 ns after each of its 156 clock edges, and 1,227 of its 1,526 MOSFETs are the sequencer's. Every row without a corner list of its own runs at all five corners. A fix for DR-24 that doubled the cost of a draw would take CI near its 120-minute limit.
      - medium, over the aim now and near the limit once DR-24 is fixed
      - EN at 0.1 us, the run ending 8 us after release, a start phase of 16 clocks instead of 32 (design review P-1), the idle state and DAC flops behind clock gates, and the extraction of DR-24 in place of tighter tolerances, which would have cost 1.7 times the iterations. ngspice's bypass saved about 13% more, but one of 20 draws at fast_hot then ran away during the start-up, so it is not used, and a clock of three points an edge saved 18% but miscounted (design notes). Every row, corner and draw still runs in CI.
-     - CIFIG_DR26
+     - The sign-off took 4336 s (72 minutes) in the CI run of commit 69d996b on a clean clone, against 77 minutes before, so the 60-minute bound is still missed and ci_time stays listed. Its 80 cal draws took 382.4 of 549.3 bench minutes, 4.8 a draw. Three attempts are recorded in the design notes' section on sign-off time.
    * - DR-27
      - `make cal-rails` drops the exit status of `signoff sim`, CI's bench-times step always passes, and a row listed whole in signoff/pending hides a new draw over its limit at another corner.
      - high, a failing run can pass
      - Fixed. `make cal-rails` fails when either side's `signoff sim` or its display fails, and scripts/bench_times.tcl fails CI when it cannot read a run's time. offset_after_cal has left signoff/pending, and unbalanced_psrr_1k is split, so that its pending entry (unbalanced_psrr_1k_cold) covers only slow_cold and slow_cold_low_rc. signoff keys a pending row by the row's name, so a locked row cannot be listed for one corner only.
-     - tests/bench_times.test (an unreadable time fails). CIFIG_DR27
+     - tests/bench_times.test (an unreadable time fails). The CI run of commit 69d996b read a time for every ngspice run.
    * - DR-28
      - At slow_cold_low_rc the 1.62 V supply splits into VBE1 0.822 V, the pair's Vgs 0.615 V and the tail's Vds 0.183 V, and the W=2 L=2 tail unit's Vdsat is 142 mV. The tail current moves about 50%/V with VDD against 17%/V for IDAC, so a part offset by 2.5 mV reads 43.92 dB and one offset by 11 mV 31.13 dB of PSRR at 1 kHz, against 45 dB.
      - high, fails psrr_1k on a plausible part
@@ -428,211 +428,291 @@ The table below gives the worst figure of each row over the sign-off corners aga
      - Unit
      - Limit
      - Target
-     - Worst (corner)
-     - Netlists
-     - Worst on the schematic
+     - Worst
+     - Corner
+     - Worst on the schematic alone
+     - Corner
    * - function_tt
      - 1 when met
      - at least 1
-     - none
-     - 1 (tt)
-     - amp_pair, core_pnp, core_res extracted, the rest schematic
-     - 1 (tt)
+     -
+     - 1
+     - tt
+     - 1
+     - tt
    * - function
      - 1 when met
      - at least 1
-     - none
-     - 1 (tt)
-     - amp_pair, core_pnp, core_res extracted, the rest schematic
-     - 1 (tt)
+     -
+     - 1
+     - tt
+     - 1
+     - tt
    * - settling
      - us
      - at most 200
      - 140
-     - 127.5 (slow_cold)
-     - amp_pair, core_pnp, core_res extracted, the rest schematic
-     - 127.5 (slow_cold)
+     - 111.5
+     - slow_cold
+     - 127.5
+     - slow_cold
    * - supply_current
      - uA
      - at most 60
      - 30
-     - 30.14 (tt)
-     - amp_pair, core_pnp, core_res extracted, the rest schematic
-     - 30.14 (tt)
+     - 30.14
+     - tt
+     - 30.14
+     - tt
    * - drift
      - ppm/C
      - at most 60
      - 45
-     - 18.18 (slow_cold)
-     - amp_pair, core_pnp, core_res extracted, the rest schematic
-     - 18.21 (slow_cold)
+     - no value
+     -
+     - 18.21
+     - slow_cold
    * - drift_stretch
      - ppm/C
      - at most 30 (stretch)
      - 30
-     - 16.94 (tt)
-     - amp_pair, core_pnp, core_res extracted, the rest schematic
-     - 17.07 (tt)
+     - 16.94
+     - tt
+     - 17.07
+     - tt
    * - offset_after_cal
      - mV
      - at most 0.4
      - 0.3
-     - no value
-     - runs void in part, see signoff/pending
-     - 0.2507 (slow_cold)
+     - 0.2491
+     - fast_hot
+     - 0.2507
+     - slow_cold
    * - noise
      - uVrms
      - at most 120
      - 95
-     - 97.56 (slow_cold_low_rc)
-     - amp_pair, core_pnp, core_res extracted, the rest schematic
-     - 97.51 (slow_cold_low_rc)
+     - 97.56
+     - slow_cold_low_rc
+     - 97.51
+     - slow_cold_low_rc
    * - psrr_1k
      - dB
      - at least 45
      - 50
-     - 66.49 (slow_cold_low_rc)
-     - amp_pair, core_pnp, core_res extracted, the rest schematic
-     - 66.73 (slow_cold_low_rc)
+     - 66.49
+     - slow_cold_low_rc
+     - 66.73
+     - slow_cold_low_rc
    * - phase_margin
      - deg
      - at least 55
      - 60
-     - 61.59 (slow_cold_low_rc)
-     - amp_pair, core_pnp, core_res extracted, the rest schematic
-     - 63.1 (slow_cold_low_rc)
+     - 61.59
+     - slow_cold_low_rc
+     - 63.1
+     - slow_cold_low_rc
    * - bias_startup
      - 1 when met
      - at least 1
-     - none
-     - 1 (tt)
-     - amp_pair, core_pnp, core_res extracted, the rest schematic
-     - 1 (tt)
+     -
+     - 1
+     - tt
+     - 1
+     - tt
    * - core_startup
      - 1 when met
      - at least 1
-     - none
-     - 1 (tt)
-     - amp_pair, core_pnp, core_res extracted, the rest schematic
-     - 1 (tt)
+     -
+     - 1
+     - tt
+     - 1
+     - tt
    * - model_agreement
      - mV
      - at most 1.5
-     - none
+     -
      - not run
-     - not built
-     - not run
+     -
+     -
+     -
    * - seq_bench_failures
      - count
      - at most 0
-     - none
-     - 0 (tt)
-     - configured
-     - 0 (tt)
+     -
+     - 0
+     - tt
+     - 0
+     - tt
    * - seq_ends_converged
      - count
      - at least 2
-     - none
-     - 2 (tt)
-     - configured
-     - 2 (tt)
+     -
+     - 2
+     - tt
+     - 2
+     - tt
    * - seq_reset_unknowns
      - count
      - at most 0
-     - none
-     - 0 (tt)
-     - configured
-     - 0 (tt)
+     -
+     - 0
+     - tt
+     - 0
+     - tt
    * - seq_route_violations
      - count
      - at most 0
-     - none
+     -
      - not run
-     - not built
-     - not run
+     -
+     -
+     -
    * - seq_setup_slack_slow
      - ns
      - at least 0
-     - none
+     -
      - not run
-     - not built
-     - not run
+     -
+     -
+     -
    * - seq_hold_slack_slow
      - ns
      - at least 0
-     - none
+     -
      - not run
-     - not built
-     - not run
+     -
+     -
+     -
    * - seq_setup_slack_fast
      - ns
      - at least 0
-     - none
+     -
      - not run
-     - not built
-     - not run
+     -
+     -
+     -
    * - seq_hold_slack_fast
      - ns
      - at least 0
-     - none
+     -
      - not run
-     - not built
-     - not run
+     -
+     -
+     -
    * - function_ramp
      - 1 when met
      - at least 1
-     - none
-     - 1 (tt)
-     - amp_pair, core_pnp, core_res extracted, the rest schematic
-     - 1 (tt)
+     -
+     - 1
+     - tt
+     - 1
+     - tt
    * - function_low_supply
      - 1 when met
      - at least 1
-     - none
-     - 1 (tt)
-     - amp_pair, core_pnp, core_res extracted, the rest schematic
-     - 1 (tt)
+     -
+     - 1
+     - tt
+     - 1
+     - tt
    * - unbalanced_drift
      - ppm/C
      - at most 60
      - 45
-     - 37.27 (slow_cold_low_rc)
-     - core_pnp, core_res extracted, the pair's offset copies and the rest schematic
-     - 37.29 (slow_cold_low_rc)
+     - 37.27
+     - slow_cold_low_rc
+     - 37.29
+     - slow_cold_low_rc
    * - unbalanced_psrr_1k
      - dB
      - at least 45
      - 50
-     - 31.13 (slow_cold_low_rc)
-     - core_pnp, core_res extracted, the pair's offset copies and the rest schematic
-     - 31.13 (slow_cold_low_rc)
+     - 57.4
+     - fast_hot_low_supply
+     - 31.13
+     - slow_cold_low_rc
+   * - unbalanced_psrr_1k_cold
+     - dB
+     - at least 45
+     -
+     - 31.13
+     - slow_cold_low_rc
+     -
+     -
    * - unbalanced_noise
      - uVrms
      - at most 120
      - 95
-     - 104.4 (slow_cold_low_rc)
-     - core_pnp, core_res extracted, the pair's offset copies and the rest schematic
-     - 104.4 (slow_cold_low_rc)
+     - 104.4
+     - slow_cold_low_rc
+     - 104.4
+     - slow_cold_low_rc
    * - comp_offset
      - mV
      - at most 3
      - 3
-     - 2.429 (slow_cold_low_rc)
-     - amp_pair, core_pnp, core_res extracted, the rest schematic
-     - 2.384 (tt)
+     - 2.429
+     - slow_cold_low_rc
+     - 2.384
+     - tt
    * - strobe_gain
      - V/V
      - at least 100
      - 100
-     - 105.4 (fast_hot_low_supply)
-     - amp_pair, core_pnp, core_res extracted, the rest schematic
-     - 105.4 (fast_hot_low_supply)
+     - 105.4
+     - fast_hot_low_supply
+     - 105.4
+     - fast_hot_low_supply
    * - offset_after_cal_crossings
      - mV
      - at most 0.4
      - 0.3
-     - 0.2505 (fast_hot_low_supply)
-     - amp_pair, core_pnp, core_res extracted, the rest schematic
-     - 0.1257 (fast_hot_low_supply)
+     - 0.2566
+     - fast_hot_low_supply
+     - 0.1257
+     - fast_hot_low_supply
+   * - cal_sequence
+     - count
+     - at most 0
+     -
+     - 0
+     - tt
+     -
+     -
+   * - cal_sequence_crossings
+     - count
+     - at most 0
+     -
+     - 0
+     - slow_cold_low_rc
+     -
+     -
+   * - drift_other_corners
+     - ppm/C
+     - at most 60
+     -
+     - 18.12
+     - slow_cold
+     -
+     -
+   * - drift_sequence
+     - count
+     - at most 0
+     -
+     - 0
+     - tt
+     -
+     -
+   * - drift_sequence_low_rc
+     - count
+     - at most 0
+     -
+     - no value
+     -
+     -
+     -
+
+In this run amp_pair, core_pnp and core_res are simulated from their extracted layouts, the kit's standard cells from the kit's extracted layouts and every other block from its schematic, except in unbalanced_drift, unbalanced_psrr_1k and unbalanced_noise, which simulate the pair's offset copies in place of amp_pair. The rows seq_bench_failures, seq_ends_converged and seq_reset_unknowns come from benches that hold no cell of the library.
 
 .. end of margins

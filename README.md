@@ -50,62 +50,114 @@ The core settles within about 4 us of EN (VBG within 1 mV in cal bench draws at 
 ## Results
 
 <!-- results: written by scripts/summary.tcl -->
-| row | unit | limit | target | tt | slow_cold | fast_hot | slow_cold_low_rc | fast_hot_low_supply | worst | netlists | worst on the schematic |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-| function_tt | 1 when met | at least 1 | none | 1 | not a corner of the row | not a corner of the row | not a corner of the row | not a corner of the row | 1 (tt) | amp_pair, core_pnp, core_res extracted, the rest schematic | 1 (tt) |
-| function | 1 when met | at least 1 | none | 1 | 1 | 1 | 1 | 1 | 1 (tt) | amp_pair, core_pnp, core_res extracted, the rest schematic | 1 (tt) |
-| settling | us | at most 200 | 140 | 126.5 | 127.5 | 125.5 | 126.5 | 125.5 | 127.5 (slow_cold) | amp_pair, core_pnp, core_res extracted, the rest schematic | 127.5 (slow_cold) |
-| supply_current | uA | at most 60 | 30 | 30.14 | not a corner of the row | not a corner of the row | not a corner of the row | not a corner of the row | 30.14 (tt) | amp_pair, core_pnp, core_res extracted, the rest schematic | 30.14 (tt) |
-| drift | ppm/C | at most 60 | 45 | 16.94 | 18.18 | 15.95 | 15.39 | 16.38 | 18.18 (slow_cold) | amp_pair, core_pnp, core_res extracted, the rest schematic | 18.21 (slow_cold) |
-| drift_stretch | ppm/C | at most 30 (stretch) | 30 | 16.94 | not a corner of the row | not a corner of the row | not a corner of the row | not a corner of the row | 16.94 (tt) | amp_pair, core_pnp, core_res extracted, the rest schematic | 17.07 (tt) |
-| offset_after_cal | mV | at most 0.4 | 0.3 | no value | no value | no value | not a corner of the row | not a corner of the row | no value | runs void in part, see signoff/pending | 0.2507 (slow_cold) |
-| noise | uVrms | at most 120 | 95 | 85.33 | 96.14 | 88.06 | 97.56 | 88.32 | 97.56 (slow_cold_low_rc) | amp_pair, core_pnp, core_res extracted, the rest schematic | 97.51 (slow_cold_low_rc) |
-| psrr_1k | dB | at least 45 | 50 | 79.81 | 74.86 | 91.1 | 66.49 | 74.92 | 66.49 (slow_cold_low_rc) | amp_pair, core_pnp, core_res extracted, the rest schematic | 66.73 (slow_cold_low_rc) |
-| phase_margin | deg | at least 55 | 60 | 71.92 | 68.08 | 69.47 | 61.59 | 69.53 | 61.59 (slow_cold_low_rc) | amp_pair, core_pnp, core_res extracted, the rest schematic | 63.1 (slow_cold_low_rc) |
-| bias_startup | 1 when met | at least 1 | none | 1 | 1 | 1 | 1 | 1 | 1 (tt) | amp_pair, core_pnp, core_res extracted, the rest schematic | 1 (tt) |
-| core_startup | 1 when met | at least 1 | none | 1 | 1 | 1 | 1 | 1 | 1 (tt) | amp_pair, core_pnp, core_res extracted, the rest schematic | 1 (tt) |
-| model_agreement | mV | at most 1.5 | none | not run | not run | not run | not run | not run | not run | not built | not run |
-| seq_bench_failures | count | at most 0 | none | 0 | not a corner of the row | not a corner of the row | not a corner of the row | not a corner of the row | 0 (tt) | configured | 0 (tt) |
-| seq_ends_converged | count | at least 2 | none | 2 | not a corner of the row | not a corner of the row | not a corner of the row | not a corner of the row | 2 (tt) | configured | 2 (tt) |
-| seq_reset_unknowns | count | at most 0 | none | 0 | not a corner of the row | not a corner of the row | not a corner of the row | not a corner of the row | 0 (tt) | configured | 0 (tt) |
-| seq_route_violations | count | at most 0 | none | not run | not a corner of the row | not a corner of the row | not a corner of the row | not a corner of the row | not run | not built | not run |
-| seq_setup_slack_slow | ns | at least 0 | none | not run | not a corner of the row | not a corner of the row | not a corner of the row | not a corner of the row | not run | not built | not run |
-| seq_hold_slack_slow | ns | at least 0 | none | not run | not a corner of the row | not a corner of the row | not a corner of the row | not a corner of the row | not run | not built | not run |
-| seq_setup_slack_fast | ns | at least 0 | none | not run | not a corner of the row | not a corner of the row | not a corner of the row | not a corner of the row | not run | not built | not run |
-| seq_hold_slack_fast | ns | at least 0 | none | not run | not a corner of the row | not a corner of the row | not a corner of the row | not a corner of the row | not run | not built | not run |
-| function_ramp | 1 when met | at least 1 | none | 1 | 1 | 1 | 1 | 1 | 1 (tt) | amp_pair, core_pnp, core_res extracted, the rest schematic | 1 (tt) |
-| function_low_supply | 1 when met | at least 1 | none | 1 | 1 | 1 | 1 | 1 | 1 (tt) | amp_pair, core_pnp, core_res extracted, the rest schematic | 1 (tt) |
-| unbalanced_drift | ppm/C | at most 60 | 45 | 30.21 | 32.7 | 29.63 | 37.27 | 28.22 | 37.27 (slow_cold_low_rc) | core_pnp, core_res extracted, the pair's offset copies and the rest schematic | 37.29 (slow_cold_low_rc) |
-| unbalanced_psrr_1k | dB | at least 45 | 50 | 57.46 | 37.55 | 58.28 | 31.13 | 57.4 | 31.13 (slow_cold_low_rc) | core_pnp, core_res extracted, the pair's offset copies and the rest schematic | 31.13 (slow_cold_low_rc) |
-| unbalanced_noise | uVrms | at most 120 | 95 | 90.64 | 103.8 | 89.07 | 104.4 | 89.28 | 104.4 (slow_cold_low_rc) | core_pnp, core_res extracted, the pair's offset copies and the rest schematic | 104.4 (slow_cold_low_rc) |
-| comp_offset | mV | at most 3 | 3 | 2.384 | 2.427 | 2.332 | 2.429 | 2.357 | 2.429 (slow_cold_low_rc) | amp_pair, core_pnp, core_res extracted, the rest schematic | 2.384 (tt) |
-| strobe_gain | V/V | at least 100 | 100 | 175.6 | 164.5 | 106.2 | 187.6 | 105.4 | 105.4 (fast_hot_low_supply) | amp_pair, core_pnp, core_res extracted, the rest schematic | 105.4 (fast_hot_low_supply) |
-| offset_after_cal_crossings | mV | at most 0.4 | 0.3 | not a corner of the row | not a corner of the row | not a corner of the row | 0.1551 (worst of 10) | 0.2505 (worst of 10) | 0.2505 (fast_hot_low_supply) | amp_pair, core_pnp, core_res extracted, the rest schematic | 0.1257 (fast_hot_low_supply) |
+| row | unit | limit | target | tt | slow_cold | fast_hot | worst |
+|---|---|---|---|---|---|---|---|
+| function_tt | 1 when met | at least 1 | - | 1 | - | - | 1 |
+| function | 1 when met | at least 1 | - | 1 | 1 | 1 | 1 |
+| settling | us | at most 200 | 140 | 110.5 | 111.5 | 109.5 | 111.5 |
+| supply_current | uA | at most 60 | 30 | 30.14 | - | - | 30.14 |
+| drift | ppm/C | at most 60 | 45 | no value | no value | no value | no value |
+| drift_stretch | ppm/C | at most 30 (stretch) | 30 | 16.94 | - | - | 16.94 |
+| offset_after_cal | mV | at most 0.4 | 0.3 | 0.2028 | 0.2232 | 0.2491 | 0.2491 |
+| noise | uVrms | at most 120 | 95 | 85.33 | 96.14 | 88.06 | 97.56 |
+| psrr_1k | dB | at least 45 | 50 | 79.81 | 74.86 | 91.1 | 66.49 |
+| phase_margin | deg | at least 55 | 60 | 71.92 | 68.08 | 69.47 | 61.59 |
+| bias_startup | 1 when met | at least 1 | - | 1 | 1 | 1 | 1 |
+| core_startup | 1 when met | at least 1 | - | 1 | 1 | 1 | 1 |
+| model_agreement | mV | at most 1.5 | - | not run | not run | not run | not run |
+| seq_bench_failures | count | at most 0 | - | 0 | - | - | 0 |
+| seq_ends_converged | count | at least 2 | - | 2 | - | - | 2 |
+| seq_reset_unknowns | count | at most 0 | - | 0 | - | - | 0 |
+| seq_route_violations | count | at most 0 | - | not run | - | - | not run |
+| seq_setup_slack_slow | ns | at least 0 | - | not run | - | - | not run |
+| seq_hold_slack_slow | ns | at least 0 | - | not run | - | - | not run |
+| seq_setup_slack_fast | ns | at least 0 | - | not run | - | - | not run |
+| seq_hold_slack_fast | ns | at least 0 | - | not run | - | - | not run |
+| function_ramp | 1 when met | at least 1 | - | 1 | 1 | 1 | 1 |
+| function_low_supply | 1 when met | at least 1 | - | 1 | 1 | 1 | 1 |
+| unbalanced_drift | ppm/C | at most 60 | 45 | 30.21 | 32.7 | 29.63 | 37.27 |
+| unbalanced_psrr_1k | dB | at least 45 | 50 | 57.46 | - | 58.28 | 57.4 |
+| unbalanced_psrr_1k_cold | dB | at least 45 | - | - | 37.55 | - | 31.13 |
+| unbalanced_noise | uVrms | at most 120 | 95 | 90.64 | 103.8 | 89.07 | 104.4 |
+| comp_offset | mV | at most 3 | 3 | 2.384 | 2.427 | 2.387 | 2.429 |
+| strobe_gain | V/V | at least 100 | 100 | 175.6 | 164.5 | 106.2 | 105.4 |
+| offset_after_cal_crossings | mV | at most 0.4 | 0.3 | - | - | - | 0.2566 |
+| cal_sequence | count | at most 0 | - | 0 | 0 | 0 | 0 |
+| cal_sequence_crossings | count | at most 0 | - | - | - | - | 0 |
+| drift_other_corners | ppm/C | at most 60 | - | 16.94 | 18.12 | 15.95 | 18.12 |
+| drift_sequence | count | at most 0 | - | 0 | 0 | 0 | 0 |
+| drift_sequence_low_rc | count | at most 0 | - | - | - | - | no value |
+
+| row | unit | limit | slow_cold_low_rc | fast_hot_low_supply |
+|---|---|---|---|---|
+| function | 1 when met | at least 1 | 1 | 1 |
+| settling | us | at most 200 | 110.5 | 109.5 |
+| drift | ppm/C | at most 60 | no value | no value |
+| noise | uVrms | at most 120 | 97.56 | 88.32 |
+| psrr_1k | dB | at least 45 | 66.49 | 74.92 |
+| phase_margin | deg | at least 55 | 61.59 | 69.53 |
+| bias_startup | 1 when met | at least 1 | 1 | 1 |
+| core_startup | 1 when met | at least 1 | 1 | 1 |
+| model_agreement | mV | at most 1.5 | not run | not run |
+| function_ramp | 1 when met | at least 1 | 1 | 1 |
+| function_low_supply | 1 when met | at least 1 | 1 | 1 |
+| unbalanced_drift | ppm/C | at most 60 | 37.27 | 28.22 |
+| unbalanced_psrr_1k | dB | at least 45 | - | 57.4 |
+| unbalanced_psrr_1k_cold | dB | at least 45 | 31.13 | - |
+| unbalanced_noise | uVrms | at most 120 | 104.4 | 89.28 |
+| comp_offset | mV | at most 3 | 2.429 | 2.326 |
+| strobe_gain | V/V | at least 100 | 187.7 | 105.4 |
+| offset_after_cal_crossings | mV | at most 0.4 | 0.1576 | 0.2566 |
+| cal_sequence_crossings | count | at most 0 | 0 | 0 |
+| drift_other_corners | ppm/C | at most 60 | - | 16.38 |
+| drift_sequence | count | at most 0 | - | 0 |
+| drift_sequence_low_rc | count | at most 0 | no value | - |
+
+In this run amp_pair, core_pnp and core_res are simulated from their extracted layouts, the kit's standard cells from the kit's extracted layouts and every other block from its schematic, except in unbalanced_drift, unbalanced_psrr_1k and unbalanced_noise, which simulate the pair's offset copies in place of amp_pair. The rows seq_bench_failures, seq_ends_converged and seq_reset_unknowns come from benches that hold no cell of the library.
+
+| row | unit | worst on the schematic alone | corner | worst in this run | corner |
+|---|---|---|---|---|---|
+| settling | us | 127.5 | slow_cold | 111.5 | slow_cold |
+| supply_current | uA | 30.14 | tt | 30.14 | tt |
+| drift | ppm/C | 18.21 | slow_cold | no value | - |
+| drift_stretch | ppm/C | 17.07 | tt | 16.94 | tt |
+| offset_after_cal | mV | 0.2507 | slow_cold | 0.2491 | fast_hot |
+| noise | uVrms | 97.51 | slow_cold_low_rc | 97.56 | slow_cold_low_rc |
+| psrr_1k | dB | 66.73 | slow_cold_low_rc | 66.49 | slow_cold_low_rc |
+| phase_margin | deg | 63.1 | slow_cold_low_rc | 61.59 | slow_cold_low_rc |
+| unbalanced_drift | ppm/C | 37.29 | slow_cold_low_rc | 37.27 | slow_cold_low_rc |
+| unbalanced_psrr_1k | dB | 31.13 | slow_cold_low_rc | 57.4 | fast_hot_low_supply |
+| unbalanced_noise | uVrms | 104.4 | slow_cold_low_rc | 104.4 | slow_cold_low_rc |
+| comp_offset | mV | 2.384 | tt | 2.429 | slow_cold_low_rc |
+| strobe_gain | V/V | 105.4 | fast_hot_low_supply | 105.4 | fast_hot_low_supply |
+| offset_after_cal_crossings | mV | 0.1257 | fast_hot_low_supply | 0.2566 | fast_hot_low_supply |
 <!-- end of results -->
 
-The tables are written by `make summary` from the last sign-off run's spec/values.csv and report.json. The first gives the worst value of each row at each sign-off corner, the plan's design target and the worst over every corner of the row, the two crossings included. The second gives the crossings that are kept as corners (slow_cold_low_rc and fast_hot_low_supply). A sampled row gives its worst draw at each corner. A dash marks a corner at which the row does not bind, "no value" a row whose runs gave none and "not run" a row whose bench is not built yet. The sentence below the tables says which blocks are simulated from their extracted layouts (capacitance only), and the last table sets the worst figure of each analog row beside its worst in the last run on the schematic alone (commit 1423644, kept in doc/results_schematic.csv), which judged comp_offset at tt only. Every figure comes from ngspice 45 with the kit's models, in the sign-off run of `.ci/run` on a clean clone of commit 52c8a93 on 8 cores with an empty HOME, which ended SIGNOFF OPEN with every failing row on the pending list.
+The tables are written by `make summary` from the last sign-off run's spec/values.csv and report.json. The first gives the worst value of each row at each sign-off corner, the plan's design target and the worst over every corner of the row, the two crossings included. The second gives the crossings that are kept as corners (slow_cold_low_rc and fast_hot_low_supply). A sampled row gives its worst draw at each corner. A dash marks a corner at which the row does not bind, "no value" a row whose runs gave none and "not run" a row whose bench is not built yet. The sentence below the tables says which blocks are simulated from their extracted layouts (capacitance only), and the last table sets the worst figure of each analog row beside its worst in the last run on the schematic alone (commit 1423644, kept in doc/results_schematic.csv), which judged comp_offset at tt only. Every figure comes from ngspice 45 with the kit's models, in the sign-off run of `.ci/run` on a clean clone of commit 69d996b on 8 cores with an empty HOME, which ended SIGNOFF OPEN with every failing row on the pending list.
 
-The offset after calibration is taken over 20 fixed-seed mismatch draws of the whole circuit at each corner of the specification and 10 at each added corner, with the sequencer as the kit's transistors, from offsets of up to 2.55 mV before calibration. Two of the 20 draws at fast_hot gave no value, so signoff reports the row as void in part and the table shows no figure for it. In draw 18 the sequencer never held, as in the run of commit 2608861, where a rerun of that draw's deck showed the kit flip-flop that holds the sequencer's count bit 0 losing its master latch at every clock edge. In draw 6 hold rose between 44 and 48 us, against about 40 us in the other draws, which left the release too little time before the end of the run. Draw 6 was not investigated further. signoff/pending and the design notes give the cause as far as it is known. The other 58 draws met the row, with worst draws of 0.1995 mV at tt (seed 9), 0.2163 mV at slow_cold (seed 3) and 0.1947 mV at fast_hot (seed 9), read from each draw's post.log.
+The offset after calibration is taken over 20 fixed-seed mismatch draws of the whole circuit at each corner of the specification and 10 at each added corner, with the sequencer as the kit's transistors, extracted from the kit's layouts, from offsets of up to 2.51 mV before calibration. Every draw's sequence matched the SystemVerilog at every clock edge (the rows cal_sequence and cal_sequence_crossings), and every draw gave a value. The worst draws are 0.2028 mV at tt (seed 9), 0.2232 mV at slow_cold (seed 3) and 0.2491 mV at fast_hot (seed 10), and 0.1576 and 0.2566 mV at slow_cold_low_rc and fast_hot_low_supply (seed 10 at both), read from each draw's post.log. With EN at 1 us the hold switch closed 46.5 to 48.5 us into each run, and each run ended 8 us later.
 
-The comparator's row is the spread of 20 draws of the comparator alone at its pins. The rows function_ramp, function_low_supply, the three unbalanced rows, comp_offset, strobe_gain and offset_after_cal_crossings belong to the project's own configuration. The unbalanced PSRR misses at slow_cold and slow_cold_low_rc, and the Verilog-A model and the sequencer's OpenROAD flow are not built yet, so their rows are listed in signoff/pending, with every other open item.
+The comparator's row is the spread of 20 draws of the comparator alone at its pins. The rows function_ramp, function_low_supply, the unbalanced rows, comp_offset, strobe_gain, offset_after_cal_crossings, the three sequence rows and drift_other_corners belong to the project's own configuration. The unbalanced PSRR misses at slow_cold and slow_cold_low_rc, the drift bench's run at slow_cold_low_rc is void (an ngspice error in its sweep as ngspice reads the kit, see the design notes), and the Verilog-A model and the sequencer's OpenROAD flow are not built yet, so their rows are listed in signoff/pending, with every other open item. drift_other_corners holds the drift row at its other four corners meanwhile.
 
-As ngspice reads the kit, without the restored res_xhigh_po temperature coefficient, the drift would be 40.26, 41.96 and 38.64 ppm/°C at tt, slow_cold and fast_hot. The supply current after calibration is 22.0 uA at slow_cold and 43.5 uA at fast_hot, where no row binds it. The gain from the amplifier's input to VREF is 5.95.
+As ngspice reads the kit, without the restored res_xhigh_po temperature coefficient, the drift would be 40.26, 41.72 and 38.64 ppm/°C at tt, slow_cold and fast_hot. The supply current after calibration is 22.0 uA at slow_cold and 43.5 uA at fast_hot, where no row binds it.
 
-The sign-off run of maycalref took 4640 s (77 minutes) on 8 cores, over the 30-minute aim, which signoff/pending records, and each leaf's run took a few seconds. ngspice's own elapsed times of its runs, as scripts/bench_times.tcl printed them, were:
+The sign-off run of maycalref took 4336 s (72 minutes) on 8 cores, over the 60-minute bound and the 30-minute aim, which signoff/pending records, and each leaf's run took a few seconds. ngspice's own elapsed times of its runs, as scripts/bench_times.tcl printed them, were:
 
 <!-- bench times: written by scripts/summary.tcl -->
 | bench | runs | minutes in all | longest run, minutes | peak memory a run, MB |
 |---|---|---|---|---|
-| cal | 80 | 427.9 | 6.7 | 959 |
-| drift | 5 | 61.7 | 12.6 | 1074 |
-| comp | 100 | 29.5 | 0.3 | 137 |
-| unbalanced | 5 | 17.7 | 3.8 | 412 |
-| powerup_ramp | 5 | 14.1 | 3.0 | 322 |
-| powerup_low | 5 | 13.8 | 2.9 | 322 |
-| startup | 5 | 11.7 | 3.1 | 786 |
-| powerup | 5 | 10.2 | 2.4 | 321 |
-| amp | 5 | 2.7 | 0.6 | 270 |
-| loop, noise, psrr | 15 | 0.7 | 0.1 | 266 |
+| cal | 80 | 382.4 | 5.6 | 987 |
+| drift | 5 | 55.6 | 11.7 | 1102 |
+| comp | 100 | 31.6 | 0.4 | 137 |
+| unbalanced | 5 | 19.9 | 4.3 | 413 |
+| powerup | 5 | 16.0 | 3.6 | 321 |
+| powerup_low | 5 | 14.8 | 3.1 | 322 |
+| powerup_ramp | 5 | 14.6 | 3.2 | 322 |
+| startup | 5 | 10.6 | 2.7 | 786 |
+| amp | 5 | 3.2 | 0.8 | 270 |
+| loop | 5 | 0.2 | 0.1 | 208 |
+| noise | 5 | 0.2 | 0.1 | 190 |
+| psrr | 5 | 0.2 | 0.1 | 266 |
 <!-- end of bench times -->
 
 This ngspice build reports elapsed time, not CPU time. Every run is single-threaded, so on a loaded machine the figure is an upper bound on its CPU time. The unbalanced and powerup_low figures sum the decks that their commands ran.
@@ -128,7 +180,7 @@ Each leaf has a sign-off configuration of its own, which runs the kit's KLayout 
 | core_res | PASS | pass: no violation | pass: 90 devices and 6 ports match | pass: 0 pieces of metal under no PIN or OBS, 6 pins, 27.35 by 26.31 um | 733.1 | 158.84 | r2b_r3 | 5.5991 |
 <!-- end of leaves -->
 
-The table is written by `make summary` from each leaf's last sign-off run (build/signoff/LEAF/report.json), here the CI run of commit 52c8a93. Every figure in it is from the leaf's extracted layout. The core_pnp configuration also plants a layout slip, one outer unit's emitter strapped to E1 (tests/faults/pnp_unit_on_e1.patch), which its row must catch. The design notes give each leaf's drawing, its failures on the way and how the drift testbench still steps the resistors' temperature coefficient on the extracted cell.
+The table is written by `make summary` from each leaf's last sign-off run (build/signoff/LEAF/report.json), here the CI run of commit 69d996b. Every figure in it is from the leaf's extracted layout. The core_pnp configuration also plants a layout slip, one outer unit's emitter strapped to E1 (tests/faults/pnp_unit_on_e1.patch), which its row must catch. The design notes give each leaf's drawing, its failures on the way and how the drift testbench still steps the resistors' temperature coefficient on the extracted cell.
 
 ## Tools
 

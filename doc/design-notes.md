@@ -79,6 +79,16 @@ The former deck is the cal bench of commit 96e2ede (EN at 5 us, a fixed 78 us ru
 
 Every run with the sequencer as transistors now checks its sequence clock by clock. After the run, meas/sequence.tcl samples rst_n and the comparator's output just before each clock edge and the code, HALF, hold, EQ, cmp_clk, cal and RDY 0.4 us after it, replays the same rst_n and decisions on rtl/cal_seq.sv in Icarus (benches/seq_replay.sv, which starts from a reset, as the run does from its operating point with EN low), and prints seq_errors, the number of edges at which any line differs, with the first wrong clock. The project's rows cal_sequence, cal_sequence_crossings and drift_sequence hold seq_errors at 0 in every draw, so a miscounted draw fails a row instead of leaving it void. Without the extraction, draw 18 of the present deck still counted right by chance (seq_errors 0, code 33), so the check and not a single lucky draw is what guards the count.
 
+## Sign-off time
+
+The sign-off of maycalref took 72 minutes on 8 cores in the CI run of commit 69d996b on a clean clone with an empty HOME (the time that .ci/run printed for its step), against the bound of 60 minutes and the aim of 30. Its 80 cal draws took 382.4 of the run's 549.3 bench minutes, 4.8 minutes a draw on average with 8 runs sharing the cores, and draw 18 at fast_hot took 4.7 minutes of ngspice's own time, an upper bound on its CPU time. Three attempts at the cost of a draw are recorded below, each with draw 18 at fast_hot where it was measured. The sign-off stays listed as ci_time in signoff/pending while it takes more than 60 minutes.
+
+| attempt | change | one draw | result |
+|---|---|---|---|
+| 1 | the kit's cells from their layouts, EN at 0.1 us, the run ending 8 us after release, the idle flops gated, bypass | 252 s against 280 s for the former deck, three runs sharing the cores | about 68 minutes projected from the former run's bench times |
+| 2 | a clock of three points an edge | 206 s | count_0 stopped toggling in 4 of 10 draws, not kept |
+| 3 | a start phase of 16 clocks, bypass dropped after a start-up runaway, EN at 1 us after a second one | 198 to 239 s with 8 runs sharing the cores (20 draws at fast_hot, signoff sim) | 72 minutes in CI |
+
 ## Unbalanced pair
 
 The drift, psrr and noise benches run with the input pair balanced, where the DAC sits near mid-scale and its weight errors cancel. The unbalanced testbench repeats all three with bench copies of the pair whose INP or INN halves see their gate 11 mV away from the pin (tests/cases/amp_pair_offset_inp.spice and amp_pair_offset_inn.spice). scripts/gen_unbalanced.tcl renames each copy and the levels above it (amp, maycalref_analog and maycalref) into build/unbalanced/, so that both copies can sit in one deck beside the product's own cells. The testbench is a command bench (meas/unbalanced.tcl). It calibrates each copy at 27 °C from EN with the digital view of cal_seq, one ngspice run a copy, and reads the code and HALF at 85 us. It then holds both codes through kit buffers on a supply that carries the AC drive, sweeps -40 to 125 °C with the res_xhigh_po coefficient restored as the drift bench does, and runs .ac and .noise at the corner's own temperature with the body noise added as the noise bench does. Each figure is printed for both copies, and the rows take the worse of the two.
