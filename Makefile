@@ -84,7 +84,6 @@ generated: build
 	tclsh scripts/gen_core_res.tcl cells/core_res.spice
 	tclsh scripts/gen_clock.tcl benches/clock_pwl.inc
 	tclsh scripts/gen_core_nodeset.tcl benches/unbalanced_nodeset.inc x2inp x2inn
-	tclsh scripts/gen_core_nodeset.tcl x2
 	tclsh scripts/gen_kit_cells.tcl benches/kit_cells.toml
 
 # Build, test the measurement procedures, compare generated cells and lint the RTL

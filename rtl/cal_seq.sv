@@ -80,8 +80,8 @@ module cal_seq (
         else                count <= count + 6'd1;
 
     // Step through the phases
-    // These flops change only at the last clock of a phase, so they are
-    // clocked only then, which leaves them quiet for most of the sequence.
+    // These flops change only at the last clock of a phase, so synthesis can
+    // gate their clock (the state flops share one gate) for the rest of it.
     always_ff @(posedge gated_clk or negedge reset_n)
         if (!reset_n) begin
             state <= START;

@@ -2,14 +2,20 @@
 
 namespace eval signoff_files {}
 
-# Read the tables of one kind ("spec", "corner") of a configuration, in their order, one dict each
-proc signoff_files::sections {path kind} {
+# Read a file's lines, or fail with a message
+proc signoff_files::lines {path message} {
     if {![file readable $path]} {
-        error "cannot read $path"
+        error $message
     }
     set channel [open $path]
     set lines [split [read $channel] \n]
     close $channel
+    return $lines
+}
+
+# Read the tables of one kind ("spec", "corner") of a configuration, in their order, one dict each
+proc signoff_files::sections {path kind} {
+    set lines [lines $path "cannot read $path"]
     set sections {}
     set inside 0
     foreach line $lines {
@@ -140,13 +146,7 @@ proc signoff_files::number {text} {
 
 # Read the files that a configuration includes, given before its first table, as one path or a list
 proc signoff_files::includes {path who} {
-    if {![file readable $path]} {
-        error "$who: cannot read $path"
-    }
-    set channel [open $path]
-    set lines [split [read $channel] \n]
-    close $channel
-    foreach line $lines {
+    foreach line [lines $path "$who: cannot read $path"] {
         set line [string trim $line]
         if {[string match {\[*} $line]} {
             break

@@ -203,7 +203,7 @@ The command benches (meas/command.tcl) write their decks from the corner's heade
 | sequence check | every draw at fast_hot read x from the replayed RTL | rst_n rose before the first clock edge, so the replay, which began at that edge, never saw a reset | the replay starts from a reset, as the run does from its operating point with EN low, and a run whose rst_n is high at its start fails |
 | sequence check | runs that had started before the start phase was shortened showed a wrong hold at clock 18 | the check replays rtl/cal_seq.sv as it is when the run ends, not the source of the run's netlist | those runs were judged again with the RTL of their netlist; a sign-off builds the netlist and runs the check from one source |
 | sequence check | the drift bench at slow_cold read 36 sequence errors in the CI run of commit e3674c2, hold a clock early on transistors | rst_n rose 3 ns before a rising clock edge, so the synchroniser took the release at that edge, while the replay read rst_n 5 ns before the edge | a release within 20 ns of a rising edge is replayed both ways and the reading that matches is kept, as the synchroniser in silicon may take either |
-| cal bench | with EN at 0.1 us, draws 14 and 19 at fast_hot ran away 0.14 us after EN (VBG 2.73 V, VOUT_RAW -9.04 and 6.65 V in one time step), the first with bypass on and the second in the CI run of commit e3674c2 without it | the core's start-up, before any clock edge, took steps of about 3 ns, and one Newton solve put a res_xhigh_po unit past the zero of its body factor | EN rises at 1 us, on the clock's first falling edge, in the cal bench and in the drift bench's calibration; both draws then calibrate (codes 35 and 30), and draw 19 gives the same result as with EN at 5 us |
+| cal bench | with EN at 0.1 us, draws 14 and 19 at fast_hot ran away 0.14 us after EN (VBG 2.73 V, VOUT_RAW -9.04 and 6.65 V in one time step), the first with bypass on and the second in the CI run of commit e3674c2 without it | the core's start-up, before any clock edge, took steps of about 3 ns, and one Newton solve put a res_xhigh_po unit past the zero of its body factor | EN rises at 1 us, on the clock's first falling edge, in the cal bench, where both draws then calibrate (codes 35 and 30), and draw 19 gives the same result as with EN at 5 us. The drift bench's calibration keeps EN at 0.1 us, with which it calibrated at all five corners in the CI run of commit 69d996b |
 | drift bench | at slow_cold_low_rc the sweep as ngspice reads the kit prints a res_xhigh_po body expression out of range at 90 °C during dynamic gmin stepping, which voids the run, although ngspice then converges by true gmin stepping (CI runs of commits e3674c2 and cc3fd76) | not found; the same point solves without the message at the other corners and in the restored sweep | open, listed in signoff/pending. Node sets on the held copy's ports and chain nets changed nothing. A 1e12 ohm shunt on every node (ngspice's rshunt) cleared it there but left a false state (VREF 9.4e8 V) at -15 °C at tt. A reset before each point, and a DC sweep of temperature in place of the loop, gave the same message at 90 °C. The drift row's other four corners are held by drift_other_corners |
 
 ## Layout
