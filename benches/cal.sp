@@ -40,7 +40,7 @@ Crdy rdy 0 10f
 .control
 set num_threads=1
 set filetype=binary
-save v(vdd) v(vref) v(clk) v(x1.rst_n) v(x1.seq_cmp) v(rdy) v(x1.hold) v(x1.cal) v(x1.cmp_clk) v(x1.eq) v(x1.xanalog.inp) v(x1.xanalog.inn) v(x1.xanalog.d1) v(x1.xanalog.d2) v(x1.xanalog.vbg) v(x1.xanalog.vout_raw) v(x1.xanalog.xcomp.tail) v(x1.dac5) v(x1.dac4) v(x1.dac3) v(x1.dac2) v(x1.dac1) v(x1.dac0) v(x1.half)
+save v(vdd) v(vref) v(clk) v(x1.rst_n) v(x1.seq_cmp) v(rdy) v(x1.hold) v(x1.cal) v(x1.cmp_clk) v(x1.eq) v(x1.xanalog.inp) v(x1.xanalog.inn) v(x1.xanalog.d1) v(x1.xanalog.d2) v(x1.xanalog.vbg) v(x1.xanalog.vout_raw) v(x1.xanalog.xcomp.tail) v(x1.xanalog.xcomp.mid_p) v(x1.xanalog.xcomp.mid_n) v(x1.dac5) v(x1.dac4) v(x1.dac3) v(x1.dac2) v(x1.dac1) v(x1.dac0) v(x1.half)
 echo "cal: EN rises at 1 us, sequencer as transistors, until 10 us after HALF rises"
 
 * Stop 10 us after HALF rises, which is 8 us after the hold switch closes

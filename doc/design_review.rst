@@ -414,6 +414,21 @@ The reviewer also worked these cases and found them harmless: the phase margin a
 
 The reviewer also worked these cases and found them harmless: the loop at the hold on a settled supply, including the 11 mV part that starts from the low state, the output filter loading VBG during the hold (about 1 mV on VBG and 50 uV on E1, both inputs sitting on E1), the settling row with RDY about 120 us after EN, the clock gate's glitch and reset behaviour, the Icarus view's zero-delay race, ngspice's bypass (since dropped, see DR-26), the 5 ns edges at the stop gate and the cal bench's early stop. It ran no simulation.
 
+.. list-table:: Reported failure of the calibration's trials
+   :header-rows: 1
+   :widths: 6 34 10 22 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - T-1
+     - A trial after a large answer was reported to repeat it at slow_cold, leaving up to 2.9 mV.
+     - high, if real
+     - None. Not reproduced; comparator memory is at most 2 mV at its pins.
+     - offset_after_cal_offsets, five offsets, three corners.
+
 Margins
 -------
 

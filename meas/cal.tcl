@@ -1,84 +1,13 @@
 # Calibration figures
 
-source [file join [file dirname [file normalize [info script]]] common.tcl]
+source [file join [file dirname [file normalize [info script]]] calibration.tcl]
 source [file join $measDir sequence.tcl]
 
 set plot [bench_plot cal.raw]
 set vdd [bench_vdd]
-set times [raw::vector $plot time]
-set end [lindex $times end]
 
 # Check the sequencer clock by clock before anything can stop the script
 # A miscounted draw must still print seq_errors, so that it fails its row instead of voiding the run.
 sequence::report [sequence::check $plot x1 rdy $vdd $::env(SIGNOFF_DIR)]
 
-# Fail a run whose reference or comparator ran away at any time
-set reasons [runaway_reasons $plot {x1.xanalog.vbg x1.xanalog.vout_raw vref x1.xanalog.xcomp.tail}]
-if {[llength $reasons] > 0} {
-    error "cal: [join $reasons {, }]"
-}
-
-# Find the hold window
-set hold [raw::vector $plot v(x1.hold)]
-set t_hold [meas::first_rise $times $hold [expr {$vdd / 2}]]
-set t_release [meas::first_rise $times [lmap value $hold {expr {-$value}}] [expr {-$vdd / 2}]]
-if {$t_hold < 0 || $t_release < $t_hold} {
-    error "cal: the sequencer never held and released"
-}
-
-# Check that the loop had 8 us to settle after the hold switch closed
-# The deck stops 10 us after HALF rises and hold falls two clocks after HALF, so the run ends
-# 8 us after release give or take the two lines' cell delays. Allow 50 ns for them.
-set settling [expr {$end - $t_release}]
-if {$settling < 8e-6 - 50e-9} {
-    error [format "cal: the run ends %.3f us after the hold switch closed at %.3f us, under the 8 us that the loop needs to settle" \
-        [expr {$settling * 1e6}] [expr {$t_release * 1e6}]]
-}
-
-# Offset of the settled loop before hold, and after release
-set offset [lmap inp [raw::vector $plot v(x1.xanalog.inp)] inn [raw::vector $plot v(x1.xanalog.inn)] {expr {$inp - $inn}}]
-set before [expr {abs([meas::window_mean $times $offset [expr {$t_hold - 2e-6}] [expr {$t_hold - 0.2e-6}]]) * 1e3}]
-set after [expr {abs([meas::window_mean $times $offset [expr {$end - 2e-6}] $end]) * 1e3}]
-
-# Fail a reference outside its live window
-set vref [meas::window_mean $times [raw::vector $plot v(vref)] [expr {$end - 2e-6}] $end]
-lassign [read_code $plot x1 $end [expr {$vdd / 2}]] code half
-meas::figure vref_v $vref %.5f
-meas::figure code $code %d
-meas::figure half $half %d
-meas::figure t_release_us [expr {$t_release * 1e6}] %.2f
-meas::figure settling_us [expr {$settling * 1e6}] %.3f
-meas::figure offset_before_mv $before %.4f
-if {$vref < 0.9 || $vref > 1.1} {
-    error "cal: VREF [format %.4f $vref] V lies outside the live window 0.9 to 1.1 V"
-}
-meas::figure offset_after_mv $after %.4f
-
-# D2 - D1 around each strobe edge, and the kick that the edge leaves on D2
-set d2_d1 [lmap d2 [raw::vector $plot v(x1.xanalog.d2)] d1 [raw::vector $plot v(x1.xanalog.d1)] {expr {$d2 - $d1}}]
-set strobe [raw::vector $plot v(x1.cmp_clk)]
-set rises [meas::rise_times $times $strobe [expr {$vdd / 2}]]
-set falls [meas::rise_times $times [lmap value $strobe {expr {-$value}}] [expr {-$vdd / 2}]]
-if {[llength $rises] != 6 || [llength $falls] != 6} {
-    error "cal: [llength $rises] strobe rises and [llength $falls] falls, not 6"
-}
-# Check each decision against the sign at the comparator's inputs
-# D2 above D1 clears the trial bit, which the sequencer writes at the clock edge 1 us after the strobe.
-set bit 5
-set against 0
-foreach rise $rises fall $falls {
-    set before [expr {[meas::value_at $times $d2_d1 [expr {$rise - 1e-9}]] * 1e3}]
-    set after [expr {[meas::value_at $times $d2_d1 [expr {$rise + 1e-9}]] * 1e3}]
-    set released [expr {[meas::value_at $times $d2_d1 [expr {$fall + 1e-9}]] * 1e3}]
-    set kept [expr {[meas::value_at $times [raw::vector $plot v(x1.dac$bit)] [expr {$rise + 1.4e-6}]] > $vdd / 2}]
-    set right [expr {($before > 0) != $kept}]
-    if {!$right} {
-        incr against
-    }
-    puts [format "strobe of bit %d at %.2f us: D2 - D1 %.3f mV before, %.3f mV 1 ns after the rise, %.3f mV 1 ns after the fall, bit %s, %s" \
-        $bit [expr {$rise * 1e6}] $before $after $released [expr {$kept ? "kept" : "cleared"}] [expr {$right ? "right" : "against the sign"}]]
-    meas::figure strobe_bit${bit}_mv $before %.4f
-    meas::figure kick_bit${bit}_mv [expr {$after - $before}] %.4f
-    incr bit -1
-}
-meas::figure decisions_against_sign $against %d
+calibration_figures cal $plot $vdd

@@ -357,3 +357,28 @@ proc meas::integrator_tau {gain settled strobe release} {
     }
     return [expr {-($strobe - $release) / log(1 - double($gain) / $settled)}]
 }
+
+# Trial codes of a successive-approximation search from mid-scale, one a decision from the MSB
+# A kept decision leaves the trial bit set. Each trial sets the next bit below.
+proc meas::trial_codes {bits kept} {
+    if {![string is integer -strict $bits] || $bits < 1 || [llength $kept] != $bits} {
+        error "trial_codes: need $bits decisions, not [llength $kept]"
+    }
+    set code [expr {1 << ($bits - 1)}]
+    set trials {}
+    set bit [expr {$bits - 1}]
+    foreach decision $kept {
+        if {$decision ni {0 1}} {
+            error "trial_codes: a decision must be 0 or 1, not $decision"
+        }
+        lappend trials $code
+        if {!$decision} {
+            set code [expr {$code - (1 << $bit)}]
+        }
+        if {$bit > 0} {
+            set code [expr {$code + (1 << ($bit - 1))}]
+        }
+        incr bit -1
+    }
+    return $trials
+}

@@ -323,4 +323,20 @@ test value-integers {whole-number points interpolate as reals} -body {
     meas::value_at {0 2} {0 1} 1
 } -result 0.5
 
+test trial-codes {a search to code 23 tries 32, 16, 24, 20, 22 and 23} -body {
+    meas::trial_codes 6 {0 1 0 1 1 1}
+} -result {32 16 24 20 22 23}
+
+test trial-codes-ends {searches to the two ends of the range} -body {
+    list [meas::trial_codes 6 {0 0 0 0 0 0}] [meas::trial_codes 6 {1 1 1 1 1 1}]
+} -result {{32 16 8 4 2 1} {32 48 56 60 62 63}}
+
+test trial-codes-short {five decisions for six bits fail} -body {
+    meas::trial_codes 6 {0 1 0 1 1}
+} -returnCodes error -match glob -result {trial_codes: need 6 decisions*}
+
+test trial-codes-garbled {a decision other than 0 or 1 fails} -body {
+    meas::trial_codes 6 {0 1 x 1 1 1}
+} -returnCodes error -match glob -result {trial_codes: a decision must be 0 or 1*}
+
 cleanupTests

@@ -137,7 +137,9 @@ The tables are written by `make summary` from the last sign-off run's spec/value
 
 The offset after calibration is taken over 20 fixed-seed mismatch draws of the whole circuit at each corner of the specification and 10 at each added corner, with the sequencer as the kit's transistors, extracted from the kit's layouts, from offsets of up to 2.51 mV before calibration. Every draw's sequence matched the SystemVerilog at every clock edge (the rows cal_sequence and cal_sequence_crossings), and every draw gave a value. The worst draws are 0.2028 mV at tt (seed 9), 0.2232 mV at slow_cold (seed 3) and 0.2491 mV at fast_hot (seed 10), and 0.1576 and 0.2566 mV at slow_cold_low_rc and fast_hot_low_supply (seed 10 at both), read from each draw's post.log. With EN at 1 us the hold switch closed 46.5 to 48.5 us into each run, and each run ended 8 us later.
 
-The comparator's row is the spread of 20 draws of the comparator alone at its pins. The rows function_ramp, function_low_supply, the unbalanced rows, comp_offset, strobe_gain, offset_after_cal_crossings, the three sequence rows and drift_other_corners belong to the project's own configuration. The unbalanced PSRR misses at slow_cold and slow_cold_low_rc, the drift bench's run at slow_cold_low_rc is void (an ngspice error in its sweep as ngspice reads the kit, see the design notes), and the Verilog-A model and the sequencer's OpenROAD flow are not built yet, so their rows are listed in signoff/pending, with every other open item. drift_other_corners holds the drift row at its other four corners meanwhile.
+The row offset_after_cal_offsets calibrates bench copies of the input pair offset by +2.61, +3.425, +4.3, -3.4 and -4.2 mV, one run an offset at each corner of the specification, with the digital view of the sequencer and without mismatch. The row guards the search against the comparator's memory of the trial before, which is largest after a trial that drives its preamplifier to its limit. Both cal testbenches print every trial's code, D2 - D1 at its strobe and the decision. The design notes give the figures of each offset and the comparator's memory.
+
+The comparator's row is the spread of 20 draws of the comparator alone at its pins. The rows function_ramp, function_low_supply, the unbalanced rows, comp_offset, strobe_gain, offset_after_cal_offsets, offset_after_cal_crossings, the three sequence rows and drift_other_corners belong to the project's own configuration. The unbalanced PSRR misses at slow_cold and slow_cold_low_rc, the drift bench's run at slow_cold_low_rc is void (an ngspice error in its sweep as ngspice reads the kit, see the design notes), and the Verilog-A model and the sequencer's OpenROAD flow are not built yet, so their rows are listed in signoff/pending, with every other open item. drift_other_corners holds the drift row at its other four corners meanwhile.
 
 As ngspice reads the kit, without the restored res_xhigh_po temperature coefficient, the drift would be 40.26, 41.72 and 38.64 ppm/°C at tt, slow_cold and fast_hot. The supply current after calibration is 22.0 uA at slow_cold and 43.5 uA at fast_hot, where no row binds it.
 
@@ -206,7 +208,7 @@ Run these commands from the repository's root:
 | `make summary` | writes the README's results, crossing and leaf tables and the design review's margins table from the last runs in build/signoff | seconds |
 | `.ci/run` | the whole sign-off at every corner, with the 20 mismatch draws of the calibration | see the bench times below the results |
 
-The testbenches are BENCH = powerup, powerup_ramp, powerup_low, cal, drift, unbalanced, noise, psrr, loop, startup, amp, dac, comp, xhigh_unit and seq_bench. Each run's deck, log and raw files are kept in build/sim/BENCH_CORNER. The dac bench (each bit's current) and the xhigh_unit bench (one res_xhigh_po unit from 1 to 60 V) carry no row, so signoff runs them only when you name them.
+The testbenches are BENCH = powerup, powerup_ramp, powerup_low, cal, cal_offsets, drift, unbalanced, noise, psrr, loop, startup, amp, dac, comp, xhigh_unit and seq_bench. Each run's deck, log and raw files are kept in build/sim/BENCH_CORNER. The dac bench (each bit's current) and the xhigh_unit bench (one res_xhigh_po unit from 1 to 60 V) carry no row, so signoff runs them only when you name them.
 
 If you run a deck outside signoff, set `ngbehavior=hsa` in ngspice's .spiceinit as signoff does. Without it ngspice picks the kit's model bins by a fingered device's total width, and the DAC's small bits come out 15 to 22% low.
 
