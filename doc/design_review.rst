@@ -1,7 +1,7 @@
 Design review of maycalref
 ==========================
 
-The plan was reviewed before design work by reviewers who had no part in it and worked concrete failing cases through it. A second review of the plan added four cases (S-1 to S-4). The first circuit was then reviewed (DR-13 to DR-18), the plan that this changed was reviewed again (DR-19 to DR-23), and the plan as changed by the resulting design was given with the specification to one more reviewer (C-1 to C-4). The plan as changed again (the DAC's top bits, the Miller capacitor, BIAS_OK and the two added corners) was given with the specification to a fresh reviewer (R-1 to R-7). The landed design with its drawn core (commit 96e2ede) was then read and run by three reviewers, each hunting one kind of failure (DR-24 to DR-39) with single-block decks at one corner, and none of them ran the whole sign-off. The plan as changed for those findings (a shorter start phase, clock gating, the kit's cells from their layouts and the cal bench's window) was given with the specification to one more fresh reviewer (P-1 to P-3), who worked by hand. The table below keeps every finding, its failing case, its severity, the fix or the reason for none, and the test or run that covers it. Results quote the run that made them. "CI run" means `.ci/run` on a clean clone of commit 4b07400 with 8 cores and an empty HOME, which ended SIGNOFF OPEN with every failing row on the pending list; clean-clone runs of commits ebf5ce1 (before) and 688f0d0 (after) gave the same value for every row that they share. "Last CI run" means the same on commit 1423644, the present circuit on its schematic. Every figure in the findings up to R-7 is from the schematic in ngspice 45. From DR-24 on, the cal, drift and powerup figures come from runs with core_pnp, core_res and amp_pair extracted and every other block schematic. The margins table below gives the CI run of commit 69d996b, in which core_pnp, core_res and amp_pair are simulated from their extracted layouts and the kit's cells from the kit's layouts, beside the worst figure of the last CI run on the schematic.
+The plan was reviewed before design work by reviewers who had no part in it and worked concrete failing cases through it. A second review of the plan added four cases (S-1 to S-4). The first circuit was then reviewed (DR-13 to DR-18), the plan that this changed was reviewed again (DR-19 to DR-23), and the plan as changed by the resulting design was given with the specification to one more reviewer (C-1 to C-4). The plan as changed again (the DAC's top bits, the Miller capacitor, BIAS_OK and the two added corners) was given with the specification to a fresh reviewer (R-1 to R-7). The landed design with its drawn core (commit 96e2ede) was then read and run by three reviewers, each hunting one kind of failure (DR-24 to DR-39) with single-block decks at one corner, and none of them ran the whole sign-off. The plan as changed for those findings (a shorter start phase, clock gating, the kit's cells from their layouts and the cal bench's window) was given with the specification to one more fresh reviewer (P-1 to P-3), who worked by hand. The table below keeps every finding, its failing case, its severity, the fix or the reason for none, and the test or run that covers it. Results quote the run that made them. "CI run" means `.ci/run` on a clean clone of commit 4b07400 with 8 cores and an empty HOME, which ended SIGNOFF OPEN with every failing row on the pending list; clean-clone runs of commits ebf5ce1 (before) and 688f0d0 (after) gave the same value for every row that they share. "Last CI run" means the same on commit 1423644, the present circuit on its schematic. Every figure in the findings up to R-7 is from the schematic in ngspice 45. From DR-24 on, the cal, drift and powerup figures come from runs with core_pnp, core_res and amp_pair extracted and every other block schematic. The margins table below gives the CI run of commit 8f7b689 (every row that it shares with the run of commit 69d996b gave the same value), in which core_pnp, core_res and amp_pair are simulated from their extracted layouts and the kit's cells from the kit's layouts, beside the worst figure of the last CI run on the schematic.
 
 .. list-table:: Findings of the plan's review
    :header-rows: 1
@@ -679,6 +679,14 @@ The table below gives the worst figure of each row over the sign-off corners aga
      - fast_hot_low_supply
      - 105.4
      - fast_hot_low_supply
+   * - offset_after_cal_offsets
+     - mV
+     - at most 0.4
+     -
+     - 0.202
+     - slow_cold
+     -
+     -
    * - offset_after_cal_crossings
      - mV
      - at most 0.4

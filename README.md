@@ -81,6 +81,7 @@ The core settles within about 4 us of EN (VBG within 1 mV in cal bench draws at 
 | unbalanced_noise | uVrms | at most 120 | 95 | 90.64 | 103.8 | 89.07 | 104.4 |
 | comp_offset | mV | at most 3 | 3 | 2.384 | 2.427 | 2.387 | 2.429 |
 | strobe_gain | V/V | at least 100 | 100 | 175.6 | 164.5 | 106.2 | 105.4 |
+| offset_after_cal_offsets | mV | at most 0.4 | - | 0.155 | 0.202 | 0.1479 | 0.202 |
 | offset_after_cal_crossings | mV | at most 0.4 | 0.3 | - | - | - | 0.2566 |
 | cal_sequence | count | at most 0 | - | 0 | 0 | 0 | 0 |
 | cal_sequence_crossings | count | at most 0 | - | - | - | - | 0 |
@@ -133,7 +134,7 @@ In this run amp_pair, core_pnp and core_res are simulated from their extracted l
 | offset_after_cal_crossings | mV | 0.1257 | fast_hot_low_supply | 0.2566 | fast_hot_low_supply |
 <!-- end of results -->
 
-The tables are written by `make summary` from the last sign-off run's spec/values.csv and report.json. The first gives the worst value of each row at each sign-off corner, the plan's design target and the worst over every corner of the row, the two crossings included. The second gives the crossings that are kept as corners (slow_cold_low_rc and fast_hot_low_supply). A sampled row gives its worst draw at each corner. A dash marks a corner at which the row does not bind, "no value" a row whose runs gave none and "not run" a row whose bench is not built yet. The sentence below the tables says which blocks are simulated from their extracted layouts (capacitance only), and the last table sets the worst figure of each analog row beside its worst in the last run on the schematic alone (commit 1423644, kept in doc/results_schematic.csv), which judged comp_offset at tt only. Every figure comes from ngspice 45 with the kit's models, in the sign-off run of `.ci/run` on a clean clone of commit 69d996b on 8 cores with an empty HOME, which ended SIGNOFF OPEN with every failing row on the pending list.
+The tables are written by `make summary` from the last sign-off run's spec/values.csv and report.json. The first gives the worst value of each row at each sign-off corner, the plan's design target and the worst over every corner of the row, the two crossings included. The second gives the crossings that are kept as corners (slow_cold_low_rc and fast_hot_low_supply). A sampled row gives its worst draw at each corner. A dash marks a corner at which the row does not bind, "no value" a row whose runs gave none and "not run" a row whose bench is not built yet. The sentence below the tables says which blocks are simulated from their extracted layouts (capacitance only), and the last table sets the worst figure of each analog row beside its worst in the last run on the schematic alone (commit 1423644, kept in doc/results_schematic.csv), which judged comp_offset at tt only. Every figure comes from ngspice 45 with the kit's models, in the sign-off run of `.ci/run` on a clean clone of commit 8f7b689 on 8 cores with an empty HOME, which ended SIGNOFF OPEN with every failing row on the pending list. Every row that this run shares with the one of commit 69d996b gave the same value.
 
 The offset after calibration is taken over 20 fixed-seed mismatch draws of the whole circuit at each corner of the specification and 10 at each added corner, with the sequencer as the kit's transistors, extracted from the kit's layouts, from offsets of up to 2.51 mV before calibration. Every draw's sequence matched the SystemVerilog at every clock edge (the rows cal_sequence and cal_sequence_crossings), and every draw gave a value. The worst draws are 0.2028 mV at tt (seed 9), 0.2232 mV at slow_cold (seed 3) and 0.2491 mV at fast_hot (seed 10), and 0.1576 and 0.2566 mV at slow_cold_low_rc and fast_hot_low_supply (seed 10 at both), read from each draw's post.log. With EN at 1 us the hold switch closed 46.5 to 48.5 us into each run, and each run ended 8 us later.
 
@@ -143,23 +144,24 @@ The comparator's row is the spread of 20 draws of the comparator alone at its pi
 
 As ngspice reads the kit, without the restored res_xhigh_po temperature coefficient, the drift would be 40.26, 41.72 and 38.64 ppm/°C at tt, slow_cold and fast_hot. The supply current after calibration is 22.0 uA at slow_cold and 43.5 uA at fast_hot, where no row binds it.
 
-The sign-off run of maycalref took 4336 s (72 minutes) on 8 cores, over the 60-minute bound and the 30-minute aim, which signoff/pending records, and each leaf's run took a few seconds. ngspice's own elapsed times of its runs, as scripts/bench_times.tcl printed them, were:
+The sign-off run of maycalref took 7357 s on 8 cores, and the whole of `.ci/run` 123 minutes, over CI's own stop at 120 minutes, the 60-minute bound and the 30-minute aim, which signoff/pending records. Each leaf's run took a few seconds. The machine ran slower than earlier that day, because the same cal_offsets run, with the same 29,688 iterations, took 156 s alone after the sign-off against 93 s before it with three other runs sharing the cores. The run of commit 69d996b took 4336 s (72 minutes) with 549.3 bench minutes against 938 here. ngspice's own elapsed times of its runs, as scripts/bench_times.tcl printed them, were:
 
 <!-- bench times: written by scripts/summary.tcl -->
 | bench | runs | minutes in all | longest run, minutes | peak memory a run, MB |
 |---|---|---|---|---|
-| cal | 80 | 382.4 | 5.6 | 987 |
-| drift | 5 | 55.6 | 11.7 | 1102 |
-| comp | 100 | 31.6 | 0.4 | 137 |
-| unbalanced | 5 | 19.9 | 4.3 | 413 |
-| powerup | 5 | 16.0 | 3.6 | 321 |
-| powerup_low | 5 | 14.8 | 3.1 | 322 |
-| powerup_ramp | 5 | 14.6 | 3.2 | 322 |
-| startup | 5 | 10.6 | 2.7 | 786 |
-| amp | 5 | 3.2 | 0.8 | 270 |
-| loop | 5 | 0.2 | 0.1 | 208 |
-| noise | 5 | 0.2 | 0.1 | 190 |
-| psrr | 5 | 0.2 | 0.1 | 266 |
+| cal | 80 | 612.4 | 9.6 | 988 |
+| drift | 5 | 72.3 | 15.3 | 1101 |
+| unbalanced | 5 | 45.8 | 10.0 | 412 |
+| comp | 100 | 44.8 | 0.6 | 136 |
+| powerup_low | 5 | 41.2 | 9.0 | 322 |
+| cal_offsets | 15 | 37.2 | 3.1 | 312 |
+| powerup_ramp | 5 | 36.1 | 7.8 | 322 |
+| powerup | 5 | 23.2 | 5.1 | 321 |
+| startup | 5 | 16.5 | 4.5 | 786 |
+| amp | 5 | 7.6 | 1.7 | 270 |
+| loop | 5 | 0.4 | 0.1 | 208 |
+| psrr | 5 | 0.3 | 0.1 | 266 |
+| noise | 5 | 0.2 | 0.1 | 191 |
 <!-- end of bench times -->
 
 This ngspice build reports elapsed time, not CPU time. Every run is single-threaded, so on a loaded machine the figure is an upper bound on its CPU time. The unbalanced and powerup_low figures sum the decks that their commands ran.
@@ -182,7 +184,7 @@ Each leaf has a sign-off configuration of its own, which runs the kit's KLayout 
 | core_res | PASS | pass: no violation | pass: 90 devices and 6 ports match | pass: 0 pieces of metal under no PIN or OBS, 6 pins, 27.35 by 26.31 um | 733.1 | 158.84 | r2b_r3 | 5.5991 |
 <!-- end of leaves -->
 
-The table is written by `make summary` from each leaf's last sign-off run (build/signoff/LEAF/report.json), here the CI run of commit 69d996b. Every figure in it is from the leaf's extracted layout. The core_pnp configuration also plants a layout slip, one outer unit's emitter strapped to E1 (tests/faults/pnp_unit_on_e1.patch), which its row must catch. The design notes give each leaf's drawing, its failures on the way and how the drift testbench still steps the resistors' temperature coefficient on the extracted cell.
+The table is written by `make summary` from each leaf's last sign-off run (build/signoff/LEAF/report.json), here the CI run of commit 8f7b689. Every figure in it is from the leaf's extracted layout. The core_pnp configuration also plants a layout slip, one outer unit's emitter strapped to E1 (tests/faults/pnp_unit_on_e1.patch), which its row must catch. The design notes give each leaf's drawing, its failures on the way and how the drift testbench still steps the resistors' temperature coefficient on the extracted cell.
 
 ## Tools
 

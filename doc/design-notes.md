@@ -89,13 +89,13 @@ Each trial of the search starts with D2 shorted to D1 for one clock, but the com
 | slow_cold | 24, 0.2020 | 22, 0.1950 | 20, 0.1087 | 40, 0.0640 | 42, 0.0792 |
 | fast_hot | 25, 0.1212 | 23, 0.1129 | 21, 0.1479 | 40, 0.0752 | 42, 0.1048 |
 
-Each cell gives the code, always with HALF, and the offset after calibration in mV (`signoff sim` of the row, schematic pair copies, no mismatch). Every decision agreed with the sign of D2 - D1 at its strobe. At slow_cold with +3.425 mV, the trial at code 16 that follows the 590 mV trial at code 32 read -297 mV at its strobe, and the second stage had flipped to -616 mV about 0.5 us after the equaliser opened.
+Each cell gives the code, always with HALF, and the offset after calibration in mV (the CI run of commit 8f7b689, and the same in `signoff sim` before it, with the pair copies as schematics and no mismatch). Every decision agreed with the sign of D2 - D1 at its strobe. At slow_cold with +3.425 mV, the trial at code 16 that follows the 590 mV trial at code 32 read -297 mV at its strobe, and the second stage had flipped to -616 mV about 0.5 us after the equaliser opened.
 
 The same copies calibrated to codes that step by one every 0.4 mV of offset, with at most 0.2234 mV left, over 46 runs at slow_cold from +2.4 to +4.6 mV and from -4.6 to -2.4 mV in steps of 0.1 mV (`signoff sim` with a sweep of pair_offset). One decision in those runs went against the sign at its strobe. With +3.0 mV the trial at code 24 read +1.47 mV, but MID_P - MID_N still stood at -38 mV from the trial before, and bit 3 was kept. The trial lay within about 10 uV of balance at the amplifier's input, so the run still ended at code 24 with HALF and 0.1882 mV. The +3.425 mV copy with 20 fixed-seed mismatch draws at slow_cold left at most 0.3191 mV (draw 8, code 19), where the trial at code 20 had settled at +3.5 mV, and its decision was right by that sign. Three of those 20 draws were void, because the Icarus shim printed "time reversal" errors, which void a plain deck, so the row runs without mismatch. The cal bench with the sequencer as transistors and the +3.425 and -3.4 mV copies in place of amp_pair gave the same codes and offsets at slow_cold (22 with 0.1951 mV, 40 with 0.0640 mV). The comparator alone was also probed at slow_cold in a deck that was not kept: D2 - D1 at +600 mV for 2 us, equal inputs for 1 us, then a 2 us ramp to the test input. Without mismatch it decided a ramp to -0.2 mV rightly. Over 100 fixed-seed draws, stepping the test input by 1 mV, the trip point after a +600 mV trial lay at most 2 mV from the one after a -600 mV trial, toward the previous answer. At the strobe gain of 164.5 at slow_cold that is about 12 uV at the amplifier's input, against trials of half an LSB that reach about 30 mV at the comparator.
 
 ## Sign-off time
 
-The sign-off of maycalref took 72 minutes on 8 cores in the CI run of commit 69d996b on a clean clone with an empty HOME (the time that .ci/run printed for its step), against the bound of 60 minutes and the aim of 30. Its 80 cal draws took 382.4 of the run's 549.3 bench minutes, 4.8 minutes a draw on average with 8 runs sharing the cores, and draw 18 at fast_hot took 4.7 minutes of ngspice's own time, an upper bound on its CPU time. Three attempts at the cost of a draw are recorded below, each with draw 18 at fast_hot where it was measured. The sign-off stays listed as ci_time in signoff/pending while it takes more than 60 minutes.
+The sign-off of maycalref took 72 minutes on 8 cores in the CI run of commit 69d996b on a clean clone with an empty HOME (the time that .ci/run printed for its step), against the bound of 60 minutes and the aim of 30. Its 80 cal draws took 382.4 of the run's 549.3 bench minutes, 4.8 minutes a draw on average with 8 runs sharing the cores, and draw 18 at fast_hot took 4.7 minutes of ngspice's own time, an upper bound on its CPU time. Three attempts at the cost of a draw are recorded below, each with draw 18 at fast_hot where it was measured. The sign-off stays listed as ci_time in signoff/pending while it takes more than 60 minutes. In the CI run of commit 8f7b689, which added the 15 runs of cal_offsets (37.2 bench minutes), it took 7357 s and the whole of .ci/run 123 minutes, past CI's own stop at 120 minutes. Every bench ran 1.3 to 2.8 times as long as in the run of commit 69d996b (cal 612.4 minutes, powerup_low 41.2 against 14.8, unbalanced 45.8 against 19.9), and the same cal_offsets run took 156 s alone after the sign-off against 93 s with three other runs before it, with the same 29,688 iterations, so the machine itself ran slower that day.
 
 | attempt | change | one draw | result |
 |---|---|---|---|
