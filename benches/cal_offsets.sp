@@ -10,7 +10,7 @@
 .include cells/comp.spice
 .include cells/cal_dac.spice
 .include cells/out_filter.spice
-.include build/unbalanced/maycalref_offset_sized.spice
+.include build/unbalanced/maycalref_offset_set.spice
 .include build/cal_seq/cal_seq_digital.spice
 .param pair_offset=0
 
@@ -26,7 +26,7 @@ Xclk clk_src 0 0 vdd_clock vdd_clock clk_buf sky130_fd_sc_hd__clkbuf_2
 Rclk clk_buf clk 50
 
 * reference with its load
-X1 vdd 0 en clk vref rdy maycalref_offset_sized
+X1 vdd 0 en clk vref rdy maycalref_offset_set
 Cload vref 0 10p
 Crdy rdy 0 10f
 
@@ -35,7 +35,7 @@ Crdy rdy 0 10f
 .control
 set num_threads=1
 set filetype=binary
-save v(vdd) v(vref) v(rdy) v(x1.hold) v(x1.cmp_clk) v(x1.cmp) v(x1.eq) v(x1.xanalog.inp) v(x1.xanalog.inn) v(x1.xanalog.d1) v(x1.xanalog.d2) v(x1.xanalog.vbg) v(x1.xanalog.vout_raw) v(x1.xanalog.xcomp.tail) v(x1.xanalog.xcomp.pre_p) v(x1.xanalog.xcomp.pre_n) v(x1.xanalog.xcomp.mid_p) v(x1.xanalog.xcomp.mid_n) v(x1.xanalog.idac) v(x1.dac5) v(x1.dac4) v(x1.dac3) v(x1.dac2) v(x1.dac1) v(x1.dac0) v(x1.half)
+save v(vdd) v(vref) v(x1.hold) v(x1.cmp_clk) v(x1.xanalog.inp) v(x1.xanalog.inn) v(x1.xanalog.d1) v(x1.xanalog.d2) v(x1.xanalog.vbg) v(x1.xanalog.vout_raw) v(x1.xanalog.xcomp.tail) v(x1.xanalog.xcomp.mid_p) v(x1.xanalog.xcomp.mid_n) v(x1.dac5) v(x1.dac4) v(x1.dac3) v(x1.dac2) v(x1.dac1) v(x1.dac0) v(x1.half)
 echo "cal_offsets: EN rises at 5 us, until 10 us after HALF rises"
 
 * Stop 10 us after HALF rises, which is 8 us after the hold switch closes

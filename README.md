@@ -144,7 +144,7 @@ The comparator's row is the spread of 20 draws of the comparator alone at its pi
 
 As ngspice reads the kit, without the restored res_xhigh_po temperature coefficient, the drift would be 40.26, 41.72 and 38.64 ppm/°C at tt, slow_cold and fast_hot. The supply current after calibration is 22.0 uA at slow_cold and 43.5 uA at fast_hot, where no row binds it.
 
-The sign-off run of maycalref took 7357 s on 8 cores, and the whole of `.ci/run` 123 minutes, over CI's own stop at 120 minutes, the 60-minute bound and the 30-minute aim, which signoff/pending records. Each leaf's run took a few seconds. The machine ran slower than earlier that day, because the same cal_offsets run, with the same 29,688 iterations, took 156 s alone after the sign-off against 93 s before it with three other runs sharing the cores. The run of commit 69d996b took 4336 s (72 minutes) with 549.3 bench minutes against 938 here. ngspice's own elapsed times of its runs, as scripts/bench_times.tcl printed them, were:
+The sign-off run of maycalref took 7357 s on 8 cores, and the whole of `.ci/run` 123 minutes, over CI's own stop at 120 minutes, the 60-minute bound and the 30-minute aim, which signoff/pending records. Each leaf's run took a few seconds. The machine ran slower than earlier that day, because the same cal_offsets run (`signoff sim` at slow_cold with the +3.425 mV copy), with the same 29,688 iterations, took 156 s alone after the sign-off against 93 s before it with three other runs sharing the cores. The run of commit 69d996b took 4336 s (72 minutes) with 549.3 bench minutes against 938 here. ngspice's own elapsed times of its runs, as scripts/bench_times.tcl printed them, were:
 
 <!-- bench times: written by scripts/summary.tcl -->
 | bench | runs | minutes in all | longest run, minutes | peak memory a run, MB |

@@ -81,7 +81,7 @@ Every run with the sequencer as transistors now checks its sequence clock by clo
 
 ## Trials after a large answer
 
-Each trial of the search starts with D2 shorted to D1 for one clock, but the comparator's two preamplifier stages are not reset. After a trial that drives D2 - D1 to 0.6 V, both stages sit at their limit, and at slow_cold the second stage (loads cross-coupled at 0.85, 100 fF on MID_P and MID_N) still holds about 0.59 V of the old answer when the equaliser opens. A trial that follows with a small D2 - D1 of the other sign must first pull that stage back. The row offset_after_cal_offsets guards this case. Its testbench (benches/cal_offsets.sp, measured by meas/cal_offsets.tcl) calibrates bench copies of the input pair whose INP halves see their gate shifted by +2.61, +3.425, +4.3, -3.4 and -4.2 mV (tests/cases/amp_pair_offset_sized.spice), one run an offset, with the digital view of cal_seq and core_pnp and core_res extracted. For every trial it prints the trial code, D2 - D1 around the strobe, MID_P - MID_N just before it and the decision. The cal bench prints the same lines for every draw.
+Each trial of the search starts with D2 shorted to D1 for one clock, but the comparator's two preamplifier stages are not reset. After a trial that drives D2 - D1 to 0.6 V, both stages sit at their limit, and at slow_cold the second stage (loads cross-coupled at 0.85, 100 fF on MID_P and MID_N) still holds about 0.59 V of the old answer when the equaliser opens. A trial that follows with a small D2 - D1 of the other sign must first pull that stage back. The row offset_after_cal_offsets guards this case. Its testbench (benches/cal_offsets.sp, measured by meas/cal_offsets.tcl) calibrates bench copies of the input pair whose INP halves see their gate shifted by +2.61, +3.425, +4.3, -3.4 and -4.2 mV (tests/cases/amp_pair_offset_set.spice), one run an offset, with the digital view of cal_seq and core_pnp and core_res extracted. For every trial it prints the trial code, D2 - D1 around the strobe, MID_P - MID_N just before it and the decision. The cal bench prints the same lines for every draw.
 
 | corner | +2.61 mV | +3.425 mV | +4.3 mV | -3.4 mV | -4.2 mV |
 |---|---|---|---|---|---|
