@@ -1,6 +1,6 @@
 # maycalref
 
-maycalref is a 1.0 V bandgap voltage reference IP on SKY130 for the ADC and clock blocks of a microcontroller. At every enable it measures its error amplifier's offset with the loop held, cancels it with a 6-bit current DAC and a half unit, and then runs fully static with the code held. The core is a resistor-split pnp_05v5 pair in a 1:8 emitter ratio with res_xhigh_po resistors, scaled to 1.0 V and filtered into a 10 pF load.
+maycalref is a 1.0 V bandgap voltage reference IP on SKY130 for the ADC and clock blocks of a microcontroller. At every enable it measures its error amplifier's offset with the loop held, cancels it with a 6-bit current DAC and a half unit, and then runs fully static with the code held. The core is a resistor-split pnp_05v5 pair in a 1:8 emitter ratio with res_xhigh_po resistors, scaled to 1.0 V by the divider Ra/Rb and filtered by four 165 kohm res_high_po segments into its specified 10 pF load. VREF therefore has about 800 kohm of source resistance: 662 kohm of filter and 141 kohm of divider, computed from the schematic's resistor sizes and the kit's typical sheet resistance at 27 °C. It drives only the 10 pF, with no DC current. A load that draws current, such as an ADC's reference input or a resistive ladder, needs a buffer, because every nanoampere it draws lowers VREF by about 0.8 mV (0.08%), and 100 nA lowers it by about 80 mV.
 
 ```
  VDD ─┬──────────────┬──────────────────────────────────────────┐
@@ -30,7 +30,7 @@ Every line between the analog blocks and the sequencer passes through a sky130_f
 | VSS | supply | ground | ground and substrate |
 | EN | input | VDD | high enables the reference and starts a calibration; low powers it down and resets the sequencer |
 | CLK | input | VDD | 1 MHz clock, which must run from EN until RDY, and again whenever RDY falls while EN is high |
-| VREF | output | analog, 0 to VDD | 1.0 V reference into 10 pF |
+| VREF | output | analog, 0 to VDD | 1.0 V reference for a 10 pF load with no DC current; about 800 kohm source resistance, so buffer it for any load that draws current |
 | RDY | output | VDD | high once the calibration is done and VREF has settled |
 
 ## Operation
