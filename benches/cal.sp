@@ -37,6 +37,10 @@ Crdy rdy 0 10f
 * Use KLU, which speeds the long transients (the noise bench keeps the default solver, since KLU breaks .noise)
 .option klu
 
+* Skip devices whose terminals have not moved, since most of the sequencer is idle between clock edges
+* The start-up runaway once seen with bypass came with EN at 0.1 us, before EN waited for the clock's first cycle.
+.option bypass=1
+
 .control
 set num_threads=1
 set filetype=binary

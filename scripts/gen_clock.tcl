@@ -18,6 +18,7 @@ if {![string is integer -strict $stop_us] || $stop_us < 1} {
 }
 
 # 1 MHz, rising at 0.5 us, 5 ns edges, points every 0.5 ns around mid-swing
+# No point leads an edge: the clock is flat there, and ngspice cuts its step at the edge's first point anyway.
 set period_ns 1000
 set stop_ns [expr {$stop_us * 1000}]
 set offsets_ns {0 1.5 2 2.5 3 3.5 5}
@@ -27,7 +28,6 @@ for {set start [expr {$period_ns / 2}]} {$start < $stop_ns} {incr start [expr {$
     set rising [expr {($start / ($period_ns / 2)) % 2}]
     set from [expr {$rising ? 0 : 1}]
     set to [expr {1 - $from}]
-    lappend points [format %.1fn [expr {$start - 1.0}]] "\{$from*vdd\}"
     foreach offset $offsets_ns {
         set level [expr {$from + ($to - $from) * min(1.0, $offset / $edge_ns)}]
         lappend points [format %.1fn [expr {$start + $offset}]] "\{[format %.2f $level]*vdd\}"
