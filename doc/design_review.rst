@@ -1,7 +1,7 @@
 Design review of maycalref
 ==========================
 
-The plan was reviewed before design work by reviewers who had no part in it and worked concrete failing cases through it. A second review of the plan added four cases (S-1 to S-4). The first circuit was then reviewed (DR-13 to DR-18), the plan that this changed was reviewed again (DR-19 to DR-23), and the plan as changed by the resulting design was given with the specification to one more reviewer (C-1 to C-4). The plan as changed again (the DAC's top bits, the Miller capacitor, BIAS_OK and the two added corners) was given with the specification to a fresh reviewer (R-1 to R-7). The landed design with its drawn core (commit 96e2ede) was then read and run by three reviewers, each hunting one kind of failure (DR-24 to DR-39) with single-block decks at one corner, and none of them ran the whole sign-off. The plan as changed for those findings (a shorter start phase, clock gating, the kit's cells from their layouts and the cal bench's window) was given with the specification to one more fresh reviewer (P-1 to P-3), who worked by hand. The table below keeps every finding, its failing case, its severity, the fix or the reason for none, and the test or run that covers it. Results quote the run that made them. "CI run" means `.ci/run` on a clean clone of commit 4b07400 with 8 cores and an empty HOME, which ended SIGNOFF OPEN with every failing row on the pending list; clean-clone runs of commits ebf5ce1 (before) and 688f0d0 (after) gave the same value for every row that they share. "Last CI run" means the same on commit 1423644, the present circuit on its schematic. Every figure in the findings up to R-7 is from the schematic in ngspice 45. From DR-24 on, the cal, drift and powerup figures come from runs with core_pnp, core_res and amp_pair extracted and every other block schematic. The margins table below gives the CI run of commit 8f7b689 (every row that it shares with the run of commit 69d996b gave the same value), in which core_pnp, core_res and amp_pair are simulated from their extracted layouts and the kit's cells from the kit's layouts, beside the worst figure of the last CI run on the schematic.
+The plan was reviewed before design work by reviewers who had no part in it and worked concrete failing cases through it. A second review of the plan added four cases (S-1 to S-4). The first circuit was then reviewed (DR-13 to DR-18), the plan that this changed was reviewed again (DR-19 to DR-23), and the plan as changed by the resulting design was given with the specification to one more reviewer (C-1 to C-4). The plan as changed again (the DAC's top bits, the Miller capacitor, BIAS_OK and the two added corners) was given with the specification to a fresh reviewer (R-1 to R-7). The landed design with its drawn core (commit 96e2ede) was then read and run by three reviewers, each hunting one kind of failure (DR-24 to DR-39) with single-block decks at one corner, and none of them ran the whole sign-off. The plan as changed for those findings (a shorter start phase, clock gating, the kit's cells from their layouts and the cal bench's window) was given with the specification to one more fresh reviewer (P-1 to P-3), who worked by hand. The table below keeps every finding, its failing case, its severity, the fix or the reason for none, and the test or run that covers it. Results quote the run that made them. "CI run" means `.ci/run` on a clean clone of commit 4b07400 with 8 cores and an empty HOME, which ended SIGNOFF OPEN with every failing row on the pending list; clean-clone runs of commits ebf5ce1 (before) and 688f0d0 (after) gave the same value for every row that they share. "Last CI run" means the same on commit 1423644, the present circuit on its schematic. Every figure in the findings up to R-7 is from the schematic in ngspice 45. From DR-24 on, the cal, drift and powerup figures come from runs with core_pnp, core_res and amp_pair extracted and every other block schematic. The margins table below gives the CI run of commit 85c21db (every row gave the same value as in the run of commit 8f7b689 except the cal bench's, now run with bypass, and the drift at slow_cold_low_rc, which now gives a value), in which core_pnp, core_res and amp_pair are simulated from their extracted layouts and the kit's cells from the kit's layouts, beside the worst figure of the last CI run on the schematic.
 
 .. list-table:: Findings of the plan's review
    :header-rows: 1
@@ -309,7 +309,7 @@ The reviewer also worked these cases and found them harmless: the phase margin a
      - Draws 6 and 18 of the cal bench at fast_hot give no value (CI run of commit 52c8a93). In draw 18 a count flop's Q fell from 1.98 to 1.13 V within one 0.16 ns step while its clock was still low, and the next edge captured the wrong value. In draw 6 count bit 3 dropped the same way, the count went from 15 to 8 and hold rose 8 clocks late. A single dfrtp_1 with draw 18's device values toggles correctly, and the same deck counts correctly with reltol=1e-4 or chgtol=1e-16 at about twice the cost. The kit's cell netlist has no junction areas or wire capacitance, so the cells' internal nodes hold 2 to 4 fC, below ngspice's default chgtol of 10 fC, and the step control never checks them.
      - critical, offset_after_cal has no value at fast_hot
      - Fixed. Every configuration simulates the kit's cells from their own layouts, extracted by signoff with capacitance only (benches/kit_cells.toml), and the transistor-view clock keeps its points every 0.5 ns around mid-swing. Rerun alone, draws 18 and 6 at fast_hot count right with the extraction (codes 33 and 29), as with chgtol=1e-15 or 1e-16 at 1.7 to 2.5 times the iterations, while the extraction costs what the miscounting netlist did (design notes, counting on the transistor view). The design review's case P-2 shows that the extraction alone does not make the step control check the inner nodes, so every transistor-view run checks its sequence clock by clock against the RTL.
-     - Draws 6 and 18 at fast_hot rerun alone with each remedy (design notes). The rows cal_sequence (20 draws at tt, slow_cold and fast_hot), cal_sequence_crossings (10 draws at the two added corners) and drift_sequence hold seq_errors at 0. In the CI run of commit 69d996b every one of the 80 cal draws counted right (seq_errors 0), as did the drift bench's calibration at four corners, and offset_after_cal is met with every draw valid, worst 0.2491 mV (fast_hot, seed 10). The drift bench's run at slow_cold_low_rc is void for another cause, listed in signoff/pending.
+     - Draws 6 and 18 at fast_hot rerun alone with each remedy (design notes). The rows cal_sequence (20 draws at tt, slow_cold and fast_hot), cal_sequence_crossings (10 draws at the two added corners) and drift_sequence hold seq_errors at 0. In the CI run of commit 85c21db every one of the 80 cal draws counted right (seq_errors 0), as did the drift bench's calibration at all five corners, and offset_after_cal is met with every draw valid, worst 0.2650 mV (slow_cold_low_rc, seed 9), and 0.2428 mV at the corners of the specification (slow_cold, seed 3).
    * - DR-25
      - The cal bench ends every draw at a fixed time, so a draw whose release came after 70 us was void instead of failed, and its cause, a miscount (DR-24), was reported as a fault of the run window. Draw 6 at fast_hot, whose hold rose late, was void in the CI run of commit 52c8a93.
      - high, a miscounting draw reads as void, not failed
@@ -318,8 +318,8 @@ The reviewer also worked these cases and found them harmless: the phase margin a
    * - DR-26
      - The sign-off took 77 minutes on 8 cores against the 30-minute aim, and its 80 cal draws took 428 of the 590 bench minutes, 5.3 minutes a draw (CI run of commit 52c8a93). Of a draw's time points, 81% fall in the 20 ns after each of its 156 clock edges, and 1,227 of its 1,526 MOSFETs are the sequencer's. Every row without a corner list of its own runs at all five corners. A fix for DR-24 that doubled the cost of a draw would take CI near its 120-minute limit.
      - medium, over the aim now and near the limit once DR-24 is fixed
-     - EN at 0.1 us, the run ending 8 us after release, a start phase of 16 clocks instead of 32 (design review P-1), the idle state and DAC flops behind clock gates, and the extraction of DR-24 in place of tighter tolerances, which would have cost 1.7 times the iterations. ngspice's bypass saved about 13% more, but one of 20 draws at fast_hot then ran away during the start-up, so it is not used, and a clock of three points an edge saved 18% but miscounted (design notes). Every row, corner and draw still runs in CI.
-     - The sign-off took 4336 s (72 minutes) in the CI run of commit 69d996b on a clean clone, against 77 minutes before, so the 60-minute bound is still missed and ci_time stays listed. Its 80 cal draws took 382.4 of 549.3 bench minutes, 4.8 a draw. Three attempts are recorded in the design notes' section on sign-off time.
+     - EN at 0.1 us, the run ending 8 us after release, a start phase of 16 clocks instead of 32 (design review P-1), the idle state and DAC flops behind clock gates, and the extraction of DR-24 in place of tighter tolerances, which would have cost 1.7 times the iterations. ngspice's bypass saved about 13% more, but with EN at 0.1 us one of 20 draws at fast_hot then ran away during the start-up. With EN at 1 us the cal deck uses bypass again, and the clock has no point ahead of its edges. A clock of three points an edge saved 18% but miscounted, and steps of up to 500 ns between edges miscounted one draw (design notes). Every row, corner and draw still runs in CI.
+     - The sign-off took 4336 s (72 minutes) in the CI run of commit 69d996b on a clean clone, against 77 minutes before. In the CI run of commit 85c21db it took 7770 s on a slower machine, whose speed varied by a quarter within the day, with its 80 cal draws at 591.4 of 993.0 bench minutes, so the 60-minute bound is still missed and ci_time stays listed. Five attempts are recorded in the design notes' section on sign-off time.
    * - DR-27
      - `make cal-rails` drops the exit status of `signoff sim`, CI's bench-times step always passes, and a row listed whole in signoff/pending hides a new draw over its limit at another corner.
      - high, a failing run can pass
@@ -412,7 +412,7 @@ The reviewer also worked these cases and found them harmless: the phase margin a
      - Kept. The synthesised netlist has two gates, one for the three state flops and one shared by the six DAC bits, so the expected per-bit gates do not occur. The iterations per microsecond of run are unchanged (486 against 479), and the gating's own saving was not measured separately.
      - The design notes' counting table and the sign-off run's bench times.
 
-The reviewer also worked these cases and found them harmless: the loop at the hold on a settled supply, including the 11 mV part that starts from the low state, the output filter loading VBG during the hold (about 1 mV on VBG and 50 uV on E1, both inputs sitting on E1), the settling row with RDY about 120 us after EN, the clock gate's glitch and reset behaviour, the Icarus view's zero-delay race, ngspice's bypass (since dropped, see DR-26), the 5 ns edges at the stop gate and the cal bench's early stop. It ran no simulation.
+The reviewer also worked these cases and found them harmless: the loop at the hold on a settled supply, including the 11 mV part that starts from the low state, the output filter loading VBG during the hold (about 1 mV on VBG and 50 uV on E1, both inputs sitting on E1), the settling row with RDY about 120 us after EN, the clock gate's glitch and reset behaviour, the Icarus view's zero-delay race, ngspice's bypass (dropped for a time and now used again in the cal deck, see DR-26), the 5 ns edges at the stop gate and the cal bench's early stop. It ran no simulation.
 
 .. list-table:: Reported failure of the calibration's trials
    :header-rows: 1
@@ -483,8 +483,8 @@ The table below gives the worst figure of each row over the sign-off corners aga
      - ppm/C
      - at most 60
      - 45
-     - no value
-     -
+     - 18.12
+     - slow_cold
      - 18.21
      - slow_cold
    * - drift_stretch
@@ -499,8 +499,8 @@ The table below gives the worst figure of each row over the sign-off corners aga
      - mV
      - at most 0.4
      - 0.3
-     - 0.2491
-     - fast_hot
+     - 0.2428
+     - slow_cold
      - 0.2507
      - slow_cold
    * - noise
@@ -691,8 +691,8 @@ The table below gives the worst figure of each row over the sign-off corners aga
      - mV
      - at most 0.4
      - 0.3
-     - 0.2566
-     - fast_hot_low_supply
+     - 0.265
+     - slow_cold_low_rc
      - 0.1257
      - fast_hot_low_supply
    * - cal_sequence
@@ -711,28 +711,12 @@ The table below gives the worst figure of each row over the sign-off corners aga
      - slow_cold_low_rc
      -
      -
-   * - drift_other_corners
-     - ppm/C
-     - at most 60
-     -
-     - 18.12
-     - slow_cold
-     -
-     -
    * - drift_sequence
      - count
      - at most 0
      -
      - 0
      - tt
-     -
-     -
-   * - drift_sequence_low_rc
-     - count
-     - at most 0
-     -
-     - no value
-     -
      -
      -
 

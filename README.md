@@ -56,9 +56,9 @@ The core settles within about 4 us of EN (VBG within 1 mV in cal bench draws at 
 | function | 1 when met | at least 1 | - | 1 | 1 | 1 | 1 |
 | settling | us | at most 200 | 140 | 110.5 | 111.5 | 109.5 | 111.5 |
 | supply_current | uA | at most 60 | 30 | 30.14 | - | - | 30.14 |
-| drift | ppm/C | at most 60 | 45 | no value | no value | no value | no value |
+| drift | ppm/C | at most 60 | 45 | 16.94 | 18.12 | 15.95 | 18.12 |
 | drift_stretch | ppm/C | at most 30 (stretch) | 30 | 16.94 | - | - | 16.94 |
-| offset_after_cal | mV | at most 0.4 | 0.3 | 0.2028 | 0.2232 | 0.2491 | 0.2491 |
+| offset_after_cal | mV | at most 0.4 | 0.3 | 0.2023 | 0.2428 | 0.2391 | 0.2428 |
 | noise | uVrms | at most 120 | 95 | 85.33 | 96.14 | 88.06 | 97.56 |
 | psrr_1k | dB | at least 45 | 50 | 79.81 | 74.86 | 91.1 | 66.49 |
 | phase_margin | deg | at least 55 | 60 | 71.92 | 68.08 | 69.47 | 61.59 |
@@ -82,18 +82,16 @@ The core settles within about 4 us of EN (VBG within 1 mV in cal bench draws at 
 | comp_offset | mV | at most 3 | 3 | 2.384 | 2.427 | 2.387 | 2.429 |
 | strobe_gain | V/V | at least 100 | 100 | 175.6 | 164.5 | 106.2 | 105.4 |
 | offset_after_cal_offsets | mV | at most 0.4 | - | 0.155 | 0.202 | 0.1479 | 0.202 |
-| offset_after_cal_crossings | mV | at most 0.4 | 0.3 | - | - | - | 0.2566 |
+| offset_after_cal_crossings | mV | at most 0.4 | 0.3 | - | - | - | 0.265 |
 | cal_sequence | count | at most 0 | - | 0 | 0 | 0 | 0 |
 | cal_sequence_crossings | count | at most 0 | - | - | - | - | 0 |
-| drift_other_corners | ppm/C | at most 60 | - | 16.94 | 18.12 | 15.95 | 18.12 |
 | drift_sequence | count | at most 0 | - | 0 | 0 | 0 | 0 |
-| drift_sequence_low_rc | count | at most 0 | - | - | - | - | no value |
 
 | row | unit | limit | slow_cold_low_rc | fast_hot_low_supply |
 |---|---|---|---|---|
 | function | 1 when met | at least 1 | 1 | 1 |
 | settling | us | at most 200 | 110.5 | 109.5 |
-| drift | ppm/C | at most 60 | no value | no value |
+| drift | ppm/C | at most 60 | 15.39 | 16.38 |
 | noise | uVrms | at most 120 | 97.56 | 88.32 |
 | psrr_1k | dB | at least 45 | 66.49 | 74.92 |
 | phase_margin | deg | at least 55 | 61.59 | 69.53 |
@@ -108,11 +106,9 @@ The core settles within about 4 us of EN (VBG within 1 mV in cal bench draws at 
 | unbalanced_noise | uVrms | at most 120 | 104.4 | 89.28 |
 | comp_offset | mV | at most 3 | 2.429 | 2.326 |
 | strobe_gain | V/V | at least 100 | 187.7 | 105.4 |
-| offset_after_cal_crossings | mV | at most 0.4 | 0.1576 | 0.2566 |
+| offset_after_cal_crossings | mV | at most 0.4 | 0.265 | 0.2569 |
 | cal_sequence_crossings | count | at most 0 | 0 | 0 |
-| drift_other_corners | ppm/C | at most 60 | - | 16.38 |
-| drift_sequence | count | at most 0 | - | 0 |
-| drift_sequence_low_rc | count | at most 0 | no value | - |
+| drift_sequence | count | at most 0 | 0 | 0 |
 
 In this run amp_pair, core_pnp and core_res are simulated from their extracted layouts, the kit's standard cells from the kit's extracted layouts and every other block from its schematic, except in unbalanced_drift, unbalanced_psrr_1k and unbalanced_noise, which simulate the pair's offset copies in place of amp_pair. The rows seq_bench_failures, seq_ends_converged and seq_reset_unknowns come from benches that hold no cell of the library.
 
@@ -120,9 +116,9 @@ In this run amp_pair, core_pnp and core_res are simulated from their extracted l
 |---|---|---|---|---|---|
 | settling | us | 127.5 | slow_cold | 111.5 | slow_cold |
 | supply_current | uA | 30.14 | tt | 30.14 | tt |
-| drift | ppm/C | 18.21 | slow_cold | no value | - |
+| drift | ppm/C | 18.21 | slow_cold | 18.12 | slow_cold |
 | drift_stretch | ppm/C | 17.07 | tt | 16.94 | tt |
-| offset_after_cal | mV | 0.2507 | slow_cold | 0.2491 | fast_hot |
+| offset_after_cal | mV | 0.2507 | slow_cold | 0.2428 | slow_cold |
 | noise | uVrms | 97.51 | slow_cold_low_rc | 97.56 | slow_cold_low_rc |
 | psrr_1k | dB | 66.73 | slow_cold_low_rc | 66.49 | slow_cold_low_rc |
 | phase_margin | deg | 63.1 | slow_cold_low_rc | 61.59 | slow_cold_low_rc |
@@ -131,37 +127,37 @@ In this run amp_pair, core_pnp and core_res are simulated from their extracted l
 | unbalanced_noise | uVrms | 104.4 | slow_cold_low_rc | 104.4 | slow_cold_low_rc |
 | comp_offset | mV | 2.384 | tt | 2.429 | slow_cold_low_rc |
 | strobe_gain | V/V | 105.4 | fast_hot_low_supply | 105.4 | fast_hot_low_supply |
-| offset_after_cal_crossings | mV | 0.1257 | fast_hot_low_supply | 0.2566 | fast_hot_low_supply |
+| offset_after_cal_crossings | mV | 0.1257 | fast_hot_low_supply | 0.265 | slow_cold_low_rc |
 <!-- end of results -->
 
-The tables are written by `make summary` from the last sign-off run's spec/values.csv and report.json. The first gives the worst value of each row at each sign-off corner, the plan's design target and the worst over every corner of the row, the two crossings included. The second gives the crossings that are kept as corners (slow_cold_low_rc and fast_hot_low_supply). A sampled row gives its worst draw at each corner. A dash marks a corner at which the row does not bind, "no value" a row whose runs gave none and "not run" a row whose bench is not built yet. The sentence below the tables says which blocks are simulated from their extracted layouts (capacitance only), and the last table sets the worst figure of each analog row beside its worst in the last run on the schematic alone (commit 1423644, kept in doc/results_schematic.csv), which judged comp_offset at tt only. Every figure comes from ngspice 45 with the kit's models, in the sign-off run of `.ci/run` on a clean clone of commit 8f7b689 on 8 cores with an empty HOME, which ended SIGNOFF OPEN with every failing row on the pending list. Every row that this run shares with the one of commit 69d996b gave the same value.
+The tables are written by `make summary` from the last sign-off run's spec/values.csv and report.json. The first gives the worst value of each row at each sign-off corner, the plan's design target and the worst over every corner of the row, the two crossings included. The second gives the crossings that are kept as corners (slow_cold_low_rc and fast_hot_low_supply). A sampled row gives its worst draw at each corner. A dash marks a corner at which the row does not bind, "no value" a row whose runs gave none and "not run" a row whose bench is not built yet. The sentence below the tables says which blocks are simulated from their extracted layouts (capacitance only), and the last table sets the worst figure of each analog row beside its worst in the last run on the schematic alone (commit 1423644, kept in doc/results_schematic.csv), which judged comp_offset at tt only. Every figure comes from ngspice 45 with the kit's models, in the sign-off run of `.ci/run` on a clean clone of commit 85c21db on 8 cores with an empty HOME, which ended SIGNOFF OPEN with every failing row on the pending list. Every row gave the same values as the run of commit 8f7b689 except the cal bench's, whose deck now runs with bypass, and the drift at slow_cold_low_rc, which now gives a value.
 
-The offset after calibration is taken over 20 fixed-seed mismatch draws of the whole circuit at each corner of the specification and 10 at each added corner, with the sequencer as the kit's transistors, extracted from the kit's layouts, from offsets of up to 2.51 mV before calibration. Every draw's sequence matched the SystemVerilog at every clock edge (the rows cal_sequence and cal_sequence_crossings), and every draw gave a value. The worst draws are 0.2028 mV at tt (seed 9), 0.2232 mV at slow_cold (seed 3) and 0.2491 mV at fast_hot (seed 10), and 0.1576 and 0.2566 mV at slow_cold_low_rc and fast_hot_low_supply (seed 10 at both), read from each draw's post.log. With EN at 1 us the hold switch closed 46.5 to 48.5 us into each run, and each run ended 8 us later.
+The offset after calibration is taken over 20 fixed-seed mismatch draws of the whole circuit at each corner of the specification and 10 at each added corner, with the sequencer as the kit's transistors, extracted from the kit's layouts, from offsets of up to 2.52 mV before calibration. Every draw's sequence matched the SystemVerilog at every clock edge (the rows cal_sequence and cal_sequence_crossings), and every draw gave a value. The worst draws are 0.2023 mV at tt (seed 9), 0.2428 mV at slow_cold (seed 3) and 0.2391 mV at fast_hot (seed 10), and 0.2650 and 0.2569 mV at slow_cold_low_rc (seed 9) and fast_hot_low_supply (seed 10), read from each draw's post.log. With EN at 1 us the hold switch closed 46.5 to 48.5 us into each run, and each run ended 8 us later.
 
 The row offset_after_cal_offsets calibrates bench copies of the input pair offset by +2.61, +3.425, +4.3, -3.4 and -4.2 mV, one run an offset at each corner of the specification, with the digital view of the sequencer and without mismatch. The row guards the search against the comparator's memory of the trial before, which is largest after a trial that drives its preamplifier to its limit. Both cal testbenches print every trial's code, D2 - D1 at its strobe and the decision. The design notes give the figures of each offset and the comparator's memory.
 
-The comparator's row is the spread of 20 draws of the comparator alone at its pins. The rows function_ramp, function_low_supply, the unbalanced rows, comp_offset, strobe_gain, offset_after_cal_offsets, offset_after_cal_crossings, the three sequence rows and drift_other_corners belong to the project's own configuration. The unbalanced PSRR misses at slow_cold and slow_cold_low_rc, the drift bench's run at slow_cold_low_rc is void (an ngspice error in its sweep as ngspice reads the kit, see the design notes), and the Verilog-A model and the sequencer's OpenROAD flow are not built yet, so their rows are listed in signoff/pending, with every other open item. drift_other_corners holds the drift row at its other four corners meanwhile.
+The comparator's row is the spread of 20 draws of the comparator alone at its pins. The rows function_ramp, function_low_supply, the unbalanced rows, comp_offset, strobe_gain, offset_after_cal_offsets, offset_after_cal_crossings and the three sequence rows belong to the project's own configuration. The unbalanced PSRR misses at slow_cold and slow_cold_low_rc, and the Verilog-A model and the sequencer's OpenROAD flow are not built yet, so their rows are listed in signoff/pending, with every other open item.
 
 As ngspice reads the kit, without the restored res_xhigh_po temperature coefficient, the drift would be 40.26, 41.72 and 38.64 ppm/°C at tt, slow_cold and fast_hot. The supply current after calibration is 22.0 uA at slow_cold and 43.5 uA at fast_hot, where no row binds it.
 
-The sign-off run of maycalref took 7357 s on 8 cores, and the whole of `.ci/run` 123 minutes, over CI's own stop at 120 minutes, the 60-minute bound and the 30-minute aim, which signoff/pending records. Each leaf's run took a few seconds. The machine ran slower than earlier that day, because the same cal_offsets run (`signoff sim` at slow_cold with the +3.425 mV copy), with the same 29,688 iterations, took 156 s alone after the sign-off against 93 s before it with three other runs sharing the cores. The run of commit 69d996b took 4336 s (72 minutes) with 549.3 bench minutes against 938 here. ngspice's own elapsed times of its runs, as scripts/bench_times.tcl printed them, were:
+The sign-off run of maycalref took 7770 s on 8 cores, and the whole of `.ci/run` about 130 minutes, past CI's own stop at 120 minutes and over the 60-minute bound and the 30-minute aim, which signoff/pending records. Each leaf's run took a few seconds. The machine's speed varies from hour to hour: the drift bench's unchanged run at tt took 886 s in an earlier, interrupted CI run that day and 1131 s in this one. The design notes (Sign-off time) give what each attempt at the cost of a cal draw saved. ngspice's own elapsed times of its runs, as scripts/bench_times.tcl printed them, were:
 
 <!-- bench times: written by scripts/summary.tcl -->
 | bench | runs | minutes in all | longest run, minutes | peak memory a run, MB |
 |---|---|---|---|---|
-| cal | 80 | 612.4 | 9.6 | 988 |
-| drift | 5 | 72.3 | 15.3 | 1101 |
-| unbalanced | 5 | 45.8 | 10.0 | 412 |
-| comp | 100 | 44.8 | 0.6 | 136 |
-| powerup_low | 5 | 41.2 | 9.0 | 322 |
-| cal_offsets | 15 | 37.2 | 3.1 | 312 |
-| powerup_ramp | 5 | 36.1 | 7.8 | 322 |
-| powerup | 5 | 23.2 | 5.1 | 321 |
-| startup | 5 | 16.5 | 4.5 | 786 |
-| amp | 5 | 7.6 | 1.7 | 270 |
-| loop | 5 | 0.4 | 0.1 | 208 |
-| psrr | 5 | 0.3 | 0.1 | 266 |
-| noise | 5 | 0.2 | 0.1 | 191 |
+| cal | 80 | 591.4 | 8.3 | 987 |
+| drift | 5 | 92.3 | 19.1 | 1101 |
+| unbalanced | 5 | 58.2 | 12.4 | 412 |
+| comp | 100 | 49.2 | 0.6 | 136 |
+| powerup_low | 5 | 48.8 | 10.7 | 322 |
+| cal_offsets | 15 | 47.3 | 3.5 | 311 |
+| powerup_ramp | 5 | 43.2 | 9.3 | 322 |
+| powerup | 5 | 32.2 | 7.1 | 321 |
+| startup | 5 | 19.6 | 5.2 | 786 |
+| amp | 5 | 9.4 | 2.0 | 270 |
+| loop | 5 | 0.5 | 0.1 | 208 |
+| psrr | 5 | 0.5 | 0.2 | 266 |
+| noise | 5 | 0.4 | 0.2 | 191 |
 <!-- end of bench times -->
 
 This ngspice build reports elapsed time, not CPU time. Every run is single-threaded, so on a loaded machine the figure is an upper bound on its CPU time. The unbalanced and powerup_low figures sum the decks that their commands ran.
@@ -184,7 +180,7 @@ Each leaf has a sign-off configuration of its own, which runs the kit's KLayout 
 | core_res | PASS | pass: no violation | pass: 90 devices and 6 ports match | pass: 0 pieces of metal under no PIN or OBS, 6 pins, 27.35 by 26.31 um | 733.1 | 158.84 | r2b_r3 | 5.5991 |
 <!-- end of leaves -->
 
-The table is written by `make summary` from each leaf's last sign-off run (build/signoff/LEAF/report.json), here the CI run of commit 8f7b689. Every figure in it is from the leaf's extracted layout. The core_pnp configuration also plants a layout slip, one outer unit's emitter strapped to E1 (tests/faults/pnp_unit_on_e1.patch), which its row must catch. The design notes give each leaf's drawing, its failures on the way and how the drift testbench still steps the resistors' temperature coefficient on the extracted cell.
+The table is written by `make summary` from each leaf's last sign-off run (build/signoff/LEAF/report.json), here the CI run of commit 85c21db. Every figure in it is from the leaf's extracted layout. The core_pnp configuration also plants a layout slip, one outer unit's emitter strapped to E1 (tests/faults/pnp_unit_on_e1.patch), which its row must catch. The design notes give each leaf's drawing, its failures on the way and how the drift testbench still steps the resistors' temperature coefficient on the extracted cell.
 
 ## Tools
 

@@ -89,19 +89,25 @@ Each trial of the search starts with D2 shorted to D1 for one clock, but the com
 | slow_cold | 24, 0.2020 | 22, 0.1950 | 20, 0.1087 | 40, 0.0640 | 42, 0.0792 |
 | fast_hot | 25, 0.1212 | 23, 0.1129 | 21, 0.1479 | 40, 0.0752 | 42, 0.1048 |
 
-Each cell gives the code, always with HALF, and the offset after calibration in mV (the CI run of commit 8f7b689, and the same in `signoff sim` before it, with the pair copies as schematics and no mismatch). Every decision agreed with the sign of D2 - D1 at its strobe. At slow_cold with +3.425 mV, the trial at code 16 that follows the 590 mV trial at code 32 read -297 mV at its strobe, and the second stage had flipped to -616 mV about 0.5 us after the equaliser opened.
+Each cell gives the code, always with HALF, and the offset after calibration in mV (the CI run of commit 8f7b689, the same in `signoff sim` before it and again in the CI run of commit 85c21db, with the pair copies as schematics and no mismatch). Every decision agreed with the sign of D2 - D1 at its strobe. At slow_cold with +3.425 mV, the trial at code 16 that follows the 590 mV trial at code 32 read -297 mV at its strobe, and the second stage had flipped to -616 mV about 0.5 us after the equaliser opened.
 
 The same copies calibrated to codes that step by one every 0.4 mV of offset, with at most 0.2234 mV left, over 46 runs at slow_cold from +2.4 to +4.6 mV and from -4.6 to -2.4 mV in steps of 0.1 mV (`signoff sim` with a sweep of pair_offset). One decision in those runs went against the sign at its strobe. With +3.0 mV the trial at code 24 read +1.47 mV, but MID_P - MID_N still stood at -38 mV from the trial before, and bit 3 was kept. The trial lay within about 10 uV of balance at the amplifier's input, so the run still ended at code 24 with HALF and 0.1882 mV. The +3.425 mV copy with 20 fixed-seed mismatch draws at slow_cold left at most 0.3191 mV (draw 8, code 19), where the trial at code 20 had settled at +3.5 mV, and its decision was right by that sign. Three of those 20 draws were void, because the Icarus shim printed "time reversal" errors, which void a plain deck, so the row runs without mismatch. The cal bench with the sequencer as transistors and the +3.425 and -3.4 mV copies in place of amp_pair gave the same codes and offsets at slow_cold (22 with 0.1951 mV, 40 with 0.0640 mV). The comparator alone was also probed at slow_cold in a deck that was not kept: D2 - D1 at +600 mV for 2 us, equal inputs for 1 us, then a 2 us ramp to the test input. Without mismatch it decided a ramp to -0.2 mV rightly. Over 100 fixed-seed draws, stepping the test input by 1 mV, the trip point after a +600 mV trial lay at most 2 mV from the one after a -600 mV trial, toward the previous answer. At the strobe gain of 164.5 at slow_cold that is about 12 uV at the amplifier's input, against trials of half an LSB that reach about 30 mV at the comparator.
 
 ## Sign-off time
 
-The sign-off of maycalref took 72 minutes on 8 cores in the CI run of commit 69d996b on a clean clone with an empty HOME (the time that .ci/run printed for its step), against the bound of 60 minutes and the aim of 30. Its 80 cal draws took 382.4 of the run's 549.3 bench minutes, 4.8 minutes a draw on average with 8 runs sharing the cores, and draw 18 at fast_hot took 4.7 minutes of ngspice's own time, an upper bound on its CPU time. Three attempts at the cost of a draw are recorded below, each with draw 18 at fast_hot where it was measured. The sign-off stays listed as ci_time in signoff/pending while it takes more than 60 minutes. In the CI run of commit 8f7b689, which added the 15 runs of cal_offsets (37.2 bench minutes), it took 7357 s and the whole of .ci/run 123 minutes, past CI's own stop at 120 minutes. Every bench ran 1.3 to 2.8 times as long as in the run of commit 69d996b (cal 612.4 minutes, powerup_low 41.2 against 14.8, unbalanced 45.8 against 19.9), and the same cal_offsets run took 156 s alone after the sign-off against 93 s with three other runs before it, with the same 29,688 iterations, so the machine itself ran slower that day.
+The sign-off of maycalref took 7770 s on 8 cores in the CI run of commit 85c21db on a clean clone with an empty HOME (the time that .ci/run printed for its step), and the whole of .ci/run about 130 minutes, past CI's own stop at 120 minutes and over the bound of 60 minutes and the aim of 30. Its 80 cal draws took 591.4 of the run's 993.0 bench minutes. The machine's speed varies from hour to hour: the drift bench's unchanged run at tt took 886 s in an earlier, interrupted CI run that day and 1131 s in this one, and 903 s in the run of commit 8f7b689, which took 7357 s. The run of commit 69d996b took 4336 s on a faster machine. The sign-off stays listed as ci_time in signoff/pending while it takes more than 60 minutes.
 
 | attempt | change | one draw | result |
 |---|---|---|---|
 | 1 | the kit's cells from their layouts, EN at 0.1 us, the run ending 8 us after release, the idle flops gated, bypass | 252 s against 280 s for the former deck, three runs sharing the cores | about 68 minutes projected from the former run's bench times |
 | 2 | a clock of three points an edge | 206 s | count_0 stopped toggling in 4 of 10 draws, not kept |
 | 3 | a start phase of 16 clocks, bypass dropped after a start-up runaway, EN at 1 us after a second one | 198 to 239 s with 8 runs sharing the cores (20 draws at fast_hot, signoff sim) | 72 minutes in CI |
+| 4 | no clock point 1 ns ahead of each edge, where the clock is flat, and bypass again, now that EN waits for the clock's first cycle | fast_hot draw 4: 394 s against 498 s for the deck of attempt 3, six runs sharing the cores, and 485 s with the clock change alone | 7770 s in CI on a slower machine |
+| 5 | as 4, with steps of up to 500 ns between clock edges | fast_hot draw 4: 417 s | the draw miscounted (design failures), not kept |
+
+The times of attempts 4 and 5 are ngspice's own, for the one draw run six ways at once with the other settings. Against the deck of attempt 3 (the 80 draws of this CI run against those of the run of commit 8f7b689), bypass moves a draw's offset after calibration by up to 31 uV where the code stays (fast_hot, seed 1); the clock change alone left draw 4 at fast_hot unchanged. Two draws ended one code away, each still within the limit: slow_cold seed 11 at 28 against 27 (0.2035 against 0.1594 mV) and slow_cold_low_rc seed 9 at 30 against 31 (0.2650 against 0.1343 mV).
+
+Two costs of a draw belong to the kit, not to the circuit, and no setting reaches them. The 93 res_xhigh_po units of the extracted core each simulate their body as a behavioural element, which takes about 29% of the time: a 5 us cal run took 37.9 s as it is and 26.9 s with each unit replaced by a plain 25 kohm resistor, a diagnostic deck that was not kept. And the kit defines each MOSFET's 48 model bins inside its subcircuit, so ngspice copies all 48 for every instance, about 0.75 MB each. A transient of 1,000 nfet_01v8 instances took 39.9 s so, and 31.3 s with a copy of the subcircuit that holds only the bin in use, in the same 8,580 iterations.
 
 ## Unbalanced pair
 
@@ -214,11 +220,12 @@ The command benches (meas/command.tcl) write their decks from the corner's heade
 | cal_seq | in the CI run of commit 2608861, draw 18 at fast_hot never held, and offset_after_cal had no value there | the kit dfrtp_1 holding count_0 lost its master latch at each rising clock edge: the master node a_543_47 shares its charge with a_639_47, which rests near 0 V, and with this draw's mismatch it fell below its inverter's threshold, so the keeper pulled it to 0 V (rerun of the deck alone; with mismatch off the counter runs) | the kit's cells are simulated from their own layouts, and every transistor-view run checks its sequence clock by clock (see counting on the transistor view) |
 | summary script | `make summary` stopped on the CI run's values.csv | it read only "CORNER sample N" places, not "CORNER, sigma of 20 samples", and passed the list of earlier worst values as one argument | both forms are read, and the worst corner is the first strictly worse value |
 | cal bench | with three clock points an edge, count_0 stopped toggling in 4 of 10 draws, which then never held | the coarser steps across the clock edge let ngspice settle the flop's master latch wrong, even with the extracted cells | the clock keeps its points every 0.5 ns around mid-swing |
+| cal bench | with steps allowed to grow to 500 ns between clock edges, fast_hot draw 4 kept hold high at clock 46, where the RTL released it (seq_errors 16), with or without bypass and with or without the clock point ahead of each edge | the step limit alone: the same draw counts right at 200 ns with each of the other settings, and the node that settled wrong was not traced | the cal deck keeps its largest step at 200 ns, with which the same draw counts right (code 32) |
 | sequence check | every draw at fast_hot read x from the replayed RTL | rst_n rose before the first clock edge, so the replay, which began at that edge, never saw a reset | the replay starts from a reset, as the run does from its operating point with EN low, and a run whose rst_n is high at its start fails |
 | sequence check | runs that had started before the start phase was shortened showed a wrong hold at clock 18 | the check replays rtl/cal_seq.sv as it is when the run ends, not the source of the run's netlist | those runs were judged again with the RTL of their netlist; a sign-off builds the netlist and runs the check from one source |
 | sequence check | the drift bench at slow_cold read 36 sequence errors in the CI run of commit e3674c2, hold a clock early on transistors | rst_n rose 3 ns before a rising clock edge, so the synchroniser took the release at that edge, while the replay read rst_n 5 ns before the edge | a release within 20 ns of a rising edge is replayed both ways and the reading that matches is kept, as the synchroniser in silicon may take either |
 | cal bench | with EN at 0.1 us, draws 14 and 19 at fast_hot ran away 0.14 us after EN (VBG 2.73 V, VOUT_RAW -9.04 and 6.65 V in one time step), the first with bypass on and the second in the CI run of commit e3674c2 without it | the core's start-up, before any clock edge, took steps of about 3 ns, and one Newton solve put a res_xhigh_po unit past the zero of its body factor | EN rises at 1 us, on the clock's first falling edge, in the cal bench, where both draws then calibrate (codes 35 and 30), and draw 19 gives the same result as with EN at 5 us. The drift bench's calibration keeps EN at 0.1 us, with which it calibrated at all five corners in the CI run of commit 69d996b |
-| drift bench | at slow_cold_low_rc the sweep as ngspice reads the kit prints a res_xhigh_po body expression out of range at 90 °C during dynamic gmin stepping, which voids the run, although ngspice then converges by true gmin stepping (CI runs of commits e3674c2 and cc3fd76) | not found; the same point solves without the message at the other corners and in the restored sweep | open, listed in signoff/pending. Node sets on the held copy's ports and chain nets changed nothing. A 1e12 ohm shunt on every node (ngspice's rshunt) cleared it there but left a false state (VREF 9.4e8 V) at -15 °C at tt. A reset before each point, and a DC sweep of temperature in place of the loop, gave the same message at 90 °C. The drift row's other four corners are held by drift_other_corners |
+| drift bench | at slow_cold_low_rc the sweep as ngspice reads the kit prints a res_xhigh_po body expression out of range at 90 °C during dynamic gmin stepping, which voids the run, although ngspice then converges by true gmin stepping (CI runs of commits e3674c2 and cc3fd76) | not found; the same point solves without the message at the other corners and in the restored sweep | no fix found. Node sets on the held copy's ports and chain nets changed nothing. A 1e12 ohm shunt on every node (ngspice's rshunt) cleared it there but left a false state (VREF 9.4e8 V) at -15 °C at tt. A reset before each point, and a DC sweep of temperature in place of the loop, gave the same message at 90 °C. The message went away when the bench clock lost its point 1 ns ahead of each edge (Sign-off time, attempt 4): the calibration still holds code 31 with HALF, only its low bit level moved by 0.8 pV (7.4564 to 7.4572 nV), and the sweep then solves every point, 15.39 ppm/°C (`signoff sim` of the drift bench). The cause was not found, so a change that moves the calibration's end state can bring the message back |
 
 ## Layout
 
