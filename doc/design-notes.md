@@ -95,7 +95,7 @@ The same copies calibrated to codes that step by one every 0.4 mV of offset, wit
 
 ## Sign-off time
 
-The sign-off of maycalref took 7770 s on 8 cores in the CI run of commit 85c21db on a clean clone with an empty HOME (the time that .ci/run printed for its step), and the whole of .ci/run about 130 minutes, past CI's own stop at 120 minutes and over the bound of 60 minutes and the aim of 30. Its 80 cal draws took 591.4 of the run's 993.0 bench minutes. The machine's speed varies from hour to hour: the drift bench's unchanged run at tt took 886 s in an earlier, interrupted CI run that day and 1131 s in this one, and 903 s in the run of commit 8f7b689, which took 7357 s. The run of commit 69d996b took 4336 s on a faster machine. The sign-off stays listed as ci_time in signoff/pending while it takes more than 60 minutes.
+The sign-off of maycalref took 7770 s on 8 cores in the CI run of commit 85c21db on a clean clone with an empty HOME (the time that .ci/run printed for its step), and the whole of .ci/run about 130 minutes, past CI's own stop at 120 minutes and over the bound of 60 minutes and the aim of 30. Its 80 cal draws took 591.4 of the run's 993.0 bench minutes. The machine's speed varies from hour to hour: the drift bench's unchanged run at tt took 886 s in an earlier, interrupted CI run that day and 1131 s in this one, and with the clock's former lead point 903 s in the run of commit 8f7b689, which took 7357 s. The run of commit 69d996b took 4336 s on a faster machine. The sign-off stays listed as ci_time in signoff/pending while it takes more than 60 minutes.
 
 | attempt | change | one draw | result |
 |---|---|---|---|
