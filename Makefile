@@ -6,7 +6,7 @@ SEQ := build/cal_seq/cal_seq.spice
 SEQ_DIGITAL := build/cal_seq/cal_seq_digital.spice
 UNBALANCED := build/unbalanced/maycalref_offset_inp.spice build/unbalanced/maycalref_offset_inn.spice build/unbalanced/maycalref_offset_set.spice
 POWERUP_TRANSISTOR_RUN ?= build/powerup_transistor/run
-GENERATED := cells/cal_dac.spice cells/core_res.spice benches/clock_pwl.inc benches/unbalanced_nodeset.inc benches/kit_cells.toml
+GENERATED := cells/cal_dac.spice cells/core_res.spice benches/clock_pwl.inc benches/unbalanced_nodeset.inc benches/drift_nodeset.inc benches/kit_cells.toml
 BENCHES := powerup powerup_ramp powerup_low cal cal_offsets drift unbalanced noise psrr loop startup amp dac comp xhigh_unit seq_bench
 CORNER ?= tt
 CROSSINGS := benches/crossings.toml
@@ -84,6 +84,7 @@ generated: build
 	tclsh scripts/gen_core_res.tcl cells/core_res.spice
 	tclsh scripts/gen_clock.tcl benches/clock_pwl.inc
 	tclsh scripts/gen_core_nodeset.tcl benches/unbalanced_nodeset.inc x2inp x2inn
+	tclsh scripts/gen_core_nodeset.tcl benches/drift_nodeset.inc x2
 	tclsh scripts/gen_kit_cells.tcl benches/kit_cells.toml
 
 # Build, test the measurement procedures, compare generated cells and lint the RTL
@@ -100,6 +101,7 @@ check-generated: build
 	tclsh scripts/gen_core_res.tcl build/generated/core_res.spice
 	tclsh scripts/gen_clock.tcl build/generated/clock_pwl.inc
 	tclsh scripts/gen_core_nodeset.tcl build/generated/unbalanced_nodeset.inc x2inp x2inn
+	tclsh scripts/gen_core_nodeset.tcl build/generated/drift_nodeset.inc x2
 	tclsh scripts/gen_kit_cells.tcl build/generated/kit_cells.toml
 	for cell in $(GENERATED); do cmp $$cell build/generated/$$(basename $$cell) || exit 1; done
 	@echo "generated cells match their scripts"

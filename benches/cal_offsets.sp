@@ -36,13 +36,14 @@ Crdy rdy 0 10f
 set num_threads=1
 set filetype=binary
 save v(vdd) v(vref) v(x1.hold) v(x1.cmp_clk) v(x1.xanalog.inp) v(x1.xanalog.inn) v(x1.xanalog.d1) v(x1.xanalog.d2) v(x1.xanalog.vbg) v(x1.xanalog.vout_raw) v(x1.xanalog.xcomp.tail) v(x1.xanalog.xcomp.mid_p) v(x1.xanalog.xcomp.mid_n) v(x1.dac5) v(x1.dac4) v(x1.dac3) v(x1.dac2) v(x1.dac1) v(x1.dac0) v(x1.half)
-echo "cal_offsets: EN rises at 5 us, until 10 us after HALF rises"
+echo "cal_offsets: EN rises at 5 us, until 6 us after HALF rises"
 
-* Stop 10 us after HALF rises, which is 8 us after the hold switch closes
+* Stop 6 us after HALF rises, which is 4 us after the hold switch closes
+* The loop settles within about 2 us of release, and the offset is read over the last 2 us.
 stop when v(x1.half) > 0.8
 tran 10n 100u 0 200n
 let t_half = time[length(time) - 1]
-let t_stop = t_half + 10u
+let t_stop = t_half + 6u
 delete all
 if t_half < 99u
   stop when time > $&t_stop

@@ -1,40 +1,19 @@
 * maycalref drift, calibrated at 27 C with the code held
 
-* netlist
-.include cells/core_pnp.spice
-.include cells/core_res.spice
-.include cells/core.spice
-.include cells/amp_pair.spice
-.include cells/amp.spice
-.include cells/bias.spice
-.include cells/loop_start.spice
-.include cells/cal_mux.spice
-.include cells/comp.spice
-.include cells/cal_dac.spice
-.include cells/out_filter.spice
-.include cells/maycalref_analog.spice
-.include cells/maycalref.spice
-.include build/cal_seq/cal_seq.spice
+* meas/drift.tcl puts the header, the netlist, the levels, the core chains' node sets
+* (benches/drift_nodeset.inc) and the held code (code5_held to code0_held and half_held, each 0 or
+* VDD) ahead of these lines. It calibrates on the digital view in a run of its own
+* (benches/drift_cal.sp), because the sweeps below reset the circuit and a d_cosim instance cannot
+* be reset.
 
-* code that the sweep holds with alterparam
-.param cal_supply=1
-.param code5_v=0 code4_v=0 code3_v=0 code2_v=0 code1_v=0 code0_v=0 half_v=0
+* code that the sweep holds, which the weight runs change with alterparam
+.param code5_v={code5_held} code4_v={code4_held} code3_v={code3_held} code2_v={code2_held}
+.param code1_v={code1_held} code0_v={code0_held} half_v={half_held}
 
 * one res_xhigh_po unit at 1 uA, body scaled like the core's, to show the coefficient in use
 .param probe_scale=1
 Iprobe 0 probe 1u
 XRprobe probe 0 0 sky130_fd_pr__res_xhigh_po_0p35 l={0.0592+3.2108*probe_scale}
-
-* calibrating copy: supply, enable just after the operating point, 1 MHz clock through 50 ohm
-* The sequencer is the kit's transistors here, because the sweeps below reset the circuit and the
-* digital view's co-simulation cannot be reset. Its clock is one PWL without a repeat.
-Vdd vdd 0 {vdd*cal_supply}
-Ven en_src 0 pulse(0 {vdd} 0.1u 5n 5n 1 2)
-Ren en_src en 50
-.include benches/clock_pwl.inc
-Rclk clk_src clk 50
-X1 vdd 0 en clk vref_cal rdy maycalref
-Cload_cal vref_cal 0 10p
 
 * held copy: the code from the calibration through 1 kohm
 Vdd2 vdd2 0 {vdd}
@@ -66,18 +45,21 @@ Cload2 vref2 0 10p
 * Set the held copy's comparator latch, which an operating point leaves metastable with a crowbar current.
 .nodeset v(x2.xcomp.q)=0 v(x2.xcomp.q_b)={vdd}
 
-* Use KLU, which speeds the long transients (the noise bench keeps the default solver, since KLU breaks .noise)
-.option klu
+* Try Newton from the node sets before gmin stepping, against the configuration's noopiter
+* With noopiter, dynamic gmin stepping from an all-zero start drove a res_xhigh_po body out of range
+* at fast_hot_low_supply (10 C, restored sweep), an error that voids the run although ngspice then
+* converged. The core chains' node sets (benches/drift_nodeset.inc) alone did not clear it.
+.option noopiter=0
 
 .control
 set num_threads=1
 set filetype=binary
-save v(vdd) v(clk) v(x1.rst_n) v(x1.seq_cmp) v(rdy) v(x1.hold) v(x1.cal) v(x1.cmp_clk) v(x1.eq) v(x1.dac5) v(x1.dac4) v(x1.dac3) v(x1.dac2) v(x1.dac1) v(x1.dac0) v(x1.half) v(x2.vbg) v(x2.inp) v(x2.inn) v(vref2) v(probe)
 
 * Restore the body coefficient by scaling the body length, because ngspice reports the kit's sheet
 * parameter as not found in alterparam. body_scale of core_res and probe_scale follow 1+tc1*dT+tc2*dT^2
 * about 25 C. An operating point with VBG or VREF out of its range is a false state, which is solved
-* again from a raised gmin and then, if still false, by source stepping.
+* again by source stepping and then, if still false, from a raised gmin, whose solution keeps the
+* raised gmin's currents (VREF 0.15 to 0.39 mV above its neighbours when it was tried first).
 let tc1 = -1.47e-3
 let tc2 = 2.7e-6
 let vbg_low = 1.0
@@ -85,56 +67,7 @@ let vbg_high = 1.4
 let vref_low = 0.8
 let vref_high = 1.2
 
-* calibrate at 27 C with the coefficient restored
-let factor = 1 + tc1*2 + tc2*4
-set factor = "$&factor"
-alterparam core_res body_scale = $factor
-alterparam probe_scale = $factor
-reset
-option temp=27
-
-* Stop 3 us after HALF rises, 1 us after the hold switch closes, and read the code at the last point
-* A draw that never sets HALF runs to 100 us, so that its sequence can still be checked.
-stop when v(x1.half) > 0.8
-tran 10n 100u 0 200n
-let t_half = time[length(time) - 1]
-let t_stop = t_half + 3u
-delete all
-if t_half < 99u
-  stop when time > $&t_stop
-  resume
-end
-let c5 = v(x1.dac5)[length(time) - 1]
-let c4 = v(x1.dac4)[length(time) - 1]
-let c3 = v(x1.dac3)[length(time) - 1]
-let c2 = v(x1.dac2)[length(time) - 1]
-let c1 = v(x1.dac1)[length(time) - 1]
-let c0 = v(x1.dac0)[length(time) - 1]
-let ch = v(x1.half)[length(time) - 1]
-let t_code = time[length(time) - 1]
-echo "cal_code $&c5 $&c4 $&c3 $&c2 $&c1 $&c0 $&ch"
-echo "cal_code_time $&t_code"
-write drift_cal.raw v(vdd) v(clk) v(x1.rst_n) v(x1.seq_cmp) v(rdy) v(x1.hold) v(x1.cal) v(x1.cmp_clk) v(x1.eq) v(x1.dac5) v(x1.dac4) v(x1.dac3) v(x1.dac2) v(x1.dac1) v(x1.dac0) v(x1.half)
-set c3v = "$&c3"
-let c3flip = vecmax(v(vdd)) - c3
-set c3flip = "$&c3flip"
-
-* hold the code on the second copy
-* Take the calibrating copy's supply away for the sweeps. Unpowered, its nodes have a clear operating point,
-* while with EN low they float and can send Newton's first steps out of range.
-alterparam code5_v = $&c5
-alterparam code4_v = $&c4
-alterparam code3_v = $&c3
-alterparam code2_v = $&c2
-alterparam code1_v = $&c1
-alterparam code0_v = $&c0
-alterparam half_v = $&ch
-alterparam cal_supply = 0
-
-* sweep as ngspice reads the kit
-alterparam core_res body_scale = 1
-alterparam probe_scale = 1
-reset
+* sweep as ngspice reads the kit, with body_scale and probe_scale at 1
 foreach t -40 -35 -30 -25 -20 -15 -10 -5 0 5 10 15 20 25 27 30 35 40 45 50 55 60 65 70 75 80 85 90 95 100 105 110 115 120 125
   option temp=$t
   op
@@ -143,20 +76,20 @@ foreach t -40 -35 -30 -25 -20 -15 -10 -5 0 5 10 15 20 25 27 30 35 40 45 50 55 60
   let high = vbg gt vbg_high
   let false_state = low + high + (v(vref2) lt vref_low) + (v(vref2) gt vref_high)
   if false_state > 0
-    echo "retry $t: the operating point fell into a false state, solving again from a raised gmin"
-    option gmin=1e-10
+    echo "retry $t: the operating point fell into a false state, solving again by source stepping"
+    option gminsteps=0
     op
-    option gmin=1e-12
+    option gminsteps=1
     let vbg = v(x2.vbg)
     let low = vbg lt vbg_low
     let high = vbg gt vbg_high
     let false_state = low + high + (v(vref2) lt vref_low) + (v(vref2) gt vref_high)
   end
   if false_state > 0
-    echo "retry $t: still a false state, solving again by source stepping"
-    option gminsteps=0
+    echo "retry $t: still a false state, solving again from a raised gmin"
+    option gmin=1e-10
     op
-    option gminsteps=1
+    option gmin=1e-12
   end
   let rprobe = v(probe)/1u
   let vr = v(vref2)
@@ -180,20 +113,20 @@ foreach t -40 -35 -30 -25 -20 -15 -10 -5 0 5 10 15 20 25 27 30 35 40 45 50 55 60
   let high = vbg gt vbg_high
   let false_state = low + high + (v(vref2) lt vref_low) + (v(vref2) gt vref_high)
   if false_state > 0
-    echo "retry $t: the operating point fell into a false state, solving again from a raised gmin"
-    option gmin=1e-10
+    echo "retry $t: the operating point fell into a false state, solving again by source stepping"
+    option gminsteps=0
     op
-    option gmin=1e-12
+    option gminsteps=1
     let vbg = v(x2.vbg)
     let low = vbg lt vbg_low
     let high = vbg gt vbg_high
     let false_state = low + high + (v(vref2) lt vref_low) + (v(vref2) gt vref_high)
   end
   if false_state > 0
-    echo "retry $t: still a false state, solving again by source stepping"
-    option gminsteps=0
+    echo "retry $t: still a false state, solving again from a raised gmin"
+    option gmin=1e-10
     op
-    option gminsteps=1
+    option gmin=1e-12
   end
   let rprobe = v(probe)/1u
   let vr = v(vref2)
@@ -209,7 +142,7 @@ foreach t -40 27 125
   set factor = "$&factor"
   alterparam core_res body_scale = $factor
   alterparam probe_scale = $factor
-  alterparam code3_v = $c3v
+  alterparam code3_v = {code3_held}
   reset
   option temp=$t
   op
@@ -218,24 +151,24 @@ foreach t -40 27 125
   let high = vbg gt vbg_high
   let false_state = low + high + (v(vref2) lt vref_low) + (v(vref2) gt vref_high)
   if false_state > 0
-    echo "retry $t: the operating point fell into a false state, solving again from a raised gmin"
-    option gmin=1e-10
+    echo "retry $t: the operating point fell into a false state, solving again by source stepping"
+    option gminsteps=0
     op
-    option gmin=1e-12
+    option gminsteps=1
     let vbg = v(x2.vbg)
     let low = vbg lt vbg_low
     let high = vbg gt vbg_high
     let false_state = low + high + (v(vref2) lt vref_low) + (v(vref2) gt vref_high)
   end
   if false_state > 0
-    echo "retry $t: still a false state, solving again by source stepping"
-    option gminsteps=0
+    echo "retry $t: still a false state, solving again from a raised gmin"
+    option gmin=1e-10
     op
-    option gminsteps=1
+    option gmin=1e-12
   end
   let d0 = v(x2.inp) - v(x2.inn)
   set d0 = "$&d0"
-  alterparam code3_v = $c3flip
+  alterparam code3_v = {vdd-code3_held}
   reset
   option temp=$t
   op
@@ -244,23 +177,23 @@ foreach t -40 27 125
   let high = vbg gt vbg_high
   let false_state = low + high + (v(vref2) lt vref_low) + (v(vref2) gt vref_high)
   if false_state > 0
-    echo "retry $t: the operating point fell into a false state, solving again from a raised gmin"
-    option gmin=1e-10
+    echo "retry $t: the operating point fell into a false state, solving again by source stepping"
+    option gminsteps=0
     op
-    option gmin=1e-12
+    option gminsteps=1
     let vbg = v(x2.vbg)
     let low = vbg lt vbg_low
     let high = vbg gt vbg_high
     let false_state = low + high + (v(vref2) lt vref_low) + (v(vref2) gt vref_high)
   end
   if false_state > 0
-    echo "retry $t: still a false state, solving again by source stepping"
-    option gminsteps=0
+    echo "retry $t: still a false state, solving again from a raised gmin"
+    option gmin=1e-10
     op
-    option gminsteps=1
+    option gmin=1e-12
   end
   let d1 = v(x2.inp) - v(x2.inn)
-  echo "weight $t $d0 $&d1 $c3v"
+  echo "weight $t $d0 $&d1"
 end
 rusage all
 .endc

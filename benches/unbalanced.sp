@@ -115,8 +115,9 @@ set num_threads=1
 set filetype=binary
 
 * Restore the body coefficient by scaling the body length, as the drift bench does.
-* An operating point with VBG or VREF out of its range is a false state. A second retry skips gmin
-* stepping for source stepping, because a raised gmin left one point at 110 C false at slow_cold_low_rc.
+* An operating point with VBG or VREF out of its range is a false state. In the sweep it is solved
+* again by source stepping and then, if still false, from a raised gmin, whose solution keeps the raised
+* gmin's currents; a raised gmin alone also left one point at 110 C false at slow_cold_low_rc.
 let tc1 = -1.47e-3
 let tc2 = 2.7e-6
 let vbg_low = 1.0
@@ -136,17 +137,17 @@ foreach t -40 -35 -30 -25 -20 -15 -10 -5 0 5 10 15 20 25 27 30 35 40 45 50 55 60
   op
   let false_state = (v(x2inp.vbg) lt vbg_low) + (v(x2inn.vbg) lt vbg_low) + (v(x2inp.vbg) gt vbg_high) + (v(x2inn.vbg) gt vbg_high) + (v(vref_inp) lt vref_low) + (v(vref_inn) lt vref_low) + (v(vref_inp) gt vref_high) + (v(vref_inn) gt vref_high)
   if false_state > 0
-    echo "retry $t: the operating point fell into a false state, solving again from a raised gmin"
-    option gmin=1e-10
-    op
-    option gmin=1e-12
-    let false_state = (v(x2inp.vbg) lt vbg_low) + (v(x2inn.vbg) lt vbg_low) + (v(x2inp.vbg) gt vbg_high) + (v(x2inn.vbg) gt vbg_high) + (v(vref_inp) lt vref_low) + (v(vref_inn) lt vref_low) + (v(vref_inp) gt vref_high) + (v(vref_inn) gt vref_high)
-  end
-  if false_state > 0
-    echo "retry $t: still a false state, solving again by source stepping"
+    echo "retry $t: the operating point fell into a false state, solving again by source stepping"
     option gminsteps=0
     op
     option gminsteps=1
+    let false_state = (v(x2inp.vbg) lt vbg_low) + (v(x2inn.vbg) lt vbg_low) + (v(x2inp.vbg) gt vbg_high) + (v(x2inn.vbg) gt vbg_high) + (v(vref_inp) lt vref_low) + (v(vref_inn) lt vref_low) + (v(vref_inp) gt vref_high) + (v(vref_inn) gt vref_high)
+  end
+  if false_state > 0
+    echo "retry $t: still a false state, solving again from a raised gmin"
+    option gmin=1e-10
+    op
+    option gmin=1e-12
   end
   foreach side inp inn
     let vr = v(vref_{$side})

@@ -24,9 +24,19 @@ Crdy rdy 0 10f
 set num_threads=1
 set filetype=binary
 save v(vdd) v(vref) v(x1.xanalog.vbg) v(x1.xanalog.vout_raw) v(x1.xanalog.xcomp.tail) v(x1.dac5) v(x1.dac4) v(x1.dac3) v(x1.dac2) v(x1.dac1) v(x1.dac0) v(x1.half) v(x1.hold)
-echo "unbalanced: calibrating the copy offset on the SIDE side at 27 C, 86 us"
+echo "unbalanced: calibrating the copy offset on the SIDE side at 27 C, until 3 us after HALF rises"
 option temp=27
-tran 10n 86u 0 200n
+* Stop 3 us after HALF rises, when the code is final
+* A copy that never sets HALF runs to 100 us, and the measurement fails it.
+stop when v(x1.half) > 0.8
+tran 10n 100u 0 200n
+let t_half = time[length(time) - 1]
+let t_stop = t_half + 3u
+delete all
+if t_half < 99u
+  stop when time > $&t_stop
+  resume
+end
 write unbalanced_cal_SIDE.raw
 rusage all
 .endc

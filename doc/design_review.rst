@@ -178,7 +178,7 @@ The reviewer found harmless, with device-level operating points of its own: firi
    * - DR-22
      - The offset row names the sequencer on transistors.
      - serious
-     - The cal bench, and only it among the rows' benches, uses the transistor view, with its clock as one PWL without a repeat. The drift bench also calibrates on the transistor view, because its sweeps reset the circuit.
+     - The cal bench, and only it among the rows' benches, uses the transistor view, with its clock as one PWL without a repeat. The drift bench, whose sweeps reset the circuit, calibrates on the digital view in a run of its own and sweeps the held copy in a second run.
      - The cal bench's netlist holds cal_seq's kit cells as transistors. Over its 20 fixed-seed draws the offset after calibration is 0.009 to 0.188 mV at tt (mean 0.104), 0.008 to 0.258 mV at slow_cold (mean 0.120) and 0.007 to 0.238 mV at fast_hot (mean 0.107), from offsets before calibration of up to 2.69 mV (CI run), so offset_after_cal is met at every corner and the worst draw (slow_cold, seed 17) is inside the 0.3 mV budget. Of the 360 decisions, two went against the sign of D2 − D1, at −0.54 mV (slow_cold, seed 17) and +3.16 mV (slow_cold, seed 2), which is the comparator's own offset (2.4 mV rms at its pins) and 3 and 19 uV at the amplifier's input. The 60 runs took 252.8 minutes of ngspice's own elapsed time, 4.2 a run (longest 5.4) against about 4 planned, with a peak of 948 MB a run. In the last CI run the offset after calibration is 0.005 to 0.220 mV at tt (worst seed 17, 0.806 mV before), 0.001 to 0.251 mV at slow_cold (worst seed 19, 0.554 mV before) and 0.000 to 0.215 mV at fast_hot (worst seed 17, 0.845 mV before) over 20 draws, and 0.006 to 0.103 mV at slow_cold_low_rc (worst seed 3) and 0.006 to 0.126 mV at fast_hot_low_supply (worst seed 9) over 10, from offsets before calibration of up to 2.48, 2.49, 2.44, 2.46 and 2.46 mV at those corners.
    * - DR-23
      - The digital view cannot show why the first circuit once ran its sequence twice.
@@ -309,16 +309,16 @@ The reviewer also worked these cases and found them harmless: the phase margin a
      - Draws 6 and 18 of the cal bench at fast_hot give no value (CI run of commit 52c8a93). In draw 18 a count flop's Q fell from 1.98 to 1.13 V within one 0.16 ns step while its clock was still low, and the next edge captured the wrong value. In draw 6 count bit 3 dropped the same way, the count went from 15 to 8 and hold rose 8 clocks late. A single dfrtp_1 with draw 18's device values toggles correctly, and the same deck counts correctly with reltol=1e-4 or chgtol=1e-16 at about twice the cost. The kit's cell netlist has no junction areas or wire capacitance, so the cells' internal nodes hold 2 to 4 fC, below ngspice's default chgtol of 10 fC, and the step control never checks them.
      - critical, offset_after_cal has no value at fast_hot
      - Fixed. Every configuration simulates the kit's cells from their own layouts, extracted by signoff with capacitance only (benches/kit_cells.toml), and the transistor-view clock keeps its points every 0.5 ns around mid-swing. Rerun alone, draws 18 and 6 at fast_hot count right with the extraction (codes 33 and 29), as with chgtol=1e-15 or 1e-16 at 1.7 to 2.5 times the iterations, while the extraction costs what the miscounting netlist did (design notes, counting on the transistor view). The design review's case P-2 shows that the extraction alone does not make the step control check the inner nodes, so every transistor-view run checks its sequence clock by clock against the RTL.
-     - Draws 6 and 18 at fast_hot rerun alone with each remedy (design notes). The rows cal_sequence (20 draws at tt, slow_cold and fast_hot), cal_sequence_crossings (10 draws at the two added corners) and drift_sequence hold seq_errors at 0. In the CI run of commit 85c21db every one of the 80 cal draws counted right (seq_errors 0), as did the drift bench's calibration at all five corners, and offset_after_cal is met with every draw valid, worst 0.2650 mV (slow_cold_low_rc, seed 9), and 0.2428 mV at the corners of the specification (slow_cold, seed 3).
+     - Draws 6 and 18 at fast_hot rerun alone with each remedy (design notes). The rows cal_sequence (20 draws at tt, slow_cold and fast_hot) and cal_sequence_crossings (10 draws at the two added corners) hold seq_errors at 0. In the CI run of commit 85c21db every one of the 80 cal draws counted right (seq_errors 0), as did the drift bench's calibration at all five corners, which then ran on the transistor view and now runs on the digital view, and offset_after_cal is met with every draw valid, worst 0.2650 mV (slow_cold_low_rc, seed 9), and 0.2428 mV at the corners of the specification (slow_cold, seed 3).
    * - DR-25
      - The cal bench ends every draw at a fixed time, so a draw whose release came after 70 us was void instead of failed, and its cause, a miscount (DR-24), was reported as a fault of the run window. Draw 6 at fast_hot, whose hold rose late, was void in the CI run of commit 52c8a93.
      - high, a miscounting draw reads as void, not failed
-     - Fixed. EN rises at 0.1 us, and the cal run stops 10 us after HALF rises, 8 us after the hold switch closes, or at 100 us if HALF never rises. The sequence check prints seq_errors and the first wrong clock, so a miscounted draw fails cal_sequence with its figure instead of leaving offset_after_cal void.
+     - Fixed. EN rises early, and the cal run stops 6 us after HALF rises, 4 us after the hold switch closes, or at 100 us if HALF never rises. The sequence check prints seq_errors and the first wrong clock, so a miscounted draw fails cal_sequence with its figure instead of leaving offset_after_cal void.
      - A draw with a clock of two points an edge kept a DAC bit against its decision and printed seq_errors 36 with its first wrong clock (52), and draws that never held ran to 100 us and printed seq_errors of 131 to 133 (design notes). In the CI run of commit 69d996b the hold switch closed 46.5 to 48.5 us into each draw, and no draw was void.
    * - DR-26
      - The sign-off took 77 minutes on 8 cores against the 30-minute aim, and its 80 cal draws took 428 of the 590 bench minutes, 5.3 minutes a draw (CI run of commit 52c8a93). Of a draw's time points, 81% fall in the 20 ns after each of its 156 clock edges, and 1,227 of its 1,526 MOSFETs are the sequencer's. Every row without a corner list of its own runs at all five corners. A fix for DR-24 that doubled the cost of a draw would take CI near its 120-minute limit.
      - medium, over the aim now and near the limit once DR-24 is fixed
-     - EN at 0.1 us, the run ending 8 us after release, a start phase of 16 clocks instead of 32 (design review P-1), the idle state and DAC flops behind clock gates, and the extraction of DR-24 in place of tighter tolerances, which would have cost 1.7 times the iterations. ngspice's bypass saved about 13% more, but with EN at 0.1 us one of 20 draws at fast_hot then ran away during the start-up. With EN at 1 us the cal deck uses bypass again, and the clock has no point ahead of its edges. A clock of three points an edge saved 18% but miscounted, and steps of up to 500 ns between edges miscounted one draw (design notes). Every row, corner and draw still runs in CI.
+     - EN at 0.1 us, the run ending 8 us (now 4 us) after release, a start phase of 16 clocks instead of 32 (design review P-1), the idle state and DAC flops behind clock gates, and the extraction of DR-24 in place of tighter tolerances, which would have cost 1.7 times the iterations. ngspice's bypass saved about 13% more, but with EN at 0.1 us one of 20 draws at fast_hot then ran away during the start-up. With EN at 1 us the cal deck uses bypass again, and the clock has no point ahead of its edges. A clock of three points an edge saved 18% but miscounted, steps of up to 500 ns between edges miscounted one draw, and trtol 15 saved about 20% of a draw's iterations but miscounted one of six draws at tt (design notes). The drift bench calibrates on the digital view and sweeps the held copy alone, and the unbalanced bench's calibrations end 3 us after HALF. Every row, corner and draw still runs in CI.
      - The sign-off took 4336 s (72 minutes) in the CI run of commit 69d996b on a clean clone, against 77 minutes before. In the CI run of commit 85c21db it took 7770 s on a slower machine, whose speed varied by a quarter within the day, with its 80 cal draws at 591.4 of 993.0 bench minutes, so the 60-minute bound is still missed and ci_time stays listed. Five attempts are recorded in the design notes' section on sign-off time.
    * - DR-27
      - `make cal-rails` drops the exit status of `signoff sim`, CI's bench-times step always passes, and a row listed whole in signoff/pending hides a new draw over its limit at another corner.
@@ -404,8 +404,8 @@ The reviewer also worked these cases and found them harmless: the phase margin a
    * - P-2
      - Extracting the kit's cells does not remove the cause named for the miscount. ngspice checks chgtol against each charge state alone, and the extraction adds only 0.2 to 0.5 fF a node, so every state of a flop's inner nodes stays under 2 fC, far below the 10 fC of chgtol, and the step control still does not check them.
      - medium, a draw can still miscount
-     - Agreed in principle, and shown by a run. With the extraction, bypass and a clock of three points an edge (0, 2.5 and 5 ns), count_0 stopped toggling in 4 of the 10 draws that finished (tt and fast_hot, seeds 1 and 3, start phase of 32 clocks), and tt seed 1 did the same without bypass, while the same deck with the clock's points every 0.5 ns around mid-swing counted right with and without bypass, as did draws 6 and 18 at fast_hot. So the count rests on the extraction together with the clock's fine points, and the clock keeps them. chgtol=1e-15 also counts right but costs 1.7 times the iterations, which the sign-off's time cannot carry, so it is not used. Every transistor-view run checks its sequence clock by clock, and a miscount fails cal_sequence, cal_sequence_crossings or drift_sequence.
-     - The design notes' section on counting on the transistor view, and the three sequence rows in the sign-off run.
+     - Agreed in principle, and shown by a run. With the extraction, bypass and a clock of three points an edge (0, 2.5 and 5 ns), count_0 stopped toggling in 4 of the 10 draws that finished (tt and fast_hot, seeds 1 and 3, start phase of 32 clocks), and tt seed 1 did the same without bypass, while the same deck with the clock's points every 0.5 ns around mid-swing counted right with and without bypass, as did draws 6 and 18 at fast_hot. So the count rests on the extraction together with the clock's fine points, and the clock keeps them. chgtol=1e-15 also counts right but costs 1.7 times the iterations, which the sign-off's time cannot carry, so it is not used. Every transistor-view run checks its sequence clock by clock, and a miscount fails cal_sequence or cal_sequence_crossings.
+     - The design notes' section on counting on the transistor view, and the two sequence rows in the sign-off run.
    * - P-3
      - Clock gating saves little: the count flops still toggle at every edge, so no time point goes away, and only the gated flops' clock devices can be bypassed. Each DAC bit was expected to need its own gate, which would cost more than it saves.
      - low, CPU only

@@ -1,4 +1,4 @@
-# Figures of a calibration run from EN to 8 us after release
+# Figures of a calibration run from EN to 4 us after release
 
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 
@@ -23,12 +23,12 @@ proc calibration_figures {bench plot vdd} {
         error "$bench: the sequencer never held and released"
     }
 
-    # Check that the loop had 8 us to settle after the hold switch closed
-    # The deck stops 10 us after HALF rises and hold falls two clocks after HALF, so the run ends
-    # 8 us after release give or take the two lines' cell delays. Allow 50 ns for them.
+    # Check that the loop had 4 us after the hold switch closed: 2 us to settle and 2 us to average
+    # The deck stops 6 us after HALF rises and hold falls two clocks after HALF, so the run ends
+    # 4 us after release give or take the two lines' cell delays. Allow 50 ns for them.
     set settling [expr {$end - $t_release}]
-    if {$settling < 8e-6 - 50e-9} {
-        error [format "%s: the run ends %.3f us after the hold switch closed at %.3f us, under the 8 us that the loop needs to settle" \
+    if {$settling < 4e-6 - 50e-9} {
+        error [format "%s: the run ends %.3f us after the hold switch closed at %.3f us, under the 4 us that the loop needs to settle and be averaged" \
             $bench [expr {$settling * 1e6}] [expr {$t_release * 1e6}]]
     }
 

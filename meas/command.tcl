@@ -76,6 +76,27 @@ proc command_setup {kit_cells} {
     cd $work
 }
 
+# First line of an ngspice log that fails its run, or nothing
+# The Icarus shim's time reversals, which ngspice's own step rejections cause, are noted and passed:
+# the shim waits until ngspice passes the time again, and its pending output is kept, so a reversal
+# alone is no failure. An input or output that d_cosim had to move is. So is any interruption but
+# the pause that a deck's own stop condition asks for, after which ngspice prints "pause requested".
+proc log_failure {name text} {
+    set reversals [regexp -all -line {^Error: time reversal .* in Icarus Shim VPI!$} $text]
+    if {$reversals > 0} {
+        puts "$name: $reversals time reversals in the Icarus shim"
+    }
+    set text [regsub -all -line {^Error: time reversal .* in Icarus Shim VPI!$} $text {}]
+    set text [regsub -all {doAnalyses: pause requested\n\s*(tran )?simulation interrupted} $text {}]
+    foreach pattern {{(?i)^[ \t]*error\M.*$} {(?i)timestep too small.*$} {(?i)simulation\S* (aborted|interrupted).*$}
+            {(?i)simulated event is in the past.*$} {(?i)impossible delay.*$} {(?i)requested output in the past.*$}} {
+        if {[regexp -line $pattern $text line]} {
+            return $line
+        }
+    }
+    return ""
+}
+
 # Write a deck from a bench body and run it in the run folder
 # Paths of the body and the includes are under the project's root. The body's title line goes first, then the corner's header, the netlist, the kit cells, the
 # given files (under the project's root, or the run folder's cal_seq_digital.spice) and the
@@ -115,19 +136,9 @@ proc run_deck {name body_path includes parameters {substitutions {}}} {
     set text [read $channel]
     close $channel
 
-    # Note the Icarus shim's time reversals, which ngspice's own step rejections cause
-    # The shim waits until ngspice passes the time again, and its pending output is kept, so a
-    # reversal alone is no failure. An input or output that d_cosim had to move is.
-    set reversals [regexp -all -line {^Error: time reversal .* in Icarus Shim VPI!$} $text]
-    if {$reversals > 0} {
-        puts "$name: $reversals time reversals in the Icarus shim"
-    }
-    set text [regsub -all -line {^Error: time reversal .* in Icarus Shim VPI!$} $text {}]
-    foreach pattern {{(?i)^[ \t]*error\M.*$} {(?i)timestep too small.*$} {(?i)simulation\S* (aborted|interrupted).*$}
-            {(?i)simulated event is in the past.*$} {(?i)impossible delay.*$} {(?i)requested output in the past.*$}} {
-        if {[regexp -line $pattern $text line]} {
-            error "$name: ngspice reported: $line"
-        }
+    set failure [log_failure $name $text]
+    if {$failure ne ""} {
+        error "$name: ngspice reported: $failure"
     }
     if {[regexp -line {elapsed time.*=\s*(\S+)} $text -> seconds]} {
         puts "$name: ngspice took $seconds s"

@@ -1,11 +1,39 @@
 # Drift figures
 
-source [file join [file dirname [file normalize [info script]]] common.tcl]
-source [file join $measDir sequence.tcl]
+source [file join [file dirname [file normalize [info script]]] command.tcl]
 
-# Check the calibration's sequence clock by clock before anything can stop the script
+# Calibrate at 27 C on the digital view, in a run of its own
+# A d_cosim instance cannot be reset, and the sweeps reset the circuit at every temperature.
+command_setup {sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__and2_1 sky130_fd_sc_hd__buf_1 sky130_fd_sc_hd__clkbuf_2}
 set vdd [bench_vdd]
-sequence::report [sequence::check [bench_plot drift_cal.raw] x1 rdy $vdd $::env(SIGNOFF_DIR)]
+set levels {cells/core.spice cells/amp.spice cells/maycalref_analog.spice}
+run_deck drift_cal benches/drift_cal.sp [concat $levels cells/maycalref.spice cal_seq_digital.spice] {}
+set plot [lindex [raw::read [file join $work drift_cal.raw]] 0]
+
+# Fail a calibration whose reference or comparator ran away at any time
+set reasons [runaway_reasons $plot {x1.xanalog.vbg x1.xanalog.vout_raw vref x1.xanalog.xcomp.tail}]
+if {[llength $reasons] > 0} {
+    error "drift: [join $reasons {, }]"
+}
+
+# Read the code at the end of the calibration, 3 us after HALF rose
+set code_time [lindex [raw::vector $plot time] end]
+lassign [read_code $plot x1 $code_time [expr {$vdd / 2}]] code half
+if {!$half} {
+    error "drift: HALF is low at [format %.1f [expr {$code_time * 1e6}]] us, so the search had not finished"
+}
+puts "calibrated at 27 C to code $code with the half unit"
+meas::figure code $code %d
+meas::figure t_code_us [expr {$code_time * 1e6}] %.2f
+meas::figure half $half %d
+
+# Hold the code at the rails through the sweeps
+set parameters {}
+for {set bit 5} {$bit >= 0} {incr bit -1} {
+    lappend parameters code${bit}_held [expr {($code >> $bit) & 1 ? $vdd : 0}]
+}
+lappend parameters half_held $vdd
+run_deck drift benches/drift.sp [concat $levels benches/drift_nodeset.inc] $parameters
 
 # Collect the sweep lines that the deck printed
 set weights {}
@@ -13,7 +41,7 @@ foreach sweep {asread restored} {
     set temps($sweep) {}
     set vrefs($sweep) {}
     set units($sweep) {}
-    foreach record [log_records $sweep 5] {
+    foreach record [log_records $sweep 5 0 drift.log] {
         lassign $record temp vref unit vbg dvin
         if {$vbg < 1.0 || $vbg > 1.4 || $vref < 0.8 || $vref > 1.2} {
             error "drift: false operating point at $temp C ($sweep): VBG $vbg V, VREF $vref V"
@@ -23,19 +51,17 @@ foreach sweep {asread restored} {
         lappend units($sweep) $unit
     }
 }
-foreach record [log_records weight 4] {
+foreach record [log_records weight 3 0 drift.log] {
     lassign $record temp d0 d1
     dict set weights $temp [expr {abs($d1 - $d0) / 8.0 * 1e6}]
 }
-set code [lindex [log_records cal_code 7] end]
-set code_time [lindex [log_records cal_code_time 1] end]
 foreach sweep {asread restored} {
     if {[llength $temps($sweep)] != 35} {
         error "drift: $sweep sweep has [llength $temps($sweep)] of 35 points"
     }
 }
-if {[dict size $weights] != 3 || [llength $code] != 7 || [llength $code_time] != 1} {
-    error "drift: the weight or the code lines are missing"
+if {[dict size $weights] != 3} {
+    error "drift: the weight lines are missing"
 }
 
 # Show what ngspice applies to a unit, and check the restored coefficient
@@ -51,18 +77,7 @@ foreach sweep {asread restored} {
     }
 }
 
-# Report the held code, read at the end of the calibration, and the DAC weight
-set value 0
-foreach bit [lrange $code 0 5] {
-    set value [expr {2 * $value + ($bit > $vdd / 2)}]
-}
-meas::figure code $value %d
-meas::figure t_code_us [expr {$code_time * 1e6}] %.2f
-set half [expr {[lindex $code 6] > $vdd / 2}]
-if {!$half} {
-    error "drift: HALF is low when the code is read, so the search had not finished"
-}
-meas::figure half $half %d
+# Report the DAC weight
 set w27 [dict get $weights 27]
 dict for {temp weight} $weights {
     meas::figure dac_weight_[string map {- m} $temp]_uv $weight %.2f

@@ -25,10 +25,11 @@ foreach side $sides {
         error "unbalanced: the $side copy: [join $reasons {, }]"
     }
 
-    # Read the code, which must be final
-    lassign [read_code $plot x1 85e-6 [expr {$vdd / 2}]] code half
+    # Read the code at the end of the run, 3 us after HALF rose, where it is final
+    set end [lindex [raw::vector $plot time] end]
+    lassign [read_code $plot x1 $end [expr {$vdd / 2}]] code half
     if {!$half} {
-        error "unbalanced: HALF of the $side copy is low at 85 us, so its search had not finished"
+        error "unbalanced: HALF of the $side copy is low at [format %.1f [expr {$end * 1e6}]] us, so its search had not finished"
     }
     puts "the copy offset on the $side side calibrated to code $code with the half unit"
     meas::figure code_$side $code %d

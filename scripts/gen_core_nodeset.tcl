@@ -1,4 +1,4 @@
-# Nodesets of the core resistor chains for held copies in the unbalanced testbench
+# Nodesets of the core resistor chains for held copies in the drift and unbalanced testbenches
 # Usage: tclsh scripts/gen_core_nodeset.tcl OUT PREFIX...
 #
 # A first Newton step from 0 V on a chain's inner nets can drive a res_xhigh_po body expression out

@@ -38,7 +38,7 @@ Note that the kit's continuous model file writes the body's coefficient as tc1 =
 | comp | ports INP INN CLK OUT VDD VSS, one preamplifier stage | ports INP INN CLK OUT IBP VDD VSS, two continuous-time stages ahead of the StrongARM | The preamplifier needs a bias current, and a second stage keeps the StrongARM's reset step off D2. |
 | cal_seq | cmp_clk high for one clock | eq high for the clock that sets each trial, 2 us of development, cmp_clk high for the first half of the fourth clock | eq and cmp_clk are then never high together, with half a clock between them at every edge. |
 | powerup bench | two cases in one deck | powerup (EN rises on a settled supply) and powerup_ramp (a 100 us supply ramp with EN tied high), each its own run, with the project's row function_ramp on the second | ngspice cannot reset a d_cosim instance or hold two of them in one run (below). |
-| drift bench | digital view of cal_seq | transistor view of cal_seq, with the clock as one PWL | The temperature sweep resets the circuit, which a d_cosim instance does not survive. |
+| drift bench | one deck | a command bench of two runs: the whole circuit with the digital view of cal_seq calibrates at 27 °C, and the held copy alone is swept | The temperature sweep resets the circuit, which a d_cosim instance does not survive, and a run of the held copy alone does not evaluate the calibrating copy at every point. |
 | amp | Cc of cap_mim_m3_1, about 2 pF | 40 x 40 um, about 3.2 pF | The phase margin was 53.65 degrees at ss, 1.62 V and -40 °C with low passives. |
 | bias | BIAS_OK from the supply and current checks | the same, with SUPPLY_HIGH_B held high until the start-up latch clears and then let down through 0.25 uA into 200 fF | BIAS_OK pulsed high for tens of ns at EN before the bias had settled. |
 | sign-off corners | tt, slow_cold and fast_hot | also slow_cold_low_rc (ss, 1.62 V, -40 °C, low passives) and fast_hot_low_supply (ff, 1.62 V, 125 °C, low passives) | A block missed a row at each of these crossings before it was mended, so each is kept as a corner of every row that holds at every corner. |
@@ -52,7 +52,7 @@ Every whole-circuit run integrates with gear (the configuration's [spice] option
 
 The res_xhigh_po body turns negative above about 54 V a unit, so a single bad Newton iterate can run the core away to hundreds of volts. The xhigh_unit bench steps one 0.35 x 3.27 um unit through 1 to 60 V. At tt it read 23.87 kohm at 1 V, 3.76 kohm at 50 V, 2.62 kohm at 54 V, -2.48 kohm at 55 V and -4.09 kohm at 60 V (signoff sim at tt), so the zero lies between 54.4 V (2.53 kohm, an earlier run of the same bench) and 55 V. Beyond the zero the model also has a root at a large current: solved from gmin stepping, the unit read 2.40 kohm at 55 V and 1.59 kohm at 60 V (same bench with the configuration's noopiter left on). Every run now starts its operating point with gmin stepping (noopiter in the configuration's [spice] options), because one cal draw at tt (seed 7) stopped its first Newton solve with the res_xhigh_po body expression out of range, an error that voided the run although ngspice then converged.
 
-The sequencer has two views of one gate netlist, build/cal_seq/cal_seq.v. The transistor view (the kit's cells, build/cal_seq/cal_seq.spice) is the product netlist and runs in the cal and drift benches and in `make powerup-transistor`, with the clock written as one PWL without a repeat. The digital view (build/cal_seq/cal_seq_digital.spice) runs the gate netlist in Icarus under d_cosim with the kit's cell models, behind adc_bridge inputs at a 0.9 V threshold and dac_bridge outputs at the corner's VDD, and runs in the powerup benches with a pulse clock of 5 ns edges. ngspice cannot reset a d_cosim instance: after `reset` it warns of mismatched input counts (3/0) and the sequencer's outputs freeze, and two instances in one run end in a segmentation fault. Each power-up case is therefore its own run.
+The sequencer has two views of one gate netlist, build/cal_seq/cal_seq.v. The transistor view (the kit's cells, build/cal_seq/cal_seq.spice) is the product netlist and runs in the cal bench and in `make powerup-transistor`, with the clock written as one PWL without a repeat. The digital view (build/cal_seq/cal_seq_digital.spice) runs the gate netlist in Icarus under d_cosim with the kit's cell models, behind adc_bridge inputs at a 0.9 V threshold and dac_bridge outputs at the corner's VDD, and runs in the powerup, cal_offsets, drift and unbalanced benches with a pulse clock of 5 ns edges. ngspice cannot reset a d_cosim instance: after `reset` it warns of mismatched input counts (3/0) and the sequencer's outputs freeze, and two instances in one run end in a segmentation fault. Each power-up case is therefore its own run.
 
 On the 100 us supply ramp with EN tied high, the bridge thresholds are fixed voltages. While VDD is below 0.9 V (the first 50 us) every input of the digital view reads 0, so the sequencer sits in reset with no clock edge and no unknown value. The bridges' outputs stay at the corner's full VDD while the boundary buffers pass levels that follow the ramp. BIAS_OK and rst_n rose at 81.2 us with VDD at 1.46 V, and RDY followed 126 clocks later, at 206.5 us (own run of the digital view at tt).
 
@@ -77,7 +77,7 @@ The kit's sky130_fd_sc_hd SPICE netlist gives its transistors no junction areas 
 
 The former deck is the cal bench of commit 96e2ede (EN at 5 us, a fixed 78 us run, clock points every 0.5 ns around mid-swing). The present deck raises EN at 0.1 us, stops 8 us after the hold switch closes and runs the sequencer with its idle flops gated. Both tighter tolerances count right, but at 1.7 to 2.5 times the iterations. reltol=1e-4, which the design review found to count right at about twice the cost, was not run again here. The extraction counts right at the cost of the miscounting netlist, because it gives the inner nodes the charge that silicon gives them, so every configuration now simulates the kit's cells from their own layouts (benches/kit_cells.toml, generated by scripts/gen_kit_cells.tcl, which signoff extracts with capacitance only). ngspice's bypass saved about 13% of a draw, and a draw's offset after calibration moved by a few microvolts with it (0.0921 against 0.0866 mV in draw 18). It was dropped for a time, because in 20 draws at fast_hot with bypass on and EN at 0.1 us, draw 14 ran away at 0.24 us, during the start-up after EN, with VBG at 2.73 V and VOUT_RAW at -9.04 V in one time step, a res_xhigh_po runaway that the same draw did not show without bypass (code 35, 0.0123 mV). With EN at 1 us the cal deck uses it again (Sign-off time, attempt 4), and all 80 draws of the CI run of commit 85c21db, draw 14 at fast_hot among them, ran without a runaway. The bench clock keeps its points every 0.5 ns around mid-swing. With two points an edge, draw 18 (extracted cells and bypass) ran in 19,402 iterations but kept a DAC bit against its decision (seq_errors 36, first wrong at clock 52). With three points an edge (0, 2.5 and 5 ns), draw 18 counted right in 29,972 iterations, but of the ten draws that finished at tt, slow_cold and fast_hot (seeds 1 to 3, and 5 at slow_cold), count_0 stopped toggling in draws 1 and 3 at tt and at fast_hot, which then never held, and tt draw 1 did the same without bypass. Every slow_cold draw counted right.
 
-Every run with the sequencer as transistors now checks its sequence clock by clock. After the run, meas/sequence.tcl samples rst_n and the comparator's output just before each clock edge and the code, HALF, hold, EQ, cmp_clk, cal and RDY 0.4 us after it, replays the same rst_n and decisions on rtl/cal_seq.sv in Icarus (benches/seq_replay.sv, which starts from a reset, as the run does from its operating point with EN low), and prints seq_errors, the number of edges at which any line differs, with the first wrong clock. The project's rows cal_sequence, cal_sequence_crossings and drift_sequence hold seq_errors at 0 in every draw, so a miscounted draw fails a row instead of leaving it void. Without the extraction, draw 18 of the present deck still counted right by chance (seq_errors 0, code 33), so the check and not a single lucky draw is what guards the count.
+Every run with the sequencer as transistors now checks its sequence clock by clock. After the run, meas/sequence.tcl samples rst_n and the comparator's output just before each clock edge and the code, HALF, hold, EQ, cmp_clk, cal and RDY 0.4 us after it, replays the same rst_n and decisions on rtl/cal_seq.sv in Icarus (benches/seq_replay.sv, which starts from a reset, as the run does from its operating point with EN low), and prints seq_errors, the number of edges at which any line differs, with the first wrong clock. The project's rows cal_sequence and cal_sequence_crossings hold seq_errors at 0 in every draw, so a miscounted draw fails a row instead of leaving it void. Without the extraction, draw 18 of the present deck still counted right by chance (seq_errors 0, code 33), so the check and not a single lucky draw is what guards the count.
 
 ## Trials after a large answer
 
@@ -104,8 +104,13 @@ The sign-off of maycalref took 7770 s on 8 cores in the CI run of commit 85c21db
 | 3 | a start phase of 16 clocks, bypass dropped after a start-up runaway, EN at 1 us after a second one | 198 to 239 s with 8 runs sharing the cores (20 draws at fast_hot, signoff sim) | 72 minutes in CI |
 | 4 | no clock point 1 ns ahead of each edge, where the clock is flat, and bypass again, now that EN waits for the clock's first cycle | fast_hot draw 4: 394 s against 498 s for the deck of attempt 3, six runs sharing the cores, and 485 s with the clock change alone | 7770 s in CI on a slower machine |
 | 5 | as 4, with steps of up to 500 ns between clock edges | fast_hot draw 4: 417 s | the draw miscounted (design failures), not kept |
+| 6 | as 4, with a clock of five points an edge (0, 1.5, 2.5, 3.5 and 5 ns) and trtol 15 against ngspice's 7 | tt draw 1: 19,597 transient iterations against 27,160 | fast_hot draws 1 and 14 miscounted (seq_errors 159 and 15), not kept |
+| 7 | as 4, with trtol 15 and the clock's points kept | fast_hot draws 1 and 14: 22,738 and 21,819 iterations against 27,671 and 27,816, both counted right | in 20 draws at tt, draw 5 raised hold a clock early (seq_errors 36), not kept |
+| 8 | as 4, with the run ending 4 us after release instead of 8; the drift bench calibrating on the digital view in a run of its own and sweeping the held copy alone; the unbalanced bench's calibrations ending 3 us after HALF instead of at 86 us | a cal draw about 7% shorter, the drift bench about 300 s a corner against about 1,100 | see below |
 
-The times of attempts 4 and 5 are ngspice's own, for the one draw run six ways at once with the other settings. Against the deck of attempt 3 (the 80 draws of this CI run against those of the run of commit 8f7b689), bypass moves a draw's offset after calibration by up to 31 uV where the code stays (fast_hot, seed 1); the clock change alone left draw 4 at fast_hot unchanged. Two draws ended one code away, each still within the limit: slow_cold seed 11 at 28 against 27 (0.2035 against 0.1594 mV) and slow_cold_low_rc seed 9 at 30 against 31 (0.2650 against 0.1343 mV).
+The times of attempts 4 and 5 are ngspice's own, for the one draw run six ways at once with the other settings. The iterations of attempts 6 and 7 are ngspice's own count of transient iterations, which does not depend on the machine, against the same draws in the CI run of commit 85c21db; attempt 7's 20 draws at tt were stopped after six had ended. Both settings let ngspice take larger steps where its estimate of the truncation error is small, and the flops' inner nodes are where that estimate misses (Counting on the transistor view).
+
+Attempt 8 reads the offset after calibration over 2 to 4 us after release instead of 6 to 8 us. In the 80 draws of the CI run of commit 85c21db the loop had settled within 2 us of release at every corner, and the mean over 2 to 4 us lay within 52 uV of the mean over 6 to 8 us, on either side: the running sequencer's clock ripples the pins by some tens of microvolts. The worst draw read 0.2593 mV over 2 to 4 us against 0.2650 mV over 6 to 8 us. Both readings come from that run's raw files, read by a script that was not kept. The drift bench's former calibration on the transistor view evaluated the held copy at every step, and its sweeps evaluated the unpowered calibrating copy at every point and expanded it at every reset: its run at tt spent 435 s in the calibration, about 5.5 s a point in the sweep as ngspice reads the kit and about 10 s a point where each point resets the circuit (the CI deck of commit 85c21db rerun alone with a timestamp on each line, not kept). Against the deck of attempt 3 (the 80 draws of this CI run against those of the run of commit 8f7b689), bypass moves a draw's offset after calibration by up to 31 uV where the code stays (fast_hot, seed 1); the clock change alone left draw 4 at fast_hot unchanged. Two draws ended one code away, each still within the limit: slow_cold seed 11 at 28 against 27 (0.2035 against 0.1594 mV) and slow_cold_low_rc seed 9 at 30 against 31 (0.2650 against 0.1343 mV).
 
 Two costs of a draw belong to the kit, not to the circuit, and no setting reaches them. The 93 res_xhigh_po units of the extracted core each simulate their body as a behavioural element, which takes about 29% of the time: a 5 us cal run took 37.9 s as it is and 26.9 s with each unit replaced by a plain 25 kohm resistor, a diagnostic deck that was not kept. And the kit defines each MOSFET's 48 model bins inside its subcircuit, so ngspice copies all 48 for every instance, about 0.75 MB each. A transient of 1,000 nfet_01v8 instances took 39.9 s so, and 31.3 s with a copy of the subcircuit that holds only the bin in use, in the same 8,580 iterations.
 
@@ -224,8 +229,13 @@ The command benches (meas/command.tcl) write their decks from the corner's heade
 | sequence check | every draw at fast_hot read x from the replayed RTL | rst_n rose before the first clock edge, so the replay, which began at that edge, never saw a reset | the replay starts from a reset, as the run does from its operating point with EN low, and a run whose rst_n is high at its start fails |
 | sequence check | runs that had started before the start phase was shortened showed a wrong hold at clock 18 | the check replays rtl/cal_seq.sv as it is when the run ends, not the source of the run's netlist | those runs were judged again with the RTL of their netlist; a sign-off builds the netlist and runs the check from one source |
 | sequence check | the drift bench at slow_cold read 36 sequence errors in the CI run of commit e3674c2, hold a clock early on transistors | rst_n rose 3 ns before a rising clock edge, so the synchroniser took the release at that edge, while the replay read rst_n 5 ns before the edge | a release within 20 ns of a rising edge is replayed both ways and the reading that matches is kept, as the synchroniser in silicon may take either |
-| cal bench | with EN at 0.1 us, draws 14 and 19 at fast_hot ran away 0.14 us after EN (VBG 2.73 V, VOUT_RAW -9.04 and 6.65 V in one time step), the first with bypass on and the second in the CI run of commit e3674c2 without it | the core's start-up, before any clock edge, took steps of about 3 ns, and one Newton solve put a res_xhigh_po unit past the zero of its body factor | EN rises at 1 us, on the clock's first falling edge, in the cal bench, where both draws then calibrate (codes 35 and 30), and draw 19 gives the same result as with EN at 5 us. The drift bench's calibration keeps EN at 0.1 us, with which it calibrated at all five corners in the CI run of commit 69d996b |
-| drift bench | at slow_cold_low_rc the sweep as ngspice reads the kit prints a res_xhigh_po body expression out of range at 90 °C during dynamic gmin stepping, which voids the run, although ngspice then converges by true gmin stepping (CI runs of commits e3674c2 and cc3fd76) | not found; the same point solves without the message at the other corners and in the restored sweep | no fix found. Node sets on the held copy's ports and chain nets changed nothing. A 1e12 ohm shunt on every node (ngspice's rshunt) cleared it there but left a false state (VREF 9.4e8 V) at -15 °C at tt. A reset before each point, and a DC sweep of temperature in place of the loop, gave the same message at 90 °C. The message went away when the bench clock lost its point 1 ns ahead of each edge (Sign-off time, attempt 4): the calibration still holds code 31 with HALF, only its low bit level moved by 0.8 pV (7.4564 to 7.4572 nV), and the sweep then solves every point, 15.39 ppm/°C (`signoff sim` of the drift bench). The cause was not found, so a change that moves the calibration's end state can bring the message back |
+| cal bench | with EN at 0.1 us, draws 14 and 19 at fast_hot ran away 0.14 us after EN (VBG 2.73 V, VOUT_RAW -9.04 and 6.65 V in one time step), the first with bypass on and the second in the CI run of commit e3674c2 without it | the core's start-up, before any clock edge, took steps of about 3 ns, and one Newton solve put a res_xhigh_po unit past the zero of its body factor | EN rises at 1 us, on the clock's first falling edge, in the cal bench, where both draws then calibrate (codes 35 and 30), and draw 19 gives the same result as with EN at 5 us. The drift bench's calibration, which now runs on the digital view, raises EN at 5 us as the powerup bench does |
+| drift bench | at slow_cold_low_rc the sweep as ngspice reads the kit prints a res_xhigh_po body expression out of range at 90 °C during dynamic gmin stepping, which voids the run, although ngspice then converges by true gmin stepping (CI runs of commits e3674c2 and cc3fd76) | not found; the same point solves without the message at the other corners and in the restored sweep | no fix found. Node sets on the held copy's ports and chain nets changed nothing. A 1e12 ohm shunt on every node (ngspice's rshunt) cleared it there but left a false state (VREF 9.4e8 V) at -15 °C at tt. A reset before each point, and a DC sweep of temperature in place of the loop, gave the same message at 90 °C. The message went away when the bench clock lost its point 1 ns ahead of each edge (Sign-off time, attempt 4): the calibration still holds code 31 with HALF, only its low bit level moved by 0.8 pV (7.4564 to 7.4572 nV), and the sweep then solves every point, 15.39 ppm/°C (`signoff sim` of the drift bench). The cause was not found. The drift bench now holds the code at the rails on a held copy swept alone, with Newton from node sets before gmin stepping, and its sweep solves every point at all five corners (`signoff sim`) |
+| drift bench | an .if block in the deck that left the calibrating copy out of the sweeps stopped every run with 'Undefined parameter [cp1f]' and the like | with an .if in the deck, ngspice evaluates the kit's unused capacitor models, whose parameters the kit never defines | a command bench of two runs: the whole circuit calibrates on the digital view, then the held copy alone is swept (Changes from the plan) |
+| drift bench | the swept held copy at fast_hot_low_supply printed a res_xhigh_po body out of range at 10 °C (restored sweep) during dynamic gmin stepping, which voids the run, although ngspice then converged | the first gmin-stepping iterates from an all-zero start, as in the unbalanced bench | the held copy's chain nets start on their divider lines (benches/drift_nodeset.inc, generated by scripts/gen_core_nodeset.tcl), which alone did not clear it, and the sweep deck tries Newton from them before gmin stepping (noopiter off in that deck). All five corners then solve every point (the sweep decks of `signoff sim` rerun alone). True gmin stepping in ten steps at every point instead gave more false states and a failed source step at tt, and was not kept |
+| command benches | the unbalanced bench's calibrations, which now stop 3 us after HALF, failed on ngspice's 'simulation interrupted' | the log check took the pause that the deck's own stop condition asks for as an interruption | the check passes an interruption only where ngspice printed 'pause requested' right before it (tests/command.test) |
+| cal bench | trtol 15 miscounted tt draw 5 (hold a clock early), and with a clock of five points an edge fast_hot draws 1 and 14 | larger steps where the truncation estimate is small, which misses the flops' inner nodes | not kept (Sign-off time, attempts 6 and 7) |
+| drift and unbalanced benches | a point solved again from a raised gmin read VREF 0.15 to 0.39 mV above the line through its neighbours (drift bench, all five corners, `signoff sim`), which at slow_cold set the box's edge, 19.55 against 18.12 ppm/°C | the gmin of 1e-10 stays in the solution it finds, some 100 pA into every node | the sweeps now retry by source stepping first and from a raised gmin only if still false. Source stepping cleared the false points at tt, fast_hot and fast_hot_low_supply and one at slow_cold_low_rc; -30 and 45 °C at slow_cold and -25 °C at slow_cold_low_rc (restored sweep) still need the raised gmin, and read 0.39, 0.29 and 0.21 mV high, so the drift bench's 19.55 ppm/°C at slow_cold still carries that error. In the unbalanced bench the order moved the drift at slow_cold from 32.7 to 31.97 and at fast_hot from 29.63 to 29.39 ppm/°C |
 
 ## Layout
 
@@ -279,7 +289,7 @@ Slow process at -40 °C and 1.62 V with high passives is the sign-off's own slow
 | comp | the comparator alone, one run without mismatch |
 | dac | cal_dac's bit currents |
 | noise, psrr | out_filter and the whole analog part |
-| drift | the core, calibrated at 27 °C with the transistor view of cal_seq |
+| drift | the core, calibrated at 27 °C with the digital view of cal_seq |
 | powerup | the whole circuit with the sequencer, from EN |
 
 Run `make crossings` to repeat them. The first two crossings are corners of the sign-off itself, so the target needs a sign-off run of maycalref in build/signoff/maycalref. It then signs off the third crossing with `signoff run benches/crossings.toml`, which also repeats the locked rows at tt, slow_cold and fast_hot, and rewrites the table below from the values of both runs. Each row is judged by signoff against its limit at the crossing. A row that the specification binds at tt only is printed and marked so, and a stretch row gates nothing. A run that failed or could not be read is shown as failed, never as met, and the target fails when a run failed or missed a row that binds. Note that the drift bench sets its own temperatures, so at a crossing it differs from a sign-off corner only in process, supply and passives.
