@@ -76,6 +76,22 @@ proc command_setup {kit_cells} {
     cd $work
 }
 
+# Final code of a whole-circuit calibration run, read at its end, and the end's time
+# The run must not have run away, and it ends 3 us after HALF rose, where the code is final, so a
+# run whose HALF is still low had not finished its search.
+proc final_code {label plot vdd} {
+    set reasons [runaway_reasons $plot {x1.xanalog.vbg x1.xanalog.vout_raw vref x1.xanalog.xcomp.tail}]
+    if {[llength $reasons] > 0} {
+        error "$label: [join $reasons {, }]"
+    }
+    set end [lindex [raw::vector $plot time] end]
+    lassign [read_code $plot x1 $end [expr {$vdd / 2}]] code half
+    if {!$half} {
+        error [format "%s: HALF is low at %.1f us, so the search had not finished" $label [expr {$end * 1e6}]]
+    }
+    return [list $code $end]
+}
+
 # First line of an ngspice log that fails its run, or nothing
 # The Icarus shim's time reversals, which ngspice's own step rejections cause, are noted and passed:
 # the shim waits until ngspice passes the time again, and its pending output is kept, so a reversal

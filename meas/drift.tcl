@@ -10,22 +10,12 @@ set levels {cells/core.spice cells/amp.spice cells/maycalref_analog.spice}
 run_deck drift_cal benches/drift_cal.sp [concat $levels cells/maycalref.spice cal_seq_digital.spice] {}
 set plot [lindex [raw::read [file join $work drift_cal.raw]] 0]
 
-# Fail a calibration whose reference or comparator ran away at any time
-set reasons [runaway_reasons $plot {x1.xanalog.vbg x1.xanalog.vout_raw vref x1.xanalog.xcomp.tail}]
-if {[llength $reasons] > 0} {
-    error "drift: [join $reasons {, }]"
-}
-
 # Read the code at the end of the calibration, 3 us after HALF rose
-set code_time [lindex [raw::vector $plot time] end]
-lassign [read_code $plot x1 $code_time [expr {$vdd / 2}]] code half
-if {!$half} {
-    error "drift: HALF is low at [format %.1f [expr {$code_time * 1e6}]] us, so the search had not finished"
-}
+lassign [final_code drift $plot $vdd] code code_time
 puts "calibrated at 27 C to code $code with the half unit"
 meas::figure code $code %d
 meas::figure t_code_us [expr {$code_time * 1e6}] %.2f
-meas::figure half $half %d
+meas::figure half 1 %d
 
 # Hold the code at the rails through the sweeps
 set parameters {}

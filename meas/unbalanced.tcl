@@ -19,18 +19,8 @@ foreach side $sides {
     run_deck cal_$side benches/unbalanced_cal.sp [concat $levels [list $top cal_seq_digital.spice]] {} [list SIDE $side]
     set plot [lindex [raw::read [file join $work unbalanced_cal_$side.raw]] 0]
 
-    # Fail a calibration whose reference or comparator ran away at any time
-    set reasons [runaway_reasons $plot {x1.xanalog.vbg x1.xanalog.vout_raw vref x1.xanalog.xcomp.tail}]
-    if {[llength $reasons] > 0} {
-        error "unbalanced: the $side copy: [join $reasons {, }]"
-    }
-
-    # Read the code at the end of the run, 3 us after HALF rose, where it is final
-    set end [lindex [raw::vector $plot time] end]
-    lassign [read_code $plot x1 $end [expr {$vdd / 2}]] code half
-    if {!$half} {
-        error "unbalanced: HALF of the $side copy is low at [format %.1f [expr {$end * 1e6}]] us, so its search had not finished"
-    }
+    # Read the code at the end of the run, 3 us after HALF rose
+    set code [lindex [final_code "unbalanced: the $side copy" $plot $vdd] 0]
     puts "the copy offset on the $side side calibrated to code $code with the half unit"
     meas::figure code_$side $code %d
     for {set bit 5} {$bit >= 0} {incr bit -1} {
