@@ -39,8 +39,19 @@ Crdy rdy 0 10f
 set num_threads=1
 set filetype=binary
 save v(vdd) v(en) v(vref) v(rdy) i(vdd) v(x1.xanalog.inp) v(x1.xanalog.inn) v(x1.xanalog.vbg) v(x1.xanalog.vout_raw) v(x1.xanalog.xcomp.tail) v(x1.dac5) v(x1.dac4) v(x1.dac3) v(x1.dac2) v(x1.dac1) v(x1.dac0) v(x1.half) v(x1.bias_ok) v(x1.hold)
-echo "powerup_ramp: VDD ramps in 100 us with EN tied high, 245 us"
+echo "powerup_ramp: VDD ramps in 100 us with EN tied high, until 22 us after RDY rises"
+
+* Stop 22 us after RDY rises: 20 us of settled output and a margin
+* A run whose RDY never rises goes on to 245 us, and the measurement fails it.
+stop when v(rdy) > 0.9
 tran 10n 245u 0 200n
+let t_rdy = time[length(time) - 1]
+let t_stop = t_rdy + 22u
+delete all
+if t_rdy < 244u
+  stop when time > $&t_stop
+  resume
+end
 write powerup.raw
 rusage all
 .endc

@@ -309,7 +309,7 @@ The reviewer also worked these cases and found them harmless: the phase margin a
      - Draws 6 and 18 of the cal bench at fast_hot give no value (CI run of commit 52c8a93). In draw 18 a count flop's Q fell from 1.98 to 1.13 V within one 0.16 ns step while its clock was still low, and the next edge captured the wrong value. In draw 6 count bit 3 dropped the same way, the count went from 15 to 8 and hold rose 8 clocks late. A single dfrtp_1 with draw 18's device values toggles correctly, and the same deck counts correctly with reltol=1e-4 or chgtol=1e-16 at about twice the cost. The kit's cell netlist has no junction areas or wire capacitance, so the cells' internal nodes hold 2 to 4 fC, below ngspice's default chgtol of 10 fC, and the step control never checks them.
      - critical, offset_after_cal has no value at fast_hot
      - Fixed. Every configuration simulates the kit's cells from their own layouts, extracted by signoff with capacitance only (benches/kit_cells.toml), and the transistor-view clock keeps its points every 0.5 ns around mid-swing. Rerun alone, draws 18 and 6 at fast_hot count right with the extraction (codes 33 and 29), as with chgtol=1e-15 or 1e-16 at 1.7 to 2.5 times the iterations, while the extraction costs what the miscounting netlist did (design notes, counting on the transistor view). The design review's case P-2 shows that the extraction alone does not make the step control check the inner nodes, so every transistor-view run checks its sequence clock by clock against the RTL.
-     - Draws 6 and 18 at fast_hot rerun alone with each remedy (design notes). The rows cal_sequence (20 draws at tt, slow_cold and fast_hot) and cal_sequence_crossings (10 draws at the two added corners) hold seq_errors at 0. In the CI run of commit 85c21db every one of the 80 cal draws counted right (seq_errors 0), as did the drift bench's calibration at all five corners, which then ran on the transistor view and now runs on the digital view, and offset_after_cal is met with every draw valid, worst 0.2650 mV (slow_cold_low_rc, seed 9), and 0.2428 mV at the corners of the specification (slow_cold, seed 3).
+     - Draws 6 and 18 at fast_hot rerun alone with each remedy (design notes). The rows cal_sequence (20 draws at tt, slow_cold and fast_hot) and cal_sequence_crossings (10 draws at the two added corners) hold seq_errors at 0. In the CI run of commit 85c21db every one of the 80 cal draws counted right (seq_errors 0), as did the drift bench's calibration at all five corners, which then ran on the transistor view and now runs on the digital view, and offset_after_cal is met with every draw valid, worst 0.2650 mV (slow_cold_low_rc, seed 9), and 0.2428 mV at the corners of the specification (slow_cold, seed 3). In the CI run of commit 625430e, which reads each offset over 2 to 4 us after release, every draw counted right again, worst 0.2593 mV (fast_hot_low_supply, seed 10) and 0.2549 mV at the corners of the specification (slow_cold, seed 3).
    * - DR-25
      - The cal bench ends every draw at a fixed time, so a draw whose release came after 70 us was void instead of failed, and its cause, a miscount (DR-24), was reported as a fault of the run window. Draw 6 at fast_hot, whose hold rose late, was void in the CI run of commit 52c8a93.
      - high, a miscounting draw reads as void, not failed
@@ -319,7 +319,7 @@ The reviewer also worked these cases and found them harmless: the phase margin a
      - The sign-off took 77 minutes on 8 cores against the 30-minute aim, and its 80 cal draws took 428 of the 590 bench minutes, 5.3 minutes a draw (CI run of commit 52c8a93). Of a draw's time points, 81% fall in the 20 ns after each of its 156 clock edges, and 1,227 of its 1,526 MOSFETs are the sequencer's. Every row without a corner list of its own runs at all five corners. A fix for DR-24 that doubled the cost of a draw would take CI near its 120-minute limit.
      - medium, over the aim now and near the limit once DR-24 is fixed
      - EN at 0.1 us, the run ending 8 us (now 4 us) after release, a start phase of 16 clocks instead of 32 (design review P-1), the idle state and DAC flops behind clock gates, and the extraction of DR-24 in place of tighter tolerances, which would have cost 1.7 times the iterations. ngspice's bypass saved about 13% more, but with EN at 0.1 us one of 20 draws at fast_hot then ran away during the start-up. With EN at 1 us the cal deck uses bypass again, and the clock has no point ahead of its edges. A clock of three points an edge saved 18% but miscounted, steps of up to 500 ns between edges miscounted one draw, and trtol 15 saved about 20% of a draw's iterations but miscounted one of six draws at tt (design notes). The drift bench calibrates on the digital view and sweeps the held copy alone, and the unbalanced bench's calibrations end 3 us after HALF. Every row, corner and draw still runs in CI.
-     - The sign-off took 4336 s (72 minutes) in the CI run of commit 69d996b on a clean clone, against 77 minutes before. In the CI run of commit 85c21db it took 7770 s on a slower machine, whose speed varied by a quarter within the day, with its 80 cal draws at 591.4 of 993.0 bench minutes, so the 60-minute bound is still missed and ci_time stays listed. Five attempts are recorded in the design notes' section on sign-off time.
+     - The sign-off took 4336 s (72 minutes) in the CI run of commit 69d996b on a clean clone, against 77 minutes before. In the CI run of commit 85c21db it took 7770 s on a slower machine, whose speed varied by a quarter within the day, with its 80 cal draws at 591.4 of 993.0 bench minutes, and in the CI run of commit 625430e 6954 s, with 566.4 of 888.3 bench minutes, 3.5 minutes inside CI's own stop for the whole of .ci/run. The 60-minute bound is still missed and ci_time stays listed. Nine attempts are recorded in the design notes' section on sign-off time.
    * - DR-27
      - `make cal-rails` drops the exit status of `signoff sim`, CI's bench-times step always passes, and a row listed whole in signoff/pending hides a new draw over its limit at another corner.
      - high, a failing run can pass
@@ -483,7 +483,7 @@ The table below gives the worst figure of each row over the sign-off corners aga
      - ppm/C
      - at most 60
      - 45
-     - 18.12
+     - 19.55
      - slow_cold
      - 18.21
      - slow_cold
@@ -499,7 +499,7 @@ The table below gives the worst figure of each row over the sign-off corners aga
      - mV
      - at most 0.4
      - 0.3
-     - 0.2428
+     - 0.2549
      - slow_cold
      - 0.2507
      - slow_cold
@@ -615,7 +615,23 @@ The table below gives the worst figure of each row over the sign-off corners aga
      -
      -
      -
-   * - function_ramp
+   * - offset_after_cal_crossings
+     - mV
+     - at most 0.4
+     - 0.3
+     - 0.2593
+     - fast_hot_low_supply
+     - 0.1257
+     - fast_hot_low_supply
+   * - cal_sequence_crossings
+     - count
+     - at most 0
+     -
+     - 0
+     - slow_cold_low_rc
+     -
+     -
+   * - function_low_supply
      - 1 when met
      - at least 1
      -
@@ -623,7 +639,7 @@ The table below gives the worst figure of each row over the sign-off corners aga
      - tt
      - 1
      - tt
-   * - function_low_supply
+   * - function_ramp
      - 1 when met
      - at least 1
      -
@@ -663,38 +679,6 @@ The table below gives the worst figure of each row over the sign-off corners aga
      - slow_cold_low_rc
      - 104.4
      - slow_cold_low_rc
-   * - comp_offset
-     - mV
-     - at most 3
-     - 3
-     - 2.429
-     - slow_cold_low_rc
-     - 2.384
-     - tt
-   * - strobe_gain
-     - V/V
-     - at least 100
-     - 100
-     - 105.4
-     - fast_hot_low_supply
-     - 105.4
-     - fast_hot_low_supply
-   * - offset_after_cal_offsets
-     - mV
-     - at most 0.4
-     -
-     - 0.202
-     - slow_cold
-     -
-     -
-   * - offset_after_cal_crossings
-     - mV
-     - at most 0.4
-     - 0.3
-     - 0.265
-     - slow_cold_low_rc
-     - 0.1257
-     - fast_hot_low_supply
    * - cal_sequence
      - count
      - at most 0
@@ -703,22 +687,30 @@ The table below gives the worst figure of each row over the sign-off corners aga
      - tt
      -
      -
-   * - cal_sequence_crossings
-     - count
-     - at most 0
+   * - offset_after_cal_offsets
+     - mV
+     - at most 0.4
      -
-     - 0
+     - 0.2187
+     - slow_cold
+     -
+     -
+   * - strobe_gain
+     - V/V
+     - at least 100
+     - 100
+     - 105.4
+     - fast_hot_low_supply
+     - 105.4
+     - fast_hot_low_supply
+   * - comp_offset
+     - mV
+     - at most 3
+     - 3
+     - 2.429
      - slow_cold_low_rc
-     -
-     -
-   * - drift_sequence
-     - count
-     - at most 0
-     -
-     - 0
+     - 2.384
      - tt
-     -
-     -
 
 In this run amp_pair, core_pnp and core_res are simulated from their extracted layouts, the kit's standard cells from the kit's extracted layouts and every other block from its schematic, except in unbalanced_drift, unbalanced_psrr_1k and unbalanced_noise, which simulate the pair's offset copies in place of amp_pair. The rows seq_bench_failures, seq_ends_converged and seq_reset_unknowns come from benches that hold no cell of the library.
 

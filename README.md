@@ -56,9 +56,9 @@ The core settles within about 4 us of EN (VBG within 1 mV in cal bench draws at 
 | function | 1 when met | at least 1 | - | 1 | 1 | 1 | 1 |
 | settling | us | at most 200 | 140 | 110.5 | 111.5 | 109.5 | 111.5 |
 | supply_current | uA | at most 60 | 30 | 30.14 | - | - | 30.14 |
-| drift | ppm/C | at most 60 | 45 | 16.94 | 18.12 | 15.95 | 18.12 |
+| drift | ppm/C | at most 60 | 45 | 16.94 | 19.55 | 15.95 | 19.55 |
 | drift_stretch | ppm/C | at most 30 (stretch) | 30 | 16.94 | - | - | 16.94 |
-| offset_after_cal | mV | at most 0.4 | 0.3 | 0.2023 | 0.2428 | 0.2391 | 0.2428 |
+| offset_after_cal | mV | at most 0.4 | 0.3 | 0.2189 | 0.2549 | 0.2524 | 0.2549 |
 | noise | uVrms | at most 120 | 95 | 85.33 | 96.14 | 88.06 | 97.56 |
 | psrr_1k | dB | at least 45 | 50 | 79.81 | 74.86 | 91.1 | 66.49 |
 | phase_margin | deg | at least 55 | 60 | 71.92 | 68.08 | 69.47 | 61.59 |
@@ -73,19 +73,18 @@ The core settles within about 4 us of EN (VBG within 1 mV in cal bench draws at 
 | seq_hold_slack_slow | ns | at least 0 | - | not run | - | - | not run |
 | seq_setup_slack_fast | ns | at least 0 | - | not run | - | - | not run |
 | seq_hold_slack_fast | ns | at least 0 | - | not run | - | - | not run |
-| function_ramp | 1 when met | at least 1 | - | 1 | 1 | 1 | 1 |
+| offset_after_cal_crossings | mV | at most 0.4 | 0.3 | - | - | - | 0.2593 |
+| cal_sequence_crossings | count | at most 0 | - | - | - | - | 0 |
 | function_low_supply | 1 when met | at least 1 | - | 1 | 1 | 1 | 1 |
-| unbalanced_drift | ppm/C | at most 60 | 45 | 30.21 | 32.7 | 29.63 | 37.27 |
+| function_ramp | 1 when met | at least 1 | - | 1 | 1 | 1 | 1 |
+| unbalanced_drift | ppm/C | at most 60 | 45 | 30.21 | 31.97 | 29.39 | 37.27 |
 | unbalanced_psrr_1k | dB | at least 45 | 50 | 57.46 | - | 58.28 | 57.4 |
 | unbalanced_psrr_1k_cold | dB | at least 45 | - | - | 37.55 | - | 31.13 |
 | unbalanced_noise | uVrms | at most 120 | 95 | 90.64 | 103.8 | 89.07 | 104.4 |
-| comp_offset | mV | at most 3 | 3 | 2.384 | 2.427 | 2.387 | 2.429 |
-| strobe_gain | V/V | at least 100 | 100 | 175.6 | 164.5 | 106.2 | 105.4 |
-| offset_after_cal_offsets | mV | at most 0.4 | - | 0.155 | 0.202 | 0.1479 | 0.202 |
-| offset_after_cal_crossings | mV | at most 0.4 | 0.3 | - | - | - | 0.265 |
 | cal_sequence | count | at most 0 | - | 0 | 0 | 0 | 0 |
-| cal_sequence_crossings | count | at most 0 | - | - | - | - | 0 |
-| drift_sequence | count | at most 0 | - | 0 | 0 | 0 | 0 |
+| offset_after_cal_offsets | mV | at most 0.4 | - | 0.171 | 0.2187 | 0.1075 | 0.2187 |
+| strobe_gain | V/V | at least 100 | 100 | 175.6 | 164.5 | 106.2 | 105.4 |
+| comp_offset | mV | at most 3 | 3 | 2.384 | 2.427 | 2.387 | 2.429 |
 
 | row | unit | limit | slow_cold_low_rc | fast_hot_low_supply |
 |---|---|---|---|---|
@@ -98,17 +97,16 @@ The core settles within about 4 us of EN (VBG within 1 mV in cal bench draws at 
 | bias_startup | 1 when met | at least 1 | 1 | 1 |
 | core_startup | 1 when met | at least 1 | 1 | 1 |
 | model_agreement | mV | at most 1.5 | not run | not run |
-| function_ramp | 1 when met | at least 1 | 1 | 1 |
+| offset_after_cal_crossings | mV | at most 0.4 | 0.2571 | 0.2593 |
+| cal_sequence_crossings | count | at most 0 | 0 | 0 |
 | function_low_supply | 1 when met | at least 1 | 1 | 1 |
+| function_ramp | 1 when met | at least 1 | 1 | 1 |
 | unbalanced_drift | ppm/C | at most 60 | 37.27 | 28.22 |
 | unbalanced_psrr_1k | dB | at least 45 | - | 57.4 |
 | unbalanced_psrr_1k_cold | dB | at least 45 | 31.13 | - |
 | unbalanced_noise | uVrms | at most 120 | 104.4 | 89.28 |
-| comp_offset | mV | at most 3 | 2.429 | 2.326 |
 | strobe_gain | V/V | at least 100 | 187.7 | 105.4 |
-| offset_after_cal_crossings | mV | at most 0.4 | 0.265 | 0.2569 |
-| cal_sequence_crossings | count | at most 0 | 0 | 0 |
-| drift_sequence | count | at most 0 | 0 | 0 |
+| comp_offset | mV | at most 3 | 2.429 | 2.326 |
 
 In this run amp_pair, core_pnp and core_res are simulated from their extracted layouts, the kit's standard cells from the kit's extracted layouts and every other block from its schematic, except in unbalanced_drift, unbalanced_psrr_1k and unbalanced_noise, which simulate the pair's offset copies in place of amp_pair. The rows seq_bench_failures, seq_ends_converged and seq_reset_unknowns come from benches that hold no cell of the library.
 
@@ -116,51 +114,51 @@ In this run amp_pair, core_pnp and core_res are simulated from their extracted l
 |---|---|---|---|---|---|
 | settling | us | 127.5 | slow_cold | 111.5 | slow_cold |
 | supply_current | uA | 30.14 | tt | 30.14 | tt |
-| drift | ppm/C | 18.21 | slow_cold | 18.12 | slow_cold |
+| drift | ppm/C | 18.21 | slow_cold | 19.55 | slow_cold |
 | drift_stretch | ppm/C | 17.07 | tt | 16.94 | tt |
-| offset_after_cal | mV | 0.2507 | slow_cold | 0.2428 | slow_cold |
+| offset_after_cal | mV | 0.2507 | slow_cold | 0.2549 | slow_cold |
 | noise | uVrms | 97.51 | slow_cold_low_rc | 97.56 | slow_cold_low_rc |
 | psrr_1k | dB | 66.73 | slow_cold_low_rc | 66.49 | slow_cold_low_rc |
 | phase_margin | deg | 63.1 | slow_cold_low_rc | 61.59 | slow_cold_low_rc |
+| offset_after_cal_crossings | mV | 0.1257 | fast_hot_low_supply | 0.2593 | fast_hot_low_supply |
 | unbalanced_drift | ppm/C | 37.29 | slow_cold_low_rc | 37.27 | slow_cold_low_rc |
 | unbalanced_psrr_1k | dB | 31.13 | slow_cold_low_rc | 57.4 | fast_hot_low_supply |
 | unbalanced_noise | uVrms | 104.4 | slow_cold_low_rc | 104.4 | slow_cold_low_rc |
-| comp_offset | mV | 2.384 | tt | 2.429 | slow_cold_low_rc |
 | strobe_gain | V/V | 105.4 | fast_hot_low_supply | 105.4 | fast_hot_low_supply |
-| offset_after_cal_crossings | mV | 0.1257 | fast_hot_low_supply | 0.265 | slow_cold_low_rc |
+| comp_offset | mV | 2.384 | tt | 2.429 | slow_cold_low_rc |
 <!-- end of results -->
 
-The tables are written by `make summary` from the last sign-off run's spec/values.csv and report.json. The first gives the worst value of each row at each sign-off corner, the plan's design target and the worst over every corner of the row, the two crossings included. The second gives the crossings that are kept as corners (slow_cold_low_rc and fast_hot_low_supply). A sampled row gives its worst draw at each corner. A dash marks a corner at which the row does not bind, "no value" a row whose runs gave none and "not run" a row whose bench is not built yet. The sentence below the tables says which blocks are simulated from their extracted layouts (capacitance only), and the last table sets the worst figure of each analog row beside its worst in the last run on the schematic alone (commit 1423644, kept in doc/results_schematic.csv), which judged comp_offset at tt only. Every figure comes from ngspice 45 with the kit's models, in the sign-off run of `.ci/run` on a clean clone of commit 85c21db on 8 cores with an empty HOME, which ended SIGNOFF OPEN with every failing row on the pending list. Every row gave the same values as the run of commit 8f7b689 except the cal bench's, whose deck now runs with bypass, and the drift at slow_cold_low_rc, which now gives a value.
+The tables are written by `make summary` from the last sign-off run's spec/values.csv and report.json. The first gives the worst value of each row at each sign-off corner, the plan's design target and the worst over every corner of the row, the two crossings included. The second gives the crossings that are kept as corners (slow_cold_low_rc and fast_hot_low_supply). A sampled row gives its worst draw at each corner. A dash marks a corner at which the row does not bind, "no value" a row whose runs gave none and "not run" a row whose bench is not built yet. The sentence below the tables says which blocks are simulated from their extracted layouts (capacitance only), and the last table sets the worst figure of each analog row beside its worst in the last run on the schematic alone (commit 1423644, kept in doc/results_schematic.csv), which judged comp_offset at tt only. Every figure comes from ngspice 45 with the kit's models, in the sign-off run of `.ci/run` on a clean clone of commit 625430e on 8 cores with an empty HOME, which ended SIGNOFF OPEN with every failing row on the pending list. Against the run of commit 85c21db, the cal rows moved because each draw now reads its offset over 2 to 4 us after release instead of 6 to 8 us, the drift at slow_cold rose from 18.12 to 19.55 ppm/°C because two of its points still need the raised-gmin retry, which reads VREF up to 0.39 mV high (design notes), and the unbalanced drift fell at slow_cold and fast_hot, whose false points are now solved by source stepping; every other row gave the same value.
 
-The offset after calibration is taken over 20 fixed-seed mismatch draws of the whole circuit at each corner of the specification and 10 at each added corner, with the sequencer as the kit's transistors, extracted from the kit's layouts, from offsets of up to 2.52 mV before calibration. Every draw's sequence matched the SystemVerilog at every clock edge (the rows cal_sequence and cal_sequence_crossings), and every draw gave a value. The worst draws are 0.2023 mV at tt (seed 9), 0.2428 mV at slow_cold (seed 3) and 0.2391 mV at fast_hot (seed 10), and 0.2650 and 0.2569 mV at slow_cold_low_rc (seed 9) and fast_hot_low_supply (seed 10), read from each draw's post.log. With EN at 1 us the hold switch closed 46.5 to 48.5 us into each run, and each run ended 8 us later.
+The offset after calibration is taken over 20 fixed-seed mismatch draws of the whole circuit at each corner of the specification and 10 at each added corner, with the sequencer as the kit's transistors, extracted from the kit's layouts, from offsets of up to 2.52 mV before calibration. Every draw's sequence matched the SystemVerilog at every clock edge (the rows cal_sequence and cal_sequence_crossings), and every draw gave a value. The worst draws are 0.2189 mV at tt (seed 9), 0.2549 mV at slow_cold (seed 3) and 0.2524 mV at fast_hot (seed 10), and 0.2571 and 0.2593 mV at slow_cold_low_rc (seed 9) and fast_hot_low_supply (seed 10), read from each draw's post.log. With EN at 1 us the hold switch closed 46.5 to 48.5 us into each run, each run ended 4 us later, and the offset is the mean over its last 2 us.
 
 The row offset_after_cal_offsets calibrates bench copies of the input pair offset by +2.61, +3.425, +4.3, -3.4 and -4.2 mV, one run an offset at each corner of the specification, with the digital view of the sequencer and without mismatch. The row guards the search against the comparator's memory of the trial before, which is largest after a trial that drives its preamplifier to its limit. Both cal testbenches print every trial's code, D2 - D1 at its strobe and the decision. The design notes give the figures of each offset and the comparator's memory.
 
-The comparator's row is the spread of 20 draws of the comparator alone at its pins. The rows function_ramp, function_low_supply, the unbalanced rows, comp_offset, strobe_gain, offset_after_cal_offsets, offset_after_cal_crossings and the three sequence rows belong to the project's own configuration. The unbalanced PSRR misses at slow_cold and slow_cold_low_rc, and the Verilog-A model and the sequencer's OpenROAD flow are not built yet, so their rows are listed in signoff/pending, with every other open item.
+The comparator's row is the spread of 20 draws of the comparator alone at its pins. The rows function_ramp, function_low_supply, the unbalanced rows, comp_offset, strobe_gain, offset_after_cal_offsets, offset_after_cal_crossings and the two sequence rows belong to the project's own configuration. The unbalanced PSRR misses at slow_cold and slow_cold_low_rc, and the Verilog-A model and the sequencer's OpenROAD flow are not built yet, so their rows are listed in signoff/pending, with every other open item.
 
-As ngspice reads the kit, without the restored res_xhigh_po temperature coefficient, the drift would be 40.26, 41.72 and 38.64 ppm/°C at tt, slow_cold and fast_hot. The supply current after calibration is 22.0 uA at slow_cold and 43.5 uA at fast_hot, where no row binds it.
+As ngspice reads the kit, without the restored res_xhigh_po temperature coefficient, the drift would be 40.26, 41.72 and 38.64 ppm/°C at tt, slow_cold and fast_hot. The supply current after calibration is 22.0 uA at slow_cold and 43.5 uA at fast_hot, where no row binds it. The drift bench calibrates the whole circuit at 27 °C with the sequencer's digital view and then sweeps a copy of the analog part with the code held at the rails.
 
-The sign-off run of maycalref took 7770 s on 8 cores, and the whole of `.ci/run` about 130 minutes, past CI's own stop at 120 minutes and over the 60-minute bound and the 30-minute aim, which signoff/pending records. Each leaf's run took a few seconds. The machine's speed varies from hour to hour: the drift bench's unchanged run at tt took 886 s in an earlier, interrupted CI run that day and 1131 s in this one. The design notes (Sign-off time) give what each attempt at the cost of a cal draw saved. ngspice's own elapsed times of its runs, as scripts/bench_times.tcl printed them, were:
+The sign-off run of maycalref took 6954 s on 8 cores, and the whole of `.ci/run` 6992 s by the times of its steps, 3.5 minutes inside CI's own stop at 120 minutes and far over the 60-minute bound and the 30-minute aim, which signoff/pending records. Each leaf's run took a few seconds. The machine's speed varies from hour to hour: the unchanged powerup runs took 38.9 minutes in this run against 32.2 in the run of commit 85c21db. The design notes (Sign-off time) give what each attempt at the sign-off's cost saved. Since this run, the project's rows start the crossings' cal draws before the comparator's short draws, and the powerup runs end 22 us after RDY; no CI run has timed these yet. ngspice's own elapsed times of the runs of commit 625430e, as scripts/bench_times.tcl printed them, were:
 
 <!-- bench times: written by scripts/summary.tcl -->
 | bench | runs | minutes in all | longest run, minutes | peak memory a run, MB |
 |---|---|---|---|---|
-| cal | 80 | 591.4 | 8.3 | 987 |
-| drift | 5 | 92.3 | 19.1 | 1101 |
-| unbalanced | 5 | 58.2 | 12.4 | 412 |
-| comp | 100 | 49.2 | 0.6 | 136 |
-| powerup_low | 5 | 48.8 | 10.7 | 322 |
-| cal_offsets | 15 | 47.3 | 3.5 | 311 |
-| powerup_ramp | 5 | 43.2 | 9.3 | 322 |
-| powerup | 5 | 32.2 | 7.1 | 321 |
-| startup | 5 | 19.6 | 5.2 | 786 |
-| amp | 5 | 9.4 | 2.0 | 270 |
+| cal | 80 | 566.4 | 8.1 | 987 |
+| comp | 100 | 52.3 | 0.6 | 136 |
+| cal_offsets | 15 | 45.8 | 3.3 | 311 |
+| unbalanced | 5 | 43.6 | 9.1 | 413 |
+| powerup_low | 5 | 41.7 | 8.9 | 322 |
+| powerup | 5 | 38.9 | 8.2 | 321 |
+| powerup_ramp | 5 | 37.9 | 8.3 | 322 |
+| drift | 5 | 31.7 | 6.8 | 313 |
+| startup | 5 | 18.2 | 5.1 | 786 |
+| amp | 5 | 9.5 | 2.0 | 270 |
 | loop | 5 | 0.5 | 0.1 | 208 |
-| psrr | 5 | 0.5 | 0.2 | 266 |
 | noise | 5 | 0.4 | 0.2 | 191 |
+| psrr | 5 | 0.4 | 0.1 | 266 |
 <!-- end of bench times -->
 
-This ngspice build reports elapsed time, not CPU time. Every run is single-threaded, so on a loaded machine the figure is an upper bound on its CPU time. The unbalanced and powerup_low figures sum the decks that their commands ran.
+This ngspice build reports elapsed time, not CPU time. Every run is single-threaded, so on a loaded machine the figure is an upper bound on its CPU time. The drift, unbalanced and powerup_low figures sum the decks that their commands ran.
 
 ## Layout
 
@@ -180,7 +178,7 @@ Each leaf has a sign-off configuration of its own, which runs the kit's KLayout 
 | core_res | PASS | pass: no violation | pass: 90 devices and 6 ports match | pass: 0 pieces of metal under no PIN or OBS, 6 pins, 27.35 by 26.31 um | 733.1 | 158.84 | r2b_r3 | 5.5991 |
 <!-- end of leaves -->
 
-The table is written by `make summary` from each leaf's last sign-off run (build/signoff/LEAF/report.json), here the CI run of commit 85c21db. Every figure in it is from the leaf's extracted layout. The core_pnp configuration also plants a layout slip, one outer unit's emitter strapped to E1 (tests/faults/pnp_unit_on_e1.patch), which its row must catch. The design notes give each leaf's drawing, its failures on the way and how the drift testbench still steps the resistors' temperature coefficient on the extracted cell.
+The table is written by `make summary` from each leaf's last sign-off run (build/signoff/LEAF/report.json), here the CI run of commit 625430e. Every figure in it is from the leaf's extracted layout. The core_pnp configuration also plants a layout slip, one outer unit's emitter strapped to E1 (tests/faults/pnp_unit_on_e1.patch), which its row must catch. The design notes give each leaf's drawing, its failures on the way and how the drift testbench still steps the resistors' temperature coefficient on the extracted cell.
 
 ## Tools
 

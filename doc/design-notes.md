@@ -85,17 +85,17 @@ Each trial of the search starts with D2 shorted to D1 for one clock, but the com
 
 | corner | +2.61 mV | +3.425 mV | +4.3 mV | -3.4 mV | -4.2 mV |
 |---|---|---|---|---|---|
-| tt | 24, 0.1550 | 22, 0.1281 | 20, 0.0430 | 40, 0.1003 | 42, 0.1173 |
-| slow_cold | 24, 0.2020 | 22, 0.1950 | 20, 0.1087 | 40, 0.0640 | 42, 0.0792 |
-| fast_hot | 25, 0.1212 | 23, 0.1129 | 21, 0.1479 | 40, 0.0752 | 42, 0.1048 |
+| tt | 24, 0.1710 | 22, 0.1628 | 20, 0.1005 | 40, 0.1067 | 42, 0.1244 |
+| slow_cold | 24, 0.2115 | 22, 0.2187 | 20, 0.1503 | 40, 0.0719 | 42, 0.0873 |
+| fast_hot | 25, 0.1075 | 23, 0.0813 | 21, 0.0950 | 40, 0.0712 | 42, 0.1004 |
 
-Each cell gives the code, always with HALF, and the offset after calibration in mV (the CI run of commit 8f7b689, the same in `signoff sim` before it and again in the CI run of commit 85c21db, with the pair copies as schematics and no mismatch). Every decision agreed with the sign of D2 - D1 at its strobe. At slow_cold with +3.425 mV, the trial at code 16 that follows the 590 mV trial at code 32 read -297 mV at its strobe, and the second stage had flipped to -616 mV about 0.5 us after the equaliser opened.
+Each cell gives the code, always with HALF, and the offset after calibration in mV, read over 2 to 4 us after release (the CI run of commit 625430e, with the pair copies as schematics and no mismatch). The codes are those of the CI runs of commits 8f7b689 and 85c21db, which read the offset over 6 to 8 us after release and gave 0.0430 to 0.2020 mV. Every decision agreed with the sign of D2 - D1 at its strobe. At slow_cold with +3.425 mV, the trial at code 16 that follows the 590 mV trial at code 32 read -297 mV at its strobe, and the second stage had flipped to -616 mV about 0.5 us after the equaliser opened.
 
-The same copies calibrated to codes that step by one every 0.4 mV of offset, with at most 0.2234 mV left, over 46 runs at slow_cold from +2.4 to +4.6 mV and from -4.6 to -2.4 mV in steps of 0.1 mV (`signoff sim` with a sweep of pair_offset). One decision in those runs went against the sign at its strobe. With +3.0 mV the trial at code 24 read +1.47 mV, but MID_P - MID_N still stood at -38 mV from the trial before, and bit 3 was kept. The trial lay within about 10 uV of balance at the amplifier's input, so the run still ended at code 24 with HALF and 0.1882 mV. The +3.425 mV copy with 20 fixed-seed mismatch draws at slow_cold left at most 0.3191 mV (draw 8, code 19), where the trial at code 20 had settled at +3.5 mV, and its decision was right by that sign. Three of those 20 draws were void, because the Icarus shim printed "time reversal" errors, which void a plain deck, so the row runs without mismatch. The cal bench with the sequencer as transistors and the +3.425 and -3.4 mV copies in place of amp_pair gave the same codes and offsets at slow_cold (22 with 0.1951 mV, 40 with 0.0640 mV). The comparator alone was also probed at slow_cold in a deck that was not kept: D2 - D1 at +600 mV for 2 us, equal inputs for 1 us, then a 2 us ramp to the test input. Without mismatch it decided a ramp to -0.2 mV rightly. Over 100 fixed-seed draws, stepping the test input by 1 mV, the trip point after a +600 mV trial lay at most 2 mV from the one after a -600 mV trial, toward the previous answer. At the strobe gain of 164.5 at slow_cold that is about 12 uV at the amplifier's input, against trials of half an LSB that reach about 30 mV at the comparator.
+The same copies calibrated to codes that step by one every 0.4 mV of offset, with at most 0.2234 mV left, over 46 runs at slow_cold from +2.4 to +4.6 mV and from -4.6 to -2.4 mV in steps of 0.1 mV (`signoff sim` with a sweep of pair_offset). One decision in those runs went against the sign at its strobe. With +3.0 mV the trial at code 24 read +1.47 mV, but MID_P - MID_N still stood at -38 mV from the trial before, and bit 3 was kept. The trial lay within about 10 uV of balance at the amplifier's input, so the run still ended at code 24 with HALF and 0.1882 mV. The +3.425 mV copy with 20 fixed-seed mismatch draws at slow_cold left at most 0.3191 mV (draw 8, code 19), where the trial at code 20 had settled at +3.5 mV, and its decision was right by that sign. Three of those 20 draws were void, because the Icarus shim printed "time reversal" errors, which void a plain deck, so the row runs without mismatch. The cal bench with the sequencer as transistors and the +3.425 and -3.4 mV copies in place of amp_pair gave the same codes and offsets at slow_cold as the digital view did then, both read over 6 to 8 us after release (22 with 0.1951 mV, 40 with 0.0640 mV). The comparator alone was also probed at slow_cold in a deck that was not kept: D2 - D1 at +600 mV for 2 us, equal inputs for 1 us, then a 2 us ramp to the test input. Without mismatch it decided a ramp to -0.2 mV rightly. Over 100 fixed-seed draws, stepping the test input by 1 mV, the trip point after a +600 mV trial lay at most 2 mV from the one after a -600 mV trial, toward the previous answer. At the strobe gain of 164.5 at slow_cold that is about 12 uV at the amplifier's input, against trials of half an LSB that reach about 30 mV at the comparator.
 
 ## Sign-off time
 
-The sign-off of maycalref took 7770 s on 8 cores in the CI run of commit 85c21db on a clean clone with an empty HOME (the time that .ci/run printed for its step), and the whole of .ci/run about 130 minutes, past CI's own stop at 120 minutes and over the bound of 60 minutes and the aim of 30. Its 80 cal draws took 591.4 of the run's 993.0 bench minutes. The machine's speed varies from hour to hour: the drift bench's unchanged run at tt took 886 s in an earlier, interrupted CI run that day and 1131 s in this one, and with the clock's former lead point 903 s in the run of commit 8f7b689, which took 7357 s. The run of commit 69d996b took 4336 s on a faster machine. The sign-off stays listed as ci_time in signoff/pending while it takes more than 60 minutes.
+The sign-off of maycalref took 6954 s on 8 cores in the CI run of commit 625430e on a clean clone with an empty HOME (the time that .ci/run printed for its step), and the whole of .ci/run 6992 s by the times of its steps, 3.5 minutes inside CI's own stop at 120 minutes and far over the bound of 60 minutes and the aim of 30. Its 80 cal draws took 566.4 of the run's 888.3 bench minutes. The run of commit 85c21db took 7770 s, with 993.0 bench minutes, and went past the stop. The machine's speed varies from hour to hour: in the run of commit 625430e the unchanged powerup runs took 38.9 minutes against 32.2 in the run of commit 85c21db, and the run of commit 69d996b took 4336 s on a faster machine. The sign-off stays listed as ci_time in signoff/pending while it takes more than 60 minutes.
 
 | attempt | change | one draw | result |
 |---|---|---|---|
@@ -106,7 +106,8 @@ The sign-off of maycalref took 7770 s on 8 cores in the CI run of commit 85c21db
 | 5 | as 4, with steps of up to 500 ns between clock edges | fast_hot draw 4: 417 s | the draw miscounted (design failures), not kept |
 | 6 | as 4, with a clock of five points an edge (0, 1.5, 2.5, 3.5 and 5 ns) and trtol 15 against ngspice's 7 | tt draw 1: 19,597 transient iterations against 27,160 | fast_hot draws 1 and 14 miscounted (seq_errors 159 and 15), not kept |
 | 7 | as 4, with trtol 15 and the clock's points kept | fast_hot draws 1 and 14: 22,738 and 21,819 iterations against 27,671 and 27,816, both counted right | in 20 draws at tt, draw 5 raised hold a clock early (seq_errors 36), not kept |
-| 8 | as 4, with the run ending 4 us after release instead of 8; the drift bench calibrating on the digital view in a run of its own and sweeping the held copy alone; the unbalanced bench's calibrations ending 3 us after HALF instead of at 86 us | a cal draw about 7% shorter, the drift bench about 300 s a corner against about 1,100 | see below |
+| 8 | as 4, with the run ending 4 us after release instead of 8; the drift bench calibrating on the digital view in a run of its own and sweeping the held copy alone; the unbalanced bench's calibrations ending 3 us after HALF instead of at 86 us | a cal draw about 7% shorter, the drift bench about 420 s a corner against about 1,100 | 6954 s in CI (888.3 bench minutes: cal 566.4, drift 31.7, unbalanced 43.6) |
+| 9 | the project's rows reordered so that the crossings' cal draws start before the comparator's short draws, and the powerup runs ending 22 us after RDY | in the run of commit 625430e the last four crossings draws ran alone on four of the eight cores for about five minutes; the powerup runs take 14 to 18% fewer transient iterations at tt, slow_cold and fast_hot | the powerup benches gave the same figures at all five corners (`signoff sim`); not run in CI |
 
 The times of attempts 4 and 5 are ngspice's own, for the one draw run six ways at once with the other settings. The iterations of attempts 6 and 7 are ngspice's own count of transient iterations, which does not depend on the machine, against the same draws in the CI run of commit 85c21db; attempt 7's 20 draws at tt were stopped after six had ended. Both settings let ngspice take larger steps where its estimate of the truncation error is small, and the flops' inner nodes are where that estimate misses (Counting on the transistor view).
 
