@@ -105,7 +105,7 @@ The sign-off of maycalref took 6954 s on 8 cores in the CI run of commit 625430e
 | 4 | no clock point 1 ns ahead of each edge, where the clock is flat, and bypass again, now that EN waits for the clock's first cycle | fast_hot draw 4: 394 s against 498 s for the deck of attempt 3, six runs sharing the cores, and 485 s with the clock change alone | 7770 s in CI on a slower machine |
 | 5 | as 4, with steps of up to 500 ns between clock edges | fast_hot draw 4: 417 s | the draw miscounted (design failures), not kept |
 | 6 | as 4, with a clock of five points an edge (0, 1.5, 2.5, 3.5 and 5 ns) and trtol 15 against ngspice's 7 | tt draw 1: 19,597 transient iterations against 27,160 | fast_hot draws 1 and 14 miscounted (seq_errors 159 and 15), not kept |
-| 7 | as 4, with trtol 15 and the clock's points kept | fast_hot draws 1 and 14: 22,738 and 21,819 iterations against 27,671 and 27,816, both counted right | in 20 draws at tt, draw 5 raised hold a clock early (seq_errors 36), not kept |
+| 7 | as 4, with trtol 15 and the clock's points kept | fast_hot draws 1 and 14: 22,738 and 21,819 iterations against 27,671 and 27,816, both counted right | of the first six draws at tt, draw 5 raised hold a clock early (seq_errors 36), not kept |
 | 8 | as 4, with the run ending 4 us after release instead of 8; the drift bench calibrating on the digital view in a run of its own and sweeping the held copy alone; the unbalanced bench's calibrations ending 3 us after HALF instead of at 86 us | a cal draw about 7% shorter, the drift bench about 420 s a corner against about 1,100 | 6954 s in CI (888.3 bench minutes: cal 566.4, drift 31.7, unbalanced 43.6) |
 | 9 | the project's rows reordered so that the crossings' cal draws start before the comparator's short draws, and the powerup runs ending 22 us after RDY | in the run of commit 625430e the last four crossings draws ran alone on four of the eight cores for about five minutes; the powerup runs take 14 to 18% fewer transient iterations at tt, slow_cold and fast_hot | the powerup benches gave the same figures at all five corners (`signoff sim`); not run in CI |
 
