@@ -424,10 +424,10 @@ The reviewer also worked these cases and found them harmless: the loop at the ho
      - Fix or reason for none
      - Test or run
    * - T-1
-     - A trial after a large answer was reported to repeat it at slow_cold, leaving up to 2.9 mV.
-     - high, if real
-     - None. Not reproduced; comparator memory is at most 2 mV at its pins.
-     - offset_after_cal_offsets, five offsets, three corners.
+     - Powered up from 0 V at slow_cold, IDAC was still charging during the first trials, so set offsets calibrated to codes 15 and 48, leaving up to 3.15 mV.
+     - high
+     - IDAC precharge, and BIAS_OK waits for it.
+     - offset_after_cal_offsets_ramp.
 
 Margins
 -------

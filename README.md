@@ -35,7 +35,7 @@ Every line between the analog blocks and the sequencer passes through a sky130_f
 
 ## Operation
 
-When EN rises, the bias block starts and asserts BIAS_OK once its current is near nominal and VDD is above about 1.45 V. The sequencer leaves reset two clocks later and counts its phases on CLK:
+When EN rises, the bias block starts and asserts BIAS_OK once its current is near nominal, VDD is above about 1.45 V and the DAC's gate IDAC has charged to near its settled voltage. The sequencer leaves reset two clocks later and counts its phases on CLK:
 
 | phase | clocks | what happens |
 |---|---|---|
@@ -45,7 +45,7 @@ When EN rises, the bias block starts and asserts BIAS_OK once its current is nea
 | release | 2 | HALF is set, the mux returns the inputs, and the hold switch closes |
 | run | 64 | the loop and the output filter settle, then RDY rises and the sequencer's clock stops |
 
-The core settles within about 4 us of EN (VBG within 1 mV in cal bench draws at tt and slow_cold, signoff sim), so the start phase leaves it three times that before the hold. A supply ramp with EN tied high calibrates the same way, because the sequencer waits for BIAS_OK. On the 100 us ramp BIAS_OK rises after 85 us, so the search begins after the ramp has ended. On a slower ramp the search runs while VDD still rises, as in the power-up from a supply held just above the BIAS_OK trip, which the row function_low_supply covers. Without a clock the output still comes up, uncalibrated, and RDY stays low. If VDD falls below the BIAS_OK trip after RDY (the trip rises at 1.386 to 1.497 V over the corners in powerup_low in the CI run of commit 69d996b, and falls about 30 mV lower, by the design review's hand estimate), BIAS_OK resets the sequencer at once, so the code returns to mid-scale and RDY falls. The part then calibrates again when VDD recovers, but only if CLK runs, so a system that stops CLK after RDY must restart it when RDY falls.
+The core settles within about 4 us of EN (VBG within 1 mV in cal bench draws at tt and slow_cold, signoff sim), so the start phase leaves it three times that before the hold. IDAC, the common gate of the DAC's diode and sinks, is charged by a boost of about 4 uA until a detector on it trips, about 22 mV below its settled voltage at -40 °C, and then settles on the DAC's diode during the start phase. The DAC therefore has its settled weight from the first trial, also when the part is powered up from 0 V. A supply ramp with EN tied high calibrates the same way, because the sequencer waits for BIAS_OK. On the 100 us ramp BIAS_OK rises after 85 us, so the search begins after the ramp has ended. On a slower ramp the search runs while VDD still rises, as in the power-up from a supply held just above the BIAS_OK trip, which the row function_low_supply covers. Without a clock the output still comes up, uncalibrated, and RDY stays low. If VDD falls below the BIAS_OK trip after RDY (the trip rises at 1.386 to 1.497 V over the corners in powerup_low in the CI run of commit 69d996b, and falls about 30 mV lower, by the design review's hand estimate), BIAS_OK resets the sequencer at once, so the code returns to mid-scale and RDY falls. The part then calibrates again when VDD recovers, but only if CLK runs, so a system that stops CLK after RDY must restart it when RDY falls.
 
 ## Results
 
@@ -132,9 +132,9 @@ The tables are written by `make summary` from the last sign-off run's spec/value
 
 The offset after calibration is taken over 20 fixed-seed mismatch draws of the whole circuit at each corner of the specification and 10 at each added corner, with the sequencer as the kit's transistors, extracted from the kit's layouts, from offsets of up to 2.52 mV before calibration. Every draw's sequence matched the SystemVerilog at every clock edge (the rows cal_sequence and cal_sequence_crossings), and every draw gave a value. The worst draws are 0.2189 mV at tt (seed 9), 0.2549 mV at slow_cold (seed 3) and 0.2524 mV at fast_hot (seed 10), and 0.2571 and 0.2593 mV at slow_cold_low_rc (seed 9) and fast_hot_low_supply (seed 10), read from each draw's post.log. With EN at 1 us the hold switch closed 46.5 to 48.5 us into each run, each run ended 4 us later, and the offset is the mean over its last 2 us.
 
-The row offset_after_cal_offsets calibrates bench copies of the input pair offset by +2.61, +3.425, +4.3, -3.4 and -4.2 mV, one run an offset at each corner of the specification, with the digital view of the sequencer and without mismatch. The row guards the search against the comparator's memory of the trial before, which is largest after a trial that drives its preamplifier to its limit. Both cal testbenches print every trial's code, D2 - D1 at its strobe and the decision. The design notes give the figures of each offset and the comparator's memory.
+The row offset_after_cal_offsets calibrates bench copies of the input pair offset by +2.61, +3.425, +4.3, -3.4 and -4.2 mV, one run an offset at each corner of the specification, with the digital view of the sequencer and without mismatch. Its runs start from a DC operating point with EN low. The row guards the search against the comparator's memory of the trial before, which is largest after a trial that drives its preamplifier to its limit. The row offset_after_cal_offsets_ramp calibrates the same copies after a power-up from 0 V (VDD ramped in 2 us with no operating point, EN raised 1 us after the ramp) and prints IDAC at each strobe, so that it fails when the DAC's gate is still charging during the search. Both cal testbenches print every trial's code, D2 - D1 at its strobe and the decision. The design notes give the figures of each offset and the comparator's memory.
 
-The comparator's row is the spread of 20 draws of the comparator alone at its pins. The rows function_ramp, function_low_supply, the unbalanced rows, comp_offset, strobe_gain, offset_after_cal_offsets, offset_after_cal_crossings and the two sequence rows belong to the project's own configuration. The unbalanced PSRR misses at slow_cold and slow_cold_low_rc, and the Verilog-A model and the sequencer's OpenROAD flow are not built yet, so their rows are listed in signoff/pending, with every other open item.
+The comparator's row is the spread of 20 draws of the comparator alone at its pins. The rows function_ramp, function_low_supply, the unbalanced rows, comp_offset, strobe_gain, offset_after_cal_offsets, offset_after_cal_offsets_ramp, offset_after_cal_crossings and the two sequence rows belong to the project's own configuration. The unbalanced PSRR misses at slow_cold and slow_cold_low_rc, and the Verilog-A model and the sequencer's OpenROAD flow are not built yet, so their rows are listed in signoff/pending, with every other open item.
 
 As ngspice reads the kit, without the restored res_xhigh_po temperature coefficient, the drift would be 40.26, 41.72 and 38.64 ppm/°C at tt, slow_cold and fast_hot. The supply current after calibration is 22.0 uA at slow_cold and 43.5 uA at fast_hot, where no row binds it. The drift bench calibrates the whole circuit at 27 °C with the sequencer's digital view and then sweeps a copy of the analog part with the code held at the rails.
 

@@ -81,7 +81,7 @@ Every run with the sequencer as transistors now checks its sequence clock by clo
 
 ## Trials after a large answer
 
-Each trial of the search starts with D2 shorted to D1 for one clock, but the comparator's two preamplifier stages are not reset. After a trial that drives D2 - D1 to 0.6 V, both stages sit at their limit, and at slow_cold the second stage (loads cross-coupled at 0.85, 100 fF on MID_P and MID_N) still holds about 0.59 V of the old answer when the equaliser opens. A trial that follows with a small D2 - D1 of the other sign must first pull that stage back. The row offset_after_cal_offsets guards this case. Its testbench (benches/cal_offsets.sp, measured by meas/cal_offsets.tcl) calibrates bench copies of the input pair whose INP halves see their gate shifted by +2.61, +3.425, +4.3, -3.4 and -4.2 mV (tests/cases/amp_pair_offset_set.spice), one run an offset, with the digital view of cal_seq and core_pnp and core_res extracted. For every trial it prints the trial code, D2 - D1 around the strobe, MID_P - MID_N just before it and the decision. The cal bench prints the same lines for every draw.
+Each trial of the search starts with D2 shorted to D1 for one clock, but the comparator's two preamplifier stages are not reset. After a trial that drives D2 - D1 to 0.6 V, both stages sit at their limit, and at slow_cold the second stage (loads cross-coupled at 0.85, 100 fF on MID_P and MID_N) still holds about 0.59 V of the old answer when the equaliser opens. A trial that follows with a small D2 - D1 of the other sign must first pull that stage back. The row offset_after_cal_offsets guards this case. Its testbench (benches/cal_offsets.sp, measured by meas/cal_offsets.tcl) starts from a DC operating point on a settled supply with EN low, raises EN at 5 us and calibrates bench copies of the input pair whose INP halves see their gate shifted by +2.61, +3.425, +4.3, -3.4 and -4.2 mV (tests/cases/amp_pair_offset_set.spice), one run an offset, with the digital view of cal_seq and core_pnp and core_res extracted. For every trial it prints the trial code, D2 - D1 around the strobe, MID_P - MID_N just before it and the decision. The cal bench prints the same lines for every draw.
 
 | corner | +2.61 mV | +3.425 mV | +4.3 mV | -3.4 mV | -4.2 mV |
 |---|---|---|---|---|---|
@@ -92,6 +92,33 @@ Each trial of the search starts with D2 shorted to D1 for one clock, but the com
 Each cell gives the code, always with HALF, and the offset after calibration in mV, read over 2 to 4 us after release (the CI run of commit 625430e, with the pair copies as schematics and no mismatch). The codes are those of the CI runs of commits 8f7b689 and 85c21db, which read the offset over 6 to 8 us after release and gave 0.0430 to 0.2020 mV. Every decision agreed with the sign of D2 - D1 at its strobe. At slow_cold with +3.425 mV, the trial at code 16 that follows the 590 mV trial at code 32 read -297 mV at its strobe, and the second stage had flipped to -616 mV about 0.5 us after the equaliser opened.
 
 The same copies calibrated to codes that step by one every 0.4 mV of offset, with at most 0.2234 mV left, over 46 runs at slow_cold from +2.4 to +4.6 mV and from -4.6 to -2.4 mV in steps of 0.1 mV (`signoff sim` with a sweep of pair_offset). One decision in those runs went against the sign at its strobe. With +3.0 mV the trial at code 24 read +1.47 mV, but MID_P - MID_N still stood at -38 mV from the trial before, and bit 3 was kept. The trial lay within about 10 uV of balance at the amplifier's input, so the run still ended at code 24 with HALF and 0.1882 mV. The +3.425 mV copy with 20 fixed-seed mismatch draws at slow_cold left at most 0.3191 mV (draw 8, code 19), where the trial at code 20 had settled at +3.5 mV, and its decision was right by that sign. Three of those 20 draws were void, because the Icarus shim printed "time reversal" errors, which void a plain deck, so the row runs without mismatch. The cal bench with the sequencer as transistors and the +3.425 and -3.4 mV copies in place of amp_pair gave the same codes and offsets at slow_cold as the digital view did then, both read over 6 to 8 us after release (22 with 0.1951 mV, 40 with 0.0640 mV). The comparator alone was also probed at slow_cold in a deck that was not kept: D2 - D1 at +600 mV for 2 us, equal inputs for 1 us, then a 2 us ramp to the test input. Without mismatch it decided a ramp to -0.2 mV rightly. Over 100 fixed-seed draws, stepping the test input by 1 mV, the trip point after a +600 mV trial lay at most 2 mV from the one after a -600 mV trial, toward the previous answer. At the strobe gain of 164.5 at slow_cold that is about 12 uV at the amplifier's input, against trials of half an LSB that reach about 30 mV at the comparator.
+
+## DAC gate at power-up
+
+IDAC is the common gate of the DAC's diode (54 fingers of W=2 L=16), its six bit sinks and the half unit, about 5,700 um2 of gate, and the flat mirror's four output units charge it with 352 nA. When the part is powered up from 0 V, IDAC starts from 0 V at EN. At slow_cold it then slewed at about 26 mV/us and came within 1 mV of its settled value about 35 us after EN, while the first strobe came 24.5 us after EN. The sinks run in weak inversion, where each millivolt of IDAC moves the DAC's weight by about 3% at -40 °C, so the early trials weighed the DAC light and the code ended up to 7 LSB low. A DC operating point with EN low, as the cal, cal_offsets and powerup testbenches start, leaves IDAC at about 0.22 V, and it had nearly settled by the second trial.
+
+The bias block therefore charges IDAC with four IBP units (about 4 uA) until IDAC is near its settled value. A detector of seven DAC unit fingers (W=14 L=16) on IDAC works against a 22 nA load, a quarter of a flat unit, and its drain DET stays high while IDAC is more than about 22 mV (at -40 °C) below its settled value. DET switches the boost through a W=1 L=0.5 pfet and is a fifth input of the BIAS_OK NOR, so the sequencer leaves reset only once the boost has stopped. IDAC overshoots by 30 to 70 mV during the detector's turn-off and then settles on the DAC's diode. In run mode DET sits near 0 V and the detector draws its 22 nA load.
+
+| corner | settled IDAC (V) | BIAS_OK before (us) | BIAS_OK now (us) | IDAC within 0.3 mV before (us) | now (us) |
+|---|---|---|---|---|---|
+| tt | 0.4690 | 3.73 | 4.83 | 35.16 | 17.65 |
+| slow_cold | 0.5407 | 4.56 | 5.76 | 41.39 | 17.98 |
+| fast_hot | 0.3765 | 3.55 | 4.11 | 29.94 | 18.97 |
+| slow_cold_low_rc | 0.5508 | 4.01 | 5.09 | 32.59 | 14.18 |
+| fast_hot_low_supply | 0.3745 | 3.49 | 4.23 | 30.95 | 18.92 |
+
+The table comes from a deck of bias and cal_dac alone that was not kept (schematic, D1 and D2 held at 0.45 V, code 32, VDD ramped from 0 V in 2 us with no operating point, EN at 3 us). With the kit's mismatch in 10 fixed-seed draws at slow_cold and at fast_hot and 5 at slow_cold_low_rc, DET fell in every draw, BIAS_OK rose at 4.97 to 6.23 us, and IDAC came within 0.3 mV by 20.96 us at the latest.
+
+The row offset_after_cal_offsets_ramp calibrates the five copies of the row offset_after_cal_offsets after a power-up from 0 V. Its testbench (benches/cal_offsets_ramp.sp, measured by meas/cal_offsets_ramp.tcl) ramps VDD and the clock's supply from 0 V in 2 us with no operating point, raises EN at 3 us and prints IDAC at each strobe against its value at the end of the run.
+
+| corner | +2.61 mV | +3.425 mV | +4.3 mV | -3.4 mV | -4.2 mV |
+|---|---|---|---|---|---|
+| slow_cold, before | 23, 0.6506 | 15, 3.1505 | 15, 2.1889 | 40, 0.0724 | 48, 2.0941 |
+| tt | 24, 0.1700 | 22, 0.1605 | 20, 0.0958 | 40, 0.1060 | 42, 0.1235 |
+| slow_cold | 24, 0.2108 | 22, 0.2171 | 20, 0.1469 | 40, 0.0713 | 42, 0.0865 |
+| fast_hot | 25, 0.1085 | 23, 0.0837 | 21, 0.1000 | 40, 0.0719 | 42, 0.1013 |
+
+Each cell gives the code, always with HALF, and the offset after calibration in mV (`signoff sim` of cal_offsets_ramp with core_pnp and core_res extracted). The first line is the circuit before the precharge, in which IDAC was 0.507, 0.534 and 0.539 V at the first three strobes of the +3.425 mV run against 0.547 V at its end. With the precharge the codes are those from a DC operating point, and every decision agrees with the sign of D2 - D1 at its strobe. IDAC still moves by up to 5.18 mV from its end value at the strobe of bit 4 (fast_hot, +2.61 mV), left by the large first trial, and the cal_offsets run of that copy from a DC operating point, rerun with IDAC saved, gives the same 5.18 mV there.
 
 ## Sign-off time
 
