@@ -92,11 +92,19 @@ XMPO3 IDAC DF VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=8 nf=1 ad=1.16 as=1.16 p
 * IDAC precharge
 * From 0 V the mirror's 352 nA alone took about 35 us to charge the DAC's 5,700 um2 of gate at
 * slow_cold, so the first trials weighed the DAC light. Four IBP units now charge IDAC until the
-* detector outsinks its load, about 22 mV below the settled IDAC at -40 C, and DET holds BIAS_OK
-* low until then.
+* detector outsinks its load, about 20 to 45 mV below the settled IDAC over the corners, and the
+* start phase leaves IDAC time to settle on the DAC's diode.
 XIDAC_DETECT DET IDAC VSS VSS sky130_fd_pr__nfet_01v8 W=14 L=16 nf=7 ad=2.32 as=2.32 pd=18.32 ps=18.32 ; seven DAC unit fingers, 45 nA at the settled IDAC
-XIDAC_DETECT_LOAD DET DF VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; a quarter of a flat unit, 22 nA
-XIDAC_DETECT_RESET DET EN VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XIDAC_LOAD_0 DET DF IDAC_LOAD_1 VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XIDAC_LOAD_1 IDAC_LOAD_1 DF IDAC_LOAD_2 VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XIDAC_LOAD_2 IDAC_LOAD_2 DF IDAC_LOAD_3 VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XIDAC_LOAD_3 IDAC_LOAD_3 DF VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; four flat units in series for a quarter unit, 22 nA
+
+* preset DET high while the start-up latch is set, so the boost runs from the start
+* L=1 keeps its leakage into DET far below the load at fast_hot.
+XIDAC_DETECT_PRESET DET STARTUP_B VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* boost, four IBP units switched by DET
 XIDAC_INV_P DET_B DET VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XIDAC_INV_N DET_B DET VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XIDAC_BOOST_0 BOOST IBP VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -154,9 +162,8 @@ XSUPPLY_DELAY_3 SUPPLY_DELAY_4 IBN VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 nf=1 
 XSUPPLY_DELAY_CAP SUPPLY_HIGH_B VSS sky130_fd_pr__cap_mim_m3_1 W=10 L=10
 XSUPPLY_HOLD SUPPLY_HIGH_B STARTUP_B VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* output NOR of DET, SUPPLY_HIGH_B, CURRENT_LOW, STARTUP and EN_B
-XNOR_P_0 NOR_0 DET VDD VDD sky130_fd_pr__pfet_01v8 W=1.26 L=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-XNOR_P_1 NOR_1 SUPPLY_HIGH_B NOR_0 VDD sky130_fd_pr__pfet_01v8 W=1.26 L=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+* output NOR of SUPPLY_HIGH_B, CURRENT_LOW, STARTUP and EN_B
+XNOR_P_1 NOR_1 SUPPLY_HIGH_B VDD VDD sky130_fd_pr__pfet_01v8 W=1.26 L=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 XNOR_P_2 NOR_2 CURRENT_LOW NOR_1 VDD sky130_fd_pr__pfet_01v8 W=1.26 L=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 XNOR_P_3 NOR_3 STARTUP NOR_2 VDD sky130_fd_pr__pfet_01v8 W=1.26 L=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 XNOR_P_4 BIAS_OK EN_B NOR_3 VDD sky130_fd_pr__pfet_01v8 W=1.26 L=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
@@ -164,5 +171,4 @@ XNOR_N_1 BIAS_OK SUPPLY_HIGH_B VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=
 XNOR_N_2 BIAS_OK CURRENT_LOW VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XNOR_N_3 BIAS_OK EN_B VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XNOR_N_4 BIAS_OK STARTUP VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XNOR_N_0 BIAS_OK DET VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends bias

@@ -1,7 +1,7 @@
 Design review of maycalref
 ==========================
 
-The plan was reviewed before design work by reviewers who had no part in it and worked concrete failing cases through it. A second review of the plan added four cases (S-1 to S-4). The first circuit was then reviewed (DR-13 to DR-18), the plan that this changed was reviewed again (DR-19 to DR-23), and the plan as changed by the resulting design was given with the specification to one more reviewer (C-1 to C-4). The plan as changed again (the DAC's top bits, the Miller capacitor, BIAS_OK and the two added corners) was given with the specification to a fresh reviewer (R-1 to R-7). The landed design with its drawn core (commit 96e2ede) was then read and run by three reviewers, each hunting one kind of failure (DR-24 to DR-39) with single-block decks at one corner, and none of them ran the whole sign-off. The plan as changed for those findings (a shorter start phase, clock gating, the kit's cells from their layouts and the cal bench's window) was given with the specification to one more fresh reviewer (P-1 to P-3), who worked by hand. The table below keeps every finding, its failing case, its severity, the fix or the reason for none, and the test or run that covers it. Results quote the run that made them. "CI run" means `.ci/run` on a clean clone of commit 4b07400 with 8 cores and an empty HOME, which ended SIGNOFF OPEN with every failing row on the pending list; clean-clone runs of commits ebf5ce1 (before) and 688f0d0 (after) gave the same value for every row that they share. "Last CI run" means the same on commit 1423644, the present circuit on its schematic. Every figure in the findings up to R-7 is from the schematic in ngspice 45. From DR-24 on, the cal, drift and powerup figures come from runs with core_pnp, core_res and amp_pair extracted and every other block schematic. The margins table below gives the CI run of commit 85c21db (every row gave the same value as in the run of commit 8f7b689 except the cal bench's, now run with bypass, and the drift at slow_cold_low_rc, which now gives a value), in which core_pnp, core_res and amp_pair are simulated from their extracted layouts and the kit's cells from the kit's layouts, beside the worst figure of the last CI run on the schematic.
+The plan was reviewed before design work by reviewers who had no part in it and worked concrete failing cases through it. A second review of the plan added four cases (S-1 to S-4). The first circuit was then reviewed (DR-13 to DR-18), the plan that this changed was reviewed again (DR-19 to DR-23), and the plan as changed by the resulting design was given with the specification to one more reviewer (C-1 to C-4). The plan as changed again (the DAC's top bits, the Miller capacitor, BIAS_OK and the two added corners) was given with the specification to a fresh reviewer (R-1 to R-7). The landed design with its drawn core (commit 96e2ede) was then read and run by three reviewers, each hunting one kind of failure (DR-24 to DR-39) with single-block decks at one corner, and none of them ran the whole sign-off. The plan as changed for those findings (a shorter start phase, clock gating, the kit's cells from their layouts and the cal bench's window) was given with the specification to one more fresh reviewer (P-1 to P-3), who worked by hand. The plan as changed for the DAC's gate at power-up (an IDAC precharge in the bias block, then stopped by a detector that also held BIAS_OK low) was given with the specification to a fresh reviewer (I-1 to I-6), who ran decks of the bias block with ideal reference currents and the DAC's gate. The table below keeps every finding, its failing case, its severity, the fix or the reason for none, and the test or run that covers it. Results quote the run that made them. "CI run" means `.ci/run` on a clean clone of commit 4b07400 with 8 cores and an empty HOME, which ended SIGNOFF OPEN with every failing row on the pending list; clean-clone runs of commits ebf5ce1 (before) and 688f0d0 (after) gave the same value for every row that they share. "Last CI run" means the same on commit 1423644, the present circuit on its schematic. Every figure in the findings up to R-7 is from the schematic in ngspice 45. From DR-24 on, the cal, drift and powerup figures come from runs with core_pnp, core_res and amp_pair extracted and every other block schematic. The margins table below gives the CI run of commit 85c21db (every row gave the same value as in the run of commit 8f7b689 except the cal bench's, now run with bypass, and the drift at slow_cold_low_rc, which now gives a value), in which core_pnp, core_res and amp_pair are simulated from their extracted layouts and the kit's cells from the kit's layouts, beside the worst figure of the last CI run on the schematic.
 
 .. list-table:: Findings of the plan's review
    :header-rows: 1
@@ -426,8 +426,50 @@ The reviewer also worked these cases and found them harmless: the loop at the ho
    * - T-1
      - Powered up from 0 V at slow_cold, IDAC was still charging during the first trials, so set offsets calibrated to codes 15 and 48, leaving up to 3.15 mV.
      - high
-     - IDAC precharge, and BIAS_OK waits for it.
+     - IDAC precharge from four IBP units, stopped by a detector on IDAC.
      - offset_after_cal_offsets_ramp.
+
+.. list-table:: Review of the plan as changed for the DAC's gate at power-up (IDAC precharge)
+   :header-rows: 1
+   :widths: 6 34 10 22 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - I-1
+     - At fast_hot the detector's W=1 L=8 load drew 33.2 nA, not 22, and the minimum-length EN preset leaked 15.2 nA into DET, so DET rested at 0.18 V in run mode and its trip lay 12.0 mV (sigma 2.86 mV over 180 draws) below the settled IDAC. A draw past it reset the part every 8.3 us.
+     - high
+     - Load of four W=4 L=8 flat units in series, preset at L=1 and gated by STARTUP_B, and DET taken out of BIAS_OK. DET now rests at 15 to 21 mV at the five corners.
+     - A deck of bias and cal_dac alone, not kept: 25 fixed-seed draws at slow_cold, fast_hot and fast_hot_low_supply, every boost stopped and IDAC within 0.3 mV 17.4 us after EN at the latest (design notes, DAC gate at power-up). The reviewer's mismatch row on the detector's margin is not built and is listed in signoff/pending.
+   * - I-2
+     - With DET in BIAS_OK for as long as the part runs, any rise of DET resets the sequencer, discards the code and drops RDY for about 110 us.
+     - medium
+     - DET no longer drives BIAS_OK. A rise of DET in run mode only turns the boost on until IDAC is back above the trip.
+     - The reviewer's supply step of 100 mV after RDY was not run.
+   * - I-3
+     - With EN tied high DET had no preset and read "ready" with IDAC at 0 V, so BIAS_OK could pulse high for up to 3 us before the flat mirror was up.
+     - low
+     - The preset follows the start-up latch (STARTUP_B), which is set on a supply ramp as well as by EN low, and DET no longer drives BIAS_OK.
+     - The bias and cal_dac deck with EN tied high on the 2 us ramp: IDAC within 0.3 mV 16.6 us (slow_cold) and 16.5 us (fast_hot) after the ramp began. The five set offsets with EN tied high are run once by `signoff sim` (design notes).
+   * - I-4
+     - fast_hot has the least settling margin, and set offsets of ±4.3 mV are the least sensitive to a weight error.
+     - low
+     - The row offset_after_cal_offsets_ramp runs at tt, slow_cold and fast_hot. Set offsets of ±11 mV are not added to it, because IDAC at each strobe now matches the run from a DC operating point, which `make cal-rails` calibrates at about ±11 mV.
+     - offset_after_cal_offsets_ramp at three corners in the sign-off run.
+   * - I-5
+     - The plan gives the start phase 32 clocks, the change 16.
+     - low
+     - None. The start phase has been 16 clocks since the review of P-1, which the design notes list among the changes from the plan.
+     - The settling row.
+   * - I-6
+     - The view of the sequencer in the new row and its cost were not stated.
+     - low
+     - The row runs on the digital view, as cal_offsets does, and its about line says so.
+     - The sign-off's bench times.
+
+The reviewer also worked these cases and found them harmless: a 2 us EN-low pulse in run mode, a 5 us collapse of the bias with EN high, a supply held at 1.40 V, a 100 us ramp with EN tied high, the boost switch's leakage into IDAC (13.6 pA at fast_hot), the mismatch of the detector against the DAC's diode, the supply current (27 to 46 nA more), the boost's load on IBP and the beta multiplier's start-up, and the switch's charge into IDAC (about 0.07 mV). The effect of IDAC's overshoot on the first stage during the start phase was worked by hand only and left open by the reviewer.
 
 Margins
 -------

@@ -41,6 +41,7 @@ Note that the kit's continuous model file writes the body's coefficient as tc1 =
 | drift bench | one deck | a command bench of two runs: the whole circuit with the digital view of cal_seq calibrates at 27 °C, and the held copy alone is swept | The temperature sweep resets the circuit, which a d_cosim instance does not survive, and a run of the held copy alone does not evaluate the calibrating copy at every point. |
 | amp | Cc of cap_mim_m3_1, about 2 pF | 40 x 40 um, about 3.2 pF | The phase margin was 53.65 degrees at ss, 1.62 V and -40 °C with low passives. |
 | bias | BIAS_OK from the supply and current checks | the same, with SUPPLY_HIGH_B held high until the start-up latch clears and then let down through 0.25 uA into 200 fF | BIAS_OK pulsed high for tens of ns at EN before the bias had settled. |
+| bias | IDAC charged by the flat mirror alone | a boost of four IBP units into IDAC until a detector of seven DAC unit fingers outsinks a quarter of a flat unit | After a power-up from 0 V, IDAC was still charging during the first trials at slow_cold (DAC gate at power-up, below). |
 | sign-off corners | tt, slow_cold and fast_hot | also slow_cold_low_rc (ss, 1.62 V, -40 °C, low passives) and fast_hot_low_supply (ff, 1.62 V, 125 °C, low passives) | A block missed a row at each of these crossings before it was mended, so each is kept as a corner of every row that holds at every corner. |
 | cal_seq | start phase of 32 clocks | 16 clocks, so hold rises 18 clocks after the reset release and RDY 110 | The core settles within about 4 us of EN at tt and slow_cold (cal bench draws, signoff sim), so 16 clocks leave a margin of three, and every transistor-view draw is a quarter shorter. The design review's case P-1 covers slow supply ramps. |
 | cal_seq | every flop on the one gated clock | the three state flops and the six DAC bits behind two of the kit's clock gates (dlclkp_1), inserted by Yosys's clockgate pass from their shared enables | Idle flops are not clocked while they have nothing to do. |
@@ -97,28 +98,28 @@ The same copies calibrated to codes that step by one every 0.4 mV of offset, wit
 
 IDAC is the common gate of the DAC's diode (54 fingers of W=2 L=16), its six bit sinks and the half unit, about 5,700 um2 of gate, and the flat mirror's four output units charge it with 352 nA. When the part is powered up from 0 V, IDAC starts from 0 V at EN. At slow_cold it then slewed at about 26 mV/us and came within 1 mV of its settled value about 35 us after EN, while the first strobe came 24.5 us after EN. The sinks run in weak inversion, where each millivolt of IDAC moves the DAC's weight by about 3% at -40 °C, so the early trials weighed the DAC light and the code ended up to 7 LSB low. A DC operating point with EN low, as the cal, cal_offsets and powerup testbenches start, leaves IDAC at about 0.22 V, and it had nearly settled by the second trial.
 
-The bias block therefore charges IDAC with four IBP units (about 4 uA) until IDAC is near its settled value. A detector of seven DAC unit fingers (W=14 L=16) on IDAC works against a 22 nA load, a quarter of a flat unit, and its drain DET stays high while IDAC is more than about 22 mV (at -40 °C) below its settled value. DET switches the boost through a W=1 L=0.5 pfet and is a fifth input of the BIAS_OK NOR, so the sequencer leaves reset only once the boost has stopped. IDAC overshoots by 30 to 70 mV during the detector's turn-off and then settles on the DAC's diode. In run mode DET sits near 0 V and the detector draws its 22 nA load.
+The bias block therefore charges IDAC with four IBP units (about 4 uA) until IDAC is near its settled value. A detector of seven DAC unit fingers (W=14 L=16) on IDAC works against a load of four flat units in series, a quarter unit of about 22 nA, and its drain DET stays high while IDAC is more than 20 to 45 mV (over the corners) below its settled value. DET switches the boost through a W=1 L=0.5 pfet. A pfet on STARTUP_B presets DET high while the start-up latch is set, so the boost runs as soon as IBP does, also with EN tied high. IDAC overshoots by 39 to 78 mV during the detector's turn-off and then settles on the DAC's diode while the start phase runs. In run mode DET rests at 15 to 21 mV and the detector draws its 22 nA load.
 
-| corner | settled IDAC (V) | BIAS_OK before (us) | BIAS_OK now (us) | IDAC within 0.3 mV before (us) | now (us) |
-|---|---|---|---|---|---|
-| tt | 0.4690 | 3.73 | 4.83 | 35.16 | 17.65 |
-| slow_cold | 0.5407 | 4.56 | 5.76 | 41.39 | 17.98 |
-| fast_hot | 0.3765 | 3.55 | 4.11 | 29.94 | 18.97 |
-| slow_cold_low_rc | 0.5508 | 4.01 | 5.09 | 32.59 | 14.18 |
-| fast_hot_low_supply | 0.3745 | 3.49 | 4.23 | 30.95 | 18.92 |
+| corner | settled IDAC (V) | BIAS_OK (us) | boost stops (us) | peak over settled (mV) | IDAC within 0.3 mV before (us) | now (us) |
+|---|---|---|---|---|---|---|
+| tt | 0.4690 | 0.70 | 1.85 | 48.4 | 32.16 | 14.54 |
+| slow_cold | 0.5407 | 1.65 | 2.81 | 38.9 | 38.39 | 15.02 |
+| fast_hot | 0.3765 | 0.47 | 1.24 | 78.3 | 26.94 | 15.45 |
+| slow_cold_low_rc | 0.5508 | 1.03 | 2.20 | 38.7 | 29.59 | 11.67 |
+| fast_hot_low_supply | 0.3745 | 0.45 | 1.31 | 66.7 | 27.95 | 15.68 |
 
-The table comes from a deck of bias and cal_dac alone that was not kept (schematic, D1 and D2 held at 0.45 V, code 32, VDD ramped from 0 V in 2 us with no operating point, EN at 3 us). With the kit's mismatch in 10 fixed-seed draws at slow_cold and at fast_hot and 5 at slow_cold_low_rc, DET fell in every draw, BIAS_OK rose at 4.97 to 6.23 us, and IDAC came within 0.3 mV by 20.96 us at the latest.
+Times are from EN. The table comes from a deck of bias and cal_dac alone that was not kept (schematic, D1 and D2 held at 0.45 V, code 32, VDD ramped from 0 V in 2 us with no operating point, EN at 3 us). The first strobe comes about 23 us after BIAS_OK (22.94 us in the whole circuit at slow_cold), so IDAC has settled at least 7 us before it. With the kit's mismatch in 10 fixed-seed draws at slow_cold and at fast_hot and 5 at fast_hot_low_supply, the boost stopped in every draw, DET rested at 15 to 21 mV, and IDAC came within 0.3 mV at most 17.4 us after EN. With EN tied high on the same 2 us ramp, IDAC came within 0.3 mV 16.6 us (slow_cold) and 16.5 us (fast_hot) after the start of the ramp, against BIAS_OK at 3.2 and 1.8 us. BIAS_OK itself is unchanged (4.56 against 4.65 us at slow_cold).
 
 The row offset_after_cal_offsets_ramp calibrates the five copies of the row offset_after_cal_offsets after a power-up from 0 V. Its testbench (benches/cal_offsets_ramp.sp, measured by meas/cal_offsets_ramp.tcl) ramps VDD and the clock's supply from 0 V in 2 us with no operating point, raises EN at 3 us and prints IDAC at each strobe against its value at the end of the run.
 
 | corner | +2.61 mV | +3.425 mV | +4.3 mV | -3.4 mV | -4.2 mV |
 |---|---|---|---|---|---|
 | slow_cold, before | 23, 0.6506 | 15, 3.1505 | 15, 2.1889 | 40, 0.0724 | 48, 2.0941 |
-| tt | 24, 0.1700 | 22, 0.1605 | 20, 0.0958 | 40, 0.1060 | 42, 0.1235 |
-| slow_cold | 24, 0.2108 | 22, 0.2171 | 20, 0.1469 | 40, 0.0713 | 42, 0.0865 |
-| fast_hot | 25, 0.1085 | 23, 0.0837 | 21, 0.1000 | 40, 0.0719 | 42, 0.1013 |
+| tt | 24, 0.1698 | 22, 0.1605 | 20, 0.0959 | 40, 0.1061 | 42, 0.1236 |
+| slow_cold | 24, 0.2109 | 22, 0.2173 | 20, 0.1473 | 40, 0.0714 | 42, 0.0866 |
+| fast_hot | 25, 0.1085 | 23, 0.0835 | 21, 0.0993 | 40, 0.0716 | 42, 0.1009 |
 
-Each cell gives the code, always with HALF, and the offset after calibration in mV (`signoff sim` of cal_offsets_ramp with core_pnp and core_res extracted). The first line is the circuit before the precharge, in which IDAC was 0.507, 0.534 and 0.539 V at the first three strobes of the +3.425 mV run against 0.547 V at its end. With the precharge the codes are those from a DC operating point, and every decision agrees with the sign of D2 - D1 at its strobe. IDAC still moves by up to 5.18 mV from its end value at the strobe of bit 4 (fast_hot, +2.61 mV), left by the large first trial, and the cal_offsets run of that copy from a DC operating point, rerun with IDAC saved, gives the same 5.18 mV there.
+Each cell gives the code, always with HALF, and the offset after calibration in mV (`signoff sim` of cal_offsets_ramp with core_pnp and core_res extracted). The first line is the circuit before the precharge, in which IDAC was 0.507, 0.534 and 0.539 V at the first three strobes of the +3.425 mV run against 0.547 V at its end. With the precharge the codes are those from a DC operating point, and every decision agrees with the sign of D2 - D1 at its strobe. A copy of the testbench with EN tied high on the same ramp, run once by `signoff sim` at the three corners and not kept, gave the same codes and offsets within 0.001 mV. IDAC still moves by up to 5.18 mV from its end value at the strobe of bit 4 (fast_hot, +2.61 mV), left by the large first trial, and the cal_offsets run of that copy from a DC operating point, rerun with IDAC saved, gives the same 5.18 mV there.
 
 ## Sign-off time
 
@@ -208,6 +209,8 @@ The command benches (meas/command.tcl) write their decks from the corner's heade
 | bias | IDAC came out 9% above its input side | the lvt IDAC mirror at L=2 had too little output resistance | mirror at L=8 |
 | bias | BIAS_OK read high on a starved bias at 0.8 to 1.2 V of VDD | the supply check compared VDD with a bias-derived voltage | BIAS_OK also needs the bias current check and the cleared start-up latch |
 | cal_dac | the LSB came out at 0.64 mV, not 0.38 mV | the lvt pair runs at gm/I of about 18 /V (slope factor near 2), so gm1 is 36 uA/V, not 60 | the DAC's IDAC diode grown from 32 to 52 units, so Iu is about 6.8 nA |
+| bias | powered up from 0 V at slow_cold, pair copies offset by +2.61, +3.425, +4.3 and -4.2 mV calibrated to codes 23, 15, 15 and 48 and left 0.65, 3.15, 2.19 and 2.09 mV | IDAC charged on 352 nA alone and came within 1 mV of its settled value about 35 us after EN, so the first trials weighed the DAC light | IDAC precharge from four IBP units, stopped by a detector on IDAC; the codes are then 24, 22, 20 and 42, as from a DC operating point |
+| bias | the first precharge left DET at 0.08 to 0.25 V in run mode at fast_hot, about 12 mV of IDAC from its trip (design review I-1), and held BIAS_OK low through DET, so a draw past the trip would reset the sequencer in run mode | a W=1 L=8 lvt load carries about a third of a W=4 unit, not a quarter, and the minimum-length preset on EN leaked 15 nA at 125 °C | a load of four flat units in series, the preset at L=1 on STARTUP_B, and DET out of BIAS_OK; DET then rests at 15 to 21 mV |
 | cal_seq | Yosys left the outputs undriven | the Liberty cells' pins had no direction | read_liberty -lib before synthesis |
 | cal_seq | the clock gate became a plain latch | the front end turned the reset-with-latch gate into a latch | the gate is a falling-edge stop flop and an AND gate |
 | cal_seq | the reset release raced the gated clock | the synchroniser ran on the ungated clock | the synchroniser runs on the gated clock |
