@@ -101,10 +101,11 @@ Fn_inn_rb x2inn.vout_raw 0 Vn_inn_rb 1
 * Set the comparator latches, which an operating point leaves metastable with a crowbar current.
 .nodeset v(x2inp.xcomp.q)=0 v(x2inp.xcomp.q_b)={vdd} v(x2inn.xcomp.q)=0 v(x2inn.xcomp.q_b)={vdd}
 
-* Start every operating point near the live core, since a first Newton step far from it can drive a
-* res_xhigh_po body expression out of range. The chains' inner nets start in benches/unbalanced_nodeset.inc,
+* Start every operating point near the live core with the IDAC boost off, since a first Newton step far
+* from it can drive a res_xhigh_po body expression out of range. The chains' inner nets start in benches/unbalanced_nodeset.inc,
 * which meas/unbalanced.tcl includes.
 .nodeset v(x2inp.vbg)=1.218 v(x2inn.vbg)=1.218 v(x2inp.vout_raw)=1.0 v(x2inn.vout_raw)=1.0
+.nodeset v(x2inp.xbias.det)=0 v(x2inn.xbias.det)=0 v(x2inp.xbias.det_b)={vdd} v(x2inn.xbias.det_b)={vdd} v(x2inp.xbias.boost)={vdd} v(x2inn.xbias.boost)={vdd}
 .nodeset v(x2inp.e1)=0.65 v(x2inn.e1)=0.65 v(x2inp.y)=0.65 v(x2inn.y)=0.65 v(x2inp.xcore.e8)=0.6 v(x2inn.xcore.e8)=0.6
 
 * Keep the default solver. With KLU one operating point of the sweep at fast_hot printed the

@@ -92,7 +92,7 @@ XMPO3 IDAC DF VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=8 nf=1 ad=1.16 as=1.16 p
 * IDAC precharge
 * From 0 V the mirror's 352 nA alone took about 35 us to charge the DAC's 5,700 um2 of gate at
 * slow_cold, so the first trials weighed the DAC light. Four IBP units now charge IDAC until the
-* detector outsinks its load, about 20 to 45 mV below the settled IDAC over the corners, and the
+* detector outsinks its load, 25 to 44 mV below the settled IDAC over the corners, and the
 * start phase leaves IDAC time to settle on the DAC's diode.
 XIDAC_DETECT DET IDAC VSS VSS sky130_fd_pr__nfet_01v8 W=14 L=16 nf=7 ad=2.32 as=2.32 pd=18.32 ps=18.32 ; seven DAC unit fingers, 45 nA at the settled IDAC
 XIDAC_LOAD_0 DET DF IDAC_LOAD_1 VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
