@@ -456,7 +456,7 @@ The reviewer also worked these cases and found them harmless: the loop at the ho
    * - I-4
      - fast_hot has the least settling margin, and set offsets of ±4.3 mV are the least sensitive to a weight error.
      - low
-     - The row offset_after_cal_offsets_ramp runs at tt, slow_cold and fast_hot. Set offsets of ±11 mV are not added to it, because IDAC at each strobe now matches the run from a DC operating point, which `make cal-rails` calibrates at about ±11 mV.
+     - The row offset_after_cal_offsets_ramp runs at tt, slow_cold and fast_hot. Set offsets of ±11 mV are not added to it, because IDAC at each strobe now matches the run from a DC operating point. `make cal-rails` calibrates copies about 11 mV off from a DC operating point and was not run on this circuit.
      - offset_after_cal_offsets_ramp at three corners in the sign-off run.
    * - I-5
      - The plan gives the start phase 32 clocks, the change 16.
@@ -517,7 +517,7 @@ The table below gives the worst figure of each row over the sign-off corners aga
      - uA
      - at most 60
      - 30
-     - 30.14
+     - 30.16
      - tt
      - 30.14
      - tt
@@ -525,7 +525,7 @@ The table below gives the worst figure of each row over the sign-off corners aga
      - ppm/C
      - at most 60
      - 45
-     - 19.55
+     - 18.18
      - slow_cold
      - 18.21
      - slow_cold
@@ -541,7 +541,7 @@ The table below gives the worst figure of each row over the sign-off corners aga
      - mV
      - at most 0.4
      - 0.3
-     - 0.2549
+     - 0.298
      - slow_cold
      - 0.2507
      - slow_cold
@@ -661,7 +661,7 @@ The table below gives the worst figure of each row over the sign-off corners aga
      - mV
      - at most 0.4
      - 0.3
-     - 0.2593
+     - 0.2289
      - fast_hot_low_supply
      - 0.1257
      - fast_hot_low_supply
@@ -693,16 +693,16 @@ The table below gives the worst figure of each row over the sign-off corners aga
      - ppm/C
      - at most 60
      - 45
-     - 37.27
-     - slow_cold_low_rc
+     - no value
+     -
      - 37.29
      - slow_cold_low_rc
    * - unbalanced_psrr_1k
      - dB
      - at least 45
      - 50
-     - 57.4
-     - fast_hot_low_supply
+     - no value
+     -
      - 31.13
      - slow_cold_low_rc
    * - unbalanced_psrr_1k_cold
@@ -717,8 +717,8 @@ The table below gives the worst figure of each row over the sign-off corners aga
      - uVrms
      - at most 120
      - 95
-     - 104.4
-     - slow_cold_low_rc
+     - no value
+     -
      - 104.4
      - slow_cold_low_rc
    * - cal_sequence
@@ -733,7 +733,15 @@ The table below gives the worst figure of each row over the sign-off corners aga
      - mV
      - at most 0.4
      -
-     - 0.2187
+     - 0.2174
+     - slow_cold
+     -
+     -
+   * - offset_after_cal_offsets_ramp
+     - mV
+     - at most 0.4
+     -
+     - 0.2173
      - slow_cold
      -
      -
@@ -741,7 +749,7 @@ The table below gives the worst figure of each row over the sign-off corners aga
      - V/V
      - at least 100
      - 100
-     - 105.4
+     - 105.5
      - fast_hot_low_supply
      - 105.4
      - fast_hot_low_supply
@@ -754,6 +762,6 @@ The table below gives the worst figure of each row over the sign-off corners aga
      - 2.384
      - tt
 
-In this run amp_pair, core_pnp and core_res are simulated from their extracted layouts, the kit's standard cells from the kit's extracted layouts and every other block from its schematic, except in unbalanced_drift, unbalanced_psrr_1k and unbalanced_noise, which simulate the pair's offset copies in place of amp_pair. The rows seq_bench_failures, seq_ends_converged and seq_reset_unknowns come from benches that hold no cell of the library.
+In this run amp_pair, core_pnp and core_res are simulated from their extracted layouts, the kit's standard cells from the kit's extracted layouts and every other block from its schematic. The rows seq_bench_failures, seq_ends_converged and seq_reset_unknowns come from benches that hold no cell of the library.
 
 .. end of margins

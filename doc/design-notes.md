@@ -86,11 +86,11 @@ Each trial of the search starts with D2 shorted to D1 for one clock, but the com
 
 | corner | +2.61 mV | +3.425 mV | +4.3 mV | -3.4 mV | -4.2 mV |
 |---|---|---|---|---|---|
-| tt | 24, 0.1710 | 22, 0.1628 | 20, 0.1005 | 40, 0.1067 | 42, 0.1244 |
-| slow_cold | 24, 0.2115 | 22, 0.2187 | 20, 0.1503 | 40, 0.0719 | 42, 0.0873 |
-| fast_hot | 25, 0.1075 | 23, 0.0813 | 21, 0.0950 | 40, 0.0712 | 42, 0.1004 |
+| tt | 24, 0.1699 | 22, 0.1604 | 20, 0.0961 | 40, 0.1061 | 42, 0.1236 |
+| slow_cold | 24, 0.2109 | 22, 0.2174 | 20, 0.1475 | 40, 0.0713 | 42, 0.0866 |
+| fast_hot | 25, 0.1085 | 23, 0.0835 | 21, 0.0993 | 40, 0.0716 | 42, 0.1009 |
 
-Each cell gives the code, always with HALF, and the offset after calibration in mV, read over 2 to 4 us after release (the CI run of commit 625430e, with the pair copies as schematics and no mismatch). The codes are those of the CI runs of commits 8f7b689 and 85c21db, which read the offset over 6 to 8 us after release and gave 0.0430 to 0.2020 mV. Every decision agreed with the sign of D2 - D1 at its strobe. At slow_cold with +3.425 mV, the trial at code 16 that follows the 590 mV trial at code 32 read -297 mV at its strobe, and the second stage had flipped to -616 mV about 0.5 us after the equaliser opened.
+Each cell gives the code, always with HALF, and the offset after calibration in mV, read over 2 to 4 us after release (the CI run of commit 9d8c7c4, with the pair copies as schematics and no mismatch). The codes are those of the CI runs of commits 8f7b689, 85c21db and 625430e, which gave 0.0430 to 0.2020 mV over 6 to 8 us after release in the first two and up to 0.2187 mV over 2 to 4 us in the third. Every decision agreed with the sign of D2 - D1 at its strobe. At slow_cold with +3.425 mV, the trial at code 16 that follows the 590 mV trial at code 32 read -297 mV at its strobe, and the second stage had flipped to -616 mV about 0.5 us after the equaliser opened.
 
 The same copies calibrated to codes that step by one every 0.4 mV of offset, with at most 0.2234 mV left, over 46 runs at slow_cold from +2.4 to +4.6 mV and from -4.6 to -2.4 mV in steps of 0.1 mV (`signoff sim` with a sweep of pair_offset). One decision in those runs went against the sign at its strobe. With +3.0 mV the trial at code 24 read +1.47 mV, but MID_P - MID_N still stood at -38 mV from the trial before, and bit 3 was kept. The trial lay within about 10 uV of balance at the amplifier's input, so the run still ended at code 24 with HALF and 0.1882 mV. The +3.425 mV copy with 20 fixed-seed mismatch draws at slow_cold left at most 0.3191 mV (draw 8, code 19), where the trial at code 20 had settled at +3.5 mV, and its decision was right by that sign. Three of those 20 draws were void, because the Icarus shim printed "time reversal" errors, which void a plain deck, so the row runs without mismatch. The cal bench with the sequencer as transistors and the +3.425 and -3.4 mV copies in place of amp_pair gave the same codes and offsets at slow_cold as the digital view did then, both read over 6 to 8 us after release (22 with 0.1951 mV, 40 with 0.0640 mV). The comparator alone was also probed at slow_cold in a deck that was not kept: D2 - D1 at +600 mV for 2 us, equal inputs for 1 us, then a 2 us ramp to the test input. Without mismatch it decided a ramp to -0.2 mV rightly. Over 100 fixed-seed draws, stepping the test input by 1 mV, the trip point after a +600 mV trial lay at most 2 mV from the one after a -600 mV trial, toward the previous answer. At the strobe gain of 164.5 at slow_cold that is about 12 uV at the amplifier's input, against trials of half an LSB that reach about 30 mV at the comparator.
 
@@ -98,7 +98,7 @@ The same copies calibrated to codes that step by one every 0.4 mV of offset, wit
 
 IDAC is the common gate of the DAC's diode (54 fingers of W=2 L=16), its six bit sinks and the half unit, about 5,700 um2 of gate, and the flat mirror's four output units charge it with 352 nA. When the part is powered up from 0 V, IDAC starts from 0 V at EN. At slow_cold it then slewed at about 26 mV/us and came within 1 mV of its settled value about 35 us after EN, while the first strobe came 24.5 us after EN. The sinks run in weak inversion, where each millivolt of IDAC moves the DAC's weight by about 3% at -40 °C, so the early trials weighed the DAC light and the code ended up to 7 LSB low. A DC operating point with EN low, as the cal, cal_offsets and powerup testbenches start, leaves IDAC at about 0.22 V, and it had nearly settled by the second trial.
 
-The bias block therefore charges IDAC with four IBP units (about 4 uA) until IDAC is near its settled value. A detector of seven DAC unit fingers (W=14 L=16) on IDAC works against a load of four flat units in series, a quarter unit of about 22 nA, and its drain DET stays high while IDAC is more than 20 to 45 mV (over the corners) below its settled value. DET switches the boost through a W=1 L=0.5 pfet. A pfet on STARTUP_B presets DET high while the start-up latch is set, so the boost runs as soon as IBP does, also with EN tied high. IDAC overshoots by 39 to 78 mV during the detector's turn-off and then settles on the DAC's diode while the start phase runs. In run mode DET rests at 15 to 21 mV and the detector draws its 22 nA load.
+The bias block therefore charges IDAC with four IBP units (about 4 uA) until IDAC is near its settled value. A detector of seven DAC unit fingers (W=14 L=16) on IDAC works against a load of four flat units in series, a quarter unit of about 22 nA, and its drain DET stays high while IDAC is more than 25 to 44 mV (over the corners) below its settled value. DET switches the boost through a W=1 L=0.5 pfet. A pfet on STARTUP_B presets DET high while the start-up latch is set, so the boost runs as soon as IBP does, also with EN tied high. IDAC overshoots by 39 to 78 mV during the detector's turn-off and then settles on the DAC's diode while the start phase runs. In run mode DET rests at 15 to 21 mV and the detector draws its 22 nA load.
 
 | corner | settled IDAC (V) | BIAS_OK (us) | boost stops (us) | peak over settled (mV) | IDAC within 0.3 mV before (us) | now (us) |
 |---|---|---|---|---|---|---|
@@ -108,7 +108,7 @@ The bias block therefore charges IDAC with four IBP units (about 4 uA) until IDA
 | slow_cold_low_rc | 0.5508 | 1.03 | 2.20 | 38.7 | 29.59 | 11.67 |
 | fast_hot_low_supply | 0.3745 | 0.45 | 1.31 | 66.7 | 27.95 | 15.68 |
 
-Times are from EN. The table comes from a deck of bias and cal_dac alone that was not kept (schematic, D1 and D2 held at 0.45 V, code 32, VDD ramped from 0 V in 2 us with no operating point, EN at 3 us). The first strobe comes about 23 us after BIAS_OK (22.94 us in the whole circuit at slow_cold), so IDAC has settled at least 7 us before it. With the kit's mismatch in 10 fixed-seed draws at slow_cold and at fast_hot and 5 at fast_hot_low_supply, the boost stopped in every draw, DET rested at 15 to 21 mV, and IDAC came within 0.3 mV at most 17.4 us after EN. With EN tied high on the same 2 us ramp, IDAC came within 0.3 mV 16.6 us (slow_cold) and 16.5 us (fast_hot) after the start of the ramp, against BIAS_OK at 3.2 and 1.8 us. BIAS_OK itself is unchanged (4.56 against 4.65 us at slow_cold).
+Times are from EN. The table comes from a deck of bias and cal_dac alone that was not kept (schematic, D1 and D2 held at 0.45 V, code 32, VDD ramped from 0 V in 2 us with no operating point, EN at 3 us), and the trip from a DC sweep of IDAC in the same deck. The first strobe comes about 23 us after BIAS_OK (22.94 us in the whole circuit at slow_cold), so IDAC has settled at least 7 us before it. With the kit's mismatch in 10 fixed-seed draws at slow_cold and at fast_hot and 5 at fast_hot_low_supply, the boost stopped in every draw, DET rested at 15 to 21 mV, and IDAC came within 0.3 mV at most 17.4 us after EN. With EN tied high on the same 2 us ramp, IDAC came within 0.3 mV 16.6 us (slow_cold) and 16.5 us (fast_hot) after the start of the ramp, against BIAS_OK at 3.2 and 1.8 us. BIAS_OK itself rises as before (1.56 us after EN before the change and 1.65 us now, at slow_cold).
 
 The row offset_after_cal_offsets_ramp calibrates the five copies of the row offset_after_cal_offsets after a power-up from 0 V. Its testbench (benches/cal_offsets_ramp.sp, measured by meas/cal_offsets_ramp.tcl) ramps VDD and the clock's supply from 0 V in 2 us with no operating point, raises EN at 3 us and prints IDAC at each strobe against its value at the end of the run.
 
@@ -119,11 +119,11 @@ The row offset_after_cal_offsets_ramp calibrates the five copies of the row offs
 | slow_cold | 24, 0.2109 | 22, 0.2173 | 20, 0.1473 | 40, 0.0714 | 42, 0.0866 |
 | fast_hot | 25, 0.1085 | 23, 0.0835 | 21, 0.0993 | 40, 0.0716 | 42, 0.1009 |
 
-Each cell gives the code, always with HALF, and the offset after calibration in mV (`signoff sim` of cal_offsets_ramp with core_pnp and core_res extracted). The first line is the circuit before the precharge, in which IDAC was 0.507, 0.534 and 0.539 V at the first three strobes of the +3.425 mV run against 0.547 V at its end. With the precharge the codes are those from a DC operating point, and every decision agrees with the sign of D2 - D1 at its strobe. A copy of the testbench with EN tied high on the same ramp, run once by `signoff sim` at the three corners and not kept, gave the same codes and offsets within 0.001 mV. IDAC still moves by up to 5.18 mV from its end value at the strobe of bit 4 (fast_hot, +2.61 mV), left by the large first trial, and the cal_offsets run of that copy from a DC operating point, rerun with IDAC saved, gives the same 5.18 mV there.
+Each cell gives the code, always with HALF, and the offset after calibration in mV (the CI run of commit 9d8c7c4, with the pair copies as schematics and no mismatch). The first line is the circuit before the precharge (`signoff sim`), in which IDAC was 0.507, 0.534 and 0.539 V at the first three strobes of the +3.425 mV run against 0.547 V at its end. With the precharge the codes are those from a DC operating point, and every decision agrees with the sign of D2 - D1 at its strobe. A copy of the testbench with EN tied high on the same ramp, run once by `signoff sim` at the three corners and not kept, gave the same codes and offsets within 0.001 mV. IDAC still moves by up to 5.28 mV from its end value at the strobe of bit 4 (fast_hot, +2.61 mV), left by the large first trial, and the cal_offsets run of that copy from a DC operating point, rerun with IDAC saved, gives the same 5.28 mV there.
 
 ## Sign-off time
 
-The sign-off of maycalref took 6954 s on 8 cores in the CI run of commit 625430e on a clean clone with an empty HOME (the time that .ci/run printed for its step), and the whole of .ci/run 6992 s by the times of its steps, 3.5 minutes inside CI's own stop at 120 minutes and far over the bound of 60 minutes and the aim of 30. Its 80 cal draws took 566.4 of the run's 888.3 bench minutes. The run of commit 85c21db took 7770 s, with 993.0 bench minutes, and went past the stop. The machine's speed varies from hour to hour: in the run of commit 625430e the unchanged powerup runs took 38.9 minutes against 32.2 in the run of commit 85c21db, and the run of commit 69d996b took 4336 s on a faster machine. The sign-off stays listed as ci_time in signoff/pending while it takes more than 60 minutes.
+The sign-off of maycalref took 6822 s on 8 cores in the CI run of commit 9d8c7c4 on a clean clone with an empty HOME (the time that .ci/run printed for its step), and the whole of .ci/run 6859 s by the times of its steps, about 6 minutes inside CI's own stop at 120 minutes and far over the bound of 60 minutes and the aim of 30. Its 80 cal draws took 515.9 of the run's 883.4 bench minutes, and the row offset_after_cal_offsets_ramp, new in that run, 44.8. The run of commit 625430e took 6954 s with 888.3 bench minutes, and the run of commit 85c21db 7770 s with 993.0, which went past the stop. The machine's speed varies from hour to hour: the comparator's unchanged runs took 73.7 bench minutes in the run of commit 9d8c7c4 against 52.3 in the run of commit 625430e, and the run of commit 69d996b took 4336 s on a faster machine. The sign-off stays listed as ci_time in signoff/pending while it takes more than 60 minutes.
 
 | attempt | change | one draw | result |
 |---|---|---|---|
@@ -135,7 +135,7 @@ The sign-off of maycalref took 6954 s on 8 cores in the CI run of commit 625430e
 | 6 | as 4, with a clock of five points an edge (0, 1.5, 2.5, 3.5 and 5 ns) and trtol 15 against ngspice's 7 | tt draw 1: 19,597 transient iterations against 27,160 | fast_hot draws 1 and 14 miscounted (seq_errors 159 and 15), not kept |
 | 7 | as 4, with trtol 15 and the clock's points kept | fast_hot draws 1 and 14: 22,738 and 21,819 iterations against 27,671 and 27,816, both counted right | of the first six draws at tt, draw 5 raised hold a clock early (seq_errors 36), not kept |
 | 8 | as 4, with the run ending 4 us after release instead of 8; the drift bench calibrating on the digital view in a run of its own and sweeping the held copy alone; the unbalanced bench's calibrations ending 3 us after HALF instead of at 86 us | a cal draw about 7% shorter, the drift bench about 420 s a corner against about 1,100 | 6954 s in CI (888.3 bench minutes: cal 566.4, drift 31.7, unbalanced 43.6) |
-| 9 | the project's rows reordered so that the crossings' cal draws start before the comparator's short draws, and the powerup runs ending 22 us after RDY | in the run of commit 625430e the last four crossings draws ran alone on four of the eight cores for about five minutes; the powerup runs take 14 to 18% fewer transient iterations at tt, slow_cold and fast_hot | the powerup benches gave the same figures at all five corners (`signoff sim`); not run in CI |
+| 9 | the project's rows reordered so that the crossings' cal draws start before the comparator's short draws, and the powerup runs ending 22 us after RDY | in the run of commit 625430e the last four crossings draws ran alone on four of the eight cores for about five minutes; the powerup runs take 14 to 18% fewer transient iterations at tt, slow_cold and fast_hot | the powerup benches gave the same figures at all five corners (`signoff sim`); in the CI run of commit 9d8c7c4 the powerup runs took 22.5 bench minutes against 38.9 in the run of commit 625430e |
 
 The times of attempts 4 and 5 are ngspice's own, for the one draw run six ways at once with the other settings. The iterations of attempts 6 and 7 are ngspice's own count of transient iterations, which does not depend on the machine, against the same draws in the CI run of commit 85c21db; attempt 7's 20 draws at tt were stopped after six had ended. Both settings let ngspice take larger steps where its estimate of the truncation error is small, and the flops' inner nodes are where that estimate misses (Counting on the transistor view).
 
@@ -211,6 +211,7 @@ The command benches (meas/command.tcl) write their decks from the corner's heade
 | cal_dac | the LSB came out at 0.64 mV, not 0.38 mV | the lvt pair runs at gm/I of about 18 /V (slope factor near 2), so gm1 is 36 uA/V, not 60 | the DAC's IDAC diode grown from 32 to 52 units, so Iu is about 6.8 nA |
 | bias | powered up from 0 V at slow_cold, pair copies offset by +2.61, +3.425, +4.3 and -4.2 mV calibrated to codes 23, 15, 15 and 48 and left 0.65, 3.15, 2.19 and 2.09 mV | IDAC charged on 352 nA alone and came within 1 mV of its settled value about 35 us after EN, so the first trials weighed the DAC light | IDAC precharge from four IBP units, stopped by a detector on IDAC; the codes are then 24, 22, 20 and 42, as from a DC operating point |
 | bias | the first precharge left DET at 0.08 to 0.25 V in run mode at fast_hot, about 12 mV of IDAC from its trip (design review I-1), and held BIAS_OK low through DET, so a draw past the trip would reset the sequencer in run mode | a W=1 L=8 lvt load carries about a third of a W=4 unit, not a quarter, and the minimum-length preset on EN leaked 15 nA at 125 °C | a load of four flat units in series, the preset at L=1 on STARTUP_B, and DET out of BIAS_OK; DET then rests at 15 to 21 mV |
+| unbalanced bench | in the CI run of commit 9d8c7c4 the sweep at fast_hot stopped at -35 °C on "Error: 4.73969e+185, 2 out of range for ^" in a res_xhigh_po body | the first operating point there did not converge, and ngspice's own source stepping then drove a body expression out of range; the precharge's DET, DET_B and BOOST nodes started from 0 V | the sweep's node sets start the boost off (DET at 0 V, DET_B and BOOST at VDD); the first operating point at -35 °C then fell into a false state without the error and the bench's own retry solved it, and `signoff sim` of the bench at the five corners ran without an error, with one point (0 °C at tt) solved from the raised gmin |
 | cal_seq | Yosys left the outputs undriven | the Liberty cells' pins had no direction | read_liberty -lib before synthesis |
 | cal_seq | the clock gate became a plain latch | the front end turned the reset-with-latch gate into a latch | the gate is a falling-edge stop flop and an AND gate |
 | cal_seq | the reset release raced the gated clock | the synchroniser ran on the ungated clock | the synchroniser runs on the gated clock |
