@@ -45,7 +45,7 @@ When EN rises, the bias block starts and asserts BIAS_OK once its current is nea
 | release | 2 | HALF is set, the mux returns the inputs, and the hold switch closes |
 | run | 64 | the loop and the output filter settle, then RDY rises and the sequencer's clock stops |
 
-The core settles within about 4 us of EN (VBG within 1 mV in cal bench draws at tt and slow_cold, signoff sim), so the start phase leaves it three times that before the hold. IDAC, the common gate of the DAC's diode and sinks, is charged by a boost of about 4 uA until a detector on it trips 25 to 44 mV below its settled voltage, within 3 us of EN, and then settles on the DAC's diode during the start phase. The DAC's gate has therefore settled before the first trial, also when the part is powered up from 0 V. A supply ramp with EN tied high calibrates the same way, because the sequencer waits for BIAS_OK. On the 100 us ramp BIAS_OK rises after 85 us, so the search begins after the ramp has ended. On a slower ramp the search runs while VDD still rises, as in the power-up from a supply held just above the BIAS_OK trip, which the row function_low_supply covers. Without a clock the output still comes up, uncalibrated, and RDY stays low. If VDD falls below the BIAS_OK trip after RDY (the trip rises at 1.386 to 1.497 V over the corners in powerup_low in the CI run of commit 69d996b, and falls about 30 mV lower, by the design review's hand estimate), BIAS_OK resets the sequencer at once, so the code returns to mid-scale and RDY falls. The part then calibrates again when VDD recovers, but only if CLK runs, so a system that stops CLK after RDY must restart it when RDY falls.
+The core settles within about 4 us of EN (VBG within 1 mV in cal bench draws at tt and slow_cold, signoff sim), so the start phase leaves it three times that before the hold. IDAC, the common gate of the DAC's diode and sinks, is charged by a boost of about 4 uA until a detector on it trips 25 to 44 mV below its settled voltage, within 3 us of EN (schematic runs of the bias block and the DAC in the design notes, DAC gate at power-up), and then settles on the DAC's diode during the start phase. The DAC's gate has therefore settled before the first trial, also when the part is powered up from 0 V. A supply ramp with EN tied high calibrates the same way, because the sequencer waits for BIAS_OK. On the 100 us ramp BIAS_OK rises after 85 us, so the search begins after the ramp has ended. On a slower ramp the search runs while VDD still rises, as in the power-up from a supply held just above the BIAS_OK trip, which the row function_low_supply covers. Without a clock the output still comes up, uncalibrated, and RDY stays low. If VDD falls below the BIAS_OK trip after RDY (the trip rises at 1.386 to 1.497 V over the corners in powerup_low in the CI run of commit 69d996b, and falls about 30 mV lower, by the design review's hand estimate), BIAS_OK resets the sequencer at once, so the code returns to mid-scale and RDY falls. The part then calibrates again when VDD recovers, but only if CLK runs, so a system that stops CLK after RDY must restart it when RDY falls.
 
 ## Results
 

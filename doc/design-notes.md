@@ -119,7 +119,7 @@ The row offset_after_cal_offsets_ramp calibrates the five copies of the row offs
 | slow_cold | 24, 0.2109 | 22, 0.2173 | 20, 0.1473 | 40, 0.0714 | 42, 0.0866 |
 | fast_hot | 25, 0.1085 | 23, 0.0835 | 21, 0.0993 | 40, 0.0716 | 42, 0.1009 |
 
-Each cell gives the code, always with HALF, and the offset after calibration in mV (the CI run of commit 9d8c7c4, with the pair copies as schematics and no mismatch). The first line is the circuit before the precharge (`signoff sim`), in which IDAC was 0.507, 0.534 and 0.539 V at the first three strobes of the +3.425 mV run against 0.547 V at its end. With the precharge the codes are those from a DC operating point, and every decision agrees with the sign of D2 - D1 at its strobe. A copy of the testbench with EN tied high on the same ramp, run once by `signoff sim` at the three corners and not kept, gave the same codes and offsets within 0.001 mV. IDAC still moves by up to 5.28 mV from its end value at the strobe of bit 4 (fast_hot, +2.61 mV), left by the large first trial, and the cal_offsets run of that copy from a DC operating point, rerun with IDAC saved, gives the same 5.28 mV there.
+Each cell gives the code, always with HALF, and the offset after calibration in mV (the CI run of commit 9d8c7c4, with the pair copies as schematics and no mismatch). The first line is the circuit before the precharge (`signoff sim`), in which IDAC was 0.507, 0.534 and 0.539 V at the first three strobes of the +3.425 mV run against 0.547 V at its end. With the precharge the codes are those from a DC operating point, and every decision agrees with the sign of D2 - D1 at its strobe. A copy of the testbench with EN tied high on the same ramp, run once by `signoff sim` at the three corners and not kept, gave the same codes and offsets within 0.001 mV. The testbench with the nominal pair and 20 fixed-seed draws of the kit's mismatch on every device at slow_cold, run once by `signoff sim` from a configuration that was not kept, left at most 0.2802 mV (draw 13, code 29 with HALF) over the 16 draws that gave a value, from up to 2.69 mV before calibration. The other 4 were void on the Icarus shim's "time reversal" errors, as above, which is why the row runs without mismatch. IDAC still moves by up to 5.28 mV from its end value at the strobe of bit 4 (fast_hot, +2.61 mV), left by the large first trial, and the cal_offsets run of that copy from a DC operating point, rerun with IDAC saved, gives the same 5.28 mV there.
 
 ## Sign-off time
 
