@@ -4,8 +4,9 @@ source [file join [file dirname [file normalize [info script]]] common.tcl]
 
 # Judge a calibration run and print its figures
 # The run must save the reference, the amplifier's pins and drains, the comparator's tail and
-# second-stage outputs, the strobe, hold, the code and HALF under the top instance x1.
-proc calibration_figures {bench plot vdd} {
+# second-stage outputs, the strobe, hold, the code and HALF under the top instance x1. With gate set,
+# it also prints the DAC's gate IDAC at each strobe against its value at the end of the run.
+proc calibration_figures {bench plot vdd {gate 0}} {
     set times [raw::vector $plot time]
     set end [lindex $times end]
 
@@ -85,4 +86,17 @@ proc calibration_figures {bench plot vdd} {
         meas::figure kick_bit${bit}_mv [expr {$after - $before}] %.4f
     }
     meas::figure decisions_against_sign $against %d
+
+    # Print IDAC at each strobe
+    if {$gate} {
+        set idac [raw::vector $plot v(x1.xanalog.idac)]
+        set settled [meas::value_at $times $idac $end]
+        foreach rise $rises bit {5 4 3 2 1 0} {
+            set value [meas::value_at $times $idac $rise]
+            puts [format "IDAC at the strobe of bit %d, %.2f us: %.4f V, %.2f mV from its value at the end" \
+                $bit [expr {$rise * 1e6}] $value [expr {($value - $settled) * 1e3}]]
+            meas::figure idac_bit${bit}_v $value %.5f
+        }
+        meas::figure idac_end_v $settled %.5f
+    }
 }
